@@ -1,0 +1,53 @@
+# gurnard-rx
+
+CORNER ?= tt
+TEMP ?= 25
+COLD ?= 0
+PYTHON ?= python3
+RUN := build/runs/$(CORNER)$(TEMP)
+
+OSDI := build/osdi/vco.osdi
+COSIM := build/cosim/gurnard_cosim.so
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all build loop model osc test pytest signoff pending budget wires2x regs clean
+
+all: build
+
+build: $(OSDI) $(COSIM)
+
+$(OSDI): model/vco.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+$(COSIM): $(RTL) rtl/build_cosim.sh
+	bash rtl/build_cosim.sh $(dir $@)
+
+# closed transistor loop at one corner
+loop: build
+	@mkdir -p $(RUN)
+	$(PYTHON) bench/loop.py --corner $(CORNER) --temp $(TEMP) --run $(RUN) $(if $(filter 1,$(COLD)),--cold)
+
+# behavioural loop, cold start
+model: build
+	$(PYTHON) model/run.py --corner $(CORNER) --temp $(TEMP)
+
+osc:
+	$(PYTHON) bench/osc.py --corner $(CORNER) --temp $(TEMP)
+
+budget wires2x regs:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+signoff: build
+	signoff run signoff/gurnard.toml
+
+test: build pytest pending signoff
+
+clean:
+	rm -rf build

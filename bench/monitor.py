@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Phase monitor bench on transistors."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+
+SKEWS_PS = np.arange(-40, 41, 2)
+PERIOD = 400e-12
+WIDTH = float(os.environ.get("MONITOR_WIDTH", "40e-12"))
+EDGE = 30e-12
+START = 300e-12
+LONG_SKEW = 150e-12
+HOLD = 4e-9
+REFERENCE = 250e6
+TAPS = 9
+SAMPLED = [f"q{index}" for index in range(8)]
+CELLS = ("mon_tap", "mon_sampler", "mon_gate")
+
+
+def arguments():
+    """Corner and temperature from the environment under signoff, else from the command line."""
+    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "tt")
+    temp = float(sys.argv[2]) if len(sys.argv) > 2 and not os.environ.get("SIGNOFF_CORNER") else None
+    return corner, temp
+
+
+def folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    corner, temp = arguments()
+    return spice.ROOT / "build/runs/monitor" / (corner if temp is None else f"{corner}_{temp:g}")
+
+
+def cells():
+    """Signoff's netlist where signoff runs us, else the monitor's own leaf cells."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.netlist()
+    return "".join(f'.include "{spice.ROOT}/analog/{cell}.sp"\n' for cell in CELLS)
+
+
+def schedule():
+    """Rise times of up and dn for every comparison, the long first one included."""
+    skews = np.concatenate(([LONG_SKEW], SKEWS_PS * 1e-12))
+    cycles = []
+    for index, skew in enumerate(skews):
+        first = START + index * PERIOD
+        up = first if skew >= 0 else first - skew
+        dn = first + skew if skew >= 0 else first
+        cycles.append((up, dn, first + abs(skew) + WIDTH))
+    return skews, cycles
+
+
+def pulse_source(name, node, rises, falls):
+    points = ["0 0"]
+    for rise, fall in zip(rises, falls):
+        points += [f"{rise:.4e} 0", f"{rise + EDGE:.4e} {{vdd}}", f"{fall:.4e} {{vdd}}", f"{fall + EDGE:.4e} 0"]
+    return f"V{name} {node}_src 0 pwl({' '.join(points)})\nR{name} {node}_src {node}_in 50\n"
+
+
+def deck(cycles, stop):
+    ups = [cycle[0] for cycle in cycles]
+    dns = [cycle[1] for cycle in cycles]
+    ends = [cycle[2] for cycle in cycles]
+    text = "* phase monitor bench\n" + spice.header(*arguments()) + cells() + spice.parents("monitor")
+    text += "Vdd vdd 0 {vdd}\nVmonitor vmonitor 0 {vdd}\n"
+    text += """
+.subckt bench_inverter a y vdd vss fins=3
+Np y a vdd vdd pmos_lvt l=20n nfin={fins}
+Nn y a vss vss nmos_lvt l=20n nfin={fins}
+.ends bench_inverter
+"""
+
+    # detector outputs from inverter pairs
+    text += pulse_source("up", "up", ups, ends) + pulse_source("dn", "dn", dns, ends)
+    for node in ("up", "dn"):
+        text += f"X{node}1 {node}_in {node}_mid vdd 0 bench_inverter fins=2\n"
+        text += f"X{node}2 {node}_mid {node} vdd 0 bench_inverter fins=3\n"
+
+    text += "Xmon up dn " + " ".join(SAMPLED) + " lead vmonitor 0 monitor\n"
+
+    # synchroniser inputs as loads
+    for name in SAMPLED + ["lead"]:
+        text += f"Xload{name} {name} {name}_load vdd 0 bench_inverter\n"
+
+    # start from set latch states, since the operating point turns to NaN at ff and -40 C
+    text += ".ic " + " ".join(f"v({name})=0" for name in SAMPLED + ["lead"]) + " v(xmon.first)={vdd}\n"
+
+    taps = " ".join(f"v(xmon.tap{index})" for index in range(TAPS))
+    outputs = " ".join(f"v({name})" for name in SAMPLED + ["lead"])
+    text += f"""
+.options method=trap
+.tran 1p {stop:.4e} 0 1p uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata monitor.txt v(vdd) i(vmonitor) v(up) v(dn) {outputs} {taps}
+.endc
+"""
+    return text
+
+
+def crossings(time, wave, level, after, before):
+    """Rising crossings of level between two times, by linear interpolation."""
+    window = (time >= after) & (time <= before)
+    t, v = time[window], wave[window]
+    found = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[found] + (level - v[found]) * (t[found + 1] - t[found]) / (v[found + 1] - v[found])
+
+
+def first_rise(time, wave, level, after, before):
+    found = crossings(time, wave, level, after, before)
+    if not len(found):
+        raise spice.SimulationError(f"no rising edge between {after * 1e12:.0f} and {before * 1e12:.0f} ps")
+    return found[0]
+
+
+def main():
+    work = folder()
+    work.mkdir(parents=True, exist_ok=True)
+    skews, cycles = schedule()
+    last = START + (len(cycles) - 1) * PERIOD
+    stop = last + PERIOD + HOLD
+    spice.run(deck(cycles, stop), work, "monitor")
+
+    table = np.loadtxt(work / "monitor.txt", skiprows=1)
+    time, columns = table[:, 0], table[:, 1:].T
+    supply, current = columns[0].mean(), -columns[1]
+    half = supply / 2
+    up, dn = columns[2], columns[3]
+    samples = columns[4:13]
+    taps = columns[13:13 + TAPS]
+
+    # tap delays from the long first comparison
+    edges = np.array([first_rise(time, tap, half, START, START + PERIOD) for tap in taps])
+    delays = np.diff(edges)
+    step = (edges[-1] - edges[0]) / (TAPS - 1)
+
+    # reading of every comparison
+    errors, zero_codes = [], []
+    for index, (skew, (_, _, end)) in enumerate(zip(skews, cycles)):
+        if index == 0:
+            continue
+        begin = START + index * PERIOD - 5e-12
+        measured = first_rise(time, dn, half, begin, end) - first_rise(time, up, half, begin, end)
+        read_at = stop - 1e-12 if index == len(cycles) - 1 else begin + PERIOD - 20e-12
+        bits = [np.interp(read_at, time, wave) > half for wave in samples]
+        code = sum(bits[:8]) * (1 if bits[8] else -1)
+        errors.append(code - measured / step)
+        if skew == 0:
+            zero_codes.append(code)
+        print(f"# skew {skew * 1e12:6.1f} ps  measured {measured * 1e12:6.2f} ps  code {code:+d}  "
+              f"error {errors[-1]:+.2f}", file=sys.stderr)
+
+    # supply power at the reference rate, from the sweep's charge and the hold's leakage
+    sweep = (time >= START + PERIOD) & (time <= last + PERIOD)
+    idle = time >= stop - HOLD / 2
+    leakage = current[idle].mean()
+    charge = np.trapezoid(current[sweep], time[sweep]) / (len(cycles) - 1) - leakage * PERIOD
+    power = supply * (charge * REFERENCE + leakage)
+
+    print(f"step_max_ps = {delays.max() * 1e12:.3f}")
+    print(f"step_min_ps = {delays.min() * 1e12:.3f}")
+    print(f"step_mean_ps = {step * 1e12:.3f}")
+    print(f"read_err_steps = {np.abs(errors).max():.3f}")
+    print(f"read_offset_steps = {np.mean(errors):.3f}")
+    print(f"zero_skew_code = {zero_codes[0]}")
+    print(f"power_uw = {power * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as failure:
+        print(f"monitor bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

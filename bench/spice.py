@@ -1,0 +1,140 @@
+"""Deck assembly and ngspice runs for the project's benches."""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_NETLIST = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.sp"
+PARENTS = ("ring", "divider", "monitor", "gurnard_analog")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def config():
+    return tomllib.loads((ROOT / "signoff/gurnard.toml").read_text())
+
+
+def limits():
+    return tomllib.loads((ROOT / "signoff/gurnard.limits.toml").read_text())
+
+
+def corner(name=None):
+    """The corner that signoff names in the environment, else the one asked for (default tt)."""
+    name = name or os.environ.get("SIGNOFF_CORNER", "tt")
+    for entry in limits()["corner"]:
+        if entry["name"] == name:
+            found = dict(entry)
+            if "SIGNOFF_TEMP" in os.environ and os.environ.get("SIGNOFF_CORNER") == name:
+                found["temp"] = float(os.environ["SIGNOFF_TEMP"])
+            return found
+    raise KeyError(f"no corner {name} in the limits")
+
+
+def header(name=None, temp=None):
+    """The model and parameter lines: signoff's own header where signoff runs us, else the same lines made here."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+        if temp is not None:
+            text += f".temp {temp}\n"
+        return text
+    entry = corner(name)
+    lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             ".option seed=1",
+             f".temp {entry['temp'] if temp is None else temp}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    return config()["library"]["cells"]
+
+
+def netlist():
+    """The leaf cells: signoff's copy where signoff runs us, else the files under analog/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{ROOT}/analog/{cell}.sp"\n' for cell in leaf_cells())
+
+
+def parents(*names):
+    return "".join(f'.include "{ROOT}/analog/{name}.sp"\n' for name in names)
+
+
+def kit_cells(names, folder):
+    """Kit cells copied out of the kit's netlist, with transistor names moved from M to N for OSDI."""
+    text = KIT_NETLIST.read_text()
+    wanted, found, queue = set(), [], list(names)
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        wanted.add(name)
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.S | re.M | re.I)
+        if not match:
+            raise SimulationError(f"kit cell {name} not in {KIT_NETLIST}")
+        body = match[0]
+        found.append(body)
+        queue += re.findall(r"^x\S+ .*?(PM_\S+)\s*$", body.replace("\n+", ""), re.M)
+    cells = "\n".join(found)
+    cells = re.sub(r"^M(\S+)", r"N\1", cells, flags=re.M)
+    cells = re.sub(r"\$\S+", "", cells)
+    cells = re.sub(r"(?i)\s+W=\S+", "", cells)
+    path = Path(folder) / "kit_cells.sp"
+    path.write_text(cells + "\n")
+    return f'.include "{path}"\n'
+
+
+def spiceinit(folder):
+    """A start-up file for runs outside signoff; under signoff its own is used."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    folder = Path(folder)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"]
+    lines += [f"osdi {path}" for path in sorted((ROOT / "build/osdi").glob("*.osdi"))]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return str(folder)
+
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+
+
+def errors(log):
+    return [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Run one deck in batch mode. Returns the log; raises where ngspice reports an error, since it can exit 0 on one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = errors(log)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{path}: " + (found[0] if found else f"exit code {done.returncode}"))
+    return log
+
+
+def values(log):
+    """name = number lines of a log."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return found

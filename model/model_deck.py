@@ -1,0 +1,226 @@
+"""Deck of the behavioural loop for one corner, from a parameter dict of model/fit.py."""
+import math
+from pathlib import Path
+
+from fit import frequency
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build/cosim/gurnard_cosim.so"
+VCO_OSDI = ROOT / "build/osdi/vco.osdi"
+
+# Columns written by every run, in this order after time.
+COLUMNS = ["vctl", "bandv", "perr", "b0", "b1", "b2", "b3", "search", "cp_en", "lock", "lol", "oor",
+           "st0", "st1", "st2", "pc0", "pc1", "pc2", "pc3", "pc4", "wc_hi", "wc_lo",
+           "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "lead"]
+
+DIGITAL_DELAY = 1e-12
+
+
+def fmt(value):
+    return f"{value:.9g}"
+
+
+def fmax(params, temps):
+    top = params["f0"] * params["ratio"] ** 15 + params["kvco"] * params["kratio"] ** 15 * (
+        params["vfine_high"] - params["vl"])
+    return top * max(1 + params["tc"] * (temp - params["tnom"]) for temp in temps)
+
+
+def vco_model(params, phase0):
+    names = ["f0", "ratio", "kvco", "kratio", "vl", "vfine_low", "vfine_high", "tc", "tnom", "vdd"]
+    fields = " ".join(f"{name}={fmt(params[name])}" for name in names)
+    return f".model oscillator gurnard_vco {fields} phase0={fmt(phase0)}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{fmt(time)} {fmt(value)}" for time, value in points) + ")"
+
+
+def monitor(params):
+    """The phase monitor on d_up and d_dn, giving d_q0..d_q7 and d_lead.
+
+    The samplers take every tap on the AND of up and dn, and the line starts on their OR, so the
+    number of ones is the skew in steps. An offset delays one side before both."""
+    up_delay = DIGITAL_DELAY + max(0.0, -params["mon_offset"])
+    dn_delay = DIGITAL_DELAY + max(0.0, params["mon_offset"])
+    step = fmt(params["mon_step"])
+    lines = ["* phase monitor",
+             "Amonup d_up d_mup monitor_up",
+             "Amondn d_dn d_mdn monitor_dn",
+             f".model monitor_up d_buffer(rise_delay={fmt(up_delay)} fall_delay={fmt(up_delay)})",
+             f".model monitor_dn d_buffer(rise_delay={fmt(dn_delay)} fall_delay={fmt(dn_delay)})",
+             "Alaunch [d_mup d_mdn] d_tap0 or_gate",
+             "Asample [d_mup d_mdn] d_sample and_gate"]
+    lines += [f"Atap{tap + 1} d_tap{tap} d_tap{tap + 1} monitor_tap" for tap in range(8)]
+    lines += [f"Aq{tap} d_tap{tap + 1} d_sample d_zero d_zero d_q{tap} d_qb{tap} flop" for tap in range(8)]
+    lines += ["Alead d_mup d_mdn d_zero d_zero d_lead d_leadb flop",
+              f".model monitor_tap d_buffer(rise_delay={step} fall_delay={step})"]
+    return lines
+
+
+def digital_models(vdd, hysteresis=5e-3):
+    delay = fmt(DIGITAL_DELAY)
+    return ["* digital models",
+            "Aone d_one high",
+            "Azero d_zero low",
+            ".model high d_pullup",
+            ".model low d_pulldown",
+            f".model to_digital adc_bridge(in_low={fmt(vdd / 2)} in_high={fmt(vdd / 2)} rise_delay={delay} fall_delay={delay})",
+            f".model window adc_bridge(in_low={fmt(-hysteresis)} in_high={fmt(hysteresis)} rise_delay={delay} fall_delay={delay})",
+            f".model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={delay} t_fall={delay})",
+            f".model flop d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay})",
+            f".model and_gate d_and(rise_delay={delay} fall_delay={delay})",
+            f".model or_gate d_or(rise_delay={delay} fall_delay={delay})",
+            f".model inverter d_inverter(rise_delay={delay} fall_delay={delay})",
+            f".model buffer d_buffer(rise_delay={delay} fall_delay={delay})", ""]
+
+
+def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25, enable_at=0.0,
+         release_at=None, temp_points=None, logic=True, track=True, auto_restart=True, tstep=None,
+         manual_band=None, columns=COLUMNS, waves="waves.txt", cosim=COSIM):
+    """Write the whole loop as one ngspice deck.
+
+    mode "cold" starts in reset at band 15 with vctl parked and lets the logic search, or skip the
+    search for manual_band. mode "preset" holds the band at `band` as fixed codes, without the
+    logic, and starts vctl at `vctl`."""
+    if logic and mode == "preset":
+        raise ValueError("the preset step runs on fixed codes, without the logic")
+    vdd = params["vdd"]
+    tref = 1.0 / params["fref"]
+    tstep = tstep or tref / 32
+    tref0 = tstep * 4 if tref0 is None else tref0
+    temps = [temp for _, temp in temp_points] if temp_points else [params["temp"]]
+    tmax = 1.0 / (params.get("steps_per_period", 50) * fmax(params, temps))
+    vctl0 = params["vpark"] if vctl is None else vctl
+    band0 = 15 if mode == "cold" else band
+    release_at = 4 * tref + tref0 if release_at is None else release_at
+    edge = 2e-12
+    delay = fmt(DIGITAL_DELAY)
+    hysteresis = params["wc_hysteresis"] / 2
+    headroom = params["pump_headroom"]
+
+    lines = [f"gurnard-rx behavioural loop ({params['corner']}, {params['temp']:g} C, {mode})", ""]
+
+    lines += ["* supply and temperature",
+              f"Vsup vdd 0 {fmt(vdd)}",
+              f"Vtemp temp 0 {pwl(temp_points) if temp_points else fmt(params['temp'])}", ""]
+
+    lines += ["* reference",
+              f"Vref ref 0 pulse(0 {fmt(vdd)} {fmt(tref0 - edge / 2)} {fmt(edge)} {fmt(edge)} "
+              f"{fmt(tref / 2 - edge)} {fmt(tref)})",
+              "Aref [ref] [d_ref] to_digital",
+              f"Bperr perr 0 V=v(cycles)/{params['n']} - {fmt(params['fref'])}*(time - {fmt(tref0)})", ""]
+
+    lines += ["* oscillator and divider",
+              vco_model(params, phase0),
+              "Nvco vctl bandv temp vco cycles 0 oscillator",
+              "Avco [vco] [d_vco] to_digital",
+              "Adiv4 d_vco d_div4 divide_by_4",
+              "Adiv d_div4 d_div divide_by_4",
+              f".model divide_by_4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={delay} fall_delay={delay})",
+              ""]
+
+    lines += ["* detector",
+              "Aup d_one d_ref d_zero d_reset d_up d_upb flop",
+              "Adn d_one d_div d_zero d_reset d_dn d_dnb flop",
+              "Aboth [d_up d_dn] d_both reset_gate",
+              "Adisable d_en d_disable inverter",
+              "Areset [d_both d_disable] d_reset or_gate",
+              f".model reset_gate d_and(rise_delay={fmt(params['reset_delay'])} fall_delay={delay})", ""]
+
+    lines += ["* pump, park and filter",
+              "Apump [d_up d_dn d_search] [up dn search] to_analog",
+              f"Bpump 0 vctl I=(1 - v(search))*({fmt(params['icp_up'])}*v(up)*min(1, max(0, ({fmt(vdd)} - v(vctl))/{fmt(headroom)}))"
+              f" - {fmt(params['icp_dn'])}*v(dn)*min(1, max(0, v(vctl)/{fmt(headroom)})))",
+              f"Vpark vpark 0 {fmt(params['vpark'])}",
+              f"Bpark vctl vpark I=v(search)*(v(vctl) - v(vpark))/{fmt(params['park_ron'])}",
+              f"Rzero vctl vzero {fmt(params['r'])}",
+              f"C1 vzero 0 {fmt(params['c1'])}",
+              f"C2 vctl 0 {fmt(params['c2'])}", ""]
+
+    lines += ["* band code and slew filter",
+              "Aband [d_b0 d_b1 d_b2 d_b3] [b0 b1 b2 b3] to_analog",
+              "Bcode bandraw 0 V=v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)",
+              f"Rslew bandraw bandv {fmt(params['slew_r'])}",
+              f"Cslew bandv 0 {fmt(params['slew_c'])}",
+              f"Bbypass bandraw bandv I=v(search)*(v(bandraw) - v(bandv))/{fmt(params.get('bypass_ron', 100.0))}", ""]
+
+    lines += ["* window comparator",
+              f"Vvh vhigh 0 {fmt(params['vh'])}",
+              f"Vvl vlow 0 {fmt(params['vl'])}",
+              "Awindow [%vd(vctl vhigh) %vd(vlow vctl)] [d_hi d_lo] window", ""]
+
+    lines += monitor(params) + [""]
+
+    if logic:
+        manual = manual_band is not None
+        constants = {"enable": "d_one", "auto_restart": "d_one" if auto_restart else "d_zero",
+                     "track_en": "d_one" if track else "d_zero", "manual_en": "d_one" if manual else "d_zero"}
+        manual_bits = [("d_one" if (manual_band >> bit) & 1 else "d_zero") if manual else "d_zero" for bit in range(4)]
+        din = ([manual_bits[3], manual_bits[2], manual_bits[1], manual_bits[0], constants["manual_en"],
+                constants["track_en"], constants["auto_restart"], constants["enable"], "d_lead"]
+               + [f"d_q{tap}" for tap in reversed(range(8))]
+               + ["d_lo", "d_hi", "d_div4", "d_rstn", "d_ref"])
+        dout = (["d_pc4", "d_pc3", "d_pc2", "d_pc1", "d_pc0", "d_st2", "d_st1", "d_st0", "d_oor", "d_lol",
+                 "d_lock", "d_en", "d_search", "d_b3", "d_b2", "d_b1", "d_b0"])
+        # vlnggen hands d_cosim the vectors most significant bit first.
+        lines += ["* control logic",
+                  f"Vrst rstn 0 {pwl([(0, 0), (release_at, 0), (release_at + edge, vdd)])}",
+                  "Arst [rstn] [d_rstn] to_digital",
+                  f"Alogic [{' '.join(din)}] [{' '.join(dout)}] logic",
+                  f'.model logic d_cosim simulation="{cosim}" delay={delay}', ""]
+    else:
+        bits = ["d_one" if (band0 >> bit) & 1 else "d_zero" for bit in range(4)]
+        lines += ["* fixed codes",
+                  *[f"Afix{bit} {bits[bit]} d_b{bit} buffer" for bit in range(4)],
+                  f"Ven enable 0 {pwl([(0, 0), (enable_at, 0), (enable_at + edge, vdd)])}",
+                  "Aen [enable] [d_en] to_digital",
+                  "Afixs d_zero d_search buffer",
+                  *[f"Afixz{index} d_zero {name} buffer" for index, name in enumerate(
+                      ["d_lock", "d_lol", "d_oor", "d_st0", "d_st1", "d_st2", "d_pc0", "d_pc1", "d_pc2", "d_pc3",
+                       "d_pc4"])], ""]
+
+    lines += ["* observation",
+              "Aobserve [d_lock d_lol d_oor d_en d_st0 d_st1 d_st2 d_pc0 d_pc1 d_pc2 d_pc3 d_pc4 d_hi d_lo "
+              "d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_lead] "
+              "[lock lol oor cp_en st0 st1 st2 pc0 pc1 pc2 pc3 pc4 wc_hi wc_lo q0 q1 q2 q3 q4 q5 q6 q7 lead] to_analog",
+              ""]
+
+    lines += digital_models(vdd, hysteresis)
+
+    lines += ["* start and analysis",
+              f".ic v(vctl)={fmt(vctl0)} v(vzero)={fmt(vctl0)} v(bandv)={band0}",
+              ".options method=trap interp",
+              f".tran {fmt(tstep)} {fmt(stop)} 0 {fmt(tmax)}",
+              ".control",
+              "save " + " ".join(columns),
+              "run",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              f"wrdata {waves} " + " ".join(columns),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_timing(params, band, vctl, offset, cycles_before=1):
+    """Reference start, oscillator start phase and enable time for a step of `offset` seconds.
+
+    The oscillator starts less than a period before its first rising edge, which is also the
+    divider's first output edge. The reference edge is put on the output grid `offset` after
+    one of the divided edges, and the detector is enabled half a divided period before the first
+    of the two edges, so no earlier edge reaches the pump."""
+    freq = float(frequency(params, band, vctl, params["temp"]))
+    tref = 1.0 / params["fref"]
+    tstep = tref / 32
+    if freq * tstep >= 0.9:
+        raise ValueError("oscillator too fast for the preset grid")
+    divided = params["n"] / freq
+    count = max(cycles_before, math.ceil((-offset + 20e-12) / divided))
+    target = count * divided + offset
+    tref0 = tstep * math.ceil((target + 5e-12) / tstep)
+    first_edge = tref0 - target
+    phase0 = -freq * first_edge
+    enable_at = min(tref0, tref0 - offset) - divided / 2
+    return {"tref0": tref0, "phase0": phase0, "enable_at": enable_at, "tstep": tstep, "freq": freq}

@@ -1,0 +1,60 @@
+// Behavioural ring oscillator of the loop model
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gurnard_vco(vctl, band, temp, out, cycles, vss);
+    input vctl, band, temp;
+    output out, cycles;
+    inout vss;
+    electrical vctl, band, temp, out, cycles, vss;
+
+    // band ladder and fine path
+    parameter real f0 = 2.2e9 from (0:inf);
+    parameter real ratio = 1.063 from (0:inf);
+    parameter real kvco = 4.0e9;
+    parameter real kratio = 1.0 from (0:inf);
+    parameter real vl = 0.28;
+    parameter real vfine_low = 0.21;
+    parameter real vfine_high = 0.49;
+    parameter real soft = 5e-3 from (0:inf);
+
+    // temperature
+    parameter real tc = -1.0e-3;
+    parameter real tnom = 25;
+
+    // output
+    parameter real vdd = 0.70;
+    parameter real sharpness = 4 from (0:inf);
+    parameter real phase0 = -0.25;
+    parameter real fmin = 1e8 from (0:inf);
+
+    real code, fine, lift, cut, freq;
+
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        begin
+            if (x > 0)
+                softplus = x + width * ln(1 + exp(-x / width));
+            else
+                softplus = width * ln(1 + exp(x / width));
+        end
+    endfunction
+
+    analog begin
+        code = V(band, vss);
+
+        // The fine path saturates smoothly outside its linear range, as the V-to-I does.
+        lift = softplus(V(vctl, vss) - vfine_low, soft);
+        cut = softplus(V(vctl, vss) - vfine_high, soft);
+        fine = vfine_low + lift - cut;
+
+        freq = (f0 * pow(ratio, code) + kvco * pow(kratio, code) * (fine - vl)) * (1 + tc * (V(temp, vss) - tnom));
+        freq = fmin + softplus(freq - fmin, 1e-3 * fmin);
+
+        // The start phase is added outside idt, since OpenVAF applies idt's initial value at the
+        // operating point only and the transient integrates from zero.
+        V(cycles, vss) <+ phase0 + idt(freq, 0);
+        V(out, vss) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(2 * `M_PI * V(cycles, vss))));
+    end
+endmodule

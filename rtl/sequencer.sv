@@ -1,0 +1,132 @@
+// Start-up sequencer and owner of the band code. From reset it parks vctl and runs the band
+// search from band 15 (or forces the manual band and skips search), then turns the pump on and
+// waits up to 1024 reference cycles for lock. In lock it applies drift moves, refusing any past
+// either end, and on a time-out or loss of lock it sets the sticky lol and restarts if allowed.
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       auto_restart,
+  input  logic       track_en,
+  input  logic       manual_band_en,
+  input  logic [3:0] manual_band,
+  input  logic       lol_clear,
+  input  logic       search_down,
+  input  logic       search_done,
+  input  logic       lock_good,
+  input  logic       lock_lost,
+  input  logic       drift_up,
+  input  logic       drift_down,
+  input  logic       wc_hi,
+  input  logic       wc_lo,
+  output logic [2:0] state,
+  output logic [3:0] band,
+  output logic       search,
+  output logic       cp_en,
+  output logic       lock,
+  output logic       lol,
+  output logic       oor,
+  output logic       drift_enable
+);
+
+  localparam logic [2:0] RESET   = 3'd0;
+  localparam logic [2:0] SEARCH  = 3'd1;
+  localparam logic [2:0] ACQUIRE = 3'd2;
+  localparam logic [2:0] LOCKED  = 3'd3;
+  localparam logic [2:0] LOST    = 3'd4;
+
+  localparam int ACQUIRE_CYCLES = 1024;
+  localparam int EDGE_CYCLES    = 64;
+
+  logic [2:0] state_next;
+  logic [9:0] acquire_timer;
+  logic       timed_out;
+
+  assign timed_out = (acquire_timer == 10'(ACQUIRE_CYCLES - 1)) && !lock_good;
+
+  // next state
+  always_comb begin
+    state_next = state;
+    case (state)
+      RESET:   if (enable) state_next = manual_band_en ? ACQUIRE : SEARCH;
+      SEARCH:  if (search_done) state_next = ACQUIRE;
+      ACQUIRE: begin
+        if (lock_good)      state_next = LOCKED;
+        else if (timed_out) state_next = LOST;
+      end
+      LOCKED:  if (lock_lost) state_next = LOST;
+      LOST:    if (auto_restart) state_next = RESET;
+      default: state_next = RESET;
+    endcase
+    if (!enable || restart) state_next = RESET;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= RESET;
+      search <= 1'b1;
+      cp_en  <= 1'b0;
+      lock   <= 1'b0;
+    end else begin
+      state  <= state_next;
+      search <= (state_next == RESET) || (state_next == SEARCH);
+      cp_en  <= (state_next == ACQUIRE) || (state_next == LOCKED);
+      lock   <= (state_next == LOCKED);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                 acquire_timer <= '0;
+    else if (state != ACQUIRE)  acquire_timer <= '0;
+    else                        acquire_timer <= acquire_timer + 1'b1;
+  end
+
+  // band code
+  assign drift_enable = (state == LOCKED) && track_en && !manual_band_en;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                    band <= 4'd15;
+    else if (manual_band_en)                       band <= manual_band;
+    else if (state == RESET)                       band <= 4'd15;
+    else if (state == SEARCH && search_down && band != 4'd0)
+                                                   band <= band - 1'b1;
+    else if (drift_enable && drift_up && band != 4'd15)
+                                                   band <= band + 1'b1;
+    else if (drift_enable && drift_down && band != 4'd0)
+                                                   band <= band - 1'b1;
+  end
+
+  // loss of lock, sticky
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                                  lol <= 1'b0;
+    else if ((state == ACQUIRE && timed_out) || (state == LOCKED && lock_lost)) lol <= 1'b1;
+    else if (lol_clear)                                          lol <= 1'b0;
+  end
+
+  // out of range
+  logic       at_edge;
+  logic [5:0] edge_run;
+
+  assign at_edge = (band == 4'd15 && wc_hi) || (band == 4'd0 && wc_lo);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      edge_run <= '0;
+      oor      <= 1'b0;
+    end else if (state == ACQUIRE || state == LOCKED) begin
+      if (!at_edge) begin
+        edge_run <= '0;
+        oor      <= 1'b0;
+      end else if (edge_run == 6'(EDGE_CYCLES - 1)) begin
+        oor <= 1'b1;
+      end else begin
+        edge_run <= edge_run + 1'b1;
+      end
+    end else if (state != LOST) begin
+      edge_run <= '0;
+      oor      <= 1'b0;
+    end
+  end
+
+endmodule

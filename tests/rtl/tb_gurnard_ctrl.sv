@@ -1,0 +1,300 @@
+// Short directed testbench for gurnard_ctrl (select a case with +case=NAME)
+`timescale 1ps / 1fs
+
+module tb_gurnard_ctrl;
+
+  localparam int REF_HALF_PS = 2000;
+
+  localparam logic [2:0] RESET   = 3'd0;
+  localparam logic [2:0] SEARCH  = 3'd1;
+  localparam logic [2:0] ACQUIRE = 3'd2;
+  localparam logic [2:0] LOCKED  = 3'd3;
+  localparam logic [2:0] LOST    = 3'd4;
+
+  logic              clk_ref = 1'b0, rst_n = 1'b0, div4 = 1'b0;
+  logic              wc_hi = 1'b0, wc_lo = 1'b0;
+  logic [7:0]        mon_q = '0;
+  logic              mon_lead = 1'b0;
+  logic              enable = 1'b1, restart = 1'b0, auto_restart = 1'b0, track_en = 1'b0;
+  logic              manual_band_en = 1'b0, lol_clear = 1'b0;
+  logic [3:0]        manual_band = '0;
+  logic [3:0]        band;
+  logic              search, cp_en, lock, lol, oor;
+  logic [2:0]        state;
+  logic signed [4:0] phase_code;
+
+  gurnard_ctrl dut (.*);
+
+  always #(REF_HALF_PS) clk_ref = ~clk_ref;
+
+  // Oscillator stand-in. During search div4 follows the band on a 6.3 % ladder with band 9
+  // just below 1 GHz. Once the pump is on, the loop is taken as locked, and div4 sits at
+  // locked_hz whatever the band.
+  bit  follow_band = 1'b1;
+  real band9_hz    = 0.99e9;
+  real locked_hz   = 1.0e9;
+  real div4_hz;
+
+  always begin
+    if (follow_band && !cp_en) div4_hz = band9_hz * (1.063 ** ($itor(band) - 9.0));
+    else                       div4_hz = locked_hz;
+    #(0.5e12 / div4_hz) div4 = ~div4;
+  end
+
+  // checking
+  int    failures = 0;
+  int    cycle = 0;
+  string name;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s at cycle %0d: %s", name, cycle, message);
+    end
+  endtask
+
+  always @(posedge clk_ref) cycle <= cycle + 1;
+
+  int unknown_cycles = 0;
+
+  // Icarus 13 reports $isunknown true for any concatenation that holds a signed part, so the
+  // check uses a reduction XOR instead.
+  always @(negedge clk_ref) begin
+    if (cycle > 2 && (^{band, search, cp_en, lock, lol, oor, state, phase_code}) === 1'bx) begin
+      if (unknown_cycles == 0) $display("FAIL %s at cycle %0d: unknown output", name, cycle);
+      unknown_cycles++;
+    end
+  end
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge clk_ref);
+    #1;
+  endtask
+
+  // Waits for the state and returns the cycles taken, or -1 after limit cycles.
+  task automatic wait_state(input logic [2:0] target, input int limit, output int taken);
+    taken = 0;
+    while (state !== target && taken < limit) begin
+      @(posedge clk_ref);
+      #1;
+      taken++;
+    end
+    if (state !== target) taken = -1;
+  endtask
+
+  task automatic release_reset();
+    wait_cycles(3);
+    check(band == 4'd15 && search && !cp_en && !lock && !lol && !oor && state == RESET,
+          "outputs at reset");
+    rst_n = 1'b1;
+  endtask
+
+  task automatic acquire_and_lock(output int taken);
+    int unused;
+    wait_state(ACQUIRE, 2000, unused);
+    check(unused >= 0, "no acquire");
+    wait_state(LOCKED, 200, taken);
+    check(taken >= 0, "no lock");
+  endtask
+
+  // cases
+  task automatic case_search_down();
+    int taken, moves;
+    logic [3:0] last;
+    release_reset();
+    wait_state(SEARCH, 10, taken);
+    check(taken >= 0, "no search after reset");
+    moves = 0;
+    last  = band;
+    while (state == SEARCH && moves < 20) begin
+      @(posedge clk_ref);
+      #1;
+      if (band != last) begin
+        check(band == last - 1'b1, $sformatf("band went from %0d to %0d", last, band));
+        moves++;
+        last = band;
+      end
+    end
+    check(state == ACQUIRE, "search did not end in acquire");
+    check(band == 4'd9, $sformatf("search ended in band %0d, expected 9", band));
+    check(moves == 6, $sformatf("%0d band steps, expected 6", moves));
+    check(!search && cp_en, "search and cp_en in acquire");
+  endtask
+
+  task automatic case_bottom_band();
+    int taken;
+    band9_hz = 2.0e9;
+    release_reset();
+    wait_state(ACQUIRE, 2000, taken);
+    check(taken >= 0, "no acquire");
+    check(band == 4'd0, $sformatf("band %0d, expected 0 when even band 0 is fast", band));
+  endtask
+
+  task automatic case_fast_count();
+    int windows = 0;
+    follow_band = 1'b0;
+    locked_hz   = 1.85e9;
+    release_reset();
+    repeat (200) begin
+      @(negedge clk_ref);
+      if (dut.searcher.window_end) begin
+        check(dut.searcher.total == 11'd236 || dut.searcher.total == 11'd237,
+              $sformatf("window count %0d at 1.85 GHz, expected 236.8", dut.searcher.total));
+        windows++;
+      end
+    end
+    check(windows == 4, $sformatf("%0d search windows in 200 cycles, expected 4", windows));
+    check(band == 4'd11, $sformatf("band %0d after four windows, expected 11", band));
+  endtask
+
+  task automatic case_manual_band();
+    int taken;
+    bit searched = 1'b0;
+    manual_band_en = 1'b1;
+    manual_band    = 4'd6;
+    release_reset();
+    repeat (10) begin
+      @(posedge clk_ref);
+      #1;
+      if (state == SEARCH) searched = 1'b1;
+    end
+    check(!searched, "manual band went through search");
+    check(state == ACQUIRE && band == 4'd6 && cp_en, "manual band 6 not in acquire");
+  endtask
+
+  task automatic case_lock();
+    int taken;
+    follow_band = 1'b0;
+    mon_q       = 8'b0000_0111;
+    mon_lead    = 1'b0;
+    release_reset();
+    acquire_and_lock(taken);
+    check(phase_code == -5'sd3, $sformatf("phase code %0d, expected -3", phase_code));
+    check(taken >= 64 && taken <= 70, $sformatf("lock after %0d cycles, expected 64 to 70", taken));
+    check(lock && cp_en && !search && !lol, "outputs in lock");
+    wait_cycles(3000);
+    check(state == LOCKED && lock && !lol, "lock did not hold");
+  endtask
+
+  task automatic case_timeout();
+    int taken;
+    follow_band = 1'b0;
+    mon_q       = 8'b0000_1111;
+    mon_lead    = 1'b1;
+    release_reset();
+    wait_state(ACQUIRE, 2000, taken);
+    wait_state(LOST, 1100, taken);
+    check(taken >= 1020 && taken <= 1026, $sformatf("time-out after %0d cycles", taken));
+    check(lol && !lock && !cp_en && !search, "outputs after time-out");
+    wait_cycles(200);
+    check(state == LOST && lol, "lost state did not hold without auto_restart");
+  endtask
+
+  task automatic case_auto_restart();
+    int taken;
+    follow_band  = 1'b0;
+    auto_restart = 1'b1;
+    mon_q        = 8'b0000_1111;
+    release_reset();
+    wait_state(ACQUIRE, 2000, taken);
+    wait_state(LOST, 1100, taken);
+    check(taken >= 0 && lol, "no time-out");
+    wait_state(SEARCH, 5, taken);
+    check(taken >= 0, "no restart");
+    check(band == 4'd15 && search, "restart did not return to band 15");
+    wait_state(ACQUIRE, 2000, taken);
+    check(lol, "lol not sticky");
+    mon_q = '0;
+    wait_state(LOCKED, 200, taken);
+    check(taken >= 0 && lol, "no lock after restart, or lol cleared");
+  endtask
+
+  task automatic case_oor_high();
+    int taken;
+    follow_band = 1'b0;
+    track_en    = 1'b1;
+    release_reset();
+    acquire_and_lock(taken);
+    check(band == 4'd15, "expected lock in band 15");
+    wc_hi = 1'b1;
+    wait_cycles(60);
+    check(!oor, "oor before 64 cycles");
+    wait_cycles(10);
+    check(oor, "no oor after 70 cycles at band 15 with wc_hi");
+    check(band == 4'd15, "move past band 15 not refused");
+    wc_hi = 1'b0;
+    wait_cycles(5);
+    check(!oor, "oor did not fall with wc_hi");
+  endtask
+
+  task automatic case_drift();
+    int taken, moved_at, start;
+    follow_band = 1'b1;
+    track_en    = 1'b1;
+    release_reset();
+    acquire_and_lock(taken);
+    check(band == 4'd9, "expected lock in band 9");
+    start = cycle;
+    wc_hi = 1'b1;
+    while (band == 4'd9 && cycle - start < 200) wait_cycles(1);
+    moved_at = cycle - start;
+    check(band == 4'd10, "no drift move up");
+    check(moved_at >= 64 && moved_at <= 68, $sformatf("move after %0d cycles", moved_at));
+    start = cycle;
+    while (band == 4'd10 && cycle - start < 5000) wait_cycles(1);
+    check(band == 4'd11, "no second move");
+    check(cycle - start >= 4096 + 64 && cycle - start <= 4096 + 66,
+          $sformatf("second move %0d cycles after the first", cycle - start));
+    wc_hi = 1'b0;
+    wc_lo = 1'b1;
+    wait_cycles(4096 + 70);
+    check(band == 4'd10, "no drift move down");
+    check(state == LOCKED && !lol, "lock dropped during drift moves");
+  endtask
+
+  task automatic case_slip();
+    int taken;
+    follow_band = 1'b0;
+    release_reset();
+    acquire_and_lock(taken);
+    locked_hz = 1.0012e9;
+    wait_state(LOST, 2100, taken);
+    check(taken >= 0 && lol, "0.12 % slip not caught");
+  endtask
+
+  task automatic case_full_scale();
+    int taken;
+    follow_band = 1'b0;
+    release_reset();
+    acquire_and_lock(taken);
+    mon_q    = 8'hff;
+    mon_lead = 1'b1;
+    wait_state(LOST, 2600, taken);
+    check(taken >= 2048 && taken <= 2310, $sformatf("full-scale loss after %0d cycles", taken));
+    check(lol, "lol not set");
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) name = "search_down";
+    if      (name == "search_down")  case_search_down();
+    else if (name == "bottom_band")  case_bottom_band();
+    else if (name == "fast_count")   case_fast_count();
+    else if (name == "manual_band")  case_manual_band();
+    else if (name == "lock")         case_lock();
+    else if (name == "timeout")      case_timeout();
+    else if (name == "auto_restart") case_auto_restart();
+    else if (name == "oor_high")     case_oor_high();
+    else if (name == "drift")        case_drift();
+    else if (name == "slip")         case_slip();
+    else if (name == "full_scale")   case_full_scale();
+    else begin
+      failures++;
+      $display("FAIL unknown case %s", name);
+    end
+    failures += unknown_cycles;
+    $display("case = %s", name);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,103 @@
+"""Control logic: directed Icarus cases, synthesis without latches, and the d_cosim library in ngspice."""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import spice
+
+RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+TESTBENCH = ROOT / "tests/rtl/tb_gurnard_ctrl.sv"
+
+CASES = ["search_down", "bottom_band", "fast_count", "manual_band", "lock", "timeout", "auto_restart",
+         "oor_high", "drift", "slip", "full_scale"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so this check cannot run")
+    return path
+
+
+@pytest.fixture(scope="module")
+def simulation(tmp_path_factory):
+    image = tmp_path_factory.mktemp("icarus") / "tb.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_gurnard_ctrl", "-o", str(image), *RTL, str(TESTBENCH)],
+                   check=True, capture_output=True, text=True)
+    return image
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_case(simulation, case):
+    done = subprocess.run([tool("vvp"), "-n", str(simulation), f"+case={case}"],
+                          capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert re.search(rf"^case = {case}$", log, re.M), log
+    failures = re.search(r"^failures = (\d+)$", log, re.M)
+    assert failures, log
+    assert int(failures[1]) == 0, log
+
+
+def test_unknown_case_fails(simulation):
+    done = subprocess.run([tool("vvp"), "-n", str(simulation), "+case=no_such_case"],
+                          capture_output=True, text=True, timeout=60)
+    assert re.search(r"^failures = [1-9]", done.stdout, re.M), done.stdout
+
+
+def test_synthesis_has_no_latch(tmp_path):
+    # read_slang picks the wrapper as top unless told, and flattens gurnard_ctrl into it
+    script = f"read_slang --top gurnard_ctrl {' '.join(RTL)}; synth -top gurnard_ctrl; " \
+             "select -assert-none t:$dlatch t:$_DLATCH*; stat"
+    done = subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
+                          capture_output=True, text=True, timeout=600)
+    log = (tmp_path / "yosys.log").read_text() if (tmp_path / "yosys.log").exists() else ""
+    assert done.returncode == 0, done.stdout + done.stderr + log
+    assert "gurnard_ctrl" in log
+
+
+@pytest.fixture(scope="module")
+def cosim_root(tmp_path_factory):
+    # A private copy of the library, so the test never swaps out one that a running loop uses
+    root = tmp_path_factory.mktemp("cosim")
+    tool("ngspice")
+    tool("verilator")
+    done = subprocess.run(["sh", str(ROOT / "rtl/build_cosim.sh"), str(root / "build/cosim")],
+                          capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (root / "build/cosim/gurnard_cosim.so").is_file()
+    return root
+
+
+def run_deck(root, name):
+    done = subprocess.run(["ngspice", "-b", str(ROOT / "tests/cases" / name)], cwd=root,
+                          capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not spice.errors(log), log
+    return spice.values(log)
+
+
+def test_cosim_on_frequency(cosim_root):
+    found = run_deck(cosim_root, "cosim_on_frequency.cir")
+    # reset release at 20 ns, two flops, one cycle in reset, 8 + 32 cycles of search
+    assert found["search_end_us"] == pytest.approx(0.020 + 43 * 0.004, abs=0.003)
+    assert found["band_at_acquire"] == pytest.approx(15, abs=0.01)
+    assert found["state_at_acquire"] == pytest.approx(2, abs=0.01)
+    assert found["cp_en_at_acquire"] == pytest.approx(1, abs=0.01)
+
+
+def test_cosim_search_steps_down(cosim_root):
+    found = run_deck(cosim_root, "cosim_smoke.cir")
+    # 1.2 GHz counts 153.6 a window, so every band is too fast and each step takes 40 cycles
+    assert found["band_at_1us"] == pytest.approx(9, abs=0.01)
+    assert found["search_end_us"] == pytest.approx(0.020 + (3 + 16 * 40) * 0.004, abs=0.005)
+    assert found["band_at_acquire"] == pytest.approx(0, abs=0.01)
+    assert found["state_at_acquire"] == pytest.approx(2, abs=0.01)
+    assert found["lol_rise_us"] - found["search_end_us"] == pytest.approx(1024 * 0.004, abs=0.005)
+    assert found["state_end"] == pytest.approx(4, abs=0.01)
