@@ -17,7 +17,6 @@ sys.path.insert(0, str(HERE.parent / "model"))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
-import model_deck  # noqa: E402
 import osc  # noqa: E402
 import spice  # noqa: E402
 
@@ -25,14 +24,13 @@ FREF = 250e6
 DIVIDE = 16
 PERIOD = 1 / FREF
 STEP_AFTER_DIV = 100e-12
-STEP_CYCLES = 60           # transistor run after the step, for the comparison with the model
-SETTLE_CYCLES = 200        # settling run
+STEP_CYCLES = 60           # compared with the model
+MAX_CYCLES = 170           # longest closed-loop run, about 70 minutes at tt
+LOCK_CODE = 3              # the lock detector's window, in monitor steps
 LOCK_HOLD_CYCLES = 64
 CHECK_CYCLES = 10          # count and sign of the correction, on transistors
 SETTLE_BAND = 5e-12        # settled: within this of the final error for 64 cycles
 TRANSISTOR_STEP = 1.25e-12  # 1/200 of the period at 4 GHz
-HYBRID_STEP = 10e-12
-EDGE_GAIN = 20             # divided edges of the settling run, about 30 ps at 250 MHz
 COSIM = spice.ROOT / "build/cosim/gurnard_cosim.so"
 KIT = ["BUFx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 FIT_BANDS = (0, 3, 6, 9, 12, 15)
@@ -41,16 +39,20 @@ LOGIC_INPUTS = ["clk_ref", "rst_n", "div4", "wc_hi", "wc_lo"] + [f"mon_q{bit}" f
     "mon_lead", "enable", "auto_restart", "track_en", "manual_band_en"] + [f"manual_band{bit}" for bit in range(4)]
 LOGIC_OUTPUTS = [f"band{bit}" for bit in range(4)] + ["search", "cp_en", "lock", "lol", "oor"] + [
     f"state{bit}" for bit in range(3)] + [f"code{bit}" for bit in range(5)]
+DRIVEN = ["band0", "band1", "band2", "band3", "search", "cp_en"]
 SAVED = ["v(xana.ref_in)", "v(div)", "v(div4)", "v(vctl)", "v(lock)", "v(cp_en)", "v(search)"] + [
     f"v(code{bit})" for bit in range(5)] + [f"v(mon_q{bit})" for bit in range(8)] + ["v(mon_lead)", "i(vdd)"]
 
 
 # deck pieces
 
-def logic_lines(band, release_at):
-    """d_cosim with its bridges; the bench drives the control inputs as the register block would."""
+def logic_lines(band):
+    """d_cosim with its bridges; the bench drives the control inputs as the register block would.
+
+    rst_n is not pulsed: the logic starts with its registers cleared, so it never parks vctl, and
+    enters acquire with the manual band on the first reference edge."""
     controls = {
-        "rst_n": f"pwl(0 0 {release_at:.5e} 0 {release_at + 20e-12:.5e} {{vdd}})",
+        "rst_n": "dc {vdd}",
         "enable": "dc {vdd}",
         "auto_restart": "dc 0",
         "track_en": "dc 0",
@@ -66,7 +68,13 @@ def logic_lines(band, release_at):
     # d_cosim takes each vector most significant bit first
     lines.append(f"Alogic [{' '.join('d_' + name for name in reversed(LOGIC_INPUTS))}] "
                  f"[{' '.join('d_' + name for name in reversed(LOGIC_OUTPUTS))}] logic")
-    lines.append(f"Adac [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] [{' '.join(LOGIC_OUTPUTS)}] from_logic")
+    lines.append(f"Adac [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] "
+                 f"[{' '.join(name + '_logic' if name in DRIVEN else name for name in LOGIC_OUTPUTS)}] from_logic")
+
+    # The bridge's ramp corners stall ngspice at the kit buffers' inputs, so each driven output
+    # reaches its buffer through a 50 ps RC, as a logic output cell and its wire would.
+    for name in DRIVEN:
+        lines += [f"Rout_{name} {name}_logic {name} 10k", f"Cout_{name} {name} 0 5f"]
     lines.append(".model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)")
     lines.append(f'.model logic d_cosim(simulation="{COSIM}" delay=10p)')
     lines.append(".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)")
@@ -79,8 +87,8 @@ def reference_lines(ref_delay):
             "Rref ref_source ref 50"]
 
 
-def control_lines(step, stop, outputs):
-    return [".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-5",
+def control_lines(step, stop, outputs, options="method=trap"):
+    return [f".options {options}",
             f".tran {step:.4e} {stop:.5e} 0 {step:.4e}",
             ".control",
             "set wr_singlescale",
@@ -110,53 +118,11 @@ def transistor_deck(corner, temp, band, presets, ref_delay, stop, folder):
         lines.append(f"Croute{n} ph{n} 0 20f")
         lines.append(f"Xlane{n} 0 vdd ph{n} lane{n} INVx4_ASAP7_75t_L")
 
-    lines += logic_lines(band, ref_delay + 0.5 * PERIOD)
+    lines += logic_lines(band)
     lines.append(f".ic v(vctl)={presets['vctl']:.5f} v(xana.xfilter.n1)={presets['vctl']:.5f} "
                  f"v(xana.nb_slew)={presets['nb']:.5f} v(xana.p0)=0 v(xana.p4)={{vdd}}")
-    lines += control_lines(TRANSISTOR_STEP, stop, SAVED)
-    return "\n".join(lines) + "\n.end\n"
-
-
-def hybrid_deck(corner, temp, band, presets, params, ref_delay, stop, folder):
-    """Settling run: oscillator and dividers behavioural, fitted at the corner; every other block transistors."""
-    lines = [f"gurnard-rx settling run, behavioural oscillator and dividers, band {band}",
-             spice.header(corner, temp), spice.netlist(), spice.parents("monitor"),
-             spice.kit_cells(KIT, folder), "Vdd vdd 0 {vdd}"]
-    lines += reference_lines(ref_delay)
-    lines += ["Xbuf_ref 0 vdd ref ref_in BUFx2_ASAP7_75t_L"]
-    for net, inner in (("band0", "b0"), ("band1", "b1"), ("band2", "b2"), ("band3", "b3"), ("search", "search_in"),
-                       ("cp_en", "en")):
-        lines.append(f"Xbuf_{inner} 0 vdd {net} {inner} BUFx2_ASAP7_75t_L")
-    lines += ["Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac",
-              "Xslew nb_raw nb_slew search_in vdd 0 slew_rc",
-              "Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias",
-              "Xpfd ref_in div en up upb dn dnb vdd 0 pfd",
-              "Xcp up upb dn dnb vctl vpark search_in nbias_cp pbias_cp vdd 0 cp",
-              "Xfilter vctl 0 loop_filter",
-              "Xwcomp vctl vl vh wc_hi wc_lo vdd 0 wcomp",
-              "Xmon up dn " + " ".join(f"mon_q{n}" for n in range(8)) + " mon_lead vdd 0 monitor"]
-    for net in ["ref_in", "b0", "b1", "b2", "b3", "search_in", "en", "nb_raw", "nb_slew", "nb", "pbias_cp",
-                "nbias_cp", "vl", "vh", "vpark", "up", "upb", "dn", "dnb", "vctl", "div", "div4"]:
-        lines.append(f"Cw_{net} {net} 0 {{cwire}}")
-
-    # behavioural oscillator, band slew and dividers
-    lines += [model_deck.vco_model(params, 0.0),
-              f"Vtemp temp 0 {temp}",
-              "Aband [d_band0 d_band1 d_band2 d_band3 d_search] [vb0 vb1 vb2 vb3 vsearch] unit",
-              "Bcode bandraw 0 V=v(vb0) + 2*v(vb1) + 4*v(vb2) + 8*v(vb3)",
-              f"Rslew bandraw bandv {params['slew_r']:.6g}",
-              f"Cslew bandv 0 {params['slew_c']:.6g}",
-              "Bbypass bandraw bandv I=v(vsearch)*(v(bandraw) - v(bandv))/100",
-              "Nvco vctl bandv temp vco cycles 0 oscillator",
-              # The dividers are read off the oscillator's phase, so no 4 GHz waveform has to be resolved
-              # and no bridge adds a time step of jitter to the divided edges.
-              f"Bdiv4 div4 0 V={{vdd}}*0.5*(1 + tanh({EDGE_GAIN}*sin(2*pi*v(cycles)/4)))",
-              f"Bdiv div 0 V={{vdd}}*0.5*(1 + tanh({EDGE_GAIN}*sin(2*pi*v(cycles)/{DIVIDE})))",
-              ".model unit dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)"]
-    lines += logic_lines(band, ref_delay + 0.5 * PERIOD)
-    lines.append(f".ic v(vctl)={presets['vctl']:.5f} v(xfilter.n1)={presets['vctl']:.5f} "
-                 f"v(nb_slew)={presets['nb']:.5f} v(bandv)={band}")
-    lines += control_lines(HYBRID_STEP, stop, [name.replace("xana.", "") for name in SAVED])
+    # The transistor deck needs a looser vntol, without which it crawls at a fraction of a picosecond.
+    lines += control_lines(TRANSISTOR_STEP, stop, SAVED, "method=trap vntol=1e-5")
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -258,21 +224,6 @@ def preset(params, rows, vpark, vdd, temp, folder):
 
 # runs
 
-def run_loop(make_deck, folder, name, stop):
-    """Place the reference STEP_AFTER_DIV after the divided edge that the detector first sees, then run."""
-    spice.run(make_deck(0.0, 6 * PERIOD), folder, f"{name}_open")
-    waves = read_waves(folder / "loop.dat")
-    start, ref_edge, div_edge = first_comparison(waves)
-    shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
-    began = time.time()
-    log = spice.run(make_deck(shift, stop), folder, name)
-    seconds = time.time() - began
-    waves = read_waves(folder / "loop.dat")
-    (folder / "loop.dat").rename(folder / f"{name}.dat")
-    points = next(float(line.split("=")[1]) for line in log.splitlines() if "Total iterations" in line)
-    return waves, seconds, points
-
-
 VDD = None
 
 
@@ -320,6 +271,31 @@ def held_cycles(flags):
     return count
 
 
+def model_step(params, band, vctl, step, cycles, folder):
+    """Phase error of the model at each reference edge, from the same band, vctl and step."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params.json").write_text(json.dumps(params, default=float))
+    done = subprocess.run([sys.executable, str(spice.ROOT / "model/run.py"), "--corner", params["corner"],
+                           "--params", str(folder / "params.json"), "--folder", str(folder),
+                           "--preset-band", str(band), "--vctl", f"{vctl:.6f}", "--offset-ps", f"{step * 1e12:.3f}",
+                           "--cycles", str(cycles)], capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"model run failed; see {folder}/run.log")
+    table = np.loadtxt(folder / "step_error.txt")
+    return table[:, 2] * 1e-12
+
+
+def cycles_to_hold(error, step):
+    """Reference cycles until the lock flag has held: the error inside the detector's window for 64
+    cycles to raise it, 64 more to hold it."""
+    inside = np.abs(error) <= LOCK_CODE * step
+    for first in range(len(inside)):
+        if inside[first:first + LOCK_HOLD_CYCLES].all() and first + LOCK_HOLD_CYCLES <= len(inside):
+            return first + 2 * LOCK_HOLD_CYCLES
+    return None
+
+
 def main():
     global VDD
     parser = argparse.ArgumentParser()
@@ -327,8 +303,7 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--run", default=None)
     parser.add_argument("--cold", action="store_true")
-    parser.add_argument("--step-cycles", type=int, default=STEP_CYCLES)
-    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--cycles", type=int, default=None, help="closed-loop cycles instead of the model's estimate")
     args = parser.parse_args()
 
     entry = spice.corner(args.corner)
@@ -347,91 +322,107 @@ def main():
     band, vlock = preset(params, rows, bias["vpark"], vdd, temp, folder / "fit" / "osc")
     bias = bias_point(args.corner, temp, band, folder / "fit")
     presets = {"vctl": vlock, "nb": bias["nb"]}
-    print(f"# run fit_{label}: block benches at {label}, {time.time() - began:.0f} s; preset band {band}, "
-          f"vctl {vlock:.4f} V")
-    print(f"fit_kvco_ghz_per_v = {fit.kvco_at(params, band, temp) / 1e9:.3f}  # run fit_{label} (schematic)")
-    print(f"fit_icp_ua = {0.5 * (params['icp_up'] + params['icp_dn']) * 1e6:.2f}  # run fit_{label} (schematic)")
-    print(f"fit_mon_step_ps = {params['mon_step'] * 1e12:.2f}  # run fit_{label} (schematic)")
+    run = f"fit_{label}"
+    print(f"# run {run}: block benches at {label} (schematic), {time.time() - began:.0f} s; "
+          f"preset band {band}, vctl {vlock:.4f} V")
+    print(f"fit_kvco_ghz_per_v = {fit.kvco_at(params, band, temp) / 1e9:.3f}  # run {run}")
+    print(f"fit_icp_ua = {0.5 * (params['icp_up'] + params['icp_dn']) * 1e6:.2f}  # run {run}")
+    print(f"fit_mon_step_ps = {params['mon_step'] * 1e12:.2f}  # run {run}")
 
-    # transistor step run and the settling run side by side
-    step_folder, settle_folder = folder / "step", folder / "settle"
-    step_folder.mkdir(exist_ok=True)
-    settle_folder.mkdir(exist_ok=True)
-    step_stop = (args.step_cycles + 4) * PERIOD
-    settle_stop = (args.settle_cycles + 4) * PERIOD
-    with ThreadPoolExecutor(2) as pool:
-        step_job = pool.submit(run_loop, lambda delay, stop: transistor_deck(
-            args.corner, temp, band, presets, delay, stop, step_folder), step_folder, "step", step_stop)
-        settle_job = pool.submit(run_loop, lambda delay, stop: hybrid_deck(
-            args.corner, temp, band, presets, params, delay, stop, settle_folder), settle_folder, "settle", settle_stop)
-        step_waves, step_seconds, step_iterations = step_job.result()
-        settle_waves, settle_seconds, settle_iterations = settle_job.result()
+    # Open loop until the pump turns on. The logic's reset parks vctl for two cycles, so a first run
+    # measures the drag and a second starts far enough above the lock point to land on it, and
+    # gives the divided edge after which the reference is placed.
+    loop_folder = folder / "loop"
+    loop_folder.mkdir(exist_ok=True)
+    make = lambda delay, stop: transistor_deck(args.corner, temp, band, presets, delay, stop, loop_folder)
+    began = time.time()
+    for attempt in range(2):
+        spice.run(make(0.0, 4 * PERIOD), loop_folder, f"open{attempt}")
+        waves = read_waves(loop_folder / "loop.dat")
+        _, ref_edge, div_edge = first_comparison(waves)
+        vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
+        if attempt == 0:
+            kept = (vstart - bias["vpark"]) / (presets["vctl"] - bias["vpark"])
+            presets["vctl"] = bias["vpark"] + (vlock - bias["vpark"]) / kept
+    shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
+    open_seconds = time.time() - began
+    print(f"# run open_{label}: preset vctl {presets['vctl']:.4f} V reaches {vstart:.4f} V at the first comparison")
 
-    # settling run
-    ref, error = errors(settle_waves)
-    lock = np.interp(ref, settle_waves["time"], settle_waves["v(lock)"]) > 0.5 * vdd
+    # length of the closed run from the model's step response
+    vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
+    estimate = model_step(params, band, vstart, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
+    needed = cycles_to_hold(estimate, params["mon_step"])
+    cycles = args.cycles or min(MAX_CYCLES, max(STEP_CYCLES, (needed or MAX_CYCLES) + 16))
+    print(f"# run model_{label}: the model's step response asks for {needed} cycles; running {cycles}")
+
+    # closed loop on transistors
+    began = time.time()
+    log = spice.run(make(shift, (cycles + 3) * PERIOD), loop_folder, "closed")
+    seconds = time.time() - began
+    waves = read_waves(loop_folder / "loop.dat")
+    points = next((line.split("=")[1].strip() for line in log.splitlines() if "Transient timepoints" in line), "?")
+    run = f"loop_{label}"
+    print(f"# run {run}: whole loop on transistors, logic through d_cosim (schematic); "
+          f"open {open_seconds:.0f} s, closed {seconds:.0f} s, {points} time points")
+
+    ref, error = errors(waves)
+    vctl = np.interp(ref, waves["time"], waves["v(vctl)"])
+    lock = np.interp(ref, waves["time"], waves["v(lock)"]) > 0.5 * vdd
     final = float(np.mean(error[-16:]))
     settled_at = measure.settle_time(ref, error - final, SETTLE_BAND, LOCK_HOLD_CYCLES * PERIOD)
     held = held_cycles(lock)
-    codes = code(settle_waves, ref + 0.5 * PERIOD)
-    mean_code = float(np.mean(codes[-16:]))
-    run = f"settle_{label}: oscillator and dividers behavioural, other blocks transistors (schematic)"
-    print(f"# run {run}, {settle_seconds:.0f} s")
-    print(f"settle_step_ps = {error[0] * 1e12:.2f}  # run settle_{label}")
-    print(f"settle_lock_held_cycles = {held}  # run settle_{label}")
-    print(f"settle_us = {(settled_at - ref[0]) * 1e6 if settled_at is not None else -1:.4f}  # run settle_{label}")
-    print(f"phase_err_ps = {final * 1e12:.2f}  # run settle_{label}")
-    print(f"monitor_code = {mean_code:.2f}  # run settle_{label}")
-    raw = [int(np.interp(ref[-1] + 0.5 * PERIOD, settle_waves["time"], settle_waves[f"v(mon_q{bit})"]) > 0.5 * vdd)
-           for bit in range(8)]
-    lead = int(np.interp(ref[-1] + 0.5 * PERIOD, settle_waves["time"], settle_waves["v(mon_lead)"]) > 0.5 * vdd)
-    print(f"# run settle_{label}: last monitor samples q7..q0 {''.join(map(str, raw[::-1]))}, lead {lead}")
-    print(f"monitor_err_steps = {abs(mean_code - final / params['mon_step']):.2f}  # run settle_{label}")
-    settle_locked = settled_at is not None and held >= LOCK_HOLD_CYCLES
+    print(f"step_ps = {-error[0] * 1e12:.2f}  # run {run}, reference after the divided edge")
+    print(f"lock_held_cycles = {held}  # run {run}")
+    print(f"settle_us = {(settled_at - ref[0]) * 1e6 if settled_at is not None else -1:.4f}  # run {run}")
+    print(f"phase_err_ps = {final * 1e12:.2f}  # run {run}, divided minus reference, last 16 cycles")
 
-    # transistor step run
-    ref, error = errors(step_waves)
-    vctl = np.interp(ref, step_waves["time"], step_waves["v(vctl)"])
-    run = f"step_{label}: every block transistors (schematic)"
-    print(f"# run {run}, {step_seconds:.0f} s, {step_iterations:.0f} Newton iterations")
-    print(f"step_ps = {-error[0] * 1e12:.2f}  # run step_{label}, reference after the divided edge")
-    div = edges(step_waves, "v(div)")
+    # first cycles: one divided edge a cycle, and a correction against the error
+    div = edges(waves, "v(div)")
     per_cycle = np.diff(np.searchsorted(div, ref[:CHECK_CYCLES + 1]))
     count_ok = int(np.all(per_cycle == 1))
-    towards_zero = abs(error[CHECK_CYCLES]) < abs(error[0])
-    sign_ok = int(towards_zero and np.sign(vctl[CHECK_CYCLES] - vctl[0]) == np.sign(error[0]))
-    print(f"step_count_ok = {count_ok}  # run step_{label}, one divided edge a reference cycle over {CHECK_CYCLES}")
-    print(f"step_sign_ok = {sign_ok}  # run step_{label}, error falls and vctl moves against it")
-    window = ref[-1] - 16 * PERIOD, ref[-1]
-    current = measure.supply_current(step_waves, "vdd")
-    power = measure.average_power(step_waves["time"], current, vdd, *window)
-    print(f"power_mw = {power * 1e3:.3f}  # run step_{label}, last 16 cycles")
+    sign_ok = int(abs(error[CHECK_CYCLES]) < abs(error[0]) and np.sign(vctl[CHECK_CYCLES] - vctl[0]) == np.sign(error[0]))
+    print(f"count_ok = {count_ok}  # run {run}, one divided edge a reference cycle over the first {CHECK_CYCLES}")
+    print(f"sign_ok = {sign_ok}  # run {run}, the error falls and vctl moves against it")
+    locked = int(settled_at is not None and held >= LOCK_HOLD_CYCLES and count_ok and sign_ok)
+    print(f"locked = {locked}  # run {run}: settled, lock flag held {held} cycles")
 
-    # the model from the same start
-    model_folder = folder / "model"
-    model_folder.mkdir(exist_ok=True)
-    (model_folder / "params.json").write_text(json.dumps(params, default=float))
-    done = subprocess.run([sys.executable, str(spice.ROOT / "model/run.py"), "--corner", args.corner,
-                           "--params", str(model_folder / "params.json"), "--folder", str(model_folder),
-                           "--preset-band", str(band), "--vctl", f"{vctl[0]:.6f}",
-                           "--offset-ps", f"{-error[0] * 1e12:.3f}", "--cycles", str(len(ref) + 2)],
-                          capture_output=True, text=True)
-    (model_folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise spice.SimulationError(f"model run failed; see {model_folder}/run.log")
-    model = np.loadtxt(model_folder / "step_error.txt")
-    cycles = np.arange(len(ref))
-    model_error = np.interp(cycles, model[:, 0], model[:, 2] * 1e-12)
-    if len(cycles) < STEP_CYCLES:
-        raise spice.SimulationError(f"only {len(cycles)} cycles after the step")
-    difference = measure.step_error_pct(cycles, model_error, cycles, error, error[0], cycles)
-    print(f"step_err_pct = {difference:.2f}  # run step_{label} against the model from the same vctl and error")
-    np.savetxt(folder / "step_compare.txt", np.column_stack([cycles, error * 1e12, model_error * 1e12]),
-               fmt="%.4f", header="cycle transistor_ps model_ps (divided edge minus reference edge)")
+    # The remaining figures are measured from the same run; one that can't be taken is reported
+    # and left out, so its row fails as unmeasured.
+    def monitor():
+        codes = code(waves, ref + 0.5 * PERIOD)
+        mean_code = float(np.mean(codes[-16:]))
+        sample = ref[-1] + 0.5 * PERIOD
+        raw = [int(np.interp(sample, waves["time"], waves[f"v(mon_q{bit})"]) > 0.5 * vdd) for bit in range(8)]
+        lead = int(np.interp(sample, waves["time"], waves["v(mon_lead)"]) > 0.5 * vdd)
+        print(f"# run {run}: last monitor samples q7..q0 {''.join(map(str, raw[::-1]))}, lead {lead}, "
+              f"decoded {int(codes[-1]):+d}")
+        print(f"monitor_code = {mean_code:.2f}  # run {run}, last 16 cycles")
+        # a lagging divided edge means the reference leads, which the monitor reads as a positive code
+        print(f"monitor_err_steps = {abs(mean_code - final / params['mon_step']):.2f}  # run {run}")
 
-    locked = int(settle_locked and count_ok and sign_ok)
-    print(f"locked = {locked}  # runs settle_{label} (settled, lock flag held {held} cycles) and step_{label} "
-          f"(count and sign)")
+    def power():
+        current = measure.supply_current(waves, "vdd")
+        mean = measure.average_power(waves["time"], current, vdd, ref[-1] - 16 * PERIOD, ref[-1])
+        print(f"power_mw = {mean * 1e3:.3f}  # run {run}, last 16 cycles, lane loads included")
+
+    def agreement():
+        if len(ref) < STEP_CYCLES:
+            raise ValueError(f"only {len(ref)} cycles after the step, {STEP_CYCLES} needed")
+        model = model_step(params, band, vctl[0], -error[0], len(ref) + 2, folder / "model")
+        axis = np.arange(STEP_CYCLES)
+        difference = measure.step_error_pct(axis, model[:STEP_CYCLES], axis, error[:STEP_CYCLES], error[0], axis)
+        print(f"step_err_pct = {difference:.2f}  # run {run} against model_{label} from the same vctl and error, "
+              f"{STEP_CYCLES} cycles")
+        every = np.arange(len(ref))
+        np.savetxt(folder / "step_compare.txt",
+                   np.column_stack([every, error * 1e12, np.interp(every, np.arange(len(model)), model) * 1e12, lock]),
+                   fmt="%.4f", header="cycle transistor_ps model_ps lock (divided edge minus reference edge)")
+
+    for name, measurement in (("monitor", monitor), ("power", power), ("model agreement", agreement)):
+        try:
+            measurement()
+        except (ValueError, IndexError, spice.SimulationError) as failure:
+            print(f"# run {run}: {name} not measured ({failure})")
 
 
 if __name__ == "__main__":

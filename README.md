@@ -45,7 +45,35 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 
 ## Results
 
-RESULTS_TABLE
+Figures below come from the schematic (transistors, ideal R and C, 0.15 fF on every local net)
+unless marked model. Each names the run that made it. Rows of the specification that are not met
+yet, or not built yet, are listed in `signoff/pending` with their reasons.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| closed loop at tt, 250 MHz, divide-by-16 | LOOP_LOCKED | locks and holds | loop bench, run loop_tt25 (CI) |
+| static phase error after settling | LOOP_PHASE | | loop_tt25 |
+| monitor reading against the waveform | LOOP_MONITOR | 2 steps | loop_tt25 |
+| model against transistors, 100 ps step, 60 cycles | LOOP_AGREEMENT | 20 % | loop_tt25 and model_tt25 |
+| supply power, locked at 4 GHz, lane loads included | LOOP_POWER | 20 mW | loop_tt25 |
+| band 0 at VL / band 15 at VH, tt 25 C | 2.11 / 5.17 GHz | 3.0 / 4.5 GHz | osc bench, build/runs/osc/tt25 |
+| band 0 at VL / band 15 at VH, tt 125 C | 2.68 / 5.33 GHz | 3.0 / 4.5 GHz | signoff sim osc, tt temp=125 |
+| band 0 at VL / band 15 at VH, ss 125 C | 2.20 / 4.33 GHz (missed) | 3.0 / 4.5 GHz | signoff sim osc, ss temp=125 |
+| band overlap, least / largest step, tt 25 C | 61.0 % / 8.70 % | 20 % / 10 % | build/runs/osc/tt25 |
+| oscillator at -40 C (tt, ss) | band 0 does not start at the bottom of the fine range | | signoff sim osc, temp=-40 |
+| Kvco at the 4 GHz band, tt 25 C | 4.45 GHz/V | | build/runs/osc/tt25 |
+| monitor step, worst over corners and -40/125 C | 13.79 ps (ss 125 C) | 15 ps | signoff sim monitor, tt, ss, ff |
+| monitor reading error over -40 to 40 ps | 1.06 to 1.32 steps | 2 steps | signoff sim monitor, tt, ss, ff |
+| divider, highest input frequency, tt / ss 125 C | 22 / 17.25 GHz | 4.5 GHz | bench/blocks/divider.py at tt and ss |
+| pump current up / down at mid-range, tt | 13.7 / 14.75 uA | | bench/blocks/cp.py at tt |
+| PFD reset pulse, tt | 37.8 ps | 30 to 50 ps | bench/blocks/pfd.py at tt |
+| loop crossover, margin, -3 dB bandwidth at 250 MHz (model, design point) | 4.47 MHz, 58.7 deg, 7.34 MHz | | model/loop.py |
+| behavioural cold start at tt: band search 15 to 9, handover, lock flag (model) | handover 1.15 us, lock 1.82 us | 5 us | model/run.py, doc/plots/lock_model_tt.png |
+
+The transistor cold start (`make loop COLD=1`) has not been run: during search the band current
+settles through the slew capacitor with a time constant of about 400 ns, longer than the search
+allows (doc/notes/slew-bypass-settling.md), and a cold start on transistors would take several
+hours of simulation.
 
 ## Commands
 
@@ -70,4 +98,20 @@ failing item is listed in `signoff/pending` with its reason, and the design is n
 `signoff/gurnard.limits.toml` is an equal copy of the locked limits, and `signoff/gurnard.toml`
 includes it, names the leaf blocks and holds the benches.
 
-RUNTIME_TABLE
+## Run time
+
+ngspice runs one thread a run. We measured its cost per accepted time point before sizing the loop
+run (schematic, tt, trap, step at most 1.25 ps, 1/200 of the 4 GHz period):
+
+| deck | devices | seconds a time point | time points a ns | run |
+|---|---|---|---|---|
+| ring, eight output buffers and their lane loads | about 170 | 0.0023 | 1000 | osc helper run, build/runs/osc/tt25 |
+| whole loop deck with the logic through d_cosim | about 560 | 0.0079 | 800 | build/runs/smoke/step, 14 ns |
+
+A settling run of the whole loop (about 140 reference cycles, 560 ns) costs about an hour at this
+rate, which is over the 30 minutes a corner that the specification allows. The fallback, a settling
+run with a behavioural oscillator and dividers beside the transistor blocks, stalled in ngspice
+(doc/notes/hybrid-settling-run.md), so the loop bench runs the whole transistor loop and sizes its
+length from the fitted model's step response, capped at 170 cycles.
+
+RUNTIME_BENCHES
