@@ -26,6 +26,7 @@ PERIOD = 1 / FREF
 STEP_AFTER_DIV = 100e-12
 STEP_CYCLES = 60           # compared with the model
 MAX_CYCLES = 170           # longest closed-loop run, about 70 minutes at tt
+FALLBACK_CYCLES = 150      # where the model never holds the lock window
 LOCK_CODE = 3              # the lock detector's window, in monitor steps
 LOCK_HOLD_CYCLES = 64
 CHECK_CYCLES = 10          # count and sign of the correction, on transistors
@@ -219,7 +220,17 @@ def preset(params, rows, vpark, vdd, temp, folder):
     voltages, frequencies = np.array(sorted(table[band])).T
     if not frequencies[0] <= target <= frequencies[-1]:
         raise spice.SimulationError(f"band {band} does not reach {target / 1e9:.2f} GHz")
-    return band, float(np.interp(target, frequencies, voltages))
+    return band, float(np.interp(target, frequencies, voltages)), rows
+
+
+def band_line(params, rows, band):
+    """f0 and kvco moved so that the model's band in use is the measured band's straight line over
+    the window; the ladder fit alone is a few per cent off at any one band."""
+    points = np.array([(vctl, frequency) for number, vctl, frequency in rows
+                       if number == band and params["vl"] - 1e-9 <= vctl <= params["vh"] + 1e-9])
+    slope, at_vl = np.polyfit(points[:, 0] - params["vl"], points[:, 1], 1) / (
+        1 + params["tc"] * (params["temp"] - params["tnom"]))
+    return {"f0": at_vl / params["ratio"] ** band, "kvco": slope / params["kratio"] ** band}
 
 
 # runs
@@ -319,7 +330,8 @@ def main():
     began = time.time()
     params, rows = fit_blocks(args.corner, temp, vdd, folder / "fit")
     bias = bias_point(args.corner, temp, 0, folder / "fit")
-    band, vlock = preset(params, rows, bias["vpark"], vdd, temp, folder / "fit" / "osc")
+    band, vlock, rows = preset(params, rows, bias["vpark"], vdd, temp, folder / "fit" / "osc")
+    params.update(band_line(params, rows, band))
     bias = bias_point(args.corner, temp, band, folder / "fit")
     presets = {"vctl": vlock, "nb": bias["nb"]}
     run = f"fit_{label}"
@@ -352,7 +364,7 @@ def main():
     vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
     estimate = model_step(params, band, vstart, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
     needed = cycles_to_hold(estimate, params["mon_step"])
-    cycles = args.cycles or min(MAX_CYCLES, max(STEP_CYCLES, (needed or MAX_CYCLES) + 16))
+    cycles = args.cycles or min(MAX_CYCLES, max(STEP_CYCLES, needed + 32) if needed else FALLBACK_CYCLES)
     print(f"# run model_{label}: the model's step response asks for {needed} cycles; running {cycles}")
 
     # closed loop on transistors
