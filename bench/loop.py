@@ -26,7 +26,7 @@ PERIOD = 1 / FREF
 STEP_AFTER_DIV = 100e-12
 STEP_CYCLES = 60           # compared with the model
 MAX_CYCLES = 170           # longest closed-loop run, about 70 minutes at tt
-FALLBACK_CYCLES = 150      # where the model never holds the lock window
+FALLBACK_CYCLES = 160      # where the model never holds the lock window
 LOCK_CODE = 3              # the lock detector's window, in monitor steps
 LOCK_HOLD_CYCLES = 64
 CHECK_CYCLES = 10          # count and sign of the correction, on transistors
@@ -41,7 +41,7 @@ LOGIC_INPUTS = ["clk_ref", "rst_n", "div4", "wc_hi", "wc_lo"] + [f"mon_q{bit}" f
 LOGIC_OUTPUTS = [f"band{bit}" for bit in range(4)] + ["search", "cp_en", "lock", "lol", "oor"] + [
     f"state{bit}" for bit in range(3)] + [f"code{bit}" for bit in range(5)]
 DRIVEN = ["band0", "band1", "band2", "band3", "search", "cp_en"]
-SAVED = ["v(xana.ref_in)", "v(div)", "v(div4)", "v(vctl)", "v(lock)", "v(cp_en)", "v(search)"] + [
+SAVED = ["v(xana.ref_in)", "v(xana.nb_slew)", "v(div)", "v(div4)", "v(vctl)", "v(lock)", "v(cp_en)", "v(search)"] + [
     f"v(code{bit})" for bit in range(5)] + [f"v(mon_q{bit})" for bit in range(8)] + ["v(mon_lead)", "i(vdd)"]
 
 
@@ -356,9 +356,13 @@ def main():
         if attempt == 0:
             kept = (vstart - bias["vpark"]) / (presets["vctl"] - bias["vpark"])
             presets["vctl"] = bias["vpark"] + (vlock - bias["vpark"]) / kept
+            # the reset's band 15 pulls the band current up through the bypass as well
+            drift = float(np.interp(div_edge, waves["time"], waves["v(xana.nb_slew)"])) - bias["nb"]
+            presets["nb"] = bias["nb"] - drift
     shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
     open_seconds = time.time() - began
-    print(f"# run open_{label}: preset vctl {presets['vctl']:.4f} V reaches {vstart:.4f} V at the first comparison")
+    print(f"# run open_{label}: preset vctl {presets['vctl']:.4f} V reaches {vstart:.4f} V at the first comparison, "
+          f"nb_slew preset {presets['nb']:.4f} V for {bias['nb']:.4f} V")
 
     # length of the closed run from the model's step response
     vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
