@@ -68,7 +68,9 @@ which piece of work will build it.
      - row unmeasurable
      - The loop bench first runs the deck open-loop to find the divided edges, then places the
        reference 100 ps after one; the model starts from the same vctl and error.
-     - The loop bench (bench/loop.py), row model_agreement.
+     - The loop bench (bench/loop.py) runs the deck open-loop twice before it closes the loop, row
+       model_agreement. The model's step response at tt still settles to a static error that the
+       transistors do not show, so the row is open.
    * - R8
      - Stage and buffer sigmas of 0.7 and 0.5 ps put the worst of 30 seeds over 4 ps in 16 to 52 %
        of draws.
@@ -90,7 +92,9 @@ which piece of work will build it.
      - CI time
      - Measure ngspice's cost per time point on the ring and on the whole deck first, and size the
        loop run from it.
-     - The run-time table in the README, from measured runs.
+     - The run-time table in the README, from measured runs. The whole transistor loop costs about
+       23 s a reference cycle at tt, so a settling run is about an hour a corner. The fallback with a
+       behavioural oscillator stalled in ngspice, and the bench runs the whole deck instead.
    * - A1
      - At a 187.5 MHz reference, search starts with div4 near 1.4 GHz (1.8 GHz with spread) while
        the div4 counter was timed for 1.15 GHz only. A counter that misses every second edge reads

@@ -114,4 +114,15 @@ run with a behavioural oscillator and dividers beside the transistor blocks, sta
 (doc/notes/hybrid-settling-run.md), so the loop bench runs the whole transistor loop and sizes its
 length from the fitted model's step response, capped at 170 cycles.
 
-RUNTIME_BENCHES
+Measured wall time of each bench (8 cores shared, one ngspice thread a run):
+
+| bench | corner | wall time | run |
+|---|---|---|---|
+| osc, 16 bands, two jobs | tt 125 C | about 3.5 minutes (396 s of simulation) | signoff sim osc, tt |
+| osc, 16 bands, two jobs | ss 125 C | about 3 minutes (326 s of simulation) | signoff sim osc, ss |
+| monitor, one deck of 41 skews | each corner and temperature | about 1 minute | signoff sim monitor |
+| loop: block fit (osc bands, pump, PFD, comparator, monitor) | tt | 71 to 126 s | build/runs/smoke3 |
+| loop: two open-loop runs of 16 ns | tt | 200 s | build/runs/smoke3 |
+| loop: closed loop, 11 reference cycles | tt | 253 s, 35,343 time points | build/runs/smoke3 |
+| loop: whole bench, LOOP_CYCLES cycles | tt | LOOP_WALL | CI run on commit 092d8e7 |
+| `.ci/run` on a clean clone | all | CI_WALL | CI run on commit 092d8e7 |
