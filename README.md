@@ -75,6 +75,23 @@ settles through the slew capacitor with a time constant of about 400 ns, longer 
 allows (doc/notes/slew-bypass-settling.md), and a cold start on transistors would take several
 hours of simulation.
 
+## Loop bench
+
+The loop bench (`bench/loop.py`, `make loop`) first measures the blocks at its corner: six bands of
+the oscillator and the two bands next to the target, the pump currents, the PFD's reset pulse, the
+window comparator's trip points and the monitor's step. The model is fitted to these, and the band
+that search would pick at 250 MHz (the highest whose frequency at the park voltage is at or below
+4 GHz) is preset with its lock voltage. Two short open-loop runs of the whole transistor deck then
+find the divided edges and the deck's own frequency, and the closed loop is run with the reference
+placed 100 ps after the divided edge that the detector sees first. The logic runs through d_cosim
+with the manual band set, so it skips search and turns the pump on at the first reference edge.
+The run lasts until the lock flag has held for 64 cycles (170 cycles at most), and the first 60
+cycles are compared with the model started from the same vctl and error.
+
+Note that rst_n is not pulsed in this bench. The logic starts with its registers cleared and its
+reset synchroniser holds it in reset for two cycles, during which vctl is parked. The bench measures
+that drag in the first open-loop run and presets vctl and the band current to land on the lock point.
+
 ## Commands
 
 | command | what it does |
