@@ -348,25 +348,26 @@ def main():
     loop_folder.mkdir(exist_ok=True)
     make = lambda delay, stop: transistor_deck(args.corner, temp, band, presets, delay, stop, loop_folder)
     began = time.time()
-    for attempt in range(2):
+    for attempt in range(3):
         spice.run(make(0.0, 4 * PERIOD), loop_folder, f"open{attempt}")
         waves = read_waves(loop_folder / "loop.dat")
         enabled, ref_edge, div_edge = first_comparison(waves)
         vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
         if attempt == 0:
+            # the reset parks vctl and, through the bypass, pulls the band current toward band 15
+            kept = (vstart - bias["vpark"]) / (presets["vctl"] - bias["vpark"])
+            drift = float(np.interp(div_edge, waves["time"], waves["v(xana.nb_slew)"])) - bias["nb"]
+            presets["nb"] = bias["nb"] - drift
+        elif attempt == 1:
             # The whole deck runs a little off the oscillator bench at the same vctl, so the lock
             # point is moved by the frequency of the last divided period before the pump turns on.
             div = edges(waves, "v(div)")
             before = div[div < enabled][-2:]
             measured = DIVIDE / (before[1] - before[0])
             vmid = float(np.interp(before.mean(), waves["time"], waves["v(vctl)"]))
-            gain = params["kvco"] * params["kratio"] ** band
-            vlock = vmid - (measured - DIVIDE * FREF) / gain
-            kept = (vstart - bias["vpark"]) / (presets["vctl"] - bias["vpark"])
+            vlock = vmid - (measured - DIVIDE * FREF) / (params["kvco"] * params["kratio"] ** band)
+        if attempt < 2:
             presets["vctl"] = bias["vpark"] + (vlock - bias["vpark"]) / kept
-            # the reset's band 15 pulls the band current up through the bypass as well
-            drift = float(np.interp(div_edge, waves["time"], waves["v(xana.nb_slew)"])) - bias["nb"]
-            presets["nb"] = bias["nb"] - drift
     shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
     open_seconds = time.time() - began
     print(f"# run open_{label}: lock point {vlock:.4f} V on the whole deck; preset vctl {presets['vctl']:.4f} V "
