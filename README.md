@@ -51,11 +51,10 @@ yet, or not built yet, are listed in `signoff/pending` with their reasons.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| closed loop at tt, 250 MHz, divide-by-16 | LOOP_LOCKED | locks and holds | loop bench, run loop_tt25 (CI) |
-| static phase error after settling | LOOP_PHASE | | loop_tt25 |
-| monitor reading against the waveform | LOOP_MONITOR | 2 steps | loop_tt25 |
-| model against transistors, 100 ps step, 60 cycles | LOOP_AGREEMENT | 20 % | loop_tt25 and model_tt25 |
-| supply power, locked at 4 GHz, lane loads included | LOOP_POWER | 20 mW | loop_tt25 |
+| closed loop at tt, 250 MHz, divide-by-16, lock flag held | not shown yet (pending) | locks and holds | loop bench; no closed run of full length has finished |
+| first closed-loop cycles at tt, before the lock-point correction | error -118, -140, -159, -175, -187, -197, -204 ps with vctl falling from 0.3743 to 0.3698 V | | build/runs/smoke3, 7 cycles (the deck ran 0.5 % fast) |
+| whole deck's lock point at tt, band 9 | 0.3736 V, against 0.3755 V on the oscillator bench | | build/runs/smoke4, open-loop runs |
+| static phase error, monitor reading, model agreement, locked power | not measured yet (pending) | 2 steps, 20 %, 20 mW | loop bench |
 | band 0 at VL / band 15 at VH, tt 25 C | 2.11 / 5.17 GHz | 3.0 / 4.5 GHz | osc bench, build/runs/osc/tt25 |
 | band 0 at VL / band 15 at VH, tt 125 C | 2.68 / 5.33 GHz | 3.0 / 4.5 GHz | signoff sim osc, tt temp=125 |
 | band 0 at VL / band 15 at VH, ss 125 C | 2.20 / 4.33 GHz (missed) | 3.0 / 4.5 GHz | signoff sim osc, ss temp=125 |
@@ -85,8 +84,8 @@ that search would pick at 250 MHz (the highest whose frequency at the park volta
 find the divided edges and the deck's own frequency, and the closed loop is run with the reference
 placed 100 ps after the divided edge that the detector sees first. The logic runs through d_cosim
 with the manual band set, so it skips search and turns the pump on at the first reference edge.
-The run lasts until the lock flag has held for 64 cycles (170 cycles at most), and the first 60
-cycles are compared with the model started from the same vctl and error.
+The run is long enough for the lock flag to rise and hold for 64 cycles (170 cycles at most), and
+the first 60 cycles are compared with the model started from the same vctl and error.
 
 Note that rst_n is not pulsed in this bench. The logic starts with its registers cleared and its
 reset synchroniser holds it in reset for two cycles, during which vctl is parked. The bench measures
@@ -128,8 +127,9 @@ run (schematic, tt, trap, step at most 1.25 ps, 1/200 of the 4 GHz period):
 A settling run of the whole loop (about 140 reference cycles, 560 ns) costs about an hour at this
 rate, which is over the 30 minutes a corner that the specification allows. The fallback, a settling
 run with a behavioural oscillator and dividers beside the transistor blocks, stalled in ngspice
-(doc/notes/hybrid-settling-run.md), so the loop bench runs the whole transistor loop and sizes its
-length from the fitted model's step response, capped at 170 cycles.
+(doc/notes/hybrid-settling-run.md), so the loop bench runs the whole transistor loop. Its length comes from the fitted
+model's step response where the model holds the lock window, and is 170 cycles otherwise (at tt today,
+since the fitted model settles to a static error).
 
 Measured wall time of each bench (8 cores shared, one ngspice thread a run):
 
@@ -141,5 +141,10 @@ Measured wall time of each bench (8 cores shared, one ngspice thread a run):
 | loop: block fit (osc bands, pump, PFD, comparator, monitor) | tt | 71 to 126 s | build/runs/smoke3 |
 | loop: two open-loop runs of 16 ns | tt | 200 s | build/runs/smoke3 |
 | loop: closed loop, 11 reference cycles | tt | 253 s, 35,343 time points | build/runs/smoke3 |
-| loop: whole bench, LOOP_CYCLES cycles | tt | LOOP_WALL | CI run on commit 092d8e7 |
-| `.ci/run` on a clean clone | all | CI_WALL | CI run on commit 092d8e7 |
+| loop: three open-loop runs of 16 ns | tt | 107 s for one alone; 871 s for one whose Newton solve took 12 iterations a point | build/runs/smoke4 |
+| loop: whole bench, up to 170 closed cycles | tt | estimated 55 to 70 minutes; not finished yet | |
+| `.ci/run` on a clean clone | all | not finished: two runs were stopped inside the loop bench after the set-up, the tests and the signoff lock check had passed | clean clones of commits eb7f3b3 and 0f2ca46 |
+
+Note that ngspice's cost per time point varies by up to eight times between runs of the same deck
+with slightly different initial conditions (open-loop runs of build/runs/smoke4), so the loop
+bench's limit of 90 minutes may be reached.
