@@ -121,7 +121,7 @@ run (schematic, tt, trap, step at most 1.25 ps, 1/200 of the 4 GHz period):
 
 | deck | devices | seconds a time point | time points a ns | run |
 |---|---|---|---|---|
-| ring, eight output buffers and their lane loads | about 170 | 0.0023 | 1000 | osc helper run, build/runs/osc/tt25 |
+| ring, eight output buffers and their lane loads | about 170 | 0.0023 | 1000 | oscillator bench, build/runs/osc/tt25 |
 | whole loop deck with the logic through d_cosim | about 560 | 0.0079 | 800 | build/runs/smoke/step, 14 ns |
 
 A settling run of the whole loop (about 140 reference cycles, 560 ns) costs about an hour at this
