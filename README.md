@@ -54,6 +54,8 @@ yet, or not built yet, are listed in `signoff/pending` with their reasons.
 | closed loop at tt, 250 MHz, divide-by-16, lock flag held | not shown yet (pending) | locks and holds | loop bench; no closed run of full length has finished |
 | first closed-loop cycles at tt, before the lock-point correction | error -118, -140, -159, -175, -187, -197, -204 ps with vctl falling from 0.3743 to 0.3698 V | | build/runs/smoke3, 7 cycles (the deck ran 0.5 % fast) |
 | whole deck's lock point at tt, band 9 | 0.3736 V, against 0.3755 V on the oscillator bench | | build/runs/smoke4, open-loop runs |
+| closed loop at tt after the lock-point correction, 95 ps step | error -95, -97, -94, -88, -81, -73, -66, -63 ps over 12 cycles; one divided edge a cycle; vctl falls, then turns | | build/runs/smoke4, 13 cycles |
+| monitor code during that step | 0 for the synchroniser's three cycles, then -8 (full scale, 81 ps) and -7 | | build/runs/smoke4 |
 | static phase error, monitor reading, model agreement, locked power | not measured yet (pending) | 2 steps, 20 %, 20 mW | loop bench |
 | band 0 at VL / band 15 at VH, tt 25 C | 2.11 / 5.17 GHz | 3.0 / 4.5 GHz | osc bench, build/runs/osc/tt25 |
 | band 0 at VL / band 15 at VH, tt 125 C | 2.68 / 5.33 GHz | 3.0 / 4.5 GHz | signoff sim osc, tt temp=125 |
@@ -141,8 +143,9 @@ Measured wall time of each bench (8 cores shared, one ngspice thread a run):
 | loop: block fit (osc bands, pump, PFD, comparator, monitor) | tt | 71 to 126 s | build/runs/smoke3 |
 | loop: two open-loop runs of 16 ns | tt | 200 s | build/runs/smoke3 |
 | loop: closed loop, 11 reference cycles | tt | 253 s, 35,343 time points | build/runs/smoke3 |
-| loop: three open-loop runs of 16 ns | tt | 107 s for one alone; 871 s for one whose Newton solve took 12 iterations a point | build/runs/smoke4 |
-| loop: whole bench, up to 170 closed cycles | tt | estimated 55 to 70 minutes; not finished yet | |
+| loop: three open-loop runs of 16 ns | tt | 1142 s in all; 107 s for the first, 871 s for one whose Newton solve took 12 iterations a point | build/runs/smoke4 |
+| loop: closed run of 16 cycles | tt | 655 s, 54,621 time points (41 s a cycle) | build/runs/smoke4 |
+| loop: whole bench, up to 170 closed cycles | tt | about 2 hours at 41 s a cycle, over the bench's 90 minute limit; not run | |
 | `.ci/run` on a clean clone | all | not finished: two runs were stopped inside the loop bench after the set-up, the tests and the signoff lock check had passed | clean clones of commits eb7f3b3 and 0f2ca46 |
 
 Note that ngspice's cost per time point varies by up to eight times between runs of the same deck
