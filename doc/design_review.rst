@@ -92,8 +92,8 @@ which piece of work will build it.
      - CI time
      - Measure ngspice's cost per time point on the ring and on the whole deck first, and size the
        loop run from it.
-     - The run-time table in the README, from measured runs. The whole transistor loop costs about
-       23 s a reference cycle at tt, so a settling run is about an hour a corner. The fallback with a
+     - The run-time table in the README, from measured runs. The whole transistor loop costs 18 to
+       41 s a reference cycle at tt, so a settling run is one to two hours a corner. The fallback with a
        behavioural oscillator stalled in ngspice, and the bench runs the whole deck instead.
    * - A1
      - At a 187.5 MHz reference, search starts with div4 near 1.4 GHz (1.8 GHz with spread) while

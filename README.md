@@ -126,8 +126,8 @@ run (schematic, tt, trap, step at most 1.25 ps, 1/200 of the 4 GHz period):
 | ring, eight output buffers and their lane loads | about 170 | 0.0023 | 1000 | oscillator bench, build/runs/osc/tt25 |
 | whole loop deck with the logic through d_cosim | about 560 | 0.0079 | 800 | build/runs/smoke/step, 14 ns |
 
-A settling run of the whole loop (about 140 reference cycles, 560 ns) costs about an hour at this
-rate, which is over the 30 minutes a corner that the specification allows. The fallback, a settling
+A settling run of the whole loop (about 160 reference cycles, 640 ns) costs one to two hours at the
+measured 18 to 41 s a reference cycle, over the 30 minutes a corner that the specification allows. The fallback, a settling
 run with a behavioural oscillator and dividers beside the transistor blocks, stalled in ngspice
 (doc/notes/hybrid-settling-run.md), so the loop bench runs the whole transistor loop. Its length comes from the fitted
 model's step response where the model holds the lock window, and is 170 cycles otherwise (at tt today,
