@@ -145,9 +145,9 @@ Measured wall time of each bench (8 cores shared, one ngspice thread a run):
 | loop: closed loop, 11 reference cycles | tt | 253 s, 35,343 time points | build/runs/smoke3 |
 | loop: three open-loop runs of 16 ns | tt | 1142 s in all; 107 s for the first, 871 s for one whose Newton solve took 12 iterations a point | build/runs/smoke4 |
 | loop: closed run of 16 cycles | tt | 655 s, 54,621 time points (41 s a cycle) | build/runs/smoke4 |
-| loop: whole bench, up to 170 closed cycles | tt | about 2 hours at 41 s a cycle, over the bench's 90 minute limit; not run | |
+| loop: whole bench, up to 170 closed cycles | tt | about 2 hours at 41 s a cycle, over the bench's 60 minute limit; not run | |
 | `.ci/run` on a clean clone | all | not finished: two runs were stopped inside the loop bench after the set-up, the tests and the signoff lock check had passed | clean clones of commits eb7f3b3 and 0f2ca46 |
 
 Note that ngspice's cost per time point varies by up to eight times between runs of the same deck
 with slightly different initial conditions (open-loop runs of build/runs/smoke4), so the loop
-bench's limit of 90 minutes may be reached.
+bench's limit of 60 minutes may be reached. At tt the full run does not fit in it today, so CI stops the bench there and the tt loop rows stay open.
