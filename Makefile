@@ -3,8 +3,12 @@
 CORNER ?= tt
 TEMP ?= 25
 COLD ?= 0
-PYTHON ?= python3
 RUN := build/runs/$(CORNER)$(TEMP)
+
+# the project's own Python packages, in a venv of its own
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
@@ -14,7 +18,12 @@ RTL := $(wildcard rtl/*.sv)
 
 all: build
 
-build: $(OSDI) $(COSIM)
+build: $(VENV)/.installed $(OSDI) $(COSIM)
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 $(OSDI): model/vco.va
 	@mkdir -p $(dir $@)
@@ -32,7 +41,7 @@ loop: build
 model: build
 	$(PYTHON) model/run.py --corner $(CORNER) --temp $(TEMP)
 
-osc:
+osc: $(VENV)/.installed
 	$(PYTHON) bench/osc.py --corner $(CORNER) --temp $(TEMP)
 
 budget wires2x regs:
