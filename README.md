@@ -104,9 +104,11 @@ that drag in the first open-loop run and presets vctl and the band current to la
 
 `make budget`, `make wires2x` and `make regs` are not built yet and say so.
 
-Both main commands do their own set-up on a fresh machine of this kind once `.ci/run` has installed
-the Python packages of `requirements.txt` (NumPy, SciPy, Matplotlib and pytest, pinned). ngspice 45,
-OpenVAF, Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT` come with the machine.
+Both main commands do their own set-up on a fresh machine of this kind. The Makefile makes a venv
+under `build/venv` with the pinned packages of `requirements.txt` (NumPy, SciPy, Matplotlib and
+pytest), compiles the oscillator model with OpenVAF and the logic with Verilator. ngspice 45,
+OpenVAF, Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT` come with the machine,
+and `.ci/run` adds Debian's make.
 
 ## Sign-off
 
