@@ -341,9 +341,9 @@ def main():
     print(f"fit_icp_ua = {0.5 * (params['icp_up'] + params['icp_dn']) * 1e6:.2f}  # run {run}")
     print(f"fit_mon_step_ps = {params['mon_step'] * 1e12:.2f}  # run {run}")
 
-    # Open loop until the pump turns on. The logic's reset parks vctl for two cycles, so a first run
-    # measures the drag and a second starts far enough above the lock point to land on it, and
-    # gives the divided edge after which the reference is placed.
+    # Open loop until the pump turns on, three times. The logic's reset parks vctl for two cycles and
+    # pulls the band current up, so the first run measures both, the second the deck's own frequency
+    # and so its lock point, and the third gives the divided edge after which the reference is placed.
     loop_folder = folder / "loop"
     loop_folder.mkdir(exist_ok=True)
     make = lambda delay, stop: transistor_deck(args.corner, temp, band, presets, delay, stop, loop_folder)
@@ -375,7 +375,6 @@ def main():
           f"nb_slew preset {presets['nb']:.4f} V for {bias['nb']:.4f} V")
 
     # length of the closed run from the model's step response
-    vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
     estimate = model_step(params, band, vstart, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
     needed = cycles_to_hold(estimate, params["mon_step"])
     cycles = args.cycles or min(MAX_CYCLES, max(STEP_CYCLES, needed + 32) if needed else FALLBACK_CYCLES)
