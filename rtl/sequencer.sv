@@ -1,7 +1,8 @@
 // Start-up sequencer and owner of the band code. From reset it parks vctl and runs the band
-// search from band 15 (or forces the manual band and skips search), then turns the pump on and
-// waits up to 1024 reference cycles for lock. In lock it applies drift moves, refusing any past
-// either end, and on a time-out or loss of lock it sets the sticky lol and restarts if allowed.
+// search from band 15, then turns the pump on and waits up to 1024 reference cycles for lock.
+// With manual_band_en the outputs carry the manual band and search stays low from reset, and the
+// sequencer goes from reset straight to acquire. In lock it applies drift moves, refusing any
+// past either end, and on a time-out or loss of lock it sets the sticky lol and restarts if allowed.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -42,6 +43,8 @@ module sequencer (
   logic [2:0] state_next;
   logic [9:0] acquire_timer;
   logic       timed_out;
+  logic [3:0] auto_band;
+  logic       auto_search;
 
   assign timed_out = (acquire_timer == 10'(ACQUIRE_CYCLES - 1)) && !lock_good;
 
@@ -64,15 +67,15 @@ module sequencer (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= RESET;
-      search <= 1'b1;
-      cp_en  <= 1'b0;
-      lock   <= 1'b0;
+      state       <= RESET;
+      auto_search <= 1'b1;
+      cp_en       <= 1'b0;
+      lock        <= 1'b0;
     end else begin
-      state  <= state_next;
-      search <= (state_next == RESET) || (state_next == SEARCH);
-      cp_en  <= (state_next == ACQUIRE) || (state_next == LOCKED);
-      lock   <= (state_next == LOCKED);
+      state       <= state_next;
+      auto_search <= (state_next == RESET) || (state_next == SEARCH);
+      cp_en       <= (state_next == ACQUIRE) || (state_next == LOCKED);
+      lock        <= (state_next == LOCKED);
     end
   end
 
@@ -86,16 +89,21 @@ module sequencer (
   assign drift_enable = (state == LOCKED) && track_en && !manual_band_en;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                    band <= 4'd15;
-    else if (manual_band_en)                       band <= manual_band;
-    else if (state == RESET)                       band <= 4'd15;
-    else if (state == SEARCH && search_down && band != 4'd0)
-                                                   band <= band - 1'b1;
-    else if (drift_enable && drift_up && band != 4'd15)
-                                                   band <= band + 1'b1;
-    else if (drift_enable && drift_down && band != 4'd0)
-                                                   band <= band - 1'b1;
+    if (!rst_n)                                    auto_band <= 4'd15;
+    else if (manual_band_en)                       auto_band <= manual_band;
+    else if (state == RESET)                       auto_band <= 4'd15;
+    else if (state == SEARCH && search_down && auto_band != 4'd0)
+                                                   auto_band <= auto_band - 1'b1;
+    else if (drift_enable && drift_up && auto_band != 4'd15)
+                                                   auto_band <= auto_band + 1'b1;
+    else if (drift_enable && drift_down && auto_band != 4'd0)
+                                                   auto_band <= auto_band - 1'b1;
   end
+
+  // Manual mode bypasses the flops, because their reset values (band 15, search high) would drag
+  // the preset slew node and vctl for as long as reset is held.
+  assign band   = manual_band_en ? manual_band : auto_band;
+  assign search = auto_search && !manual_band_en;
 
   // loss of lock, sticky
   always_ff @(posedge clk or negedge rst_n) begin

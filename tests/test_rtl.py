@@ -14,8 +14,8 @@ import spice
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 TESTBENCH = ROOT / "tests/rtl/tb_gurnard_ctrl.sv"
 
-CASES = ["search_down", "bottom_band", "fast_count", "manual_band", "lock", "timeout", "auto_restart",
-         "oor_high", "drift", "slip", "full_scale"]
+CASES = ["search_down", "bottom_band", "fast_count", "manual_band", "manual_reset", "lock", "timeout",
+         "auto_restart", "oor_high", "drift", "slip", "full_scale"]
 
 
 def tool(name):

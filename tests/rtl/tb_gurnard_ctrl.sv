@@ -84,8 +84,8 @@ module tb_gurnard_ctrl;
 
   task automatic release_reset();
     wait_cycles(3);
-    check(band == 4'd15 && search && !cp_en && !lock && !lol && !oor && state == RESET,
-          "outputs at reset");
+    check(band == (manual_band_en ? manual_band : 4'd15) && search == !manual_band_en && !cp_en
+          && !lock && !lol && !oor && state == RESET, "outputs at reset");
     rst_n = 1'b1;
   endtask
 
@@ -160,6 +160,53 @@ module tb_gurnard_ctrl;
     end
     check(!searched, "manual band went through search");
     check(state == ACQUIRE && band == 4'd6 && cp_en, "manual band 6 not in acquire");
+  endtask
+
+  // The band and search are checked in every cycle, in and after reset and through a restart.
+  task automatic case_manual_reset();
+    int acquired_at = -1, released_at, restarted_at;
+    manual_band_en = 1'b1;
+    manual_band    = 4'd5;
+    #1;
+    check(band === 4'd5 && search === 1'b0, "manual band not on the outputs before the first edge");
+
+    repeat (3) begin
+      @(posedge clk_ref);
+      #1;
+      check(band === 4'd5 && search === 1'b0, $sformatf("band %0d, search %b in reset", band, search));
+      check(cp_en === 1'b0 && state === RESET, "cp_en high or state not reset while rst_n is low");
+    end
+
+    rst_n = 1'b1;
+    released_at = cycle;
+    repeat (40) begin
+      @(posedge clk_ref);
+      #1;
+      check(band === 4'd5 && search === 1'b0,
+            $sformatf("band %0d, search %b after release", band, search));
+      check(cp_en === (state == ACQUIRE || state == LOCKED),
+            $sformatf("cp_en %b in state %0d", cp_en, state));
+      if (acquired_at < 0 && state == ACQUIRE) acquired_at = cycle;
+    end
+    check(acquired_at - released_at == 3,
+          $sformatf("acquire %0d cycles after release, expected 3", acquired_at - released_at));
+
+    restart = 1'b1;
+    wait_cycles(1);
+    restart = 1'b0;
+    restarted_at = cycle;
+    check(state == RESET && !cp_en, "restart did not return to reset");
+    acquired_at = -1;
+    repeat (10) begin
+      check(band === 4'd5 && search === 1'b0,
+            $sformatf("band %0d, search %b after restart", band, search));
+      check(cp_en === (state == ACQUIRE || state == LOCKED),
+            $sformatf("cp_en %b in state %0d", cp_en, state));
+      if (acquired_at < 0 && state == ACQUIRE) acquired_at = cycle;
+      wait_cycles(1);
+    end
+    check(acquired_at - restarted_at == 1,
+          $sformatf("acquire %0d cycles after restart, expected 1", acquired_at - restarted_at));
   endtask
 
   task automatic case_lock();
@@ -280,6 +327,7 @@ module tb_gurnard_ctrl;
     else if (name == "bottom_band")  case_bottom_band();
     else if (name == "fast_count")   case_fast_count();
     else if (name == "manual_band")  case_manual_band();
+    else if (name == "manual_reset") case_manual_reset();
     else if (name == "lock")         case_lock();
     else if (name == "timeout")      case_timeout();
     else if (name == "auto_restart") case_auto_restart();

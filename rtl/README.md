@@ -20,8 +20,9 @@ From reset, band 15 is selected and `search` is high, so vctl is parked and the 
 search waits 8 cycles for the band to settle and then counts div4 edges over 32 cycles. On
 frequency div4 runs at four times the reference, so the count is 128. A count above 128 means the
 ring is too fast, and the band goes down by one and the search repeats. A count of 128 or less, or
-band 0, ends the search. With `manual_band_en` set the band follows `manual_band` and the sequencer
-goes from reset straight to acquire.
+band 0, ends the search. With `manual_band_en` set the band outputs carry `manual_band` and `search`
+stays low from reset on, even while `rst_n` is held, so a preset slew node and vctl are left alone.
+The sequencer then goes from reset straight to acquire.
 
 In acquire `search` is low and `cp_en` is high. Lock is declared once the phase code has stayed
 within 3 steps of zero for 64 cycles and the last 32-cycle count was 127 to 129. If that has not
