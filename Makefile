@@ -39,7 +39,7 @@ loop: build
 
 # behavioural loop, cold start
 model: build
-	$(PYTHON) model/run.py --corner $(CORNER) --temp $(TEMP)
+	$(PYTHON) model/run.py --corner $(CORNER)
 
 osc: $(VENV)/.installed
 	$(PYTHON) bench/osc.py --corner $(CORNER) --temp $(TEMP)

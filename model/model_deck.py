@@ -58,6 +58,24 @@ def monitor(params):
     return lines
 
 
+def detector(params):
+    """The tristate detector on d_ref and d_div, giving d_up and d_dn, held in reset while d_en is low.
+
+    With coincident edges both pulses last exactly reset_delay, as the detector bench measures it."""
+    # The or gate and the flops' reset (reset_delay plus fall_delay) add three digital delays after
+    # the and gate, so the and gate takes the rest of the reset time.
+    gate_delay = params["reset_delay"] - 3 * DIGITAL_DELAY
+    if gate_delay < DIGITAL_DELAY:
+        raise ValueError(f"reset delay {params['reset_delay']:g} s is shorter than the detector's own gates")
+    return ["* detector",
+            "Aup d_one d_ref d_zero d_reset d_up d_upb flop",
+            "Adn d_one d_div d_zero d_reset d_dn d_dnb flop",
+            "Aboth [d_up d_dn] d_both reset_gate",
+            "Adisable d_en d_disable inverter",
+            "Areset [d_both d_disable] d_reset or_gate",
+            f".model reset_gate d_and(rise_delay={fmt(gate_delay)} fall_delay={fmt(DIGITAL_DELAY)})"]
+
+
 def digital_models(vdd, hysteresis=5e-3):
     delay = fmt(DIGITAL_DELAY)
     return ["* digital models",
@@ -68,7 +86,9 @@ def digital_models(vdd, hysteresis=5e-3):
             f".model to_digital adc_bridge(in_low={fmt(vdd / 2)} in_high={fmt(vdd / 2)} rise_delay={delay} fall_delay={delay})",
             f".model window adc_bridge(in_low={fmt(-hysteresis)} in_high={fmt(hysteresis)} rise_delay={delay} fall_delay={delay})",
             f".model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={delay} t_fall={delay})",
-            f".model flop d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay})",
+            # d_dff adds rise_delay or fall_delay, 1 ns unless set, to its clock, set and reset delays.
+            f".model flop d_dff(clk_delay={delay} set_delay={delay} reset_delay={delay} rise_delay={delay} "
+            f"fall_delay={delay})",
             f".model and_gate d_and(rise_delay={delay} fall_delay={delay})",
             f".model or_gate d_or(rise_delay={delay} fall_delay={delay})",
             f".model inverter d_inverter(rise_delay={delay} fall_delay={delay})",
@@ -120,13 +140,7 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
               f".model divide_by_4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={delay} fall_delay={delay})",
               ""]
 
-    lines += ["* detector",
-              "Aup d_one d_ref d_zero d_reset d_up d_upb flop",
-              "Adn d_one d_div d_zero d_reset d_dn d_dnb flop",
-              "Aboth [d_up d_dn] d_both reset_gate",
-              "Adisable d_en d_disable inverter",
-              "Areset [d_both d_disable] d_reset or_gate",
-              f".model reset_gate d_and(rise_delay={fmt(params['reset_delay'])} fall_delay={delay})", ""]
+    lines += detector(params) + [""]
 
     lines += ["* pump, park and filter",
               "Apump [d_up d_dn d_search] [up dn search] to_analog",

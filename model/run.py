@@ -181,8 +181,18 @@ def preset_step(args, params, folder):
     reference_times, errors = phase_errors(waves, params, timing["tref0"], timing["tstep"])
     errors = errors[:args.cycles + 1]
 
-    # The divided edge must land exactly where it was put before the loop moves it. The error is
-    # read in reference cycles, so a step taken at a frequency off 16 x fref is scaled by the ratio.
+    # The pump starts on the first of the two edges, so with the divided edge first the phase at
+    # the reference edge has already moved. The first row is the step as placed instead, carried
+    # to the reference edge from the last two points before either edge.
+    times = waves["time"]
+    first_edge = timing["tref0"] - max(0.0, args.offset_ps * 1e-12)
+    before = np.searchsorted(times, first_edge - 5e-12) - 1
+    slope = (waves["perr"][before] - waves["perr"][before - 1]) / (times[before] - times[before - 1])
+    placed = waves["perr"][before] + slope * (timing["tref0"] - times[before])
+    errors[0] = -((placed + 0.5) % 1.0 - 0.5) * tref
+
+    # The divided edge must land exactly where it was put. The error is read in reference cycles,
+    # so a step taken at a frequency off 16 x fref is scaled by the ratio.
     expected = -args.offset_ps * 1e-12 * timing["freq"] / (params["n"] * params["fref"])
     if abs(errors[0] - expected) > 0.05e-12:
         raise spice.SimulationError(f"first error {errors[0] * 1e12:.3f} ps, expected {expected * 1e12:.3f} ps")

@@ -1,4 +1,5 @@
 """Checks of the behavioural loop: oscillator, monitor, fits and the loop equations."""
+import json
 import math
 import sys
 from pathlib import Path
@@ -239,3 +240,74 @@ def test_read_waves_rejects_empty_file(tmp_path):
     path.write_text("time vctl\n")
     with pytest.raises(Exception):
         model_run.read_waves(path)
+
+
+# detector and pump mismatch
+
+def detector_widths(params, skew, name, cycles=4):
+    """Mean up and dn widths with the divided edge `skew` after the reference edge."""
+    vdd, period, start = params["vdd"], 4e-9, 1e-9
+    lines = [f"detector widths {name}", f"Vsup vdd 0 {vdd}",
+             f"Vref ref 0 pulse(0 {vdd} {start} 1p 1p 2n {period})",
+             f"Vdiv div 0 pulse(0 {vdd} {start + skew} 1p 1p 2n {period})",
+             "Ain [ref div] [d_ref d_div] to_digital",
+             "Aen d_one d_en buffer"]
+    lines += model_deck.detector(params)
+    lines += ["Aout [d_up d_dn] [up dn] to_analog"]
+    lines += model_deck.digital_models(vdd)
+    stop = start + cycles * period
+    lines += [f".tran 0.1p {stop} 0 0.1p", ".control", "run",
+              f"meas tran up_time integ v(up) from=0.5n to={stop}",
+              f"meas tran dn_time integ v(dn) from=0.5n to={stop}",
+              'echo "up_width = $&up_time"', 'echo "dn_width = $&dn_time"', ".endc"]
+    found = spice.values(spice.run("\n".join(lines), FOLDER, name))
+    return found["up_width"] / cycles, found["dn_width"] / cycles
+
+
+def test_detector_pulses_last_the_reset_delay(params):
+    up, dn = detector_widths(params, 0.0, "detector_aligned")
+    assert up == pytest.approx(params["reset_delay"], abs=0.3e-12)
+    assert dn == pytest.approx(params["reset_delay"], abs=0.3e-12)
+    up, dn = detector_widths(params, 20e-12, "detector_skewed")
+    assert up - dn == pytest.approx(20e-12, abs=0.3e-12)
+    assert dn == pytest.approx(params["reset_delay"], abs=0.3e-12)
+
+
+MISMATCH_RESET = 100e-12
+MISMATCH_CYCLES = 100
+
+
+def settled_from_lock(params, folder, **changes):
+    """Mean phase error over the last 16 of MISMATCH_CYCLES, from band 9 in lock at 4 GHz."""
+    # The bridge on the oscillator moves the divided edge by up to one time step (3.4 ps at the
+    # default 50 points a period). We run at 200 points and a 100 ps reset time, so the 7 ps under
+    # test stands well clear of that.
+    changed = dict(changes, reset_delay=MISMATCH_RESET, steps_per_period=200)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "params.json").write_text(json.dumps(changed))
+    vctl = params["vl"] + (4e9 - params["f0"] * params["ratio"] ** 9) / params["kvco"]
+    sys.argv = ["run.py", "--params", str(folder / "params.json"), "--preset-band", "9", "--vctl", f"{vctl:.9f}",
+                "--offset-ps", "0", "--cycles", str(MISMATCH_CYCLES), "--folder", str(folder)]
+    assert model_run.main() == 0
+    return np.mean(np.loadtxt(folder / "step_error.txt")[-16:, 2]) * 1e-12
+
+
+@pytest.fixture(scope="module")
+def matched_error(params):
+    return settled_from_lock(params, FOLDER / "pump_matched", icp_up=14e-6, icp_dn=14e-6)
+
+
+@pytest.mark.parametrize("larger", ["up", "dn"])
+def test_pump_mismatch_static_error(params, matched_error, larger):
+    """Both pulses last at least the reset time, so in lock the weaker side's pulse grows until
+    the charges balance, Iup t_up = Idn t_dn. With the error taken as divided edge minus reference
+    edge, a stronger dn needs the reference to lead and gives a positive error, and a stronger up
+    a negative one, both of reset time times the mismatch."""
+    currents = {"icp_up": 14e-6, "icp_dn": 14e-6}
+    currents[f"icp_{larger}"] *= 1.07
+    expected = MISMATCH_RESET * 0.07 * (1 if larger == "dn" else -1)
+
+    # With matched currents the model settles a few ps negative, from the divider's digital delays.
+    error = settled_from_lock(params, FOLDER / f"pump_{larger}_larger", **currents) - matched_error
+    assert np.sign(error) == np.sign(expected)
+    assert error == pytest.approx(expected, rel=0.2)
