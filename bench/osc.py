@@ -44,7 +44,7 @@ def deck(band, vdd, temp):
     stop = START + SEGMENT * (len(levels) - 1)
     bits = "".join(f"vb{k} b{k} 0 {vdd if band >> k & 1 else 0}\n" for k in range(4))
     loads = "".join(f"Xbuf{k} p{k} lane{k} vbuf 0 outbuf\nCroute{k} lane{k} 0 20f\n"
-                    f"Xlane{k} 0 vlane lane{k} lane_out{k} INVx4_ASAP7_75t_L\n" for k in range(8))
+                    f"Xlane{k} lane{k} vlane 0 lane_out{k} INVx4_ASAP7_75t_L\n" for k in range(8))
     return f"""* oscillator tuning, band {band}
 {spice.header(temp=temp)}{cells()}{spice.parents("ring")}{{kit}}
 vring vring 0 {vdd}

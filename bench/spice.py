@@ -7,8 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_NETLIST = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.sp"
-PARENTS = ("ring", "divider", "monitor", "gurnard_analog")
+KIT_NETLIST = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.cdl"
+PARENTS = ("ring", "divider", "monitor", "loop_core", "gurnard_analog")
 
 
 class SimulationError(RuntimeError):
@@ -67,25 +67,22 @@ def parents(*names):
 
 
 def kit_cells(names, folder):
-    """Kit cells copied out of the kit's netlist, with transistor names moved from M to N for OSDI."""
+    """Kit cells from the kit's schematic netlist, with transistor names moved from M to N for OSDI.
+
+    The schematic netlist has the ports in the order A VDD VSS Y; the extracted one beside it has
+    eight times the nodes and doubles a deck's equations, so pre-layout decks never use it."""
     text = KIT_NETLIST.read_text()
-    wanted, found, queue = set(), [], list(names)
-    while queue:
-        name = queue.pop()
-        if name in wanted:
-            continue
-        wanted.add(name)
+    found = []
+    for name in dict.fromkeys(names):
         match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.S | re.M | re.I)
         if not match:
             raise SimulationError(f"kit cell {name} not in {KIT_NETLIST}")
-        body = match[0]
-        found.append(body)
-        queue += re.findall(r"^x\S+ .*?(PM_\S+)\s*$", body.replace("\n+", ""), re.M)
+        found.append(match[0])
     cells = "\n".join(found)
     cells = re.sub(r"^M(\S+)", r"N\1", cells, flags=re.M)
-    cells = re.sub(r"\$\S+", "", cells)
     cells = re.sub(r"(?i)\s+W=\S+", "", cells)
-    path = Path(folder) / "kit_cells.sp"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    path = Path(folder).resolve() / "kit_cells.sp"
     path.write_text(cells + "\n")
     return f'.include "{path}"\n'
 
