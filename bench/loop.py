@@ -24,14 +24,15 @@ FREF = 250e6
 DIVIDE = 16
 PERIOD = 1 / FREF
 STEP_AFTER_DIV = 100e-12
-STEP_CYCLES = 60           # compared with the model
-MAX_CYCLES = 170           # longest closed-loop run, about 70 minutes at tt
-FALLBACK_CYCLES = 170      # where the model never holds the lock window
+STEP_CYCLES = 60           # transistor run after the step, compared with the model
+MAX_CYCLES = 240           # longest settling run
+FALLBACK_CYCLES = 200      # settling run where the model never holds the lock window
 LOCK_CODE = 3              # the lock detector's window, in monitor steps
 LOCK_HOLD_CYCLES = 64
 CHECK_CYCLES = 10          # count and sign of the correction, on transistors
 SETTLE_BAND = 5e-12        # settled: within this of the final error for 64 cycles
-TRANSISTOR_STEP = 1.25e-12  # 1/200 of the period at 4 GHz
+STEP = 2.5e-12             # 1/100 of the period at 4 GHz
+RETRY_STEP = 2e-12
 COSIM = spice.ROOT / "build/cosim/gurnard_cosim.so"
 KIT = ["BUFx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 FIT_BANDS = (0, 3, 6, 9, 12, 15)
@@ -40,9 +41,19 @@ LOGIC_INPUTS = ["clk_ref", "rst_n", "div4", "wc_hi", "wc_lo"] + [f"mon_q{bit}" f
     "mon_lead", "enable", "auto_restart", "track_en", "manual_band_en"] + [f"manual_band{bit}" for bit in range(4)]
 LOGIC_OUTPUTS = [f"band{bit}" for bit in range(4)] + ["search", "cp_en", "lock", "lol", "oor"] + [
     f"state{bit}" for bit in range(3)] + [f"code{bit}" for bit in range(5)]
-DRIVEN = ["band0", "band1", "band2", "band3", "search", "cp_en"]
-SAVED = ["v(xana.ref_in)", "v(xana.nb_slew)", "v(div)", "v(div4)", "v(vctl)", "v(lock)", "v(cp_en)", "v(search)"] + [
-    f"v(code{bit})" for bit in range(5)] + [f"v(mon_q{bit})" for bit in range(8)] + ["v(mon_lead)", "i(vdd)"]
+PORTS = ["ref", "band0", "band1", "band2", "band3", "search", "cp_en", "div", "wc_hi", "wc_lo"] + [
+    f"mon_q{n}" for n in range(8)] + ["mon_lead", "vctl"]
+
+# the two closed decks: the whole loop on transistors, and the settling deck with the oscillator
+# and divider behavioural
+CORE = {"transistor": "xana.xcore.", "settling": "xcore."}
+
+
+def saved(kind):
+    core = CORE[kind]
+    return [f"v({core}ref_in)", f"v({core}nb_slew)", "v(div)", "v(div4)", "v(vctl)", "v(lock)", "v(cp_en)",
+            "v(search)"] + [f"v(code{bit})" for bit in range(5)] + [f"v(mon_q{bit})" for bit in range(8)] + [
+            "v(mon_lead)", "i(vdd)"]
 
 
 # deck pieces
@@ -50,8 +61,9 @@ SAVED = ["v(xana.ref_in)", "v(xana.nb_slew)", "v(div)", "v(div4)", "v(vctl)", "v
 def logic_lines(band):
     """d_cosim with its bridges; the bench drives the control inputs as the register block would.
 
-    rst_n is not pulsed: the logic starts with its registers cleared, so it never parks vctl, and
-    enters acquire with the manual band on the first reference edge."""
+    rst_n is not pulsed. In manual mode the logic drives the manual band with search low from the
+    first instant, so the preset slew node and vctl are left alone, and the pump turns on once the
+    reset synchroniser has let go."""
     controls = {
         "rst_n": "dc {vdd}",
         "enable": "dc {vdd}",
@@ -70,11 +82,11 @@ def logic_lines(band):
     lines.append(f"Alogic [{' '.join('d_' + name for name in reversed(LOGIC_INPUTS))}] "
                  f"[{' '.join('d_' + name for name in reversed(LOGIC_OUTPUTS))}] logic")
     lines.append(f"Adac [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] "
-                 f"[{' '.join(name + '_logic' if name in DRIVEN else name for name in LOGIC_OUTPUTS)}] from_logic")
+                 f"[{' '.join(name + '_logic' for name in LOGIC_OUTPUTS)}] from_logic")
 
-    # The bridge's ramp corners stall ngspice at the kit buffers' inputs, so each driven output
-    # reaches its buffer through a 50 ps RC, as a logic output cell and its wire would.
-    for name in DRIVEN:
+    # The bridge's ramp corners stall ngspice, at the kit buffers' inputs and on a bare node alike,
+    # so every output leaves through a 50 ps RC, as a logic output cell and its wire would.
+    for name in LOGIC_OUTPUTS:
         lines += [f"Rout_{name} {name}_logic {name} 10k", f"Cout_{name} {name} 0 5f"]
     lines.append(".model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)")
     lines.append(f'.model logic d_cosim(simulation="{COSIM}" delay=10p)')
@@ -88,8 +100,10 @@ def reference_lines(ref_delay):
             "Rref ref_source ref 50"]
 
 
-def control_lines(step, stop, outputs, options="method=trap"):
-    return [f".options {options}",
+def control_lines(stop, outputs, step):
+    # Trap with a little damping (xmu) and a looser vntol: without them the kit's devices stop the
+    # run with "Timestep too small" at sharp edges.
+    return [".options method=trap xmu=0.45 vntol=1e-5",
             f".tran {step:.4e} {stop:.5e} 0 {step:.4e}",
             ".control",
             "set wr_singlescale",
@@ -102,29 +116,64 @@ def control_lines(step, stop, outputs, options="method=trap"):
             ".endc"]
 
 
-def transistor_deck(corner, temp, band, presets, ref_delay, stop, folder):
-    """The whole loop on transistors, with the logic through d_cosim."""
-    lines = [f"gurnard-rx closed loop on transistors, band {band}",
-             spice.header(corner, temp), spice.netlist(), spice.parents("ring", "divider", "monitor", "gurnard_analog"),
+def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP):
+    """One closed deck, with the logic through d_cosim.
+
+    kind "transistor" is the whole analog top. kind "settling" keeps the detector, pump, filter,
+    bias, band current, comparator and monitor on transistors, and replaces the ring and divider by
+    a d_osc at a quarter of the ring's frequency (presets["table"], vctl against Hz) and a d_fdiv."""
+    core = CORE[kind]
+    lines = [f"gurnard-rx closed loop, {kind} deck, band {band}",
+             spice.header(corner, temp), spice.netlist(),
+             spice.parents("ring", "divider", "monitor", "loop_core", "gurnard_analog"),
              spice.kit_cells(KIT, folder), "Vdd vdd 0 {vdd}"]
     lines += reference_lines(ref_delay)
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in PORTS + ["div4"]]
 
-    ports = ["ref", "band0", "band1", "band2", "band3", "search", "cp_en"] + [f"ph{n}" for n in range(8)] + [
-        "div", "div4", "wc_hi", "wc_lo"] + [f"mon_q{n}" for n in range(8)] + ["mon_lead", "vctl", "vdd", "0"]
-    lines.append(f"Xana {' '.join(ports)} gurnard_analog")
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ports[:-2]]
-
-    # lane inputs on the phases
-    for n in range(8):
-        lines.append(f"Croute{n} ph{n} 0 20f")
-        lines.append(f"Xlane{n} 0 vdd ph{n} lane{n} INVx4_ASAP7_75t_L")
+    if kind == "transistor":
+        ports = PORTS[:7] + [f"ph{n}" for n in range(8)] + ["div", "div4"] + PORTS[8:] + ["vdd", "0"]
+        lines.append(f"Xana {' '.join(ports)} gurnard_analog")
+        # lane inputs on the phases
+        for n in range(8):
+            lines += [f"Cw_ph{n} ph{n} 0 {{cwire}}", f"Croute{n} ph{n} 0 20f",
+                      f"Xlane{n} ph{n} vdd 0 lane{n} INVx4_ASAP7_75t_L"]
+        start = f"v(xana.p0)=0 v(xana.p4)={{vdd}}"
+    else:
+        lines.append(f"Xcore {' '.join(PORTS)} nb vdd 0 loop_core")
+        lines.append("Cw_nb nb 0 {cwire}")
+        control, frequency = np.array(sorted(presets["table"])).T
+        lines += ["* oscillator and divider, behavioural",
+                  "Aosc vctl d_quarter quarter",
+                  "Adivide d_quarter d_sixteenth divide_by_4",
+                  "Adivided [d_quarter d_sixteenth] [div4 div] divided",
+                  f".model quarter d_osc(cntl_array=[{' '.join(f'{v:.6f}' for v in control)}] "
+                  f"freq_array=[{' '.join(f'{f / 4:.6e}' for f in frequency)}] duty_cycle=0.5 init_phase=0 "
+                  "rise_delay=1p fall_delay=1p)",
+                  ".model divide_by_4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1p fall_delay=1p)",
+                  ".model divided dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)"]
+        start = ""
 
     lines += logic_lines(band)
-    lines.append(f".ic v(vctl)={presets['vctl']:.5f} v(xana.xfilter.n1)={presets['vctl']:.5f} "
-                 f"v(xana.nb_slew)={presets['nb']:.5f} v(xana.p0)=0 v(xana.p4)={{vdd}}")
-    # The transistor deck needs a looser vntol, without which it crawls at a fraction of a picosecond.
-    lines += control_lines(TRANSISTOR_STEP, stop, SAVED, "method=trap vntol=1e-5")
+    lines.append(f".ic v(vctl)={presets['vctl']:.5f} v({core}xfilter.n1)={presets['vctl']:.5f} "
+                 f"v({core}nb_slew)={presets['nb']:.5f} {start}")
+    lines += control_lines(stop, saved(kind), step)
     return "\n".join(lines) + "\n.end\n"
+
+
+def simulate(make, folder, name):
+    """Run a closed or open-loop deck. A run that stops with "Timestep too small" is run once more
+    at a smaller step, because such a stop follows the exact placement of the time points around
+    one event and moves with it; the first stop is kept in retries.txt in the run folder."""
+    try:
+        return spice.run(make(STEP), folder, name)
+    except spice.SimulationError as failure:
+        if "Timestep too small" not in str(failure):
+            raise
+        with open(Path(folder) / "retries.txt", "a") as record:
+            record.write(f"{name}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
+        print(f"# run {name} in {folder}: stopped in ngspice at a {STEP * 1e12:g} ps step, run again at "
+              f"{RETRY_STEP * 1e12:g} ps (retries.txt)")
+        return spice.run(make(RETRY_STEP), folder, name)
 
 
 # block fit
@@ -223,6 +272,17 @@ def preset(params, rows, vpark, vdd, temp, folder):
     return band, float(np.interp(target, frequencies, voltages)), rows
 
 
+def band_table(rows, band):
+    """Control voltages and frequencies of one band, in order."""
+    voltages, frequencies = np.array(sorted((vctl, frequency) for number, vctl, frequency in rows
+                                            if number == band)).T
+    return voltages, frequencies
+
+
+def timepoints(log):
+    return next((line.split("=")[1].strip() for line in log.splitlines() if "Transient timepoints" in line), "?")
+
+
 def band_line(params, rows, band):
     """f0 and kvco moved so that the model's band in use is the measured band's straight line over
     the window; the ladder fit alone is a few per cent off at any one band."""
@@ -240,9 +300,10 @@ VDD = None
 
 def read_waves(path):
     waves = measure.read_wrdata(path)
-    waves["ref_pfd"] = waves.pop("v(xana.ref_in)", None)
-    if waves["ref_pfd"] is None:
-        waves["ref_pfd"] = waves.pop("v(ref_in)")
+    names = [name for name in waves if name.endswith("ref_in)")]
+    if len(names) != 1:
+        raise ValueError(f"{path}: no detector reference among the saved vectors")
+    waves["ref_pfd"] = waves.pop(names[0])
     return waves
 
 
@@ -271,15 +332,6 @@ def code(waves, times):
     bits = [np.interp(times, waves["time"], waves[f"v(code{bit})"]) > 0.5 * VDD for bit in range(5)]
     value = sum(bit.astype(int) << index for index, bit in enumerate(bits))
     return np.where(value >= 16, value - 32, value)
-
-
-def held_cycles(flags):
-    count = 0
-    for flag in flags[::-1]:
-        if not flag:
-            break
-        count += 1
-    return count
 
 
 def model_step(params, band, vctl, step, cycles, folder):
@@ -341,76 +393,94 @@ def main():
     print(f"fit_icp_ua = {0.5 * (params['icp_up'] + params['icp_dn']) * 1e6:.2f}  # run {run}")
     print(f"fit_mon_step_ps = {params['mon_step'] * 1e12:.2f}  # run {run}")
 
-    # Open loop until the pump turns on, three times. The logic's reset parks vctl for two cycles and
-    # pulls the band current up, so the first run measures both, the second the deck's own frequency
-    # and so its lock point, and the third gives the divided edge after which the reference is placed.
+    # One open-loop run of the whole deck until the pump turns on. The deck runs a little off the
+    # oscillator bench at the same vctl, so its lock point is moved by the frequency of the last
+    # divided periods, and the divided edges of the closed run are scaled from this run's.
     loop_folder = folder / "loop"
-    loop_folder.mkdir(exist_ok=True)
-    make = lambda delay, stop: transistor_deck(args.corner, temp, band, presets, delay, stop, loop_folder)
     began = time.time()
-    for attempt in range(3):
-        spice.run(make(0.0, 4 * PERIOD), loop_folder, f"open{attempt}")
-        waves = read_waves(loop_folder / "loop.dat")
-        enabled, ref_edge, div_edge = first_comparison(waves)
-        vstart = float(np.interp(div_edge, waves["time"], waves["v(vctl)"]))
-        if attempt == 0:
-            # the reset parks vctl and, through the bypass, pulls the band current toward band 15
-            kept = (vstart - bias["vpark"]) / (presets["vctl"] - bias["vpark"])
-            drift = float(np.interp(div_edge, waves["time"], waves["v(xana.nb_slew)"])) - bias["nb"]
-            presets["nb"] = bias["nb"] - drift
-        elif attempt == 1:
-            # The whole deck runs a little off the oscillator bench at the same vctl, so the lock
-            # point is moved by the frequency of the last divided period before the pump turns on.
-            div = edges(waves, "v(div)")
-            before = div[div < enabled][-2:]
-            measured = DIVIDE / (before[1] - before[0])
-            vmid = float(np.interp(before.mean(), waves["time"], waves["v(vctl)"]))
-            vlock = vmid - (measured - DIVIDE * FREF) / (params["kvco"] * params["kratio"] ** band)
-        if attempt < 2:
-            presets["vctl"] = bias["vpark"] + (vlock - bias["vpark"]) / kept
-    shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
-    open_seconds = time.time() - began
-    print(f"# run open_{label}: lock point {vlock:.4f} V on the whole deck; preset vctl {presets['vctl']:.4f} V "
-          f"reaches {vstart:.4f} V at the first comparison, "
-          f"nb_slew preset {presets['nb']:.4f} V for {bias['nb']:.4f} V")
-
-    # length of the closed run from the model's step response
-    estimate = model_step(params, band, vstart, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
-    needed = cycles_to_hold(estimate, params["mon_step"])
-    cycles = args.cycles or min(MAX_CYCLES, max(STEP_CYCLES, needed + 32) if needed else FALLBACK_CYCLES)
-    print(f"# run model_{label}: the model's step response asks for {needed} cycles; running {cycles}")
-
-    # closed loop on transistors
-    began = time.time()
-    log = spice.run(make(shift, (cycles + 3) * PERIOD), loop_folder, "closed")
-    seconds = time.time() - began
+    simulate(lambda step: deck("transistor", args.corner, temp, band, presets, 0.0, 4 * PERIOD, loop_folder, step),
+             loop_folder, "open")
     waves = read_waves(loop_folder / "loop.dat")
-    points = next((line.split("=")[1].strip() for line in log.splitlines() if "Transient timepoints" in line), "?")
-    run = f"loop_{label}"
-    print(f"# run {run}: whole loop on transistors, logic through d_cosim (schematic); "
-          f"open {open_seconds:.0f} s, closed {seconds:.0f} s, {points} time points")
+    enabled, ref_edge, div_edge = first_comparison(waves)
+    div = edges(waves, "v(div)")
+    before = div[div < enabled][-3:]
+    if len(before) < 2:
+        raise spice.SimulationError("fewer than two divided edges before the pump turned on")
+    measured = DIVIDE * (len(before) - 1) / (before[-1] - before[0])
+    gain = fit.kvco_at(params, band, temp)
+    offset = measured - float(np.interp(presets["vctl"], *band_table(rows, band)))
+    vlock = presets["vctl"] - (measured - DIVIDE * FREF) / gain
+    div_edge *= measured / (DIVIDE * FREF)
+    shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
+    print(f"# run open_{label}: whole deck {measured / 1e9:.4f} GHz at {presets['vctl']:.4f} V, "
+          f"{offset / 1e6:+.1f} MHz from the oscillator bench; lock point {vlock:.4f} V; "
+          f"{time.time() - began:.0f} s")
+    presets["vctl"] = vlock
 
+    # the model and the settling deck's oscillator take the whole deck's offset
+    params["f0"] += offset / params["ratio"] ** band
+    voltages, frequencies = band_table(rows, band)
+    settling = dict(presets, table=list(zip(voltages, frequencies + offset)))
+
+    estimate = model_step(params, band, vlock, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
+    needed = cycles_to_hold(estimate, params["mon_step"])
+    cycles = args.cycles or min(MAX_CYCLES, needed + 32 if needed else FALLBACK_CYCLES)
+    print(f"# run model_{label}: the model's step response asks for {needed} cycles; settling run of {cycles}")
+
+    # transistor step run and settling run side by side
+    def transistor():
+        began = time.time()
+        log = simulate(lambda step: deck("transistor", args.corner, temp, band, presets, shift,
+                                         (STEP_CYCLES + 6) * PERIOD, loop_folder, step), loop_folder, "step")
+        return read_waves(loop_folder / "loop.dat"), log, time.time() - began
+
+    def behavioural():
+        began = time.time()
+        settle_folder = folder / "settle"
+        simulate(lambda step: deck("settling", args.corner, temp, band, settling, 0.0, 4 * PERIOD, settle_folder,
+                                   step), settle_folder, "open")
+        _, reference, divided = first_comparison(read_waves(settle_folder / "loop.dat"))
+        delay = (divided + STEP_AFTER_DIV - reference) % PERIOD
+        log = simulate(lambda step: deck("settling", args.corner, temp, band, settling, delay,
+                                         (cycles + 3) * PERIOD, settle_folder, step), settle_folder, "closed")
+        return read_waves(settle_folder / "loop.dat"), log, time.time() - began
+
+    with ThreadPoolExecutor(2) as pool:
+        step_job, settle_job = pool.submit(transistor), pool.submit(behavioural)
+        step_waves, step_log, step_seconds = step_job.result()
+        waves, settle_log, settle_seconds = settle_job.result()
+
+    # transistors: one divided edge a cycle, and a correction against the error
+    step_run = f"step_{label}"
+    print(f"# run {step_run}: whole loop on transistors, logic through d_cosim (schematic), "
+          f"{STEP_CYCLES + 6} cycles, {step_seconds:.0f} s, {timepoints(step_log)} time points")
+    step_ref, step_error = errors(step_waves)
+    step_vctl = np.interp(step_ref, step_waves["time"], step_waves["v(vctl)"])
+    count_ok, sign_ok, moved = measure.correction(step_ref, edges(step_waves, "v(div)"), step_error, step_vctl,
+                                                  presets["vctl"], CHECK_CYCLES)
+    count_ok, sign_ok = int(count_ok), int(sign_ok)
+    print(f"step_ps = {-step_error[0] * 1e12:.2f}  # run {step_run}, reference after the divided edge")
+    print(f"count_ok = {count_ok}  # run {step_run}, one divided edge a reference cycle over the first {CHECK_CYCLES}")
+    print(f"step_vctl_mv = {moved * 1e3:.2f}  # run {step_run}, mean over the first {CHECK_CYCLES} cycles against the preset")
+    print(f"sign_ok = {sign_ok}  # run {step_run}, the error falls and vctl moves against it")
+
+    # settling run
+    run = f"settle_{label}"
+    print(f"# run {run}: oscillator and divider behavioural (d_osc fitted to the oscillator bench and the "
+          f"whole deck), every other block on transistors (schematic), logic through d_cosim; "
+          f"{cycles + 3} cycles, {settle_seconds:.0f} s, {timepoints(settle_log)} time points")
     ref, error = errors(waves)
-    vctl = np.interp(ref, waves["time"], waves["v(vctl)"])
     lock = np.interp(ref, waves["time"], waves["v(lock)"]) > 0.5 * vdd
     final = float(np.mean(error[-16:]))
     settled_at = measure.settle_time(ref, error - final, SETTLE_BAND, LOCK_HOLD_CYCLES * PERIOD)
-    held = held_cycles(lock)
-    print(f"step_ps = {-error[0] * 1e12:.2f}  # run {run}, reference after the divided edge")
+    held = measure.held(lock)
+    print(f"settle_step_ps = {-error[0] * 1e12:.2f}  # run {run}, reference after the divided edge")
     print(f"lock_held_cycles = {held}  # run {run}")
     print(f"settle_us = {(settled_at - ref[0]) * 1e6 if settled_at is not None else -1:.4f}  # run {run}")
     print(f"phase_err_ps = {final * 1e12:.2f}  # run {run}, divided minus reference, last 16 cycles")
-
-    # first cycles: one divided edge a cycle, and a correction against the error
-    div = edges(waves, "v(div)")
-    check = min(CHECK_CYCLES, len(error) - 1)
-    per_cycle = np.diff(np.searchsorted(div, ref[:check + 1]))
-    count_ok = int(np.all(per_cycle == 1))
-    sign_ok = int(abs(error[check]) < abs(error[0]) and np.sign(vctl[check] - vctl[0]) == np.sign(error[0]))
-    print(f"count_ok = {count_ok}  # run {run}, one divided edge a reference cycle over the first {CHECK_CYCLES}")
-    print(f"sign_ok = {sign_ok}  # run {run}, the error falls and vctl moves against it")
-    locked = int(settled_at is not None and held >= LOCK_HOLD_CYCLES)
-    print(f"locked = {locked}  # run {run}: settled, lock flag held {held} cycles")
+    locked = int(settled_at is not None and held >= LOCK_HOLD_CYCLES and count_ok and sign_ok)
+    print(f"locked = {locked}  # runs {run} (settled, lock flag held {held} cycles) and {step_run} "
+          f"(count {count_ok}, sign {sign_ok})")
 
     # The remaining figures are measured from the same run; one that can't be taken is reported
     # and left out, so its row fails as unmeasured.
@@ -427,29 +497,31 @@ def main():
         print(f"monitor_err_steps = {abs(mean_code - final / params['mon_step']):.2f}  # run {run}")
 
     def power():
-        current = measure.supply_current(waves, "vdd")
-        mean = measure.average_power(waves["time"], current, vdd, ref[-1] - 16 * PERIOD, ref[-1])
-        print(f"power_mw = {mean * 1e3:.3f}  # run {run}, last 16 cycles, lane loads included")
+        current = measure.supply_current(step_waves, "vdd")
+        mean = measure.average_power(step_waves["time"], current, vdd, step_ref[-1] - 16 * PERIOD, step_ref[-1])
+        print(f"power_mw = {mean * 1e3:.3f}  # run {step_run}, last 16 cycles, lane loads included")
 
     def agreement():
-        if len(ref) < STEP_CYCLES:
-            raise ValueError(f"only {len(ref)} cycles after the step, {STEP_CYCLES} needed")
-        model = model_step(params, band, vctl[0], -error[0], len(ref) + 2, folder / "model")
+        if len(step_ref) < STEP_CYCLES:
+            raise ValueError(f"only {len(step_ref)} cycles after the step, {STEP_CYCLES} needed")
+        model = model_step(params, band, presets["vctl"], -step_error[0], len(step_ref) + 2, folder / "model")
         axis = np.arange(STEP_CYCLES)
-        difference = measure.step_error_pct(axis, model[:STEP_CYCLES], axis, error[:STEP_CYCLES], error[0], axis)
-        print(f"step_err_pct = {difference:.2f}  # run {run} against model_{label} from the same vctl and error, "
-              f"{STEP_CYCLES} cycles")
-        every = np.arange(len(ref))
+        difference = measure.step_error_pct(axis, model[:STEP_CYCLES], axis, step_error[:STEP_CYCLES],
+                                            step_error[0], axis)
+        print(f"step_err_pct = {difference:.2f}  # run {step_run} against model_{label} from the same vctl and "
+              f"error, {STEP_CYCLES} cycles")
+        every = np.arange(len(step_ref))
         np.savetxt(folder / "step_compare.txt",
-                   np.column_stack([every, error * 1e12, np.interp(every, np.arange(len(model)), model) * 1e12, lock]),
-                   fmt="%.4f", header="cycle transistor_ps model_ps lock (divided edge minus reference edge)")
+                   np.column_stack([every, step_error * 1e12,
+                                    np.interp(every, np.arange(len(model)), model) * 1e12]),
+                   fmt="%.4f", header="cycle transistor_ps model_ps (divided edge minus reference edge)")
 
     for name, measurement in (("monitor", monitor), ("power", power), ("model agreement", agreement)):
         try:
             measurement()
         except (ValueError, IndexError, spice.SimulationError) as failure:
             # The reason goes to a file, since signoff reads a simulator's error text in the output as a void run.
-            print(f"# run {run}: {name} not measured, see not_measured.txt in the run folder")
+            print(f"# {name} not measured, see not_measured.txt in the run folder")
             with open(folder / "not_measured.txt", "a") as record:
                 record.write(f"{name}: {failure}\n")
 

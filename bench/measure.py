@@ -132,6 +132,41 @@ def step_error_pct(model_t, model_err, tr_t, tr_err, step, sample_times):
     return float(np.max(np.abs(difference)) / abs(step) * 100)
 
 
+def correction(ref_edges, fb_edges, err, vctl, vctl_start, cycles):
+    """Count and sign of the loop's first correction after a phase step.
+
+    Returns (count_ok, sign_ok, moved): count_ok when exactly one feedback edge falls in each of
+    the first `cycles` reference periods, sign_ok when the error has shrunk after them and vctl,
+    averaged over them, has moved from vctl_start the same way as the error's sign (a leading
+    feedback edge, negative error, must lower vctl), and moved, that mean shift in volts.
+    """
+    ref_edges = _edges(ref_edges, "reference")
+    fb_edges = _edges(fb_edges, "feedback")
+    err = np.asarray(err, dtype=float)
+    vctl = np.asarray(vctl, dtype=float)
+    if cycles < 1 or len(ref_edges) <= cycles or len(err) <= cycles or len(vctl) < cycles:
+        raise ValueError(f"{cycles} cycles after the step asked for, {len(ref_edges) - 1} recorded")
+    if not (np.all(np.isfinite(err[:cycles + 1])) and np.all(np.isfinite(vctl[:cycles]))
+            and np.isfinite(vctl_start)):
+        raise ValueError("non-finite error or vctl")
+    if err[0] == 0:
+        raise ValueError("no step to correct")
+    per_cycle = np.diff(np.searchsorted(fb_edges, ref_edges[:cycles + 1]))
+    moved = float(np.mean(vctl[:cycles]) - vctl_start)
+    count_ok = bool(np.all(per_cycle == 1))
+    sign_ok = bool(abs(err[cycles]) < abs(err[0]) and np.sign(moved) == np.sign(err[0]))
+    return count_ok, sign_ok, moved
+
+
+def held(flags):
+    """Number of trailing true values: how long a flag has held at the end of a record."""
+    flags = np.asarray(flags)
+    if flags.ndim != 1 or len(flags) == 0:
+        raise ValueError("no flag samples")
+    falls = np.flatnonzero(~flags.astype(bool))
+    return int(len(flags) - 1 - falls[-1]) if len(falls) else int(len(flags))
+
+
 def average_power(t, i_supply, vdd, start, stop):
     """Mean supply power between start and stop, by the trapezoid rule.
 

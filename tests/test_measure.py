@@ -290,3 +290,68 @@ def test_worst_named(order):
 def test_worst_bad_input(values):
     with pytest.raises(ValueError):
         measure.worst(values)
+
+
+# correction after a phase step
+
+REFERENCE = 4e-9
+
+
+def step_record(cycles=12, step=-100e-12, decay=0.8, vctl_slope=-1e-4, extra_edge=None):
+    """A loop after a step: feedback edges `step` from each reference edge, shrinking by `decay` a
+    cycle, and vctl moving by vctl_slope a cycle from 0.375 V."""
+    ref = np.arange(cycles + 1) * REFERENCE + 1e-9
+    err = step * decay ** np.arange(cycles + 1)
+    fb = list(ref + err)
+    if extra_edge is not None:
+        fb.append(ref[extra_edge] + 0.5 * REFERENCE)
+    vctl = 0.375 + vctl_slope * np.arange(1, cycles + 2)
+    return ref, np.array(sorted(fb)), err, vctl
+
+
+def test_correction_known_answer():
+    ref, fb, err, vctl = step_record()
+    count_ok, sign_ok, moved = measure.correction(ref, fb, err, vctl, 0.375, 10)
+    assert (count_ok, sign_ok) == (True, True)
+    assert moved == near(-5.5e-4, rel=1e-6)
+
+
+def test_correction_both_signs():
+    ref, fb, err, vctl = step_record(step=+100e-12, vctl_slope=+1e-4)
+    assert measure.correction(ref, fb, err, vctl, 0.375, 10)[:2] == (True, True)
+    ref, fb, err, vctl = step_record(step=+100e-12, vctl_slope=-1e-4)
+    assert measure.correction(ref, fb, err, vctl, 0.375, 10)[:2] == (True, False)
+
+
+def test_correction_catches_wrong_sign_and_growth():
+    ref, fb, err, vctl = step_record(vctl_slope=+1e-4)
+    assert measure.correction(ref, fb, err, vctl, 0.375, 10)[1] is False
+    ref, fb, err, vctl = step_record(decay=1.1)
+    assert measure.correction(ref, fb, err, vctl, 0.375, 10)[1] is False
+
+
+def test_correction_catches_extra_or_missing_edge():
+    ref, fb, err, vctl = step_record(extra_edge=4)
+    assert measure.correction(ref, fb, err, vctl, 0.375, 10)[0] is False
+    ref, fb, err, vctl = step_record()
+    assert measure.correction(ref, np.delete(fb, 6), err, vctl, 0.375, 10)[0] is False
+
+
+def test_correction_refuses_short_or_garbled_record():
+    ref, fb, err, vctl = step_record(cycles=5)
+    with pytest.raises(ValueError):
+        measure.correction(ref, fb, err, vctl, 0.375, 10)
+    ref, fb, err, vctl = step_record()
+    err[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.correction(ref, fb, err, vctl, 0.375, 10)
+    with pytest.raises(ValueError):
+        measure.correction(ref, fb, np.zeros_like(err), vctl, 0.375, 10)
+
+
+def test_held_counts_trailing_flags():
+    assert measure.held([0, 1, 1, 0, 1, 1, 1]) == 3
+    assert measure.held([1, 1, 1, 1]) == 4
+    assert measure.held([1, 1, 1, 0]) == 0
+    with pytest.raises(ValueError):
+        measure.held([])
