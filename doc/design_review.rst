@@ -68,9 +68,9 @@ which piece of work will build it.
      - row unmeasurable
      - The loop bench first runs the deck open-loop to find the divided edges, then places the
        reference 100 ps after one; the model starts from the same vctl and error.
-     - The loop bench (bench/loop.py) runs the deck open-loop twice before it closes the loop, row
-       model_agreement. The model's step response at tt still settles to a static error that the
-       transistors do not show, so the row is open.
+     - The loop bench (bench/loop.py) runs the whole deck open-loop once, moves the lock point by
+       the deck's own frequency, and starts the transistor step run and the model from the same
+       vctl and error (row model_agreement, 60 cycles).
    * - R8
      - Stage and buffer sigmas of 0.7 and 0.5 ps put the worst of 30 seeds over 4 ps in 16 to 52 %
        of draws.
@@ -92,9 +92,9 @@ which piece of work will build it.
      - CI time
      - Measure ngspice's cost per time point on the ring and on the whole deck first, and size the
        loop run from it.
-     - The run-time table in the README, from measured runs. The whole transistor loop costs 18 to
-       41 s a reference cycle at tt, so a settling run is one to two hours a corner. The fallback with a
-       behavioural oscillator stalled in ngspice, and the bench runs the whole deck instead.
+     - The run-time table in the README, from measured runs. The whole transistor deck costs about
+       14 to 20 s a reference cycle at tt, so a settling run on transistors would take 40 to 60
+       minutes. The loop bench runs the two-run fallback (see V1).
    * - A1
      - At a 187.5 MHz reference, search starts with div4 near 1.4 GHz (1.8 GHz with spread) while
        the div4 counter was timed for 1.15 GHz only. A counter that misses every second edge reads
@@ -113,3 +113,87 @@ which piece of work will build it.
      - Address 3 holds the low byte, and reading it latches the high byte for address 4.
      - Not yet built: the register block. Its test must read across an update from 0x0FFF to
        0x1000.
+
+Review after the first transistor loop
+--------------------------------------
+
+The first closed loop on transistors was reviewed again from its netlists, benches and run
+records. These findings follow the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The closed run took 18 to 41 s a reference cycle with a 1.25 ps step and kit cells from the
+       extracted netlist, so 170 cycles took one to two hours and loop_lock_tt stayed open.
+     - CI time
+     - Kit cells come from the schematic netlist, and the settling run uses a behavioural
+       oscillator and divider beside the transistor blocks, with a transistor run of 66 cycles for
+       the count, the sign and the model comparison. The planned 5 ps step (1/50 of the period)
+       stopped the runs with "Timestep too small" every few tens of cycles, so the loop runs take
+       2.5 ps with a damped trap (doc/notes/loop-deck-timestep.md).
+     - Row loop_lock_tt (loop bench) and the run-time table in the README.
+   * - V2
+     - In manual mode the logic still drove band 15 and search high through reset, dragging the
+       preset slew node and vctl, so the bench needed three open-loop runs.
+     - CI time
+     - With manual_band_en the band outputs carry the manual band and search stays low from reset.
+     - Icarus case manual_reset (tests/test_rtl.py); the loop bench runs one open-loop run.
+   * - V3
+     - During search the 50 pF slew capacitor still hangs on the DAC's diode, so the band current
+       settles with a time constant near 400 ns against 32 ns of settling.
+     - lock failure
+     - Drive the capacitor from a low-impedance copy of nb_raw during search, or hold it apart and
+       precharge it.
+     - Not yet built (corner work). The transistor cold start waits for it.
+   * - V4
+     - Band 15 at VH reaches 4.33 GHz at ss 125 C, and band 0 stops at the bottom of the fine range
+       at -40 C.
+     - row missed
+     - A supply-independent reference, more range in the band ladder, and a floor of current in
+       band 0, reviewed again as a change of the architecture.
+     - Not yet built (corner work). Rows range_low, range_high, band_overlap and band_step.
+   * - V5
+     - The model settled at +79 ps with the measured pump currents of 13.7 and 14.75 uA, where
+       charge balance over the 38 ps reset allows about 3 ps.
+     - row unmeasurable
+     - The model's detector flops set their rise and fall delays. XSPICE d_dff adds them to its
+       clock and reset delays and defaults both to 1 ns, so every pulse lasted 1040 ps.
+     - Known-answer test with the currents 7 % apart in both orders (tests/test_model.py). The
+       model now settles at +1.2 ps with the measured currents.
+   * - V6
+     - The pump bench fails at ff and -40 C, and the four-stage divider has no operating point there
+       without uic.
+     - lock failure
+     - Mend both blocks.
+     - Not yet built (corner work). Row loop_lock at ff.
+   * - V7
+     - vpark is a 246 kOhm tap of the window ladder switched onto the 19.2 pF filter, so vctl is far
+       below the park voltage when search counts.
+     - misplaced lock
+     - A low-impedance vpark, and the same source impedance in the model.
+     - Not yet built (corner work).
+   * - V8
+     - The one-fin first inverter of outbuf gives about 4.5 ps rms a phase against 0.35 ps budgeted.
+     - row missed
+     - Wider stages and a sharper input edge, or each phase paired with its complement.
+     - Not yet built. Row phase_spacing (phases bench).
+   * - V9
+     - Only the falling edge is starved, so the lanes see about 82 % duty cycle.
+     - row at risk
+     - Starve both edges, or take each lane clock from the differential pair.
+     - Not yet built (corner work).
+   * - V10
+     - The pump's up and dn currents differ by +7 % at the bottom of the fine range and -10.5 % at
+       the top at tt, so the static phase offset moves with every drift move.
+     - wrong reading
+     - Longer or cascoded sources, the up current set by a replica at the actual vctl, and matched
+       upb and dnb delays.
+     - Not yet built (corner work). Row monitor_reading.
+

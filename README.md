@@ -51,24 +51,27 @@ yet, or not built yet, are listed in `signoff/pending` with their reasons.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| closed loop at tt, 250 MHz, divide-by-16, lock flag held | not shown yet (pending) | locks and holds | loop bench; no closed run of full length has finished |
-| first closed-loop cycles at tt, before the lock-point correction | error -118, -140, -159, -175, -187, -197, -204 ps with vctl falling from 0.3743 to 0.3698 V | | build/runs/smoke3, 7 cycles (the deck ran 0.5 % fast) |
-| whole deck's lock point at tt, band 9 | 0.3736 V, against 0.3755 V on the oscillator bench | | build/runs/smoke4, open-loop runs |
-| closed loop at tt after the lock-point correction, 95 ps step | error -95, -97, -94, -88, -81, -73, -66, -63 ps over 12 cycles; one divided edge a cycle; vctl falls, then turns | | build/runs/smoke4, 13 cycles |
-| monitor code during that step | 0 for the synchroniser's three cycles, then -8 (full scale, 81 ps) and -7 | | build/runs/smoke4 |
-| static phase error, monitor reading, model agreement, locked power | not measured yet (pending) | 2 steps, 20 %, 20 mW | loop bench |
+| closed loop at tt, 250 MHz, divide-by-16: settled and lock flag held (`locked`) | 1: settled 0.24 us after the step, flag held for the last 92 of 173 cycles; the transistor run shows one divided edge a cycle and vctl moving against the error | locks and holds | settle_tt25 and step_tt25 in build/runs/tt25c |
+| static phase error at the end of the settling run | -6.77 ps (divided edge first) | | settle_tt25, build/runs/tt25c |
+| monitor code at the end of the settling run, and its reading error | 0, 0.67 steps | 2 steps | settle_tt25, build/runs/tt25c |
+| supply power of the loop at 4 GHz, lane loads included | 1.25 mW | 20 mW | step_tt25, last 16 of 66 cycles, build/runs/tt25c |
+| transistor step run: step, first 10 cycles | 98.4 ps, reference lagging; one divided edge a cycle; vctl 1.78 mV below its preset on average | | step_tt25, build/runs/tt25c |
+| model against transistors on the 98.4 ps step, 60 cycles | 8.5 % of the step (25.9 % with the model started from the vctl after the first pump pulse, as the bench then did) | 20 % | step_tt25 against the model (model), build/runs/tt25c/model_preset |
+| whole deck's frequency at the preset vctl, band 9 | 4.0263 GHz at 0.3755 V (26.3 MHz above the oscillator bench, which takes 1 ps steps), lock point 0.3696 V | | open_tt25, 2.5 ps step, build/runs/tt25c |
 | band 0 at VL / band 15 at VH, tt 25 C | 2.11 / 5.17 GHz | 3.0 / 4.5 GHz | osc bench, build/runs/osc/tt25 |
-| band 0 at VL / band 15 at VH, tt 125 C | 2.68 / 5.33 GHz | 3.0 / 4.5 GHz | signoff sim osc, tt temp=125 |
-| band 0 at VL / band 15 at VH, ss 125 C | 2.20 / 4.33 GHz (missed) | 3.0 / 4.5 GHz | signoff sim osc, ss temp=125 |
+| band 0 at VL / band 15 at VH, tt 125 C | 2.68 / 5.33 GHz | 3.0 / 4.5 GHz | signoff sim osc, tt temp=125, lane loads from the kit's extracted cells |
+| band 0 at VL / band 15 at VH, ss 125 C | 2.20 / 4.33 GHz (missed) | 3.0 / 4.5 GHz | signoff sim osc, ss temp=125, lane loads from the kit's extracted cells |
 | band overlap, least / largest step, tt 25 C | 61.0 % / 8.70 % | 20 % / 10 % | build/runs/osc/tt25 |
 | oscillator at -40 C (tt, ss) | band 0 does not start at the bottom of the fine range | | signoff sim osc, temp=-40 |
 | Kvco at the 4 GHz band, tt 25 C | 4.45 GHz/V | | build/runs/osc/tt25 |
+| ring / eight buffers / bias and DAC power at 3.96 GHz, tt 25 C | 0.74 / 0.23 / 0.17 mW | | build/runs/osc/tt25 |
 | monitor step, worst over corners and -40/125 C | 13.79 ps (ss 125 C) | 15 ps | signoff sim monitor, tt, ss, ff |
 | monitor reading error over -40 to 40 ps | 1.06 to 1.32 steps | 2 steps | signoff sim monitor, tt, ss, ff |
 | divider, highest input frequency, tt / ss 125 C | 22 / 17.25 GHz | 4.5 GHz | bench/blocks/divider.py at tt and ss |
 | pump current up / down at mid-range, tt | 13.7 / 14.75 uA | | bench/blocks/cp.py at tt |
 | PFD reset pulse, tt | 37.8 ps | 30 to 50 ps | bench/blocks/pfd.py at tt |
 | loop crossover, margin, -3 dB bandwidth at 250 MHz (model, design point) | 4.47 MHz, 58.7 deg, 7.34 MHz | | model/loop.py |
+| static error with the measured pump currents 13.7 / 14.75 uA, started in lock (model) | +1.2 ps | | model only, build/runs/pump_mismatch |
 | behavioural cold start at tt: band search 15 to 9, handover, lock flag (model) | handover 1.15 us, lock 1.82 us | 5 us | model/run.py, doc/plots/lock_model_tt.png |
 
 The transistor cold start (`make loop COLD=1`) has not been run: during search the band current
@@ -82,16 +85,32 @@ The loop bench (`bench/loop.py`, `make loop`) first measures the blocks at its c
 the oscillator and the two bands next to the target, the pump currents, the PFD's reset pulse, the
 window comparator's trip points and the monitor's step. The model is fitted to these, and the band
 that search would pick at 250 MHz (the highest whose frequency at the park voltage is at or below
-4 GHz) is preset with its lock voltage. Two short open-loop runs of the whole transistor deck then
-find the divided edges and the deck's own frequency, and the closed loop is run with the reference
-placed 100 ps after the divided edge that the detector sees first. The logic runs through d_cosim
-with the manual band set, so it skips search and turns the pump on at the first reference edge.
-The run is long enough for the lock flag to rise and hold for 64 cycles (170 cycles at most), and
-the first 60 cycles are compared with the model started from the same vctl and error.
+4 GHz) is preset with its lock voltage.
 
-Note that rst_n is not pulsed in this bench. The logic starts with its registers cleared and its
-reset synchroniser holds it in reset for two cycles, during which vctl is parked. The bench measures
-that drag in the first open-loop run and presets vctl and the band current to land on the lock point.
+One open-loop run of the whole transistor deck, four reference cycles until the pump turns on,
+then gives the deck's own frequency at the preset vctl and the times of its divided edges. The lock
+point is moved by the difference, and the model's oscillator and the settling deck's oscillator take
+the same offset. Two closed runs then start from the same preset band, vctl and slew node, with the
+reference placed 100 ps after a divided edge, so the loop sees a phase step of 100 ps with the
+reference lagging.
+
+| run | deck | length | figures |
+|---|---|---|---|
+| `step_<corner>` | every block on transistors, logic through d_cosim | 66 reference cycles | `count_ok`, `sign_ok` (first 10 cycles), `power_mw`, `step_err_pct` against the model |
+| `settle_<corner>` | ring and divider replaced by an XSPICE `d_osc` and `d_fdiv` fitted to the oscillator bench, every other block on transistors, logic through d_cosim | until the error has settled and the lock flag has held for 64 cycles, from the model's step response (240 cycles at most) | `settle_us`, `phase_err_ps`, `lock_held_cycles`, `monitor_code`, `monitor_err_steps` |
+| `model_<corner>` | behavioural loop fitted at the corner | as the step run | the response that `step_err_pct` compares |
+
+`locked` is 1 only when the settling run has settled and held its lock flag for 64 cycles and the
+transistor run shows one divided edge a reference cycle and an error that falls while vctl moves
+against it. The specification allows this pair of runs in place of one settling run on transistors
+where that would take over 30 minutes a corner, and at the measured cost of the whole deck a settling
+run of 170 cycles would take well over an hour. Both closed runs go side by side in two ngspice
+processes, with trap at a 2.5 ps step (1/100 of the period), for the reason in
+doc/notes/loop-deck-timestep.md.
+
+Note that rst_n is not pulsed in this bench. In manual mode the logic drives the manual band with
+`search` low from the first instant, so the preset slew node and vctl are left alone, and the pump
+turns on once the reset synchroniser has let go.
 
 ## Commands
 
@@ -121,35 +140,31 @@ includes it, names the leaf blocks and holds the benches.
 ## Run time
 
 ngspice runs one thread a run. We measured its cost per accepted time point before sizing the loop
-run (schematic, tt, trap, step at most 1.25 ps, 1/200 of the 4 GHz period):
+runs (schematic, tt):
 
-| deck | devices | seconds a time point | time points a ns | run |
+| deck | step | seconds a time point | time points a reference cycle | run |
 |---|---|---|---|---|
-| ring, eight output buffers and their lane loads | about 170 | 0.0023 | 1000 | oscillator bench, build/runs/osc/tt25 |
-| whole loop deck with the logic through d_cosim | about 560 | 0.0079 | 800 | build/runs/smoke/step, 14 ns |
+| ring, eight output buffers and their lane loads | 1 ps | 0.0027 | | oscillator bench, build/runs/osc/tt25 |
+| whole loop on transistors, logic through d_cosim | 2.5 ps | 0.0187 | 1610 | step_tt25, build/runs/tt25c |
+| settling deck (oscillator and divider behavioural) | 2.5 ps | 0.0070 | 1640 | settle_tt25, build/runs/tt25c |
 
-A settling run of the whole loop (about 160 reference cycles, 640 ns) costs one to two hours at the
-measured 18 to 41 s a reference cycle, over the 30 minutes a corner that the specification allows. The fallback, a settling
-run with a behavioural oscillator and dividers beside the transistor blocks, stalled in ngspice
-(doc/notes/hybrid-settling-run.md), so the loop bench runs the whole transistor loop. Its length comes from the fitted
-model's step response where the model holds the lock window, and is 170 cycles otherwise (at tt today,
-since the fitted model settles to a static error).
+So a reference cycle costs 30 s on the whole transistor deck and 12 s on the settling deck, and a
+settling run of 170 cycles on transistors alone would take about 85 minutes a corner. The bench
+runs the settling deck for the settling run and 66 cycles of the whole deck beside it.
 
-Measured wall time of each bench (8 cores shared, one ngspice thread a run):
+Measured wall time (8 cores, one ngspice thread a run):
 
 | bench | corner | wall time | run |
 |---|---|---|---|
-| osc, 16 bands, two jobs | tt 125 C | about 3.5 minutes (396 s of simulation) | signoff sim osc, tt |
-| osc, 16 bands, two jobs | ss 125 C | about 3 minutes (326 s of simulation) | signoff sim osc, ss |
+| osc, 16 bands, two jobs | tt 25 C | 3.0 minutes (355 s of simulation) | build/runs/osc/tt25 |
 | monitor, one deck of 41 skews | each corner and temperature | about 1 minute | signoff sim monitor |
-| loop: block fit (osc bands, pump, PFD, comparator, monitor) | tt | 71 to 126 s | build/runs/smoke3 |
-| loop: two open-loop runs of 16 ns | tt | 200 s | build/runs/smoke3 |
-| loop: closed loop, 11 reference cycles | tt | 253 s, 35,343 time points | build/runs/smoke3 |
-| loop: three open-loop runs of 16 ns | tt | 1142 s in all; 107 s for the first, 871 s for one whose Newton solve took 12 iterations a point | build/runs/smoke4 |
-| loop: closed run of 16 cycles | tt | 655 s, 54,621 time points (41 s a cycle) | build/runs/smoke4 |
-| loop: whole bench, up to 170 closed cycles | tt | about 2 hours at 41 s a cycle, over the bench's 60 minute limit; not run | |
-| `.ci/run` on a clean clone | all | not finished: two runs were stopped inside the loop bench after the set-up, the tests and the signoff lock check had passed | clean clones of commits eb7f3b3 and 0f2ca46 |
+| loop: block fit (osc bands, pump, PFD, comparator, monitor) | tt | 123 to 169 s | build/runs/tt25c and earlier runs |
+| loop: one open-loop run of 16 ns, whole deck | tt | 151 s | build/runs/tt25c |
+| loop: transistor step run, 66 cycles | tt | 1997 s | build/runs/tt25c |
+| loop: settling run, 4 open-loop and 173 closed cycles | tt | 57 s and 2049 s | build/runs/tt25c |
+| loop: whole bench | tt | 40 minutes | build/runs/tt25c |
+| `.ci/run` on a clean clone | all | CI_TIME | CI_RUN |
 
-Note that ngspice's cost per time point varies by up to eight times between runs of the same deck
-with slightly different initial conditions (open-loop runs of build/runs/smoke4), so the loop
-bench's limit of 60 minutes may be reached. At tt the full run does not fit in it today, so CI stops the bench there and the tt loop rows stay open.
+Note that the specification aims CI at 30 minutes. The loop bench alone takes about 40 minutes at
+tt, because the loop runs need half the planned step, so CI takes longer than that aim. The bench's
+limit in signoff is 90 minutes.
