@@ -81,17 +81,18 @@ band that search picks for each reference.
 ## Results
 
 All figures below come from the model with the default (architecture) parameters at tt, not from
-fitted parameters. The runs used one ngspice thread.
+fitted parameters, after the detector flops were given their own 1 ps rise and fall delays
+(doc/notes/model-pump-mismatch.md). The runs used one ngspice thread.
 
 | run | figure | value |
 |---|---|---|
-| cold start, 6 us (55 s) | band sequence | 15 14 13 12 11 10 9 |
+| cold start, 6 us (build/model/tt-cold) | band sequence | 15 14 13 12 11 10 9 |
 | | handover (search falls) | 1.15 us |
 | | lock flag | 1.82 us |
 | | final vctl | 0.327 V |
-| | final phase error | -4.3 ps |
-| step of 100 ps, band 9, 200 cycles (7 s) | peak overshoot | +14 ps at cycle 29 |
-| | settled error | -4.5 ps |
+| | final phase error | -3.7 ps |
+| step of 100 ps, band 9, 200 cycles (build/model/tt-preset, 40 s) | peak overshoot | +14.9 ps at cycle 28 |
+| | settled error | -3.7 ps |
 | loop equations, 250 MHz | crossover | 4.47 MHz |
 | | phase margin | 58.7 degrees |
 | | -3 dB bandwidth | 7.34 MHz |
