@@ -56,7 +56,10 @@ yet, or not built yet, are listed in `signoff/pending` with their reasons.
 | monitor code at the end of the settling run, and its reading error | 0, 0.67 steps | 2 steps | settle_tt25, build/runs/tt25c |
 | supply power of the loop at 4 GHz, lane loads included | 1.25 mW | 20 mW | step_tt25, last 16 of 66 cycles, build/runs/tt25c |
 | transistor step run: step, first 10 cycles | 98.4 ps, reference lagging; one divided edge a cycle; vctl 1.78 mV below its preset on average | | step_tt25, build/runs/tt25c |
-| model against transistors on the 98.4 ps step, 60 cycles | 8.5 % of the step (25.9 % with the model started from the vctl after the first pump pulse, as the bench then did) | 20 % | step_tt25 against the model (model), build/runs/tt25c/model_preset |
+| model against transistors on the 98.4 ps step, 60 cycles | 8.86 % of the step | 20 % | step_tt25 against the model (model), signoff run on a clean clone of e2cb322 |
+| closed loop at ss 125 C: `locked`, static error, monitor reading error, power | 1 (flag held the last 87 of 176 cycles), -8.45 ps, 0.62 steps, 0.99 mW | | settle_ss125 and step_ss125, signoff run on a clean clone of e2cb322 |
+| model against transistors at ss 125 C, 100.5 ps step | 25.5 % of the step (missed) | 20 % | step_ss125 against the model (model), same run |
+| closed loop at ff -40 C | not run: the pump bench fails at -40 C, so the bench stops in its fit | | same run |
 | whole deck's frequency at the preset vctl, band 9 | 4.0263 GHz at 0.3755 V (26.3 MHz above the oscillator bench, which takes 1 ps steps), lock point 0.3696 V | | open_tt25, 2.5 ps step, build/runs/tt25c |
 | band 0 at VL / band 15 at VH, tt 25 C | 2.11 / 5.17 GHz | 3.0 / 4.5 GHz | osc bench, build/runs/osc/tt25 |
 | band 0 at VL / band 15 at VH, tt 125 C | 2.68 / 5.33 GHz | 3.0 / 4.5 GHz | signoff sim osc, tt temp=125, lane loads from the kit's extracted cells |
@@ -163,7 +166,7 @@ Measured wall time (8 cores, one ngspice thread a run):
 | loop: transistor step run, 66 cycles | tt | 1997 s | build/runs/tt25c |
 | loop: settling run, 4 open-loop and 173 closed cycles | tt | 57 s and 2049 s | build/runs/tt25c |
 | loop: whole bench | tt | 40 minutes | build/runs/tt25c |
-| `.ci/run` on a clean clone | all | CI_TIME | CI_RUN |
+| `.ci/run` on a clean clone, `signoff run` ending SIGNOFF OPEN | all | 44 minutes (2639 s for `make test`; the loop benches at tt and ss ran side by side, each about 37 minutes) | clean clone of e2cb322 |
 
 Note that the specification aims CI at 30 minutes. The loop bench alone takes about 40 minutes at
 tt, because the loop runs need half the planned step, so CI takes longer than that aim. The bench's
