@@ -250,6 +250,13 @@ def fit_blocks(corner, temp, vdd, folder):
     return params, found["tuning"]
 
 
+def band_table(rows, band):
+    """Control voltages and frequencies of one band, in order."""
+    voltages, frequencies = np.array(sorted((vctl, frequency) for number, vctl, frequency in rows
+                                            if number == band)).T
+    return voltages, frequencies
+
+
 def preset(params, rows, vpark, vdd, temp, folder):
     """The band that search would pick (highest whose frequency at the park voltage is not above the
     target) and the control voltage where that band meets the target. The fitted ladder names two
@@ -266,17 +273,10 @@ def preset(params, rows, vpark, vdd, temp, folder):
     if not candidates:
         raise spice.SimulationError("every band is above the target at the park voltage")
     band = max(candidates)
-    voltages, frequencies = np.array(sorted(table[band])).T
+    voltages, frequencies = band_table(rows, band)
     if not frequencies[0] <= target <= frequencies[-1]:
         raise spice.SimulationError(f"band {band} does not reach {target / 1e9:.2f} GHz")
     return band, float(np.interp(target, frequencies, voltages)), rows
-
-
-def band_table(rows, band):
-    """Control voltages and frequencies of one band, in order."""
-    voltages, frequencies = np.array(sorted((vctl, frequency) for number, vctl, frequency in rows
-                                            if number == band)).T
-    return voltages, frequencies
 
 
 def timepoints(log):
@@ -408,7 +408,8 @@ def main():
         raise spice.SimulationError("fewer than two divided edges before the pump turned on")
     measured = DIVIDE * (len(before) - 1) / (before[-1] - before[0])
     gain = fit.kvco_at(params, band, temp)
-    offset = measured - float(np.interp(presets["vctl"], *band_table(rows, band)))
+    voltages, frequencies = band_table(rows, band)
+    offset = measured - float(np.interp(presets["vctl"], voltages, frequencies))
     vlock = presets["vctl"] - (measured - DIVIDE * FREF) / gain
     div_edge *= measured / (DIVIDE * FREF)
     shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
@@ -419,7 +420,6 @@ def main():
 
     # the model and the settling deck's oscillator take the whole deck's offset
     params["f0"] += offset / params["ratio"] ** band
-    voltages, frequencies = band_table(rows, band)
     settling = dict(presets, table=list(zip(voltages, frequencies + offset)))
 
     estimate = model_step(params, band, vlock, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
