@@ -23,6 +23,8 @@ TOP = 40e9
 POWER_CLOCK = 4e9
 TOLERANCE = 0.05
 RING_BAND = 15
+# the window top, then the pump's top (0.2 of the window above it), where the ring is fastest
+RING_POINTS = (1.0, 1.2)
 
 
 def cells():
@@ -141,9 +143,7 @@ def main():
     figures = {}
 
     # ring at band 15, vctl 0.2 W over the pump's top
-    if osc.POINTS[-1] != 1.2:
-        raise ValueError(f"the oscillator bench's last vctl point is {osc.POINTS[-1]}, not the pump's top")
-    _, rows, *_ = osc.simulate(RING_BAND, vdd, temp, folder / "ring")
+    _, rows, *_ = osc.simulate(RING_BAND, vdd, temp, folder / "ring", RING_POINTS)
     ring_fmax = rows[-1, 0]
 
     # divider search

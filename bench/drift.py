@@ -19,34 +19,38 @@ import spice  # noqa: E402
 
 FREF = 250e6         # where the band search for the reference starts
 REFERENCES = (187.5e6, 281.25e6)
-MARGIN = 0.005       # lock this far inside the band's park frequency
+LEAD = 0.3           # share of the ramp's vctl travel between the lock point and the window edge
+MIN_INSET = 0.04     # of the window, clear of the comparator's hysteresis
 COLD, HOT = -40.0, 125.0
 RAMP = 200e-6
-START = 6e-6          # held at -40 C until then, so the cold start locks before the ramp
+START = 4e-6          # held at -40 C until then, so the loop locks before the ramp
+HANDOVER = 3e-6       # manual band released to tracking
 STOP = START + RAMP + 1e-6
-# Ten steps an oscillator period, as in the logic bench: the phase error is read from the
-# oscillator's phase node, not from edges, and 50 steps made the ramp run 40 minutes a corner.
-STEPS_PER_PERIOD = 10
 SAVED = ["perr", "b0", "b1", "b2", "b3", "lock"]
 
 
-def reference(params, first, slope):
-    """The reference that puts the cold lock point as near the edge of the window that the ramp drives
-    vctl toward as search allows. The ring's drift over the ramp is a few per cent, less than a band's
-    span over the window, so a lock in mid-window would ride the ramp out without a band change.
-    When the ring speeds up with heat, vctl falls, and the lowest lock point that search leaves is just
-    above the park voltage; when it slows, the highest is just below the next band's park frequency.
-    The model's own formula is used, so that its search picks the band the fit names."""
-    vpark = params["vpark"]
-    if slope >= 0:
-        target = model_fit.frequency(params, first, vpark, COLD) * (1 + MARGIN)
-    else:
-        target = model_fit.frequency(params, first + 1, vpark, COLD) * (1 - MARGIN)
-    fref = target / corner_fit.DIVIDE
+def placement(params, band, slope):
+    """Cold lock point and reference of the ramp run.
+
+    The ring drifts a few per cent over the ramp at most, which moves vctl by less than a band's
+    span over the window, and at ss by about a tenth of it. Tracking leaves a lock point anywhere in
+    the window, so the run starts from one near the edge that the drift drives vctl toward: the
+    loop locks at -40 C in manual mode on the band that search leaves for 250 MHz, at LEAD of the
+    expected travel inside that edge, and is then handed to tracking. The model's own formula is
+    used, so the lock point is where the model locks."""
+    low, high = params["vl"], params["vh"]
+    width = high - low
+    gain = model_fit.kvco_at(params, band, COLD)
+    centre = model_fit.frequency(params, band, 0.5 * (low + high), COLD)
+    travel = abs(slope) * (HOT - COLD) * centre / gain
+    inset = min(max(LEAD * travel, MIN_INSET * width), 0.5 * width)
+    # a ring that slows with heat needs a higher vctl
+    vlock = high - inset if slope < 0 else low + inset
+    fref = model_fit.frequency(params, band, vlock, COLD) / corner_fit.DIVIDE
     if not REFERENCES[0] <= fref <= REFERENCES[1]:
         raise ValueError(f"reference {fref / 1e6:.2f} MHz outside {REFERENCES[0] / 1e6:g} to "
                          f"{REFERENCES[1] / 1e6:g} MHz")
-    return fref
+    return vlock, fref, travel
 
 
 def oscillator(fit, vpark):
@@ -112,11 +116,8 @@ def main():
     params.update(model_fit.fit_oscillator([(band, vctl, freq) for band, table in cold.items() for vctl, freq in table],
                                            params["vl"]))
     params.update({"tc": temperature_slope(cold, hot), "tnom": COLD, "temp": COLD})
-    fref = reference(params, first, params["tc"])
-    params.update({"fref": fref,
-                   "n": corner_fit.DIVIDE, "bound_step": True,
-                   "steps_per_period": STEPS_PER_PERIOD})
-    vlock, _ = corner_fit.lock_point(cold[first], corner_fit.DIVIDE * fref)
+    vlock, fref, travel = placement(params, first, params["tc"])
+    params.update({"fref": fref, "n": corner_fit.DIVIDE, "oscillator": "event"})
     params.update(corner_fit.pump_at(pump, min(max(vlock, pump["vctl"][0]), pump["vctl"][-1])))
     corner_fit.save(params, folder / "params.json")
     low, high = spread(cold, hot)
@@ -126,13 +127,13 @@ def main():
           f"{high * 1e6:.0f} over the bands and points")
     print(f"cold_band = {first}  # run fit_{name}, band search leaves at {COLD:g} C on the oscillator bench")
     print(f"fref_mhz = {fref / 1e6:.3f}  # the reference of the ramp run, lock point {vlock:.4f} V "
-          f"(park {params['vpark']:.4f} V, window {params['vl']:.4f} to {params['vh']:.4f} V)")
+          f"(window {params['vl']:.4f} to {params['vh']:.4f} V, expected travel {travel * 1e3:.1f} mV)")
 
     # the ramp
     tref = 1 / fref
     points = [(0.0, COLD), (START, COLD), (START + RAMP, HOT), (STOP, HOT)]
-    text = model_deck.deck(params, STOP, mode="cold", vctl=0.0, tref0=4 * tref, tstep=tref, release_at=8 * tref,
-                           temp_points=points, columns=SAVED)
+    text = model_deck.deck(params, STOP, mode="cold", vctl=vlock, tref0=4 * tref, tstep=tref, release_at=8 * tref,
+                           temp_points=points, manual_band=first, manual_until=HANDOVER, columns=SAVED)
     began = time.monotonic()
     spice.run(text, folder / "ramp", "ramp")
     seconds = time.monotonic() - began
@@ -142,14 +143,15 @@ def main():
     times = waves["time"]
     band = model_run.code(waves, "b", 4)
     locked = model_run.first_lock(times, waves["lock"])
-    print(f"# run ramp_{name}: model, cold start at {COLD:g} C, ramp from {START * 1e6:g} to "
+    print(f"# run ramp_{name}: model, locked at {COLD:g} C on band {first} in manual mode and handed to tracking "
+          f"at {HANDOVER * 1e6:g} us, ramp from {START * 1e6:g} to "
           f"{(START + RAMP) * 1e6:g} us, {STOP * 1e6:g} us in {seconds:.0f} s, {len(times)} rows ({size / 1e6:.1f} MB)")
     if locked is None:
         print("drift bench: the model never locked", file=sys.stderr)
         return 1
     reference_times, errors = model_run.phase_errors(waves, params, 4 * tref, tref)
     bands_used = sorted(set(band[times >= locked].tolist()))
-    print(f"lock_time_us = {locked * 1e6:.3f}  # model, run ramp_{name}, at {COLD:g} C")
+    print(f"lock_time_us = {locked * 1e6:.3f}  # model, run ramp_{name}, at {COLD:g} C in manual mode")
     print(f"first_band = {int(band[np.searchsorted(times, locked)])}  # model, run ramp_{name}, at lock")
     print(f"last_band = {int(band[-1])}  # model, run ramp_{name}; bands used {bands_used}")
     print(f"band_changes = {model_run.band_moves(times, band, START, START + RAMP)}  # model, run ramp_{name}, "
@@ -157,8 +159,8 @@ def main():
     print(f"phase_err_ps = {model_run.largest_error(reference_times, errors, locked) * 1e12:.2f}  # model, run "
           f"ramp_{name}, largest after lock")
     print(f"lock_drops = {model_run.lock_drops(times, waves['lock'], locked)}  # model, run ramp_{name}")
-    if locked > START:
-        print(f"# the lock flag rose at {locked * 1e6:.2f} us, after the ramp began")
+    if locked > HANDOVER:
+        print(f"# the lock flag rose at {locked * 1e6:.2f} us, after the handover to tracking")
     return 0
 
 

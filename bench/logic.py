@@ -27,8 +27,8 @@ import spice  # noqa: E402
 CORNER = "tt"
 REFERENCES = {"187": 187.5e6, "250": 250e6, "281": 281.25e6}
 
-# Ten steps a period of the fastest band are enough to count edges, and cut the run time to a
-# quarter of the 50 that the step-response runs use.
+# The ring oscillator, kept for the divider fault, which breaks its divide-by-4 stage, takes ten
+# steps a period of the fastest band, enough to count edges.
 STEPS_PER_PERIOD = 10
 SAMPLES_PER_CYCLE = 8
 
@@ -362,7 +362,7 @@ def expected_band(params):
 def design_point(fref):
     params = fit.defaults(CORNER)
     params["fref"] = fref
-    params["steps_per_period"] = STEPS_PER_PERIOD
+    params["oscillator"] = "event"
     return params
 
 
@@ -439,6 +439,7 @@ def case_below_band0(context):
 
 def case_divider_drops(context):
     params = design_point(REFERENCES["250"])
+    params.update(oscillator="ring", steps_per_period=STEPS_PER_PERIOD)
     waves, timing = model_run(context["folder"], "divider_drops", params, 4.8e-6, context["cosim"],
                               edit=drop_every_other_edge)
     return check_gives_up(waves, timing) + check_oor(waves, timing, 15, "wc_hi")

@@ -14,17 +14,22 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
+sys.path.insert(0, str(HERE / "blocks"))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
+import pfd as detector  # noqa: E402
 import spice  # noqa: E402
 
 FREF = 250e6
 DIVIDE = 16
 PERIOD = 1 / FREF
 STEP_AFTER_DIV = 100e-12
-STEP_CYCLES = 60           # transistor run after the step, compared with the model
+# Transistor run after the step, compared with the model. At every corner the response peaks by
+# cycle 28 and the two differ most at cycles 10 to 15 (clean-clone CI run of a3f84df and
+# build/runs/s7/loop_tt), so 40 cycles hold the whole transient.
+STEP_CYCLES = 40
 MAX_CYCLES = 240           # longest settling run
 FALLBACK_CYCLES = 200      # settling run where the model never holds the lock window
 LOCK_CODE = 3              # the lock detector's window, in monitor steps
@@ -192,17 +197,17 @@ def block_bench(script, corner, folder, *args):
     return spice.values(done.stdout)
 
 
-def tuning(vdd, temp, folder, bands=FIT_BANDS):
+def tuning(vdd, temp, folder, bands=FIT_BANDS, points=osc.POINTS):
     """f against band and vctl, from the oscillator's own deck."""
     folder.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(3) as pool:
         # a folder a band: each run writes its folder's .spiceinit, and a run that reads it half
         # written starts without the device models
-        results = list(pool.map(lambda band: osc.simulate(band, vdd, temp, folder / f"band{band}"), bands))
+        results = list(pool.map(lambda band: osc.simulate(band, vdd, temp, folder / f"band{band}", points), bands))
     low, high, width = osc.window(vdd)
     rows = []
     for band, table, *_ in results:
-        for share, frequency in zip(osc.POINTS, table[:, 0]):
+        for share, frequency in zip(points, table[:, 0]):
             rows.append((band, low + share * width, frequency))
     return rows
 
@@ -225,11 +230,21 @@ def bias_point(corner, temp, band, folder):
             "vh": found["level_vh"]}
 
 
+def reset_delay(temp, vdd, folder):
+    """Width of the shorter detector pulse with coincident edges, from the detector bench's deck."""
+    spice.run(detector.deck(0, temp), folder, "pfd")
+    data = np.loadtxt(folder / "wave.txt")
+    widths = [detector.widths(data[:, 0], data[:, column], 0.5 * vdd) for column in (3, 4)]
+    if not np.all(np.isfinite(widths)) or min(widths) <= 0:
+        raise spice.SimulationError(f"detector pulses at zero lead not measured: {widths}")
+    return min(widths)
+
+
 def fit_blocks(corner, temp, vdd, folder):
     jobs = {
-        "tuning": lambda: tuning(vdd, temp, folder / "osc"),
+        "tuning": lambda: tuning(vdd, temp, folder / "osc", FIT_BANDS, osc.WINDOW_POINTS),
         "cp": lambda: block_bench("blocks/cp.py", corner, folder / "cp"),
-        "pfd": lambda: block_bench("blocks/pfd.py", corner, folder / "pfd"),
+        "pfd": lambda: reset_delay(temp, vdd, folder / "pfd"),
         "wcomp": lambda: block_bench("blocks/wcomp.py", corner, folder / "wcomp"),
         "monitor": lambda: block_bench("monitor.py", corner, folder / "monitor"),
     }
@@ -241,7 +256,7 @@ def fit_blocks(corner, temp, vdd, folder):
     measured = {
         "oscillator": found["tuning"],
         "pump": (found["cp"]["icp_up_ua"] * 1e-6, found["cp"]["icp_dn_ua"] * 1e-6),
-        "reset_delay": found["pfd"]["reset_ps"] * 1e-12,
+        "reset_delay": found["pfd"],
         # the bench names trip points by the output's edge, the fit by where lo is asserted and released
         "comparator": tuple(edge * 1e-3 + level for edge, level in (
             (found["wcomp"]["hi_rise_mv"], vh), (found["wcomp"]["hi_fall_mv"], vh),
@@ -253,6 +268,12 @@ def fit_blocks(corner, temp, vdd, folder):
     params["mon_offset"] = found["monitor"]["read_offset_steps"] * params["mon_step"]
     (folder / "params.json").write_text(json.dumps(params, indent=1, default=float))
     return params, found["tuning"]
+
+
+def local_gain(voltages, frequencies, vctl):
+    """Slope of the measured segment of a band that holds vctl (end segments carried on)."""
+    segment = min(max(int(np.searchsorted(voltages, vctl)) - 1, 0), len(voltages) - 2)
+    return float((frequencies[segment + 1] - frequencies[segment]) / (voltages[segment + 1] - voltages[segment]))
 
 
 def band_table(rows, band):
@@ -278,6 +299,10 @@ def preset(params, rows, vpark, vdd, temp, folder):
     if not candidates:
         raise spice.SimulationError("every band is above the target at the park voltage")
     band = max(candidates)
+    # the ladder's bands take the window's points only; the band in use needs every point for its
+    # local gain and the settling deck's table
+    if len(band_table(rows, band)[0]) < len(osc.POINTS):
+        rows = [row for row in rows if row[0] != band] + tuning(vdd, temp, folder / "full", [band])
     voltages, frequencies = band_table(rows, band)
     if not frequencies[0] <= target <= frequencies[-1]:
         raise spice.SimulationError(f"band {band} does not reach {target / 1e9:.2f} GHz")
@@ -288,13 +313,14 @@ def timepoints(log):
     return next((line.split("=")[1].strip() for line in log.splitlines() if "Transient timepoints" in line), "?")
 
 
-def band_line(params, rows, band):
-    """f0 and kvco moved so that the model's band in use is the measured band's straight line over
-    the window; the ladder fit alone is a few per cent off at any one band."""
-    points = np.array([(vctl, frequency) for number, vctl, frequency in rows
-                       if number == band and params["vl"] - 1e-9 <= vctl <= params["vh"] + 1e-9])
-    slope, at_vl = np.polyfit(points[:, 0] - params["vl"], points[:, 1], 1) / (
-        1 + params["tc"] * (params["temp"] - params["tnom"]))
+def operating_line(params, band, vlock, gain, temp):
+    """f0 and kvco moved so that the model's band in use is the tangent of the measured band at its
+    lock point: through the target frequency at vlock with the local gain there. A straight line
+    over the whole window sits a few MHz off the curve near the window's ends, which the model
+    would read as a frequency step of its own (doc/notes/model-agreement-tt.md)."""
+    scale = 1 + params["tc"] * (temp - params["tnom"])
+    slope = gain / scale
+    at_vl = DIVIDE * FREF / scale - slope * (vlock - params["vl"])
     return {"f0": at_vl / params["ratio"] ** band, "kvco": slope / params["kratio"] ** band}
 
 
@@ -390,7 +416,8 @@ def main():
     params, rows = fit_blocks(args.corner, temp, vdd, folder / "fit")
     bias = bias_point(args.corner, temp, 0, folder / "fit")
     band, vlock, rows = preset(params, rows, bias["vpark"], vdd, temp, folder / "fit" / "osc")
-    params.update(band_line(params, rows, band))
+    voltages, frequencies = band_table(rows, band)
+    params.update(operating_line(params, band, vlock, local_gain(voltages, frequencies, vlock), temp))
     bias = bias_point(args.corner, temp, band, folder / "fit")
     presets = {"vctl": vlock, "nb": bias["nb"]}
     run = f"fit_{label}"
@@ -402,44 +429,69 @@ def main():
 
     # One open-loop run of the whole deck until the pump turns on. The deck runs a little off the
     # oscillator bench at the same vctl, so its lock point is moved by the frequency of the last
-    # divided periods, and the divided edges of the closed run are scaled from this run's.
+    # divided periods, and the divided edges of the closed run are scaled from this run's. The
+    # ring's period moves by about 0.1 % between a 2.5 and a 2 ps step, so a step run that has to
+    # fall back to the smaller step takes its timing from an open run at that step too.
     loop_folder = folder / "loop"
-    began = time.time()
-    simulate(lambda step: deck("transistor", args.corner, temp, band, presets, 0.0, 4 * PERIOD, loop_folder, step),
-             loop_folder, "open")
-    waves = read_waves(loop_folder / "loop.dat")
-    enabled, ref_edge, div_edge = first_comparison(waves)
-    div = edges(waves, "v(div)")
-    before = div[div < enabled][-3:]
-    if len(before) < 2:
-        raise spice.SimulationError("fewer than two divided edges before the pump turned on")
-    measured = DIVIDE * (len(before) - 1) / (before[-1] - before[0])
-    gain = fit.kvco_at(params, band, temp)
-    voltages, frequencies = band_table(rows, band)
-    offset = measured - float(np.interp(presets["vctl"], voltages, frequencies))
-    vlock = presets["vctl"] - (measured - DIVIDE * FREF) / gain
-    div_edge *= measured / (DIVIDE * FREF)
-    shift = (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD
-    print(f"# run open_{label}: whole deck {measured / 1e9:.4f} GHz at {presets['vctl']:.4f} V, "
-          f"{offset / 1e6:+.1f} MHz from the oscillator bench; lock point {vlock:.4f} V; "
-          f"{time.time() - began:.0f} s")
-    presets["vctl"] = vlock
+    guess = dict(presets)
 
-    # the model and the settling deck's oscillator take the whole deck's offset
-    params["f0"] += offset / params["ratio"] ** band
-    settling = dict(presets, table=list(zip(voltages, frequencies + offset)))
+    def open_run(step):
+        began = time.time()
+        spice.run(deck("transistor", args.corner, temp, band, guess, 0.0, 4 * PERIOD, loop_folder, step),
+                  loop_folder, "open")
+        waves = read_waves(loop_folder / "loop.dat")
+        enabled, ref_edge, div_edge = first_comparison(waves)
+        div = edges(waves, "v(div)")
+        # the last whole divided period before the pump turns on; the one before it carries the
+        # ring's start-up and runs about 0.1 % short at ss
+        before = div[div < enabled][-2:]
+        if len(before) < 2:
+            raise spice.SimulationError("fewer than two divided edges before the pump turned on")
+        measured = DIVIDE / (before[-1] - before[0])
+        offset = measured - float(np.interp(guess["vctl"], voltages, frequencies))
+        # the lock point and the gain there on the measured band moved by the deck's offset
+        vlock = float(np.interp(DIVIDE * FREF, frequencies + offset, voltages))
+        div_edge *= measured / (DIVIDE * FREF)
+        print(f"# run open_{label}: whole deck {measured / 1e9:.4f} GHz at {guess['vctl']:.4f} V at a "
+              f"{step * 1e12:g} ps step, {offset / 1e6:+.1f} MHz from the oscillator bench; lock point "
+              f"{vlock:.4f} V; {time.time() - began:.0f} s")
+        return {"step": step, "offset": offset, "vlock": vlock, "gain": local_gain(voltages, frequencies, vlock),
+                "shift": (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD}
 
+    def retried(failure, name, step):
+        if "Timestep too small" not in str(failure) or step == RETRY_STEP:
+            raise failure
+        with open(loop_folder / "retries.txt", "a") as record:
+            record.write(f"{name}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
+        print(f"# run {name} in {loop_folder}: stopped in ngspice at a {step * 1e12:g} ps step, open and step runs "
+              f"again at {RETRY_STEP * 1e12:g} ps (retries.txt)")
+
+    # The settling deck's oscillator is the measured band itself, so its run starts beside the open
+    # run, and its length comes from the model's step response at the band's lock point.
+    settling = dict(presets, table=list(zip(voltages, frequencies)))
     estimate = model_step(params, band, vlock, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
     needed = cycles_to_hold(estimate, params["mon_step"])
     cycles = args.cycles or min(MAX_CYCLES, needed + 32 if needed else FALLBACK_CYCLES)
     print(f"# run model_{label}: the model's step response asks for {needed} cycles; settling run of {cycles}")
 
-    # transistor step run and settling run side by side
+    # open and step runs of the whole deck, and the settling run beside them
     def transistor():
         began = time.time()
-        log = simulate(lambda step: deck("transistor", args.corner, temp, band, presets, shift,
-                                         (STEP_CYCLES + 6) * PERIOD, loop_folder, step), loop_folder, "step")
-        return read_waves(loop_folder / "loop.dat"), log, time.time() - began
+        try:
+            found = open_run(STEP)
+        except spice.SimulationError as failure:
+            retried(failure, "open", STEP)
+            found = open_run(RETRY_STEP)
+        for _ in range(2):
+            try:
+                log = spice.run(deck("transistor", args.corner, temp, band, dict(presets, vctl=found["vlock"]),
+                                     found["shift"], (STEP_CYCLES + 6) * PERIOD, loop_folder, found["step"]),
+                                loop_folder, "step")
+                return read_waves(loop_folder / "loop.dat"), log, time.time() - began, found
+            except spice.SimulationError as failure:
+                retried(failure, "step", found["step"])
+                found = open_run(RETRY_STEP)
+        raise AssertionError("unreachable")
 
     def behavioural():
         began = time.time()
@@ -454,17 +506,19 @@ def main():
 
     with ThreadPoolExecutor(2) as pool:
         step_job, settle_job = pool.submit(transistor), pool.submit(behavioural)
-        step_waves, step_log, step_seconds = step_job.result()
+        step_waves, step_log, step_seconds, stepped = step_job.result()
         waves, settle_log, settle_seconds = settle_job.result()
 
     # transistors: one divided edge a cycle, and a correction against the error
     step_run = f"step_{label}"
+    presets["vctl"] = stepped["vlock"]
     print(f"# run {step_run}: whole loop on transistors, logic through d_cosim (schematic), "
-          f"{STEP_CYCLES + 6} cycles, {step_seconds:.0f} s, {timepoints(step_log)} time points")
+          f"{STEP_CYCLES + 6} cycles at a {stepped['step'] * 1e12:g} ps step, {step_seconds:.0f} s, "
+          f"{timepoints(step_log)} time points")
     step_ref, step_error = errors(step_waves)
     step_vctl = np.interp(step_ref, step_waves["time"], step_waves["v(vctl)"])
     count_ok, sign_ok, moved = measure.correction(step_ref, edges(step_waves, "v(div)"), step_error, step_vctl,
-                                                  presets["vctl"], CHECK_CYCLES)
+                                                  stepped["vlock"], CHECK_CYCLES)
     count_ok, sign_ok = int(count_ok), int(sign_ok)
     print(f"step_ps = {-step_error[0] * 1e12:.2f}  # run {step_run}, reference after the divided edge")
     print(f"count_ok = {count_ok}  # run {step_run}, one divided edge a reference cycle over the first {CHECK_CYCLES}")
@@ -473,8 +527,8 @@ def main():
 
     # settling run
     run = f"settle_{label}"
-    print(f"# run {run}: oscillator and divider behavioural (d_osc fitted to the oscillator bench and the "
-          f"whole deck), every other block on transistors (schematic), logic through d_cosim; "
+    print(f"# run {run}: oscillator and divider behavioural (d_osc fitted to the oscillator bench), every "
+          f"other block on transistors (schematic), logic through d_cosim; "
           f"{cycles + 3} cycles, {settle_seconds:.0f} s, {timepoints(settle_log)} time points")
     ref, error = errors(waves)
     lock = np.interp(ref, waves["time"], waves["v(lock)"]) > 0.5 * vdd
@@ -511,7 +565,9 @@ def main():
     def agreement():
         if len(step_ref) < STEP_CYCLES:
             raise ValueError(f"only {len(step_ref)} cycles after the step, {STEP_CYCLES} needed")
-        model = model_step(params, band, presets["vctl"], -step_error[0], len(step_ref) + 2, folder / "model")
+        # the model's tangent at the lock point of the open run that timed the step run
+        compared = dict(params, **operating_line(params, band, stepped["vlock"], stepped["gain"], temp))
+        model = model_step(compared, band, stepped["vlock"], -step_error[0], len(step_ref) + 2, folder / "model")
         axis = np.arange(STEP_CYCLES)
         difference = measure.step_error_pct(axis, model[:STEP_CYCLES], axis, step_error[:STEP_CYCLES],
                                             step_error[0], axis)

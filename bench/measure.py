@@ -135,8 +135,9 @@ def step_error_pct(model_t, model_err, tr_t, tr_err, step, sample_times):
 def correction(ref_edges, fb_edges, err, vctl, vctl_start, cycles):
     """Count and sign of the loop's first correction after a phase step.
 
-    Returns (count_ok, sign_ok, moved): count_ok when exactly one feedback edge falls in each of
-    the first `cycles` reference periods, sign_ok when the error has shrunk after them and vctl,
+    Returns (count_ok, sign_ok, moved): count_ok when exactly one feedback edge falls within half
+    a reference period of each of the first `cycles` reference edges (windows centred on the
+    reference edges, so an error that passes through zero moves no edge between windows), sign_ok when the error has shrunk after them and vctl,
     averaged over them, has moved from vctl_start the same way as the error's sign (a leading
     feedback edge, negative error, must lower vctl), and moved, that mean shift in volts.
     """
@@ -151,7 +152,9 @@ def correction(ref_edges, fb_edges, err, vctl, vctl_start, cycles):
         raise ValueError("non-finite error or vctl")
     if err[0] == 0:
         raise ValueError("no step to correct")
-    per_cycle = np.diff(np.searchsorted(fb_edges, ref_edges[:cycles + 1]))
+    half = 0.5 * float(np.median(np.diff(ref_edges[:cycles + 1])))
+    per_cycle = (np.searchsorted(fb_edges, ref_edges[:cycles] + half)
+                 - np.searchsorted(fb_edges, ref_edges[:cycles] - half))
     moved = float(np.mean(vctl[:cycles]) - vctl_start)
     count_ok = bool(np.all(per_cycle == 1))
     sign_ok = bool(abs(err[cycles]) < abs(err[0]) and np.sign(moved) == np.sign(err[0]))

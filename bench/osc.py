@@ -16,6 +16,12 @@ import spice
 BANDS = range(16)
 # vctl points as fractions of the window, from the fine path's bottom to its top
 POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0, 1.2)
+# The bench's rows need the window's ends and centre. The fine path's bottom comes first, since the
+# first segment also carries the start-up and reads about 1 % high. Band 0 and band 15 take every
+# point, as the fastest band at the pump's top sets the divider's load.
+WINDOW_POINTS = (-0.4, 0.0, 0.5, 1.0)
+TABLE_POINTS = (0.0, 0.5, 1.0)
+EDGE_BANDS = (0, 15)
 START = 1.5e-9
 SEGMENT = 1.1e-9
 SETTLE = 0.25e-9
@@ -38,11 +44,12 @@ def window(vdd):
     return low, high, high - low
 
 
-def deck(band, vdd, temp, vctl=None, alters="", step=STEP):
-    """The tuning deck, stepping vctl over POINTS; with vctl given, a short run at that level."""
+def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None):
+    """The tuning deck, stepping vctl over points (POINTS unless given); with vctl given, a short run
+    at that level."""
     low, _, width = window(vdd)
     if vctl is None:
-        levels = [low + share * width for share in POINTS]
+        levels = [low + share * width for share in (points or POINTS)]
         pwl, now = [], 0.0
         for level in levels:
             pwl += [f"{now:.4g} {level:.5f}", f"{now + SEGMENT - 20e-12:.4g} {level:.5f}"]
@@ -87,7 +94,7 @@ wrdata {saved}
 """
 
 
-def frequencies(path, vdd):
+def frequencies(path, vdd, points=None):
     """Frequency and supply powers in each vctl segment, from the differential crossings of p0 and p4."""
     data = np.loadtxt(path)
     times, p0, p4, ring, buffers, bias, low, high = data.T
@@ -97,7 +104,7 @@ def frequencies(path, vdd):
     edges = times[crossing] - difference[crossing] * (times[crossing + 1] - times[crossing]) \
         / (difference[crossing + 1] - difference[crossing])
     rows = []
-    for index in range(len(POINTS)):
+    for index in range(len(points or POINTS)):
         begin = START + SEGMENT * (index - 1) if index else 0.0
         end = START + SEGMENT * index if index else START
         begin = max(begin + SETTLE, 0.7e-9)
@@ -152,17 +159,15 @@ def duty_figures(times, lanes, level):
 def duty_point(table, vdd):
     """Band and vctl nearest DUTY_TARGET, inside the window where any band reaches it."""
     low, _, width = window(vdd)
-    inside = [index for index, share in enumerate(POINTS) if 0.0 <= share <= 1.0]
     best = None
     for band, row in enumerate(table):
-        shares = [POINTS[index] for index in inside]
-        values = [row[index] for index in inside]
+        shares, values = TABLE_POINTS, row
         if values[0] <= DUTY_TARGET <= values[-1]:
             share = float(np.interp(DUTY_TARGET, values, shares))
             if best is None or abs(share - 0.5) < abs(best[1] - 0.5):
                 best = (band, share)
     if best is None:
-        values = [(abs(value - DUTY_TARGET), band, POINTS[index])
+        values = [(abs(value - DUTY_TARGET), band, TABLE_POINTS[index])
                   for band, row in enumerate(table) for index, value in enumerate(row)]
         _, band, share = min(values)
         best = (band, share)
@@ -245,14 +250,14 @@ def mismatch(band, vctl, vdd, temp, folder, jobs, sigvt):
     return stage_sigma, buffer_sigma, table[0]
 
 
-def simulate(band, vdd, temp, folder):
-    text = deck(band, vdd, temp).replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+def simulate(band, vdd, temp, folder, points=None):
+    text = deck(band, vdd, temp, points=points).replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     began = time.time()
     spice.run(text, folder, f"band{band}")
     seconds = time.time() - began
-    points = sum(1 for _ in open(folder / f"band{band}.txt"))
-    rows, low, high = frequencies(folder / f"band{band}.txt", vdd)
-    return band, rows, low, high, seconds, points
+    samples = sum(1 for _ in open(folder / f"band{band}.txt"))
+    rows, low, high = frequencies(folder / f"band{band}.txt", vdd, points)
+    return band, rows, low, high, seconds, samples
 
 
 def main():
@@ -279,8 +284,12 @@ def main():
     # one transient a band, two at a time
     with ThreadPoolExecutor(arguments.jobs) as pool:
         # a folder a band, since every run writes its folder's .spiceinit
-        results = list(pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}"), BANDS))
-    table = np.array([rows[:, 0] for _, rows, *_ in results]) * 1e-9
+        order = list(EDGE_BANDS) + [band for band in BANDS if band not in EDGE_BANDS]
+        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}",
+                                               POINTS if band in EDGE_BANDS else WINDOW_POINTS), order)
+        results = sorted(found, key=lambda result: result[0])
+    table = np.array([[rows[(POINTS if band in EDGE_BANDS else WINDOW_POINTS).index(share), 0]
+                       for share in TABLE_POINTS] for band, rows, *_ in results]) * 1e-9
     low, high, width = window(vdd)
 
     # ladder check
@@ -289,20 +298,20 @@ def main():
         raise spice.SimulationError(f"ladder gives vl {ladder_low:.4f} V, vh {ladder_high:.4f} V")
 
     # figures
-    at_low, at_centre, at_high = (table[:, POINTS.index(share)] for share in (0.0, 0.5, 1.0))
+    at_low, at_centre, at_high = table.T
     span = at_high - at_low
     overlap = (at_high[:-1] - at_low[1:]) / span[:-1] * 100
     step = (at_centre[1:] / at_centre[:-1] - 1) * 100
     nearest = int(np.argmin(np.abs(at_centre - 4.0)))
-    quarter, three_quarters = POINTS.index(0.25), POINTS.index(0.75)
-    kvco = (table[nearest, three_quarters] - table[nearest, quarter]) / (0.5 * width)
-    power = results[nearest][1][POINTS.index(0.5), 1:] * 1e3
+    kvco = (at_high[nearest] - at_low[nearest]) / width
+    centre = (POINTS if nearest in EDGE_BANDS else WINDOW_POINTS).index(0.5)
+    power = results[nearest][1][centre, 1:] * 1e3
 
     with open(folder / "tuning.csv", "w") as handle:
-        handle.write("band," + ",".join(f"f_ghz_at_{low + share * width:.4f}V" for share in POINTS) + "\n")
+        handle.write("band," + ",".join(f"f_ghz_at_{low + share * width:.4f}V" for share in TABLE_POINTS) + "\n")
         for band in BANDS:
             handle.write(f"{band}," + ",".join(f"{value:.4f}" for value in table[band]) + "\n")
-    plot(table, [low + share * width for share in POINTS], low, high, label)
+    plot(table, [low + share * width for share in TABLE_POINTS], low, high, label)
 
     # duty cycle at the lanes near 4.5 GHz
     duty_band, duty_vctl = duty_point(table * 1e9, vdd)
@@ -317,8 +326,8 @@ def main():
     print(f"step_min_pct = {step.min():.2f}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
     print(f"kvco_band = {nearest}")
-    print(f"fmax_pump_ghz = {table[-1, -1]:.4f}")
-    print(f"fmin_pump_ghz = {table[0, 0]:.4f}")
+    print(f"fmax_pump_ghz = {results[15][1][-1, 0] * 1e-9:.4f}")
+    print(f"fmin_pump_ghz = {results[0][1][0, 0] * 1e-9:.4f}")
     print(f"ring_power_mw = {power[0]:.3f}")
     print(f"outbuf_power_mw = {power[1]:.3f}")
     print(f"bias_power_mw = {power[2]:.3f}")

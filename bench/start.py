@@ -21,9 +21,6 @@ LIMIT = 5e-6          # lock time limit
 WATCH = 20e-6         # band moves are counted this long after the lock flag rises
 STOP = LIMIT + WATCH + 0.5e-6
 SAVED = ["perr", "b0", "b1", "b2", "b3", "search", "lock"]
-# Ten steps an oscillator period, as in the logic bench, where a cold start gave the same lock time
-# at 10 and 20 steps; 50 steps made this bench take 20 minutes a corner.
-STEPS_PER_PERIOD = 10
 
 
 def label(fref):
@@ -104,8 +101,7 @@ def main():
     runs = {}
     for fref in corner_fit.REFERENCES:
         chosen, _, _ = corner_fit.reference_params(params, pump, measured, bands[corner_fit.DIVIDE * fref], fref)
-        chosen["bound_step"] = True
-        chosen["steps_per_period"] = STEPS_PER_PERIOD
+        chosen["oscillator"] = "event"
         corner_fit.save(chosen, folder / f"params_{label(fref)}.json")
         runs[fref] = chosen
     with ThreadPoolExecutor(corner_fit.WORKERS) as pool:

@@ -70,7 +70,8 @@ which piece of work will build it.
        reference 100 ps after one; the model starts from the same vctl and error.
      - The loop bench (bench/loop.py) runs the whole deck open-loop once, moves the lock point by
        the deck's own frequency, and starts the transistor step run and the model from the same
-       vctl and error (row model_agreement, 60 cycles).
+       vctl and error, the model taking the measured band's tangent there (row model_agreement,
+       40 cycles).
    * - R8
      - Stage and buffer sigmas of 0.7 and 0.5 ps put the worst of 30 seeds over 4 ps in 16 to 52 %
        of draws.
@@ -134,10 +135,11 @@ records. These findings follow the same form.
        extracted netlist, so 170 cycles took one to two hours and loop_lock_tt stayed open.
      - CI time
      - Kit cells come from the schematic netlist, and the settling run uses a behavioural
-       oscillator and divider beside the transistor blocks, with a transistor run of 66 cycles for
-       the count, the sign and the model comparison. The planned 5 ps step (1/50 of the period)
-       stopped the runs with "Timestep too small" every few tens of cycles, so the loop runs take
-       2.5 ps with a damped trap (doc/notes/loop-deck-timestep.md).
+       oscillator and divider beside the transistor blocks, with a transistor run of 46 cycles for
+       the count, the sign and the model comparison over 40 cycles. The planned 5 ps step (1/50
+       of the period) stopped the runs with "Timestep too small", at ff before the pump turned on,
+       whatever the deck options, so the loop runs take 2.5 ps with a damped trap
+       (doc/notes/loop-deck-timestep.md, doc/notes/loop-step.md).
      - Row loop_lock_tt (loop bench) and the run-time table in the README.
    * - V2
      - In manual mode the logic still drove band 15 and search high through reset, dragging the

@@ -24,10 +24,10 @@ import spice  # noqa: E402
 REFERENCES = (187.5e6, 250e6, 281.25e6)
 DIVIDE = 16
 
-# Control points as shares of the window. The oscillator bench's deck is reused with five points
-# instead of seven, since the fine path's ends outside the window are not fitted.
-POINTS = (0.0, 0.25, 0.5, 0.75, 1.0)
-osc.POINTS = POINTS
+# Control points as shares of the window, on the oscillator bench's deck. The fine path's bottom
+# comes first because the first segment also carries the start-up and reads about 1 % high; the
+# pump's top is not fitted.
+POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0)
 
 LEAVES = ("band_dac", "slew_rc", "bias", "cp")
 WORKERS = int(os.environ.get("FIT_WORKERS", "2"))
@@ -72,8 +72,8 @@ class Fit:
         temp = self.temp if temp is None else float(temp)
         missing = [band for band in dict.fromkeys(bands) if (temp, band) not in self.bands and 0 <= band <= 15]
         # one folder a run, since every run rewrites the .spiceinit in its folder
-        futures = [self.submit("osc", osc.simulate, band, self.vdd, temp, self.folder / f"osc{temp:g}" / f"band{band}")
-                   for band in missing]
+        futures = [self.submit("osc", osc.simulate, band, self.vdd, temp, self.folder / f"osc{temp:g}" / f"band{band}",
+                               POINTS) for band in missing]
         low, _, width = osc.window(self.vdd)
         for band, future in zip(missing, futures):
             # A band that stops oscillating somewhere in the window is kept as None, which the band

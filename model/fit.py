@@ -56,7 +56,7 @@ def defaults(corner="tt", temp=None, vdd=None, rfac=None, cfac=None):
         "park_ron": 2e3,
         "r": 8e3 * rfac,
         "c1": 18e-12 * cfac,
-        "c2": 1.2e-12 * cfac,
+        "c2": 0.8e-12 * cfac,
 
         # slew filter on the band
         "slew_r": 160e3 * rfac,

@@ -15,6 +15,16 @@ COLUMNS = ["vctl", "bandv", "perr", "b0", "b1", "b2", "b3", "search", "cp_en", "
 
 DIGITAL_DELAY = 1e-12
 
+# Event oscillator: out runs at the divide-by-4 rate, and every step that reaches one of its edges
+# ends this long after it.
+QUARTER = 4
+LANDING = 0.05e-12
+OSCILLATORS = ("ring", "event")
+# Step limit with the event oscillator, in steps a reference period. In lock its edges come every
+# tref/8 already (N = 16), the filter's fast pole (about 6 ns at tt) and the slew bypass (5 ns)
+# get ten steps or more, and the pump pulses begin and end on bridge breakpoints.
+EVENT_STEPS = 8
+
 
 def fmt(value):
     return f"{value:.9g}"
@@ -26,12 +36,53 @@ def fmax(params, temps):
     return top * max(1 + params["tc"] * (temp - params["tnom"]) for temp in temps)
 
 
+def oscillator(params):
+    """The oscillator that params asks for: "ring" (default) or "event"."""
+    kind = params.get("oscillator", "ring")
+    if kind not in OSCILLATORS:
+        raise ValueError(f"unknown oscillator {kind!r}, expected one of {', '.join(OSCILLATORS)}")
+    return kind
+
+
 def vco_model(params, phase0):
     names = ["f0", "ratio", "kvco", "kratio", "vl", "vfine_low", "vfine_high", "tc", "tnom", "vdd"]
     fields = " ".join(f"{name}={fmt(params[name])}" for name in names)
-    if params.get("bound_step"):
+    if oscillator(params) == "event":
+        fields += f" divide={QUARTER} land={fmt(LANDING)}"
+    elif params.get("bound_step"):
         fields += f" steps={fmt(params.get('steps_per_period', 50))}"
     return f".model oscillator gurnard_vco {fields} phase0={fmt(phase0)}"
+
+
+def oscillator_lines(params, phase0):
+    """The oscillator and the divider, giving d_div4 and d_div.
+
+    The ring oscillator's sine is sampled by a bridge, so its edges move by up to one time step.
+    The event oscillator runs at the divide-by-4 rate and puts a time point on each of its edges,
+    so its edges fall where the phase node says they do, and the step needs no bound from it."""
+    delay = fmt(DIGITAL_DELAY)
+    divider = (f".model divide_by_4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={delay} "
+               f"fall_delay={delay})")
+    if oscillator(params) == "ring":
+        return ["* oscillator and divider",
+                vco_model(params, phase0),
+                "Nvco vctl bandv temp vco cycles 0 oscillator",
+                "Avco [vco] [d_vco] to_digital",
+                "Adiv4 d_vco d_div4 divide_by_4",
+                "Adiv d_div4 d_div divide_by_4",
+                divider]
+    # The bridge takes the delay of the divide-by-4 stage it replaces as well as its own, so
+    # d_div4 and d_div come as late after the phase as on the ring oscillator.
+    quarter_delay = fmt(2 * DIGITAL_DELAY)
+    half = fmt(params["vdd"] / 2)
+    return ["* oscillator at the divide-by-4 rate and divider",
+            vco_model(params, phase0),
+            "Nvco vctl bandv temp quarter cycles 0 oscillator",
+            "Aquarter [quarter] [d_div4] quarter_edges",
+            "Adiv d_div4 d_div divide_by_4",
+            f".model quarter_edges adc_bridge(in_low={half} in_high={half} rise_delay={quarter_delay} "
+            f"fall_delay={quarter_delay})",
+            divider]
 
 
 def pwl(points):
@@ -107,27 +158,79 @@ def digital_models(vdd, hysteresis=5e-3):
             f".model buffer d_buffer(rise_delay={delay} fall_delay={delay})", ""]
 
 
+def reference_lines(params, tref0, edge):
+    """The reference d_ref, rising at tref0 and every period after it.
+
+    With the ring oscillator it is a pulse source behind a bridge. With the event oscillator it is
+    a d_osc at the reference frequency, since the pulse's breakpoints restart the step from a
+    fraction of a picosecond twice a period and then cost a dozen steps each. Its edges are exact,
+    so they come up to half a picosecond earlier than the bridge's, which switches on the first
+    time point past the pulse's midpoint."""
+    vdd = params["vdd"]
+    fref = float(fmt(params["fref"]))
+    tref = 1.0 / fref
+    if oscillator(params) == "ring":
+        return ["* reference",
+                f"Vref ref 0 pulse(0 {fmt(vdd)} {fmt(tref0 - edge / 2)} {fmt(edge)} {fmt(edge)} "
+                f"{fmt(tref / 2 - edge)} {fmt(tref)})",
+                "Aref [ref] [d_ref] to_digital"]
+
+    # d_osc fixes each edge at a call in the last eighth of a period before it, and the edge
+    # before queues that call. An edge in the first eighth is taken at time zero as the clock's
+    # start value, and the first edge after it needs a time point in its last eighth, so the
+    # gate's source puts a corner there.
+    cycles_before = math.floor(tref0 / tref + 1e-9)
+    first = max(0.0, tref0 - cycles_before * tref)
+    if cycles_before == 0 and first <= tref / 8:
+        raise ValueError(f"reference start {tref0:g} s is too early for the reference clock")
+    transition = first if first < tref / 2 else first - tref / 2
+    if transition <= tref / 8:
+        transition += tref / 2
+    phase = (0.5 - first / tref) % 1.0
+    lines = ["* reference",
+             "Vclock clock_control 0 1",
+             "Aclock clock_control d_clock reference_clock",
+             f".model reference_clock d_osc(cntl_array=[1 2] freq_array=[{fref:.17g} {2 * fref:.17g}] duty_cycle=0.5 "
+             f"init_phase={fmt(360 * phase)} rise_delay=1e-15 fall_delay=1e-15)"]
+
+    # clock edges before tref0 are held off
+    points = [(0, vdd), (transition - tref / 16, vdd)]
+    if cycles_before > 0:
+        start = tref0 - tref / 4
+        points = [(0, 0), (transition - tref / 16, 0), (start, 0), (start + edge, vdd)]
+    lines += [f"Vgate reference_gate 0 {pwl(points)}",
+              "Agate [reference_gate] [d_reference_gate] to_digital",
+              "Aref [d_clock d_reference_gate] d_ref and_gate"]
+    return lines
+
+
 def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25, enable_at=0.0,
          release_at=None, temp_points=None, logic=True, track=True, auto_restart=True, tstep=None,
-         manual_band=None, columns=COLUMNS, waves="waves.txt", cosim=COSIM):
+         manual_band=None, manual_until=None, columns=COLUMNS, waves="waves.txt", cosim=COSIM):
     """Write the whole loop as one ngspice deck.
 
     mode "cold" starts in reset at band 15 with vctl parked and lets the logic search, or skip the
-    search for manual_band. mode "preset" holds the band at `band` as fixed codes, without the
+    search for manual_band (handed to the logic's own band at manual_until, if given). mode "preset" holds the band at `band` as fixed codes, without the
     logic, and starts vctl at `vctl`."""
     if logic and mode == "preset":
         raise ValueError("the preset step runs on fixed codes, without the logic")
+    # ngspice runs on without the logic when d_cosim cannot load its library, and says so only in the log
+    if logic and not Path(cosim).is_file():
+        raise FileNotFoundError(f"no logic library at {cosim}")
     vdd = params["vdd"]
     tref = 1.0 / params["fref"]
     tstep = tstep or tref / 32
     tref0 = tstep * 4 if tref0 is None else tref0
     temps = [temp for _, temp in temp_points] if temp_points else [params["temp"]]
-    tmax = 1.0 / (params.get("steps_per_period", 50) * fmax(params, temps))
-    if params.get("bound_step"):
+    if oscillator(params) == "event":
+        tmax = tref / EVENT_STEPS
+    elif params.get("bound_step"):
         # the oscillator bounds the step at its own frequency
         tmax = tref / params.get("steps_per_period", 50)
+    else:
+        tmax = 1.0 / (params.get("steps_per_period", 50) * fmax(params, temps))
     vctl0 = params["vpark"] if vctl is None else vctl
-    band0 = 15 if mode == "cold" else band
+    band0 = band if mode != "cold" else 15 if manual_band is None else manual_band
     release_at = 4 * tref + tref0 if release_at is None else release_at
     edge = 2e-12
     delay = fmt(DIGITAL_DELAY)
@@ -140,20 +243,10 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
               f"Vsup vdd 0 {fmt(vdd)}",
               f"Vtemp temp 0 {pwl(temp_points) if temp_points else fmt(params['temp'])}", ""]
 
-    lines += ["* reference",
-              f"Vref ref 0 pulse(0 {fmt(vdd)} {fmt(tref0 - edge / 2)} {fmt(edge)} {fmt(edge)} "
-              f"{fmt(tref / 2 - edge)} {fmt(tref)})",
-              "Aref [ref] [d_ref] to_digital",
+    lines += reference_lines(params, tref0, edge) + [
               f"Bperr perr 0 V=v(cycles)/{params['n']} - {fmt(params['fref'])}*(time - {fmt(tref0)})", ""]
 
-    lines += ["* oscillator and divider",
-              vco_model(params, phase0),
-              "Nvco vctl bandv temp vco cycles 0 oscillator",
-              "Avco [vco] [d_vco] to_digital",
-              "Adiv4 d_vco d_div4 divide_by_4",
-              "Adiv d_div4 d_div divide_by_4",
-              f".model divide_by_4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={delay} fall_delay={delay})",
-              ""]
+    lines += oscillator_lines(params, phase0) + [""]
 
     lines += detector(params) + [""]
 
@@ -184,6 +277,8 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
         manual = manual_band is not None
         constants = {"enable": "d_one", "auto_restart": "d_one" if auto_restart else "d_zero",
                      "track_en": "d_one" if track else "d_zero", "manual_en": "d_one" if manual else "d_zero"}
+        if manual and manual_until is not None:
+            constants["manual_en"] = "d_manual"
         manual_bits = [("d_one" if (manual_band >> bit) & 1 else "d_zero") if manual else "d_zero" for bit in range(4)]
         din = ([manual_bits[3], manual_bits[2], manual_bits[1], manual_bits[0], constants["manual_en"],
                 constants["track_en"], constants["auto_restart"], constants["enable"], "d_lead"]
@@ -195,6 +290,8 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
         lines += ["* control logic",
                   f"Vrst rstn 0 {pwl([(0, 0), (release_at, 0), (release_at + edge, vdd)])}",
                   "Arst [rstn] [d_rstn] to_digital",
+                  *([f"Vmanual manual 0 {pwl([(0, vdd), (manual_until, vdd), (manual_until + edge, 0)])}",
+                     "Amanual [manual] [d_manual] to_digital"] if manual and manual_until is not None else []),
                   f"Alogic [{' '.join(din)}] [{' '.join(dout)}] logic",
                   f'.model logic d_cosim simulation="{cosim}" delay={delay}', ""]
     else:

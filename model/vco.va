@@ -27,11 +27,14 @@ module gurnard_vco(vctl, band, temp, out, cycles, vss);
     parameter real sharpness = 4 from (0:inf);
     parameter real phase0 = -0.25;
     parameter real fmin = 1e8 from (0:inf);
+    parameter real divide = 1 from (0:inf);
 
     // time points a period, or 0 to leave the step to the simulator
     parameter real steps = 0 from [0:inf);
+    // lateness of a step that ends on an edge of out, or 0 for no edge steps
+    parameter real land = 0 from [0:inf);
 
-    real code, fine, lift, cut, freq;
+    real code, fine, lift, cut, freq, half, left;
 
     analog function real softplus;
         input x, width;
@@ -58,10 +61,19 @@ module gurnard_vco(vctl, band, temp, out, cycles, vss);
         // The start phase is added outside idt, since OpenVAF applies idt's initial value at the
         // operating point only and the transient integrates from zero.
         V(cycles, vss) <+ phase0 + idt(freq, 0);
-        V(out, vss) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(2 * `M_PI * V(cycles, vss))));
+        V(out, vss) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(2 * `M_PI * V(cycles, vss) / divide)));
 
         // The step follows the frequency in use, so a long run is not held to the fastest band's step.
         if (steps > 0)
             $bound_step(1 / (steps * freq));
+
+        // Each step is bounded to end just past the next edge of out, at the present frequency, so
+        // the bridge behind out switches on the edge and not up to a step later. The small lateness
+        // keeps the step from stopping just short, where the next step would be a sliver.
+        if (land > 0) begin
+            half = 0.5 * divide;
+            left = half * (floor(V(cycles, vss) / half) + 1) - V(cycles, vss);
+            $bound_step(left / freq + land);
+        end
     end
 endmodule

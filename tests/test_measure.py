@@ -337,6 +337,16 @@ def test_correction_catches_extra_or_missing_edge():
     assert measure.correction(ref, np.delete(fb, 6), err, vctl, 0.375, 10)[0] is False
 
 
+def test_correction_counts_through_a_zero_crossing():
+    """An error that overshoots through zero inside the first cycles (a fast corner) still has one
+    feedback edge at each reference edge; it had moved an edge across a period boundary."""
+    ref = np.arange(13) * REFERENCE + 1e-9
+    err = np.array([-90, -80, -70, -58, -47, -36, -27, -18, -10, -3, 3, 9, 12]) * 1e-12
+    vctl = 0.375 - 1e-4 * np.arange(1, 14)
+    count_ok, sign_ok, _ = measure.correction(ref, ref + err, err, vctl, 0.375, 10)
+    assert (count_ok, sign_ok) == (True, True)
+
+
 def test_correction_refuses_short_or_garbled_record():
     ref, fb, err, vctl = step_record(cycles=5)
     with pytest.raises(ValueError):
@@ -355,3 +365,11 @@ def test_held_counts_trailing_flags():
     assert measure.held([1, 1, 1, 0]) == 0
     with pytest.raises(ValueError):
         measure.held([])
+
+
+def test_simulator_errors_catch_a_logic_library_that_does_not_load():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import spice
+    log = "Circuit: loop\nd_cosim failed to load simulation binary /nowhere/logic.so\nDone\n"
+    assert spice.errors(log) == ["d_cosim failed to load simulation binary /nowhere/logic.so"]
+    assert spice.errors("Circuit: loop\nNo errors\n") == []

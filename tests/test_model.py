@@ -206,7 +206,7 @@ def test_loop_design_point():
     values = loop.loop_values(params, band=9)
     simple = values["icp"] * values["r"] * values["kvco"] / (2 * math.pi * values["n"])
     assert loop.crossover(values) == pytest.approx(simple, rel=0.1)
-    assert 55 < loop.phase_margin(values) < 61
+    assert 59 < loop.phase_margin(values) < 66
     assert 6 < loop.bandwidth(values) / 1e6 < 9
     doubled = dict(values, icp=2 * values["icp"])
     assert loop.crossover(doubled) == pytest.approx(2 * loop.crossover(values), rel=0.15)

@@ -360,3 +360,33 @@ def test_start_figures_from_a_known_waveform():
     assert found["error_after_lock"] == pytest.approx(0.01 * tref, rel=1e-6)
     waves["lock"] = (times >= 6e-6).astype(float)
     assert "moves" not in start_bench.figures(waves, {"fref": 1 / tref})
+
+
+def drift_params(kvco=4e9):
+    params = fit.parameters("tt")
+    params.update({"f0": 3.6e9, "ratio": 1.07, "kvco": kvco, "kratio": 1.0, "tc": 0.0, "tnom": -40.0})
+    return params
+
+
+@pytest.mark.parametrize("slope", [-85e-6, 250e-6])
+def test_drift_placement_sits_inside_the_edge_the_drift_drives_toward(slope):
+    params = drift_params()
+    vlock, fref, travel = drift_bench.placement(params, 0, slope)
+    width = params["vh"] - params["vl"]
+    centre = fit.frequency(params, 0, 0.5 * (params["vl"] + params["vh"]), -40.0)
+    assert travel == pytest.approx(abs(slope) * 165 * centre / 4e9, rel=1e-9)
+    inset = max(drift_bench.LEAD * travel, drift_bench.MIN_INSET * width)
+    if slope < 0:
+        assert vlock == pytest.approx(params["vh"] - inset, abs=1e-9)
+    else:
+        assert vlock == pytest.approx(params["vl"] + inset, abs=1e-9)
+    assert fref * 16 == pytest.approx(fit.frequency(params, 0, vlock, -40.0), rel=1e-12)
+
+
+def test_drift_placement_keeps_clear_of_the_hysteresis_and_the_range():
+    params = drift_params()
+    vlock, _, _ = drift_bench.placement(params, 0, -1e-7)
+    assert params["vh"] - vlock == pytest.approx(drift_bench.MIN_INSET * (params["vh"] - params["vl"]), abs=1e-9)
+    params["f0"] = 5e9
+    with pytest.raises(ValueError):
+        drift_bench.placement(params, 0, -85e-6)

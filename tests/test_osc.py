@@ -76,7 +76,7 @@ def test_duty_garbled_fails():
 @pytest.mark.parametrize("flip", [False, True])
 def test_duty_point_prefers_window_centre(flip):
     # two bands reach 4.5 GHz inside the window; the one nearer the centre is taken
-    columns = len(osc.POINTS)
+    columns = len(osc.TABLE_POINTS)
     slow = np.linspace(4.0e9, 4.6e9, columns)
     fast = np.linspace(4.3e9, 4.9e9, columns)
     table = np.array([fast, slow] if flip else [slow, fast])

@@ -36,7 +36,7 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 | tspc_div2, divider | analog/tspc_div2.sp, analog/divider.sp | four TSPC divide-by-two stages, div4 tap after the second |
 | pfd | analog/pfd.sp | tristate detector with its own flops and a delayed reset |
 | cp | analog/cp.sp | 15 uA current-steering pump, up source servoed to a replica at vctl, transmission-gate park switch |
-| loop_filter | analog/loop_filter.sp | R 8 kOhm, C1 18 pF, C2 1.2 pF |
+| loop_filter | analog/loop_filter.sp | R 8 kOhm, C1 18 pF, C2 0.8 pF |
 | wcomp | analog/wcomp.sp | window comparator on vctl |
 | outbuf | analog/outbuf.sp | two inverters into a lane input (20 fF route and a kit INVx4) |
 | mon_tap, mon_sampler, mon_gate, monitor | analog/mon_*.sp, analog/monitor.sp | eight-tap line started by the first of up/dn, sampled on the second |
@@ -92,33 +92,58 @@ has the ring and divider behavioural, as described below):
 | model against transistors on the step, 60 cycles (%) | at most 20 | 29.2 (missed) | 13.7 | 16.7 |
 | whole deck against the oscillator bench at the preset vctl (MHz) | | +25.1 | +30.7 | |
 
-The drift bench starts the behavioural loop cold at -40 C and ramps it to 125 C in 200 us. The
-reworked ring drifts by only a few per cent over that range (+252 ppm/K at tt, +427 at ff, -85 at
-ss, fitted from the oscillator bench at both ends), less than a band's span over the window, so a
-lock in mid-window would ride out the ramp without a band change. The bench therefore picks its
-reference (244.1, 260.4 and 243.0 MHz) so that the cold lock point sits as near the edge that the
-drift moves vctl toward as search allows. At ss even that leaves the lock 0.42 of the window below
-VH, and the ramp ends without a band change.
+The drift bench ramps the behavioural loop from -40 to 125 C in 200 us. The reworked ring drifts by
+only a few per cent over that range (+252 ppm/K at tt, +427 at ff, -85 at ss, fitted from the
+oscillator bench at both ends), less than a band's span over the window, so a lock in mid-window
+would ride out the ramp without a band change. Tracking leaves a lock point anywhere in the window,
+so the ramp starts from one near the edge that the drift drives vctl toward: the loop locks at
+-40 C in manual mode on the band that search leaves for 250 MHz, with the reference set so the lock
+point sits 0.3 of the expected vctl travel inside that edge, and is handed to tracking at 3 us
+(doc/notes/drift-band-change.md).
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings: ss at -40 C, ff at 125 C and
+0.665 V, and the passives at rfac = cfac = 0.8 with ss (125 C) and at 1.2 with ff (-40 C). Runs are
+under `build/runs/crossings/` unless named, schematic.
+
+| block | ss -40 C | ff 125 C, 0.665 V | ss 125 C, passives 0.8 | ff -40 C, passives 1.2 |
+|---|---|---|---|---|
+| oscillator (osc rows) | pass: 2.15 to 6.33 GHz, step 7.2 % | pass: 2.90 to 6.96 GHz, step 6.4 % | miss: band 0 starts at 3.71 GHz | miss: band 0 near 1.0 GHz is too slow for the bench's segments; with 3.3 ns segments the step reaches 11.4 % |
+| divider (div rows) | pass: 19.25 GHz, headroom 3.01 | pass: 22.0 GHz, 3.13 | pass: 17.25 GHz, 2.80 | pass: 26.5 GHz, 4.39 |
+| bias (own rows) | pass: park 2.70 mV, slew 25.5 us | pass: 2.41 mV, 11.36 us | pass: 3.79 mV, 11.43 us, reference 0.53 % | pass: 1.50 mV, 25.4 us |
+| monitor (monitor rows) | pass: step 11.98 ps, 1.21 steps | pass: 10.05 ps, 1.23 steps | pass: 13.79 ps, 1.06 steps | pass: 7.98 ps, 1.32 steps |
+| pump (no row) | mismatch 0.18 % | 1.23 % | 4.88 % | 0.12 % |
+| detector (no row) | reset 45.3 ps | reset 36.8 ps | no R or C | no R or C |
+| comparator (no row) | hysteresis 9.9 mV (high) | 3.3 mV | 4.8 mV | 6.6 mV |
+
+The divider runs are under `build/runs/div/` and the pump and detector runs under
+`build/runs/pump/final/`. The two oscillator misses are the range at the passive crossings
+(doc/notes/osc-band-reference.md), listed in `signoff/pending` under `crossings`; the comparator's
+smaller hysteresis when hot is in doc/notes/wcomp-hysteresis-hot.md.
 
 ## Loop bench
 
 The loop bench (`bench/loop.py`, `make loop`) first measures the blocks at its corner: six bands of
-the oscillator and the two bands next to the target, the pump currents, the PFD's reset pulse, the
-window comparator's trip points and the monitor's step. The model is fitted to these, and the band
-that search would pick at 250 MHz (the highest whose frequency at the park voltage is at or below
-4 GHz) is preset with its lock voltage.
+the oscillator at the window's ends and centre, the band next to the target at every control point,
+the pump currents, the PFD's reset pulse, the window comparator's trip points and the monitor's
+step. The model is fitted to these, and the band that search would pick at 250 MHz (the highest
+whose frequency at the park voltage is at or below 4 GHz) is preset with its lock voltage. The
+model's band in use is the tangent of the measured band at the lock point
+(doc/notes/model-agreement-tt.md).
 
-One open-loop run of the whole transistor deck, four reference cycles until the pump turns on,
-then gives the deck's own frequency at the preset vctl and the times of its divided edges. The lock
-point is moved by the difference, and the model's oscillator and the settling deck's oscillator take
-the same offset. Two closed runs then start from the same preset band, vctl and slew node, with the
+The settling run starts at once, with the measured band as its oscillator's table. Beside it, one
+open-loop run of the whole transistor deck, four reference cycles until the pump turns on, gives
+the deck's own frequency at the preset vctl and the times of its divided edges. The lock point of
+the step run is moved by the difference, and the model that the step run is compared with takes
+the tangent at that point. Both closed runs start from the preset band, vctl and slew node, with the
 reference placed 100 ps after a divided edge, so the loop sees a phase step of 100 ps with the
 reference lagging.
 
 | run | deck | length | figures |
 |---|---|---|---|
-| `step_<corner>` | every block on transistors, logic through d_cosim | 66 reference cycles | `count_ok`, `sign_ok` (first 10 cycles), `power_mw`, `step_err_pct` against the model |
-| `settle_<corner>` | ring and divider replaced by an XSPICE `d_osc` and `d_fdiv` fitted to the oscillator bench, every other block on transistors, logic through d_cosim | until the error has settled and the lock flag has held for 64 cycles, from the model's step response (240 cycles at most) | `settle_us`, `phase_err_ps`, `lock_held_cycles`, `monitor_code`, `monitor_err_steps` |
+| `step_<corner>` | every block on transistors, logic through d_cosim | 46 reference cycles | `count_ok`, `sign_ok` (first 10 cycles), `power_mw`, `step_err_pct` against the model over 40 cycles |
+| `settle_<corner>` | ring and divider replaced by an XSPICE `d_osc` and `d_fdiv` fitted to the oscillator bench, every other block on transistors, logic through d_cosim | until the error has settled and the lock flag has held for 64 cycles, from the model's step response and 32 cycles more (240 cycles at most) | `settle_us`, `phase_err_ps`, `lock_held_cycles`, `monitor_code`, `monitor_err_steps` |
 | `model_<corner>` | behavioural loop fitted at the corner | as the step run | the response that `step_err_pct` compares |
 
 `locked` is 1 only when the settling run has settled and held its lock flag for 64 cycles and the
@@ -126,8 +151,10 @@ transistor run shows one divided edge a reference cycle and an error that falls 
 against it. The specification allows this pair of runs in place of one settling run on transistors
 where that would take over 30 minutes a corner, and at the measured cost of the whole deck a settling
 run of 170 cycles would take well over an hour. Both closed runs go side by side in two ngspice
-processes, with trap at a 2.5 ps step (1/100 of the period), for the reason in
-doc/notes/loop-deck-timestep.md.
+processes, with trap at a 2.5 ps step (1/100 of the period), for the reasons in
+doc/notes/loop-deck-timestep.md and doc/notes/loop-step.md. A run that stops with "Timestep too
+small" is run again at 2 ps. The ring's period moves by about 0.1 % between the two steps, so when
+the step run falls back to 2 ps its open run is repeated at 2 ps as well.
 
 Note that rst_n is not pulsed in this bench. In manual mode the logic drives the manual band with
 `search` low from the first instant, so the preset slew node and vctl are left alone, and the pump

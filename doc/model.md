@@ -14,7 +14,7 @@ dict, and `model/run.py` runs it.
 |---|---|---|
 | ring oscillator | `gurnard_vco` in `model/vco.va`, compiled to `build/osdi/vco.osdi` | `f0`, `ratio`, `kvco`, `kratio`, `tc`, `tnom`, `vfine_low`, `vfine_high` |
 | slew filter | band code as a voltage (1 V a band) through `slew_r` and `slew_c`, bypassed by a 100 Ohm switch while `search` | `slew_r`, `slew_c` |
-| divider | `adc_bridge` on the oscillator output, two `d_fdiv` by 4 (div4, then div) | |
+| divider | `adc_bridge` on the oscillator output, two `d_fdiv` by 4 (div4, then div), or one behind the event oscillator | |
 | detector | two `d_dff` with a `d_and` reset after `reset_delay`, held in reset while `cp_en` is low | `reset_delay` |
 | pump | B-source of `icp_up` and `icp_dn` into vctl, fading to zero within `pump_headroom` of either rail, off while `search` | `icp_up`, `icp_dn`, `pump_headroom` |
 | park | measured current of the park switch and vpark against vctl while `search`, or an ideal vpark behind `park_ron` where no table is given | `park_table`, `vpark`, `park_ron` |
@@ -22,14 +22,53 @@ dict, and `model/run.py` runs it.
 | window comparator | `adc_bridge` on vctl - VH and VL - vctl with a dead band of `wc_hysteresis` | `vl`, `vh`, `wc_hysteresis` |
 | monitor | eight `d_buffer` taps of `mon_step` started on up OR dn, eight `d_dff` samplers clocked on up AND dn, lead sampled as up on the rise of dn | `mon_step`, `mon_offset` |
 
+## Oscillator
+
 The oscillator runs at
 
     f = (f0 ratio^band + kvco kratio^band (v - vl)) (1 + tc (T - tnom))
 
 where v is vctl clipped smoothly to `vfine_low`..`vfine_high` and T is the voltage on the `temp`
 pin in degrees, so a temperature ramp is a PWL source. Its phase in cycles is the `cycles` pin,
-and the output is `vdd/2 (1 + tanh(4 sin(2 pi cycles)))`. The start phase is added outside `idt`,
-because OpenVAF applies an `idt` initial value at the operating point only.
+and the output is `vdd/2 (1 + tanh(4 sin(2 pi cycles / divide)))`. The start phase is added
+outside `idt`, because OpenVAF applies an `idt` initial value at the operating point only. A
+start phase of -0.25 puts the first rising edge of the output, and so the first edges of div4 and
+div, a quarter period after time zero.
+
+The deck has two forms of it, chosen by `"oscillator"` in the parameters:
+
+| oscillator | output | edges | step limit | used by |
+|---|---|---|---|---|
+| `ring` (default) | the ring's own rate, `adc_bridge` and two `d_fdiv` by 4 | up to one time step late | 50 points a period of the fastest band, or `steps_per_period` points a period of the band in use with `bound_step` | preset step runs, the divider fault of the logic bench |
+| `event` | a quarter of the ring's rate (`divide=4`), one `adc_bridge` giving div4 directly, one `d_fdiv` by 4 | on the phase crossing, within 0.05 ps in lock | a reference period over 8 | start, drift and logic benches |
+
+With the ring oscillator the bridge samples the sine at the simulator's time points, so each edge
+lands anywhere within a step after the crossing. At 10 points a period that is 25 ps at 4 GHz, and
+the detector sees it although the phase node does not, and a long run needs 10 points or more a
+ring period.
+
+The event oscillator puts a time point on each of its edges instead. After every step it works out
+how long the phase, at the present frequency, takes to reach the next edge of its quarter-rate
+output, and bounds the next step to that time plus 0.05 ps (`land` in `model/vco.va`). The step
+then ends just past the edge and the bridge switches on it, and no other point is needed in
+between. The frequency between points comes from vctl, which the filter keeps smooth, and from the
+pump pulses, which start and end on breakpoints of their own bridge, so the edge sits exactly
+where the phase node says. Its bridge carries 2 ps, the delay of the divide-by-4 stage it
+replaces plus its own, so div4 and div come as late after the phase as before. For example, with
+band 9 at 4 GHz and a start phase of -0.4, div rises at 100.0 ps + 3.05 ps and every 4 ns after.
+
+The event decks also take the reference from a `d_osc` at fref instead of a pulse source. Every
+pulse edge is a breakpoint, after which ngspice restarts the step at a tenth of the edge time and
+doubles it back over a dozen points, and the pulse's bridge switched up to 0.4 ps after the edge.
+The clock edges are exact and cost no time points. The clock is gated off until a quarter period
+before `tref0`, and a `tref0` in the first eighth of a period is refused, since `d_osc` takes an
+edge there as its start value.
+
+The step limit of the event decks is a reference period over 8. In lock that is one point per
+edge of the quarter-rate output (N = 16), the filter's fast pole (about 6 ns at tt) and the slew
+bypass (5 ns) get about ten points, and the truncation error control shortens the step wherever
+vctl bends. A cold start at 250 MHz gave the same lock time and the same settled error at a
+reference period over 32 and over 8.
 
 A positive `mon_offset` delays dn before the monitor, so it reads as if up led by that much more.
 The thermometer code is the number of whole steps in the skew, and `lead` is high when up came first.
@@ -91,9 +130,10 @@ reference (an ideal divided edge falls where the phase is a multiple of N), so i
 up pulses lead and `lead` is high. It is expressed in reference cycles times the reference period.
 
 Note that the model settles with about -2 ps of static error. The divider's bridge and two
-`d_fdiv` stages delay its edge by 3 ps against 1 ps on the reference, and `adc_bridge` adds up to
-one time step (1/50 of the fastest period, about 3 ps) on top, so at 50 points a period the settled
-value lies between about -2 and -5 ps. Compare step responses after removing each run's settled
+`d_fdiv` stages delay its edge by 3 ps against 1 ps on the reference. With the ring oscillator
+`adc_bridge` adds up to one time step (1/50 of the fastest period, about 3 ps) on top, so at 50
+points a period the settled value lies between about -2 and -5 ps. The event oscillator lands a
+step on every edge and settles at -2.05 ps. Compare step responses after removing each run's settled
 value, or run at 200 points a period (`"steps_per_period": 200`) where it is -2.2 ps.
 
 ## Runs
@@ -137,8 +177,12 @@ the 20 us after the lock flag first rises. The run is 25.5 us long, so a referen
 5.5 us has no complete watch window and the bench prints no `moves_after_lock` (and exits with an
 error), and the row fails.
 
-The drift run starts cold at -40 C, holds there for 6 us, ramps to 125 C over 200 us and holds for
-1 us. The fit first measures the band that search leaves at -40 C and the one above it at both
+The drift run locks at -40 C in manual mode on the band that search leaves for 250 MHz, hands the
+band to the logic's tracking at 3 us, holds -40 C until 4 us, ramps to 125 C over 200 us and holds
+for 1 us. The reference is chosen so that the lock point sits 0.3 of the ramp's expected vctl travel
+inside the window edge that the drift drives vctl toward, since the ring drifts by less than a
+band's span over the ramp (doc/notes/drift-band-change.md). The fit first measures the band that
+search leaves at -40 C and the one above it at both
 temperatures. Their mean relative slope tells which way the ramp will move the band and by how
 many bands, and those bands (with one spare) are measured at both ends as well. The oscillator's
 ladder is then fitted at -40 C through every measured band, and `tc` is the mean relative slope
@@ -148,11 +192,8 @@ magnitude at a reference edge after the first lock, `band_changes` counts the ba
 the ramp, and `lock_drops` counts falls of the lock flag after the first lock. Only the phase,
 band and lock are saved, on a grid of one point a reference cycle, which keeps the file near 7 MB.
 
-Every model run takes 50 time points a period, as the other lock runs do. The benches set
-`bound_step` in the parameters, so the oscillator bounds the step at its own frequency
-(`$bound_step` in `model/vco.va`, parameter `steps`) and the deck's largest step is a fiftieth of
-the reference period. Without it the deck holds the whole run to the step of band 15 at the top
-of the fine path, which is what `run.py` still does.
+The start and drift benches run the event oscillator (section Oscillator). `run.py` still runs
+the ring oscillator, with the whole run held to the step of band 15 at the top of the fine path.
 
 ## Results
 

@@ -83,8 +83,15 @@ is 3.71 GHz (build/runs/osc/ss125_rfac0.8), and with ff at -40 C and rfac = cfac
 run too slowly at the bottom of the fine range (build/runs/osc/ff-40_rfac1.2). The band current and
 the fine current both go as 1/rfac, while the ring's own offset current does not, so a 25 % passive
 shift against the process moves the whole range by more than its margin. A fix needs a band current
-that follows rfac less than the fine path does, or still more range per ladder. The crossing of ff
-at 125 C and 0.665 V was not run.
+that follows rfac less than the fine path does, or still more range per ladder.
+
+A rerun on the present tree gave the same (build/runs/crossings/osc_ss125_fac0.8 and
+osc_ff-40_fac1.2, schematic). At ff -40 C with passives at 1.2, band 0 runs near 1.0 GHz at the
+bottom of the fine range, too slow for the bench's 1.1 ns segments. With 3.3 ns segments
+(build/runs/crossings/diag_osc_ff-40_fac1.2_long) the range rows pass (1.17 to 5.91 GHz) but the
+largest band step is 11.4 % (band 11 to 12), since with a third less current the bands sit nearer
+the ring's offset current. The crossing of ff at 125 C and 0.665 V passes, with fmin at 2.90 GHz
+(build/runs/crossings/osc_ff125_0v665).
 
 The fine V-to-I still has an offset that moves with process and temperature, since Nfine runs in
 weak inversion at the bottom of the fine range. Its current at VL grows with temperature and at ff,
