@@ -55,42 +55,46 @@ reasons.
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
 |---|---|---|---|---|---|
-| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.15 / 2.56 | 2.15 / 2.49 | 2.23 / 2.70 | osc bench, osc/{tt,ss,ff}{-40,125}_d |
+| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.15 / 2.56 | 2.15 / 2.49 | 2.23 / 2.70 | osc bench, CI bb7e628 |
 | fastest band at VH, -40 / 125 C (GHz) | at least 4.5 | 7.26 / 6.45 | 6.33 / 5.54 | 8.23 / 7.39 | same |
-| least band overlap, -40 / 125 C (%) | at least 20 | 27.2 / 36.0 | 27.8 / 37.3 | 28.1 / 35.9 | same |
-| largest band step, -40 / 125 C (%) | at most 10 | 8.1 / 6.5 | 7.4 / 5.8 | 8.7 / 7.0 | same |
+| least band overlap, -40 / 125 C (%) | at least 20 | 27.3 / 36.1 | 27.1 / 35.9 | 27.9 / 35.7 | same |
+| largest band step, -40 / 125 C (%) | at most 10 | 8.1 / 6.4 | 7.2 / 6.1 | 8.5 / 7.1 | same |
 | lane duty cycle at 4.5 GHz, -40 / 125 C (%) | 45 to 55 (own) | 49.7-49.8 / 49.1-49.3 | 49.4-49.6 / 48.7-48.9 | 49.9 / 49.5-49.6 | same |
-| Kvco at the band nearest 4 GHz (GHz/V) | | 4.59 (25 C) | 3.24 | 5.65 | osc/tt25_d, ss125_d, ff-40_d |
-| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 23.25 / 20.75 | 19.25 / 17.25 | 26.5 / 24.25 | div bench, div/{tt,ss,ff}{-40,125} |
-| divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 3.16 / 3.18 | 3.01 / 3.09 | 3.17 / 3.24 | same |
-| band current settled after code 15 to 14 in search (ns) | at most 32 (own) | 0.09 | 0.10 | 0.07 | bias bench, bias/{tt25,ss125,ff-40} |
-| band slew 10-90 % outside search (us) | at least 11 (own) | 17.7 | 25.6 | 11.3 | same |
-| vctl from vpark after 8 cycles of 281.25 MHz (mV) | at most 5 (own) | 2.31 | 3.04 | 1.84 | same |
-| pump reference change for VDD +-5 % (%) | within 1 (own) | 0.011 | 0.064 | 0.004 | same |
+| Kvco over the window at the band nearest 4 GHz, -40 / 125 C (GHz/V) | | 4.84 / 4.05 | 3.85 / 3.17 | 5.55 / 4.99 | same |
+| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 23.25 / 20.75 | 19.25 / 17.25 | 26.5 / 24.25 | div bench, CI bb7e628 |
+| divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 3.16 / 3.18 | 3.01 / 3.08 | 3.17 / 3.24 | same |
+| band current settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 0.07 / 0.10 | 0.08 / 0.10 | 0.06 / 0.09 | bias bench, CI bb7e628 |
+| band slew 10-90 % outside search, -40 / 125 C (us) | at least 11 (own) | 17.7 / 17.8 | 25.5 / 25.6 | 11.3 / 11.4 | same |
+| vctl from vpark after 8 cycles of 281.25 MHz, -40 / 125 C (mV) | at most 5 (own) | 2.19 / 2.61 | 2.70 / 3.04 | 1.84 / 2.28 | same |
+| pump reference change for VDD +-5 %, -40 / 125 C (%) | within 1 (own) | 0.005 / 0.034 | 0.007 / 0.064 | 0.004 / 0.023 | same |
 | pump up / down at the window's centre (uA) | | 14.90 / 14.90 | 16.24 / 16.28 | | pump bench with the bias block's reference, pump/bias_ref_{tt25,ss125} |
 | pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.25 / -5.24 | +0.10 / -0.16 | same; ff from pump/final/cp_ff-40 (emulated reference) |
 | PFD reset pulse (ps) | 30 to 50 (plan) | 37.8 | 52.2 | 28.4 | pump/final/pfd_* |
-| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | clean-clone CI run of e2cb322 (monitor unchanged since) |
-| bandwidth, least / greatest over the three references (MHz, model) | 4 to 12 | 6.77 / 9.18 | 5.98 / 9.51 | 7.14 / 7.99 | model bench, clean-clone CI run of a3f84df |
-| phase margin, least over the three references (deg, model) | at least 55 | 56.44 | 52.99 (missed) | 55.31 | same |
-| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.52 | 4.02 | 3.50 | start bench, clean-clone CI run of a3f84df |
+| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI bb7e628 |
+| monitor reading error over -40 to 40 ps skew, -40 / 125 C (steps) | at most 2 | 1.26 / 1.11 | 1.21 / 1.06 | 1.32 / 1.20 | same |
+| bandwidth, least / greatest over the three references (MHz, model) | 4 to 12 | 7.35 / 8.35 | 6.01 / 10.29 | 7.67 / 7.82 | model bench, CI bb7e628 |
+| phase margin, least over the three references (deg, model) | at least 55 | 61.72 | 58.74 | 59.11 | same |
+| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.95 | 4.08 | 3.45 | start bench, CI bb7e628 |
 | band moves in the 20 us after lock (model) | 0 | 0 | 0 | 0 | same |
-| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 0 (missed) | 1 | drift bench, drift10/{tt,ss,ff} and the clean-clone CI run of a3f84df (same figures) |
-| largest phase error after lock in the ramp (ps, model) | at most 100 | 30.35 | 8.77 | 33.63 | same |
+| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI bb7e628 |
+| largest phase error after lock in the ramp (ps, model) | at most 100 | 38.64 | 29.48 | 46.84 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
-| register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, logic/final2 (no corners) |
-Closed loop on transistors (loop bench), clean-clone CI run of a3f84df (schematic; the settling run
-has the ring and divider behavioural, as described below):
+| register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI bb7e628 (no corners) |
+
+"CI bb7e628" is the clean-clone CI run of commit bb7e628.
+
+Closed loop on transistors (loop bench), CI bb7e628 (schematic; the settling run has the ring and divider
+behavioural, as described below):
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| `locked` (settled, lock flag held 64 cycles, count and sign right) | 1 | 1 (flag held 105 cycles) | 1 (90 cycles) | 0: flag held 90 cycles, but count_ok 0 in the step run (rerun at 2 ps) |
-| settling time after the 100 ps step (us) | | 0.22 | 0.22 | |
-| static phase error, last 16 cycles (ps) | | -5.73 | -4.49 | |
-| monitor reading error (steps) | at most 2 | 0.56 | 0.33 | 0.62 |
+| `locked` (settled, lock flag held 64 cycles, count and sign right) | 1 | 1 (flag held 91 cycles) | 1 (92 cycles) | 1 (91 cycles) |
+| settling time after the 100 ps step (us) | | 0.26 | 0.28 | 0.21 |
+| static phase error, last 16 cycles (ps) | | -5.64 | -4.16 | -4.82 |
+| monitor reading error (steps) | at most 2 | 0.56 | 0.31 | 0.61 |
 | supply power at 4 GHz, lane loads included (mW) | at most 20 (tt) | 1.82 | 1.53 | 2.32 |
-| model against transistors on the step, 60 cycles (%) | at most 20 | 29.2 (missed) | 13.7 | 16.7 |
-| whole deck against the oscillator bench at the preset vctl (MHz) | | +25.1 | +30.7 | |
+| model against transistors on the step, 40 cycles (%) | at most 20 | 2.85 | 4.51 | 3.37 |
+| whole deck against the oscillator bench at the preset vctl (MHz) | | +25.1 | +28.6 | +25.9 |
 
 The drift bench ramps the behavioural loop from -40 to 125 C in 200 us. The reworked ring drifts by
 only a few per cent over that range (+252 ppm/K at tt, +427 at ff, -85 at ss, fitted from the
@@ -203,26 +207,36 @@ runs (schematic, tt, first loop):
 | whole loop on transistors, logic through d_cosim | 2.5 ps | 0.0187 | 1610 | step_tt25, build/runs/tt25c |
 | settling deck (oscillator and divider behavioural) | 2.5 ps | 0.0070 | 1640 | settle_tt25, build/runs/tt25c |
 
-So a reference cycle costs 30 s on the whole transistor deck and 12 s on the settling deck, and a
-settling run of 170 cycles on transistors alone would take about 85 minutes a corner. The bench
-runs the settling deck for the settling run and 66 cycles of the whole deck beside it.
+So a reference cycle costs 30 to 40 s on the whole transistor deck and 12 to 16 s on the settling
+deck, and a settling run of 170 cycles on transistors alone would take about 85 minutes a corner.
+The bench runs the settling deck for the settling run and 46 cycles of the whole deck beside it. A
+5 ps step, which would halve both, is out of reach (doc/notes/loop-step.md).
 
-Measured wall time of each bench on this 8-core machine, one ngspice thread a run. The machine was
-shared by several benches at once while these were taken, so they are upper figures.
+Wall time of each bench in the clean-clone CI run of bb7e628, where signoff runs about eight jobs at
+once on this 8-core machine, one ngspice thread a run. Benches that run two or more ngspice
+processes themselves (osc, the fits of model, start, drift and loop) share the cores with the rest,
+so the figures are upper ones.
 
-| bench | tt | ss | ff | run |
-|---|---|---|---|---|
-| osc, 16 bands, two jobs, -40 / 125 C | 364 / 324 s | 271 / 389 s | 424 / 448 s | osc/*_d |
-| div, -40 / 125 C | 135 / 149 s | 127 / 131 s | 182 / 160 s | div/* |
-| bias, -40 / 125 C | 37 / 42 s | 56 / 49 s | 49 / 39 s | bias/* |
-| monitor, each temperature | about 3 minutes | about 3 minutes | about 3 minutes | clean-clone CI run of e2cb322 |
-| model (fit of the bands near the three targets, pump, park and filter) | 304 s | 294 s | 279 s | model/model-* |
-| start (fit, then three cold starts) | 661 s (10 steps a period) | 1223 s (50 steps) | 1208 s (50 steps) | start10/tt25, model/start-* |
-| drift (fit at both ends, then the 207 us ramp) | 1611 s (ramp 964 s) | 1566 s (1023 s) | 1648 s (994 s) | drift10/* |
-| logic (no corners) | 411 s | | | logic/final2 |
-| loop (fit, open-loop run, step and settling runs side by side) | about 45 minutes | | | build/runs/tt25 |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc, 16 bands, two jobs, -40 / 125 C | 471 / 444 s | 458 / 431 s | 470 / 449 s |
+| div, -40 / 125 C | 211 / 213 s | 223 / 240 s | 190 / 210 s |
+| bias, -40 / 125 C | 60 / 59 s | 60 / 58 s | 51 / 50 s |
+| monitor, 25 C in the corner's own run, -40 / 125 C | 167 s, 204 / 191 s | 245 s, 162 / 141 s | 257 s, 144 / 145 s |
+| model (fit of the bands near the three targets, pump, park and filter) | 318 s | 433 s | 444 s |
+| start (fit, then three cold starts on the event oscillator) | 548 s | 498 s | 515 s |
+| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 900 s (ramp 337 s) | 897 s (342 s) | 799 s (249 s) |
+| logic (no corners) | 147 s | | |
+| loop (fit, then the settling run beside the open and step runs) | about 42 minutes | about 42 minutes | about 66 minutes (settling run stopped at 2.5 ps after 89 cycles and ran again at 2 ps) |
 
-The start and drift benches run the oscillator model at 10 steps a period: the phase error is read
-from the oscillator's phase node, and the cold start at tt gave 3.52 us at 10 steps against 3.54 us
-at 50 (build/runs/start10/tt25, build/runs/model/start-tt25).
+On a quiet machine the start bench's cold runs take 12 to 15 s each and the drift ramp 160 to
+180 s, against 106 to 127 s and 970 s with the oscillator model stepped at 10 points a period
+(doc/notes/model-event-oscillator.md, build/runs/evosc, build/runs/s7).
 
+The clean-clone `.ci/run` of bb7e628 took 5864 s (98 minutes): 3 minutes for the set-up and the
+tests, 5232 s for signoff's specification check and 419 s for the three planted faults. It ended
+SIGNOFF OPEN with every failing item listed in `signoff/pending`. That is over the 60 minutes
+aimed at. The loop bench starts only once the benches of the rows before it are under way, about
+22 minutes in, and its settling run then takes 36 minutes at tt and ss. At ff that run stopped at a
+2.5 ps step after 89 reference cycles and ran again from the start at 2 ps, which put the ff loop
+at 65 minutes and the check's end about 23 minutes after the other corners.

@@ -19,3 +19,6 @@ is handed to the logic's own tracking, and the ramp runs from 4 to 204 us.
 At ss this gives one band change (8 to 9), 39.6 ps of largest phase error and no lock drop
 (build/runs/s7/drift_ss, model, second attempt: reference 273.3 MHz, lock point 0.4107 V against
 VH 0.4161 V, expected travel 15.2 mV, ramp run 732 s).
+
+In the clean-clone CI run of bb7e628 every corner takes one band change with no lock drop: 38.6 ps
+of largest phase error at tt, 29.5 ps at ss and 46.8 ps at ff (model, on the event oscillator).

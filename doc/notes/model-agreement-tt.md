@@ -47,3 +47,6 @@ it ran 3998.9 ps against 4003.0 ps for the next one, so the lock point came out 
 model rerun on that transistor record from the deck's true frequency at its preset vctl
 (build/runs/s7/agree_ss, model against schematic) differs by 5.4 % at most. The open run now
 takes only the last whole divided period before the pump turns on.
+
+In the clean-clone CI run of bb7e628, with all of the above, the model and the transistors differ
+by 2.85 % at tt, 4.51 % at ss and 3.37 % at ff over 40 cycles, and `locked` is 1 at every corner.
