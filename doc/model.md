@@ -197,7 +197,10 @@ the ring oscillator, with the whole run held to the step of band 15 at the top o
 
 ## Results
 
-The bench figures below come from the model fitted to schematic blocks at each corner. Each run
+The figures in this section are from the first model runs, before the oscillator rework, and are
+kept as the record of those runs. The current figures at every corner are in the README's results
+table (clean-clone CI run of bb7e628). The bench figures below come from the model fitted to
+schematic blocks at each corner. Each run
 folder holds `netlist.sp`, the leaf cells as they stood when the run began, because the blocks
 were still being reworked. Wall times are for one ngspice run at a time on a shared machine.
 
