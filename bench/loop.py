@@ -511,7 +511,6 @@ def main():
 
     # transistors: one divided edge a cycle, and a correction against the error
     step_run = f"step_{label}"
-    presets["vctl"] = stepped["vlock"]
     print(f"# run {step_run}: whole loop on transistors, logic through d_cosim (schematic), "
           f"{STEP_CYCLES + 6} cycles at a {stepped['step'] * 1e12:g} ps step, {step_seconds:.0f} s, "
           f"{timepoints(step_log)} time points")

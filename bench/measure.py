@@ -137,8 +137,8 @@ def correction(ref_edges, fb_edges, err, vctl, vctl_start, cycles):
 
     Returns (count_ok, sign_ok, moved): count_ok when exactly one feedback edge falls within half
     a reference period of each of the first `cycles` reference edges (windows centred on the
-    reference edges, so an error that passes through zero moves no edge between windows), sign_ok when the error has shrunk after them and vctl,
-    averaged over them, has moved from vctl_start the same way as the error's sign (a leading
+    reference edges, so an error that passes through zero moves no edge between windows), sign_ok
+    when the error has shrunk after them and vctl, averaged over them, has moved from vctl_start the same way as the error's sign (a leading
     feedback edge, negative error, must lower vctl), and moved, that mean shift in volts.
     """
     ref_edges = _edges(ref_edges, "reference")

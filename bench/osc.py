@@ -39,6 +39,10 @@ def cells():
     return "".join(f'.include "{spice.ROOT}/analog/{cell}.sp"\n' for cell in OWN_CELLS)
 
 
+def band_points(band):
+    return POINTS if band in EDGE_BANDS else WINDOW_POINTS
+
+
 def window(vdd):
     low, high = 0.40 * vdd, 0.65 * vdd
     return low, high, high - low
@@ -285,11 +289,10 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         # a folder a band, since every run writes its folder's .spiceinit
         order = list(EDGE_BANDS) + [band for band in BANDS if band not in EDGE_BANDS]
-        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}",
-                                               POINTS if band in EDGE_BANDS else WINDOW_POINTS), order)
+        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}", band_points(band)), order)
         results = sorted(found, key=lambda result: result[0])
-    table = np.array([[rows[(POINTS if band in EDGE_BANDS else WINDOW_POINTS).index(share), 0]
-                       for share in TABLE_POINTS] for band, rows, *_ in results]) * 1e-9
+    table = np.array([[rows[band_points(band).index(share), 0] for share in TABLE_POINTS]
+                      for band, rows, *_ in results]) * 1e-9
     low, high, width = window(vdd)
 
     # ladder check
@@ -304,7 +307,7 @@ def main():
     step = (at_centre[1:] / at_centre[:-1] - 1) * 100
     nearest = int(np.argmin(np.abs(at_centre - 4.0)))
     kvco = (at_high[nearest] - at_low[nearest]) / width
-    centre = (POINTS if nearest in EDGE_BANDS else WINDOW_POINTS).index(0.5)
+    centre = band_points(nearest).index(0.5)
     power = results[nearest][1][centre, 1:] * 1e3
 
     with open(folder / "tuning.csv", "w") as handle:

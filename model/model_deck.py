@@ -210,8 +210,8 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
     """Write the whole loop as one ngspice deck.
 
     mode "cold" starts in reset at band 15 with vctl parked and lets the logic search, or skip the
-    search for manual_band (handed to the logic's own band at manual_until, if given). mode "preset" holds the band at `band` as fixed codes, without the
-    logic, and starts vctl at `vctl`."""
+    search for manual_band (handed to the logic's own band at manual_until, if given). mode
+    "preset" holds the band at `band` as fixed codes, without the logic, and starts vctl at `vctl`."""
     if logic and mode == "preset":
         raise ValueError("the preset step runs on fixed codes, without the logic")
     # ngspice runs on without the logic when d_cosim cannot load its library, and says so only in the log
@@ -275,10 +275,10 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
 
     if logic:
         manual = manual_band is not None
+        handover = manual and manual_until is not None
         constants = {"enable": "d_one", "auto_restart": "d_one" if auto_restart else "d_zero",
-                     "track_en": "d_one" if track else "d_zero", "manual_en": "d_one" if manual else "d_zero"}
-        if manual and manual_until is not None:
-            constants["manual_en"] = "d_manual"
+                     "track_en": "d_one" if track else "d_zero",
+                     "manual_en": "d_manual" if handover else "d_one" if manual else "d_zero"}
         manual_bits = [("d_one" if (manual_band >> bit) & 1 else "d_zero") if manual else "d_zero" for bit in range(4)]
         din = ([manual_bits[3], manual_bits[2], manual_bits[1], manual_bits[0], constants["manual_en"],
                 constants["track_en"], constants["auto_restart"], constants["enable"], "d_lead"]
@@ -291,7 +291,7 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
                   f"Vrst rstn 0 {pwl([(0, 0), (release_at, 0), (release_at + edge, vdd)])}",
                   "Arst [rstn] [d_rstn] to_digital",
                   *([f"Vmanual manual 0 {pwl([(0, vdd), (manual_until, vdd), (manual_until + edge, 0)])}",
-                     "Amanual [manual] [d_manual] to_digital"] if manual and manual_until is not None else []),
+                     "Amanual [manual] [d_manual] to_digital"] if handover else []),
                   f"Alogic [{' '.join(din)}] [{' '.join(dout)}] logic",
                   f'.model logic d_cosim simulation="{cosim}" delay={delay}', ""]
     else:
