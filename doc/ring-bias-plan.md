@@ -1,12 +1,12 @@
 # Ring and bias rework: plan for review
 
 We plan to split every starving device of the ring into a band device and a fine device. The band
-devices take their gates straight from the slew capacitors, so nothing noisy sits between the
-filter and the ring. The fine devices take their gates from two diodes fed by a V-to-I that runs at
-48 times the current of the landed one. Each stage loses its own head-bias replica, and one shared
-replica ahead of a second, matched slew filter makes the heads' band bias. The divider's input is
-balanced across the eight phases, and the pump reference becomes a sum of the beta multiplier and a
-copy of band_dac's Vgs/R current.
+devices take their gates straight from the slew capacitors, so nothing noisy sits between the filter
+and the ring. The fine devices take their gates from two diodes fed by a V-to-I that runs at 48 times
+the current of the landed one. Each stage loses its own head-bias replica, and one shared replica
+ahead of a second, matched slew filter makes the heads' band bias. The divider's input is balanced
+across the eight phases, and the pump reference becomes a sum of the beta multiplier and a copy of
+band_dac's Vgs/R current.
 
 Nothing here is built. Every figure comes from a schematic run of the landed cells or of a short
 candidate deck, in a folder under `build/runs/plan/`, or is marked as an estimate, which means
@@ -29,29 +29,30 @@ edges) and its switches. Each half gets the devices below.
 | switches | 64 fins, 20 nm | unchanged | input |
 | keepers | 16 fins, 20 nm | 16 fins, 40 nm | other output |
 | band tail | 48 fins, 40 nm | 96 fins, 100 nm | nbb (nb_band) |
-| fine tail | none | 64 fins, 80 nm | nf |
+| fine tail | none | 48 fins, 80 nm | nf |
 | band head | 48 fins, 40 nm | 96 fins, 100 nm | pbb (pb_band) |
-| fine head | none | 64 fins, 80 nm | pf |
+| fine head | none | 48 fins, 80 nm | pf |
 | head-bias replica (Nrep, Nrpd) | 32 and 32 fins in every stage | none | |
 
-The band devices keep the landed ratio of 12 to their master, since band_dac's output diode becomes
-8 fins at 100 nm. Each fine device carries a quarter of the V-to-I's current, which is 12 times the
-landed Nfine current, so the fine current at every vctl stays as landed and so does Kvco, to first
-order (estimate).
+The band devices keep the landed ratio of 12 to their master, since band_dac's output diode becomes 8
+fins at 100 nm. The fine devices are sized from Kvco. With 64 fins each (a quarter of the V-to-I's
+current, 12 times the landed Nfine current, as the landed tails get) the candidate ring ran at 6.1
+GHz/V over the window against 4.4 to 4.6 today (see "Candidate ring" below), so we plan 48 fins, which
+brings it back to about 4.6 GHz/V (estimate).
 
 ## Band path
 
-The slew capacitor moves onto the ring's band gates. In slew_rc, nb_raw reaches nb_band through
-Rslew (160 kOhm), and Cslew (50 pF) hangs on nb_band itself with no switch in series. A shared head
-replica (an 8-fin, 100 nm copy of the DAC's output diode into an equal pmos diode) makes pb_raw, which
-reaches pb_band through another 160 kOhm with 50 pF to VDD. Both filters use the same R and C types,
-so head and tail currents slew together during a drift move. The replica's mismatch moves every head
-by the same amount, so it changes duty and frequency but not phase spacing.
+The slew capacitor moves onto the ring's band gates. In slew_rc, nb_raw reaches nb_band through Rslew
+(160 kOhm), and Cslew (50 pF) hangs on nb_band itself with no switch in series. A shared head replica
+(an 8-fin, 100 nm copy of the DAC's output diode into an equal pmos diode) makes pb_raw, which reaches
+pb_band through another 160 kOhm with 50 pF to VDD. Both filters use the same R and C types, so head
+and tail currents slew together during a drift move. The replica's mismatch moves every head by the
+same amount, so it changes duty and frequency but not phase spacing.
 
-We rejected keeping the landed hold switch between the capacitor and the gates. Its on-resistance
-sits in series with the capacitor, and its thermal noise reaches the gates unfiltered. With a resistor
-standing in for it on both filters, the band path gave 0.58 ps at 15 Ohm, 1.12 ps at 100 Ohm and
-3.32 ps at 1 kOhm, against 0.42 ps with the capacitors straight on the gates (schematic, tt 25 C,
+We rejected keeping the landed hold switch between the capacitor and the gates. Its on-resistance sits
+in series with the capacitor, and its thermal noise reaches the gates unfiltered. With a resistor
+standing in for it on both filters, the band path gave 0.58 ps at 15 Ohm, 1.12 ps at 100 Ohm and 3.32
+ps at 1 kOhm, against 0.42 ps with the capacitors straight on the gates (schematic, tt 25 C,
 `noise_tt25`, runs `band_hold*` and `band_filtered`).
 
 During search the ring now runs on the capacitor nodes, so the precharge buffer becomes a follower
@@ -65,20 +66,21 @@ or about 1 mV of offset sigma) is a prerequisite of this plan.
 ## Fine path
 
 The V-to-I in bias is the landed one scaled by 48: Nfine of 768 fins at 40 nm over Rfine of 562.5 Ohm
-(the loop filter's resistor type), into a pmos diode pf. A pmos copy of pf feeds an nmos diode nf.
-The fine heads mirror pf and the fine tails mirror nf, each at 1 to 4, so the diodes are 256 fins at
-80 nm. The master's source rises to about 0.2 V at the top of the fine range, so the diodes must run
-at a low current density to leave it drain room. Our first candidate, with 64-fin diodes, left the
-master 47 mV at 40 nm and 20 mV at 80 nm at the top of the range at tt, and its noise rose there
-(see the note "Fine path diode density"). The band mirror and the ring diode of the landed bias
-(Nband, Npsum, Npout and Nnb) go away.
+(the loop filter's resistor type), into a pmos diode pf. A pmos copy of pf feeds an nmos diode nf. The
+fine heads mirror pf and the fine tails mirror nf, and both diodes are 256 fins at 80 nm. The master's
+source rises to about 0.2 V at the top of the fine range, so the diodes must run at a low current
+density to leave it drain room. Our first candidate, with 64-fin diodes, left the master 47 mV at 40
+nm and 20 mV at 80 nm at the top of the range at tt, and its noise rose there (see the note "Fine path
+diode density"). The band mirror and the ring diode of the landed bias (Nband, Npsum, Npout and Nnb)
+go away.
 
-We took the fine path's noise from `.noise` (sparse solver) on the V-to-I, both diodes and the 16
-fine gates, with vctl noiseless. The output is the sum of the pf and nf noise, each divided by its
-gain from vctl and weighted by half of the corner's Kvco, so it reads in Hz/sqrt(Hz) and goes through
-the corner's loop. The loops use the landed Kvco at the band nearest 4 GHz (Oscillator, band current,
-bias and park, section Results) and the pump's 14.9 and 16.26 uA at tt and ss. For ff we took 14.7 uA,
-scaled from the reference, since ff has no pump figure.
+We took the fine path's noise from `.noise` (sparse solver) on the V-to-I, both diodes and 16 fine
+gates of 64 fins, with vctl noiseless. The fine devices' size does not change the noise referred to
+vctl, so the figures hold for 48 fins once Kvco is back at its landed value. The output is the sum of
+the pf and nf noise, each divided by its gain from vctl and weighted by half of the corner's Kvco, so
+it reads in Hz/sqrt(Hz) and goes through the corner's loop. The loops use the landed Kvco at the band
+nearest 4 GHz (Oscillator, band current, bias and park, section Results) and the pump's 14.9 and 16.26
+uA at tt and ss. For ff we took 14.7 uA, scaled from the reference, since ff has no pump figure.
 
 | corner | vctl (V) | point | master (uA) | drain room (mV) | referred to vctl, 10 MHz (nV/sqrt(Hz)) | jitter (ps) | run |
 |---|---|---|---|---|---|---|---|
@@ -90,12 +92,40 @@ scaled from the reference, since ff has no pump figure.
 | ff -40 C | 0.478 | VH | 460.0 | 159 | 5.80 | 0.81 | fine_ff-40_l80_d256_f64 |
 | ff -40 C | 0.514 | VH + 0.2 W | 530.3 | 119 | 6.05 | 0.85 | same |
 
-With the 40 nm diodes of the first candidate, the same path at 24 times the landed current gave
-1.41 times the jitter of the path at 48 times at all four points (`fine_tt25`), as thermal noise
-should. So 64 times would bring tt at VH to about 0.7 ps (estimate) for a third more current. The
-master's slope was 1.11, 1.42 and 1.46 mA/V over the three segments of the fine range at tt, from
-17 % below to 10 % above their mean, and Kvco follows it together with the ring's own df/dI. The
-master's gate adds about 17 fF to vctl, against C2 of 0.8 pF (`cgg`).
+With the 40 nm diodes of the first candidate, the same path at 24 times the landed current gave 1.41
+times the jitter of the path at 48 times at all four points (`fine_tt25`), as thermal noise should. So
+64 times would bring tt at VH to about 0.7 ps (estimate) for a third more current. The master's slope
+was 1.11, 1.42 and 1.46 mA/V over the three segments of the fine range at tt, from 17 % below to 10 %
+above their mean, and Kvco follows it together with the ring's own df/dI. The master's gate adds about
+17 fF to vctl, against C2 of 0.8 pF (`cgg`).
+
+## Candidate ring
+
+To see what the new stage does to range and Kvco, we ran the ring of the table above with 64-fin fine
+devices, the landed band_dac with its 8-fin, 100 nm output diode, both slew filters, the shared head
+replica, the fine path, the eight buffers with their lane loads and a 2-fin div_tap on every phase.
+Each run holds vctl for 4 ns (schematic, `build/runs/plan/candidate`). The landed figures at the same
+points come from the oscillator bench's deck (`build/runs/plan/landed`, `knodes_tt25_b7`) or, for the
+range ends, from the CI run of bb7e628.
+
+| corner | band | vctl (V) | candidate (GHz) | landed (GHz) |
+|---|---|---|---|---|
+| tt 25 C | 7 | 0.280 (VL) | 4.257 | 3.871 |
+| tt 25 C | 7 | 0.310 | 4.425 | 3.995 |
+| tt 25 C | 7 | 0.455 (VH) | 5.318 | 4.640 |
+| tt 25 C | 5 | 0.280 and 0.455 | 3.680 and 4.753 | |
+| ss 125 C | 15 | 0.432 (VH) | 6.824 | 5.54 |
+| ff 125 C | 0 | 0.294 (VL) | 2.674 | 2.70 |
+| ff -40 C | 0 | 0.221 (VL - 0.4 W) | 2.011 | oscillates |
+| tt -40 C | 14 | 0.280 and 0.455 | 7.171 and 8.179 | |
+| tt -40 C | 15 | 0.280 and 0.455 | 7.666 and 8.653 | 7.26 at VH |
+
+The new ring is faster for the same band current at the top of the range and about as fast at the
+bottom, so the top margin at ss 125 C grows from 23 % to 52 % while band 0 at ff 125 C stays 11 %
+under 3.0 GHz. We think the weaker 40 nm keepers give most of this, but no run separates the causes.
+Kvco over the window at band 7 rose from 4.39 to 6.06 GHz/V (5.64 at band 15, -40 C), which would lift
+the bandwidth at ff 125 C by about a third, so the fine devices shrink to 48 fins as above. The 48-fin
+version has not been run.
 
 ## Divider load
 
@@ -117,8 +147,8 @@ from 3.96 to 6.68 uA at tt and the Vgs/R copy from 4.95 to 3.96 uA, and ss and f
 the pump at 15 uA at tt, and with the landed Kvco at both ends of each corner, Icp Kvco changes by at
 most 6.8 % from -40 to 125 C at any corner, against 32 to 51 % today (computed, `w1mix.py`). The
 loop's equations with that pump give 11.27 MHz and 59.7 degrees at ff 125 C with the 187.5 MHz
-reference, where the landed pump gives 14.02 MHz (computed, `w1bw.py`, landed Kvco). That is only
-6 % under the 12 MHz limit, so the new fine path's Kvco must not grow at ff.
+reference, where the landed pump gives 14.02 MHz (computed, `w1bw.py`, landed Kvco). That is only 6 %
+under the 12 MHz limit, so the new fine path's Kvco must not grow at ff.
 
 ## Ports
 
@@ -137,13 +167,13 @@ The analog top, the oscillator, bias and loop decks, and the model's fit follow 
 
 ### Jitter
 
-Each source is its frequency noise through the closed loop's high-pass, integrated from 100 kHz to
-100 MHz at 4 GHz with the model's loop equations (`jitter.py`). On the tt loop, 38 Hz/sqrt(Hz) flat
-gives 0.96 ps, in line with the rule of thumb of the architecture's jitter budget. We measured the K
-of each landed node with DC sources on nb and pb and the ring with its eight buffers and lane loads
+Each source is its frequency noise through the closed loop's high-pass, integrated from 100 kHz to 100
+MHz at 4 GHz with the model's loop equations (`jitter.py`). On the tt loop, 38 Hz/sqrt(Hz) flat gives
+0.96 ps, in line with the rule of thumb of the architecture's jitter budget. We measured the K of each
+landed node with DC sources on nb and pb and the ring with its eight buffers and lane loads
 (`knodes_*`). For the band path we took the whole tail's and head's K as upper bounds of the band
-devices' K, and both filters' noise as correlated. The ring's gates in `.noise` are static devices
-of the same size, because the noise analysis found no operating point with the ring itself.
+devices' K, and both filters' noise as correlated. The ring's gates in `.noise` are static devices of
+the same size, because the noise analysis found no operating point with the ring itself.
 
 | corner, point | K of nb, tails alone, heads alone (GHz/V) | landed nb chain (ps) | band path (ps) | fine path at VH (ps) |
 |---|---|---|---|---|
@@ -152,7 +182,8 @@ of the same size, because the noise analysis found no operating point with the r
 | ff -40 C, band 5, 0.386 V, 3.91 GHz | 64.96, 33.66, -27.37 | 18.17 | 0.55 | 0.81 |
 
 The landed figure at tt is close to the 18.6 ps of W9. Runs are `knodes_<corner><temperature>_b<band>`
-and `noise_<corner><temperature>` (schematic). The whole budget at the worst corner then reads as follows.
+and `noise_<corner><temperature>` (schematic). The whole budget at the worst corner then reads as
+follows.
 
 | source | planned (ps) | kind |
 |---|---|---|
@@ -164,16 +195,17 @@ and `noise_<corner><temperature>` (schematic). The whole budget at the worst cor
 | sum in rms | 2.19 | estimate |
 
 The band path fits the 0.7 ps line for the slew resistor and band mirror. The fine path takes 0.85 ps
-against the 0.5 ps line for bias and DAC, so the sum rises from 2.1 to 2.2 ps. That is still under
-the limit of 4 ps and the stretch of 3 ps, but only if the ring and the pump meet their shares, which
-no run has shown yet. Each fine device's own channel noise is local to its stage and belongs to the
+against the 0.5 ps line for bias and DAC, so the sum rises from 2.1 to 2.2 ps. That is still under the
+limit of 4 ps and the stretch of 3 ps, but only if the ring and the pump meet their shares, which no
+run has shown yet. Each fine device's own channel noise is local to its stage and belongs to the
 ring's share.
 
 ### Stage delay sigma
 
 We scaled the landed per-device figures (schematic, tt 25 C, 4.5 GHz, `build/runs/osc/tt25_d`) by the
-square root of gate area. A fine device counts with its share of the half's current, at most about
-24 % at VH (89 of 379 uA at band 7, from the fine run and the knodes operating point).
+square root of gate area. A fine device counts with its share of the half's current, at most about 19
+% at VH (67 of 357 uA at band 7 with 48-fin devices, from the fine run and the knodes operating
+point).
 
 | group | landed (ps) | planned (ps, estimate) |
 |---|---|---|
@@ -190,25 +222,28 @@ stays at 0.29 ps.
 
 ### Range
 
-The band current path (reference, ladder and mirror ratio) and the fine current are unchanged, so the
-bands should land near today's. Today the least margins are 2.70 GHz at VL for band 0 at ff 125 C
-(10 % under 3.0 GHz) and 5.54 GHz at VH for band 15 at ss 125 C (23 % over 4.5 GHz), schematic, CI run
-of bb7e628. Three things move them and none has been run. The tail and head nodes carry 160 fins of
-drain instead of 48, the 40 nm keepers are weaker, and the div_tap inverters take 0.5 %. If the
-drain capacitance costs range, band devices of 48 fins at 200 nm keep the same area with the landed
-drain, at the price of about twice the current density and less headroom at ss 0.665 V. The passive
+The band current path (reference, ladder and mirror ratio) is unchanged. Today the least margins are
+2.70 GHz at VL for band 0 at ff 125 C (10 % under 3.0 GHz) and 5.54 GHz at VH for band 15 at ss 125 C
+(23 % over 4.5 GHz), schematic, CI run of bb7e628. The candidate ring kept the first (2.674 GHz) and
+widened the second to 6.82 GHz, and band 0 still ran at the bottom of the fine range at ff -40 C. The
+least overlap today is at tt -40 C (27 %). There bands 14 and 15 of the candidate overlapped by 51 %
+with a 6.3 % step, and with the spans scaled by 0.75 for 48-fin fine devices about 35 % would remain
+(estimate). Only these points were run, so every corner's steps and overlap are still to be measured,
+and the divider must be checked against a fastest band about a fifth above today's. The passive
 crossings miss today (band 0 at 3.71 GHz at ss 125 C with passives at 0.8), and this plan does not
-change why, since band and fine currents both still go as 1/rfac. With an extracted ring at 0.45 to
-0.8 of its schematic, the 23 % at ss 125 C is already short, so any range lost here must be bought
-back in the ladder before layout.
+change why, since band and fine currents both still go as 1/rfac. The wider top margin helps against
+the doubled wire load and an extracted ring at 0.45 to 0.8 of its schematic, but the bottom does not
+move, so the fix of O2 is still needed.
 
 ### Power
 
 At band 7, tt 25 C, the landed ring drew 1.039 mW and the same ring without its replicas 0.445 mW
-(`knodes_tt25_b7`). The V-to-I and its copy draw about 230 uA each at the window's centre, about
-0.33 mW, and the shared replica about 0.02 mW. The follower draws only in search, and the div_tap
-inverters were not measured. Ring and bias should fall by about 0.25 mW (estimate), far inside the
-20 mW row.
+(`knodes_tt25_b7`), so the replicas cost 0.59 mW. The candidate at band 5 and the window's centre
+(4.20 GHz) drew 0.469 mW in the ring and 0.387 mW in band_dac, the filters, the replica and the fine
+path together, against 1.04 mW and 0.24 mW for ring and bias today at 4 GHz (schematic,
+`build/runs/osc/tt25_d`). The pump reference and the ladder were not in the candidate deck and draw
+about 0.02 mW (estimate). That is about 0.4 mW less, far inside the 20 mW row. The follower draws only
+in search.
 
 ### Start-up
 
@@ -226,5 +261,6 @@ must be run at every corner.
 - Is the 0.47 ps stage sigma from area scaling credible, given that the landed breakdown sums to
   more than the landed total?
 - Will the bandwidth at ff 125 C (11.27 MHz, computed) hold once the new Kvco is measured?
-- Do the wider band and fine devices cost range, and do the 100 nm band devices leave headroom at
-  ss 0.665 V (O11)?
+- The candidate ring runs up to 23 % faster at the top for the same current. Is the weaker keeper
+  the cause, and does it leave enough margin against a latched start (O7)?
+- Do the 100 nm band devices leave headroom at ss 0.665 V (O11)?
