@@ -308,3 +308,88 @@ The reviewer found sound: the ring's wiring and phase order, both references' st
 polarity, the slew filter's timing, noise and leakage, the precharge and park buffers' stability,
 the park switch's on-resistance, charge injection and hot leakage, the window ladder, the duty cycle
 at 4.5 GHz, and the netlist rules.
+
+Review of the ring and bias plan
+--------------------------------
+
+The plan in doc/ring-bias-plan.md (split band and fine devices, band gates on the slew capacitors,
+one shared head replica, a balanced divider load and a mixed pump reference) went to one reviewer
+who had only the specification and that plan. The reviewer rebuilt the planned stage from the
+plan's device table and ran short decks of its own (schematic, DC, .noise and transients of a few
+ns), so the figures below are the reviewer's runs or arithmetic on them, not project benches. None
+of the plan is built, and the plan is to be revised on these findings before it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Band 15 at VH at ss 125 C and 0.665 V gives about 6.3 GHz with 48-fin fine devices
+       (estimate from the 64-fin candidate's 6.82 GHz). An extracted ring at 0.45 to 0.8 of its
+       schematic then tops out at 2.8 to 5.0 GHz, so the 4.5 GHz top is missed below a factor of
+       about 0.72, and more band current cannot make it up (the rebuilt ring stops near 7.2 GHz).
+     - row missed (extracted)
+     - Draw and extract one stage with its real loads before sizing, set the top from the
+       extracted factor and cut the load a phase.
+     - Not yet built. The doubled wire load run and the top band's margin against the extraction
+       factor.
+   * - P2
+     - With 40 nm keepers a ring that starts latched stays latched at the top bands (ss 125 C and
+       0.665 V from 30 to 40 uA of band current, tt 25 C at 50 uA), while 20 nm keepers start.
+       Search starts in band 15.
+     - start failure
+     - Keep 20 nm keepers and recover Kvco and the top another way. A latched-start case at the
+       top bands at every corner, and a watchdog on a zero count in band 15.
+     - Not yet built. Ring start from latched and mid-rail states (also O7).
+   * - P3
+     - The 48-fin ring's Kvco hardly moves with temperature (tt 4.56 GHz/V at -40 C, 4.39 at
+       125 C), while the plan mixed the pump reference against the landed Kvco, which falls 11 to
+       22 % when hot. Equal shares then move Icp Kvco by +13 to +19 % over temperature, and the
+       bandwidth at ff 125 C to about 12.2 to 13.2 MHz.
+     - row at risk
+     - Measure the new Kvco at both temperature ends of every corner, then mix about one third
+       beta multiplier, and win back bandwidth margin at ff 125 C.
+     - Not yet built. Model bench at both temperature ends (bandwidth_high).
+   * - P4
+     - The shared head replica (8 fins at 100 nm) has about 8 to 12 mV of offset sigma, which moves
+       frequency 5 to 8 % a sigma. The 11 % bottom margin at ff 125 C is then 1.4 to 2 sigma.
+     - row at risk
+     - Size the replica at 72 fins or more, or use a smaller head ratio.
+     - Not yet built. Osc bench on fixed mismatch seeds.
+   * - P5
+     - A class-A search follower at 100 uA a side reaches 2.2 to 2.7 mS at ss 125 C, not 3.5 mS,
+       so a quarter step on 50 pF takes 26 to 31 ns against 28.4 ns. The head step at ss 125 C is
+       15 to 21 mV, not at most 15.
+     - row at risk
+     - Class-AB output or a larger tail, or 12 settling cycles at the top reference.
+     - Not yet built. Bias bench search settling (search_settle_step).
+   * - P6
+     - The replica's nmos copy has 143 to 161 mV of drain room at ss 125 C, so the heads carry
+       0.68 to 0.77 of the tail current, which costs 8 % of the top frequency at ss.
+     - low
+     - A wider pmos diode or a cascoded copy.
+     - Not yet built.
+   * - P7
+     - At ff 125 C, 0.665 V and R at 0.8 the V-to-I's master has 49 mV of drain room at VH + 0.2 W
+       and Kvco falls 25 % there.
+     - low
+     - Add this crossing to the plan's table.
+     - Not yet built.
+   * - P8
+     - The fine path's noise adds the pf and nf branches at equal weight, while the measured head
+       and tail gains are 20.3 and 25.1 GHz/V, so the fine path is about 0.88 ps, not 0.80.
+     - low
+     - Weight each branch by its own gain.
+     - Not yet built. The noise budget.
+
+The reviewer found sound: that the shared replica's offset leaves the phase spacing alone (under
+0.01 ps for 20 mV), the V-to-I's drain-room table, the 48-fin Kvco and span, the doubled wire load
+(0.6 % of frequency), the band gates' leakage through 160 kOhm, and the plan's jitter, stage sigma,
+power and follower arithmetic. It did not check the landed cells, the DAC, pump and filter, the
+divider's new phase load, phase spacing under mismatch, a latched start at ff -40 C, or the search
+and handover logic.
