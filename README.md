@@ -45,8 +45,9 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 
 doc/oscillator.md describes the ring, buffers, band current, slew filter, bias and park path, and
 doc/design_review.rst holds the review findings with their fixes.
-The plan "Ring and bias rework: plan for review" (under doc/), not yet reviewed or built, splits the
-ring's bias into filtered band devices and a quiet fine path (review findings W1, W9 and W10).
+The plan "Ring and bias rework: plan for review" (under doc/) splits the ring's bias into filtered
+band devices and a quiet fine path (review findings W1, W9 and W10). It has been reviewed (findings
+P1 to P8 in doc/design_review.rst, two of them high) and is not built.
 
 ## Results
 

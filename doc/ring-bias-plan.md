@@ -11,6 +11,8 @@ band_dac's Vgs/R current.
 Nothing here is built. Every figure comes from a schematic run of the landed cells or of a short
 candidate deck, in a folder under `build/runs/plan/`, or is marked as an estimate, which means
 arithmetic on those runs. No bench of the project was run or changed.
+One reviewer has since worked through this plan, and its findings (P1 to P8, Design review,
+section "Review of the ring and bias plan") must be answered before the plan is built.
 
 The change answers findings W1, W9 and W10 of the architecture's design review (section "Review after
 the corners closed") and findings O3 and O6 of our own review (Design review, section "Review of the
