@@ -25,7 +25,10 @@ EDGE_BANDS = (0, 15)
 START = 1.5e-9
 SEGMENT = 1.1e-9
 SETTLE = 0.25e-9
-STEP = 1e-12
+# Tuning runs take 2 ps, about 60 steps a cycle at 8.2 GHz. At 2.5 ps every band at ff -40 C stopped
+# with "Timestep too small" at start-up, and the fastest bands moved by over 0.1 % against 1 ps.
+STEP = 2e-12
+DUTY_STEP = 1e-12
 MISMATCH_STEP = 0.5e-12
 DUTY_SPAN = 1.5e-9
 DUTY_TARGET = 4.5e9
@@ -58,7 +61,9 @@ def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None):
         for level in levels:
             pwl += [f"{now:.4g} {level:.5f}", f"{now + SEGMENT - 20e-12:.4g} {level:.5f}"]
             now += SEGMENT if now else START
-        stop = START + SEGMENT * (len(levels) - 1)
+        # Stop half a step past the last segment. An even stop left a last step of a rounding
+        # residue at 2 ps, and ngspice gave up there with "Timestep too small".
+        stop = START + SEGMENT * (len(levels) - 1) + step / 2
         source = f"pwl({' '.join(pwl)})"
         saved = f"band{band}.txt v(p0) v(p4) i(vring) i(vbuf) i(vbias) v(vl) v(vh)"
     else:
@@ -179,7 +184,8 @@ def duty_point(table, vdd):
 
 
 def duty_run(band, vctl, vdd, temp, folder):
-    text = deck(band, vdd, temp, vctl).replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+    text = deck(band, vdd, temp, vctl, step=DUTY_STEP)
+    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     spice.run(text, folder, "duty")
     data = np.loadtxt(folder / "duty.txt")
     inside = data[:, 0] >= START
