@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Phase monitor bench on transistors."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -10,6 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
 
 SKEWS_PS = np.arange(-40, 41, 2)
+# The block fits need only the mean step and the mean reading offset. Every third skew of the sweep
+# keeps the skews spread over the phase of a step from 8 to 14 ps, where every fifth would alias
+# with a 10 ps step.
+FIT_SKEWS_PS = SKEWS_PS[::3]
 PERIOD = 400e-12
 WIDTH = float(os.environ.get("MONITOR_WIDTH", "40e-12"))
 EDGE = 30e-12
@@ -22,17 +27,23 @@ SAMPLED = [f"q{index}" for index in range(8)]
 CELLS = ("mon_tap", "mon_sampler", "mon_gate")
 
 
-def arguments():
-    """Corner and temperature from the environment under signoff, else from the command line."""
-    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "tt")
-    temp = float(sys.argv[2]) if len(sys.argv) > 2 and not os.environ.get("SIGNOFF_CORNER") else None
-    return corner, temp
+def arguments(argv=None):
+    """Corner and temperature from the environment under signoff, else from the command line, and
+    whether to run the block fits' short sweep."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("temp", nargs="?", type=float)
+    parser.add_argument("--fit", action="store_true",
+                        help="every third skew and no hold: mean step and reading offset only")
+    found = parser.parse_args(argv)
+    if os.environ.get("SIGNOFF_CORNER"):
+        return os.environ["SIGNOFF_CORNER"], None, found.fit
+    return found.corner, found.temp, found.fit
 
 
-def folder():
+def folder(corner, temp):
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"])
-    corner, temp = arguments()
     return spice.ROOT / "build/runs/monitor" / (corner if temp is None else f"{corner}_{temp:g}")
 
 
@@ -43,9 +54,9 @@ def cells():
     return "".join(f'.include "{spice.ROOT}/analog/{cell}.sp"\n' for cell in CELLS)
 
 
-def schedule():
+def schedule(skews_ps=SKEWS_PS):
     """Rise times of up and dn for every comparison, the long first one included."""
-    skews = np.concatenate(([LONG_SKEW], SKEWS_PS * 1e-12))
+    skews = np.concatenate(([LONG_SKEW], np.asarray(skews_ps) * 1e-12))
     cycles = []
     for index, skew in enumerate(skews):
         first = START + index * PERIOD
@@ -62,11 +73,11 @@ def pulse_source(name, node, rises, falls):
     return f"V{name} {node}_src 0 pwl({' '.join(points)})\nR{name} {node}_src {node}_in 50\n"
 
 
-def deck(cycles, stop):
+def deck(cycles, stop, corner=None, temp=None):
     ups = [cycle[0] for cycle in cycles]
     dns = [cycle[1] for cycle in cycles]
     ends = [cycle[2] for cycle in cycles]
-    text = "* phase monitor bench\n" + spice.header(*arguments()) + cells() + spice.parents("monitor")
+    text = "* phase monitor bench\n" + spice.header(corner, temp) + cells() + spice.parents("monitor")
     text += "Vdd vdd 0 {vdd}\nVmonitor vmonitor 0 {vdd}\n"
     text += """
 .subckt bench_inverter a y vdd vss fins=3
@@ -120,13 +131,33 @@ def first_rise(time, wave, level, after, before):
     return found[0]
 
 
+def readings(time, up, dn, samples, skews, cycles, stop, step, level):
+    """Code and error in steps of every comparison after the long first one, the code read from the
+    samplers just before the next comparison (at the last, just before stop)."""
+    codes, errors = [], []
+    for index, (_, _, end) in enumerate(cycles):
+        if index == 0:
+            continue
+        begin = START + index * PERIOD - 5e-12
+        measured = first_rise(time, dn, level, begin, end) - first_rise(time, up, level, begin, end)
+        read_at = stop - 1e-12 if index == len(cycles) - 1 else begin + PERIOD - 20e-12
+        bits = [np.interp(read_at, time, wave) > level for wave in samples]
+        code = sum(bits[:8]) * (1 if bits[8] else -1)
+        codes.append(code)
+        errors.append(code - measured / step)
+        print(f"# skew {skews[index] * 1e12:6.1f} ps  measured {measured * 1e12:6.2f} ps  code {code:+d}  "
+              f"error {errors[-1]:+.2f}", file=sys.stderr)
+    return np.array(codes), np.array(errors)
+
+
 def main():
-    work = folder()
+    corner, temp, short = arguments()
+    work = folder(corner, temp)
     work.mkdir(parents=True, exist_ok=True)
-    skews, cycles = schedule()
+    skews, cycles = schedule(FIT_SKEWS_PS if short else SKEWS_PS)
     last = START + (len(cycles) - 1) * PERIOD
-    stop = last + PERIOD + HOLD
-    spice.run(deck(cycles, stop), work, "monitor")
+    stop = last + PERIOD + (0 if short else HOLD)
+    spice.run(deck(cycles, stop, corner, temp), work, "monitor")
 
     table = np.loadtxt(work / "monitor.txt", skiprows=1)
     time, columns = table[:, 0], table[:, 1:].T
@@ -141,21 +172,18 @@ def main():
     delays = np.diff(edges)
     step = (edges[-1] - edges[0]) / (TAPS - 1)
 
-    # reading of every comparison
-    errors, zero_codes = [], []
-    for index, (skew, (_, _, end)) in enumerate(zip(skews, cycles)):
-        if index == 0:
-            continue
-        begin = START + index * PERIOD - 5e-12
-        measured = first_rise(time, dn, half, begin, end) - first_rise(time, up, half, begin, end)
-        read_at = stop - 1e-12 if index == len(cycles) - 1 else begin + PERIOD - 20e-12
-        bits = [np.interp(read_at, time, wave) > half for wave in samples]
-        code = sum(bits[:8]) * (1 if bits[8] else -1)
-        errors.append(code - measured / step)
-        if skew == 0:
-            zero_codes.append(code)
-        print(f"# skew {skew * 1e12:6.1f} ps  measured {measured * 1e12:6.2f} ps  code {code:+d}  "
-              f"error {errors[-1]:+.2f}", file=sys.stderr)
+    codes, errors = readings(time, up, dn, samples, skews, cycles, stop, step, half)
+
+    print(f"step_max_ps = {delays.max() * 1e12:.3f}")
+    print(f"step_min_ps = {delays.min() * 1e12:.3f}")
+    print(f"step_mean_ps = {step * 1e12:.3f}")
+    if short:
+        # a comment after the figure would hide it from spice.values
+        print(f"# short sweep of {len(errors)} skews, {skews[1] * 1e12:g} to {skews[-1] * 1e12:g} ps")
+        print(f"read_offset_steps = {np.mean(errors):.3f}")
+        return
+    print(f"read_err_steps = {np.abs(errors).max():.3f}")
+    print(f"read_offset_steps = {np.mean(errors):.3f}")
 
     # supply power at the reference rate, from the sweep's charge and the hold's leakage
     sweep = (time >= START + PERIOD) & (time <= last + PERIOD)
@@ -164,12 +192,7 @@ def main():
     charge = np.trapezoid(current[sweep], time[sweep]) / (len(cycles) - 1) - leakage * PERIOD
     power = supply * (charge * REFERENCE + leakage)
 
-    print(f"step_max_ps = {delays.max() * 1e12:.3f}")
-    print(f"step_min_ps = {delays.min() * 1e12:.3f}")
-    print(f"step_mean_ps = {step * 1e12:.3f}")
-    print(f"read_err_steps = {np.abs(errors).max():.3f}")
-    print(f"read_offset_steps = {np.mean(errors):.3f}")
-    print(f"zero_skew_code = {zero_codes[0]}")
+    print(f"zero_skew_code = {codes[np.flatnonzero(skews[1:] == 0)[0]]}")
     print(f"power_uw = {power * 1e6:.2f}")
 
 

@@ -183,7 +183,7 @@ wrdata filter.txt yr yi
             raise spice.SimulationError(f"detector pulses at zero lead not measured: {widths}")
         return min(widths)
 
-    def block_bench(self, script):
+    def block_bench(self, script, *arguments):
         """One block bench in a folder of its own, at this corner; its figures as a dict."""
         folder = self.folder / Path(script).stem
         folder.mkdir(parents=True, exist_ok=True)
@@ -191,7 +191,7 @@ wrdata filter.txt yr yi
                            SIGNOFF_DIR=str(folder))
 
         def job():
-            done = subprocess.run([sys.executable, str(ROOT / "bench" / script)], env=environment,
+            done = subprocess.run([sys.executable, str(ROOT / "bench" / script), *arguments], env=environment,
                                   capture_output=True, text=True)
             (folder / "bench.log").write_text(done.stdout + done.stderr)
             if done.returncode != 0:
@@ -407,9 +407,10 @@ def save(params, path):
 def loop_blocks(fit, oscillator=None):
     """Every block but the oscillator at the corner, in one set of model parameters.
 
-    The monitor bench is the longest, so it starts first; oscillator(fit, vpark) runs meanwhile
-    on the other worker and its result is returned beside the parameters."""
-    monitor = fit.block_bench("monitor.py")
+    The monitor and comparator benches start first, and oscillator(fit, vpark) runs meanwhile on
+    the other worker; its result is returned beside the parameters. The monitor runs its short
+    sweep, since the model takes only the mean step and the mean reading offset."""
+    monitor = fit.block_bench("monitor.py", "--fit")
     comparator = fit.block_bench("blocks/wcomp.py")
     pump = fit.pump_and_park()
     park = park_source(pump)

@@ -94,7 +94,7 @@ benches need:
 | loop filter | AC admittance of `loop_filter` | `r`, `c1`, `c2` |
 | reset delay | detector bench deck with ref 20 ps ahead, width of the lagging pulse | `reset_delay` |
 | window | comparator bench | `vl`, `vh`, `wc_hysteresis` |
-| monitor | monitor bench | `mon_step`, `mon_offset` |
+| monitor | monitor bench's short sweep (`--fit`, every third skew, note "Short monitor sweep for the block fits") | `mon_step`, `mon_offset` |
 
 The band search in the fit mimics the logic's. It measures bands 0 and 15 first, guesses each
 target's band on a geometric ladder between the closest measured bands, and measures pairs until
