@@ -49,6 +49,7 @@ class Fit:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.pool = ThreadPoolExecutor(WORKERS)
         self.bands = {}
+        self.shares = {}
         self.lock = threading.Lock()
         self.seconds = {}
 
@@ -67,15 +68,18 @@ class Fit:
 
     # oscillator
 
-    def tune(self, bands, temp=None):
-        """Measured (vctl, f) of each band at temp, running only bands not measured yet."""
+    def tune(self, bands, temp=None, points=POINTS):
+        """Measured (vctl, f) of each band at temp on points, running only bands not measured on them yet."""
         temp = self.temp if temp is None else float(temp)
-        missing = [band for band in dict.fromkeys(bands) if (temp, band) not in self.bands and 0 <= band <= 15]
+        points = tuple(points)
+        missing = [band for band in dict.fromkeys(bands) if 0 <= band <= 15 and not self.measured(temp, band, points)]
         # one folder a run, since every run rewrites the .spiceinit in its folder
-        futures = [self.submit("osc", osc.simulate, band, self.vdd, temp, self.folder / f"osc{temp:g}" / f"band{band}",
-                               POINTS) for band in missing]
+        name = "band{}" if points == POINTS else "band{}_search"
+        futures = [self.submit("osc", osc.simulate, band, self.vdd, temp,
+                               self.folder / f"osc{temp:g}" / name.format(band), points) for band in missing]
         low, _, width = osc.window(self.vdd)
         for band, future in zip(missing, futures):
+            self.shares[(temp, band)] = points
             # A band that stops oscillating somewhere in the window is kept as None, which the band
             # search reads as too slow. It fails the bench only if it is a band in use.
             try:
@@ -85,14 +89,23 @@ class Fit:
                     raise
                 self.bands[(temp, band)] = None
                 continue
-            self.bands[(temp, band)] = np.column_stack([[low + share * width for share in POINTS], rows[:, 0]])
+            self.bands[(temp, band)] = np.column_stack([[low + share * width for share in points], rows[:, 0]])
         return {band: self.bands[(temp, band)] for band in bands if (temp, band) in self.bands}
+
+    def measured(self, temp, band, points):
+        """True where the band has been run on every one of points, or found dead on fewer (a band
+        that stops on the first points stops on all of them)."""
+        if (temp, band) not in self.bands:
+            return False
+        return self.bands[(temp, band)] is None or set(points) <= set(self.shares[(temp, band)])
 
     def search(self, targets, vpark, temp=None, start=(0, 15)):
         """Band that search leaves for each target: the highest whose measured frequency at vpark is
         at or below it. Bands are measured around a ladder guess until the pair b, b + 1 brackets
-        every target."""
-        measured = self.tune(start, temp)
+        every target. The start bands serve only the guess unless a target falls next to them, so
+        they run on the points up to vpark alone; any later call for them in full runs them again."""
+        low, _, width = osc.window(self.vdd)
+        measured = self.tune(start, temp, search_points(low, width, vpark))
         chosen = {}
         for _ in range(8):
             guesses = {}
@@ -107,7 +120,7 @@ class Fit:
             wanted = [band for guess in guesses.values() for band in (guess, guess + 1)]
             if all(band in measured or not 0 <= band <= 15 for band in wanted):
                 wanted = neighbours(measured, guesses.values())
-            measured = self.tune(sorted(measured) + wanted, temp)
+            measured.update(self.tune(wanted, temp))
         raise spice.SimulationError(f"no band brackets {sorted(set(targets) - set(chosen))} at {vpark:.4f} V")
 
     # pump, park path and filter
@@ -230,6 +243,15 @@ def cells(names):
     if os.environ.get("SIGNOFF_NETLIST"):
         return spice.netlist()
     return "".join(f'.include "{ROOT}/analog/{name}.sp"\n' for name in names)
+
+
+def search_points(low, width, vpark):
+    """The first of POINTS up to the one at or above vpark: a band read only at vpark interpolates
+    between the same two points as on the whole set."""
+    for count in range(2, len(POINTS) + 1):
+        if low + POINTS[count - 1] * width >= vpark:
+            return POINTS[:count]
+    return POINTS
 
 
 def read_columns(path, count):

@@ -1,4 +1,5 @@
 """Known answers for the model, start and drift benches' arithmetic."""
+import concurrent.futures
 import importlib.util
 import math
 import sys
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import corner_fit  # noqa: E402
 import fit  # noqa: E402
 import model_deck  # noqa: E402
+import osc  # noqa: E402
 import run as model_run  # noqa: E402
 import spice  # noqa: E402
 
@@ -305,11 +307,12 @@ class LadderFit(corner_fit.Fit):
     """Fit whose oscillator runs are replaced by a known ladder."""
 
     def __init__(self, ladder_bands):
+        self.vdd = 0.7
         self.bands = {}
         self.ladder = ladder_bands
         self.runs = []
 
-    def tune(self, bands, temp=None):
+    def tune(self, bands, temp=None, points=None):
         for band in bands:
             if 0 <= band <= 15 and band not in self.runs:
                 self.runs.append(band)
@@ -326,6 +329,63 @@ def test_search_finds_every_band_in_few_runs(step):
     for target in targets:
         assert found[target] == corner_fit.bracket(bands, target, vpark)
     assert len(fitting.runs) <= 10
+
+
+class CurvedFit(corner_fit.Fit):
+    """Fit whose oscillator decks are answered from curved bands, keeping the points of every run."""
+
+    def __init__(self, vdd=0.7):
+        self.temp, self.vdd, self.folder = 25.0, vdd, Path("unused")
+        self.bands, self.shares, self.runs = {}, {}, []
+
+    @staticmethod
+    def frequency(band, vctl):
+        return 2.2e9 * 1.063 ** band + 4e9 * (vctl - 0.28) + 3e10 * (vctl - 0.28) ** 2
+
+    def submit(self, name, job, band, vdd, temp, folder, points):
+        low, _, width = osc.window(vdd)
+        self.runs.append((band, tuple(points)))
+        rows = np.array([[self.frequency(band, low + share * width)] for share in points])
+        done = concurrent.futures.Future()
+        done.set_result((band, rows, low, low + width, 0.0, 0))
+        return done
+
+
+def test_search_points_reach_vpark():
+    low, width = 0.28, 0.175
+    assert corner_fit.search_points(low, width, low + 0.15 * width) == (-0.4, 0.0, 0.25)
+    assert corner_fit.search_points(low, width, low + 0.3 * width) == (-0.4, 0.0, 0.25, 0.5)
+    assert corner_fit.search_points(low, width, low) == (-0.4, 0.0)
+    assert corner_fit.search_points(low, width, low - width) == (-0.4, 0.0)
+    assert corner_fit.search_points(low, width, low + 1.1 * width) == corner_fit.POINTS
+
+
+def test_search_runs_the_start_bands_up_to_vpark_only():
+    fitting = CurvedFit()
+    vpark = 0.28 + 0.15 * 0.175
+    targets = [3.0e9, 4.0e9, 4.5e9]
+    found = fitting.search(targets, vpark)
+    whole = {band: np.column_stack([[0.28 + share * 0.175 for share in corner_fit.POINTS],
+                                    [CurvedFit.frequency(band, 0.28 + share * 0.175) for share in corner_fit.POINTS]])
+             for band in range(16)}
+    for target in targets:
+        assert found[target] == corner_fit.bracket(whole, target, vpark)
+    short = (-0.4, 0.0, 0.25)
+    assert (0, short) in fitting.runs and (15, short) in fitting.runs
+    assert all(points == corner_fit.POINTS for band, points in fitting.runs if band not in (0, 15))
+    # read at vpark, the short table gives exactly what the whole one does
+    assert corner_fit.at_vctl(fitting.bands[(25.0, 15)], vpark) == pytest.approx(
+        corner_fit.at_vctl(whole[15], vpark), rel=1e-12)
+    assert corner_fit.at_vctl(fitting.bands[(25.0, 15)][:2], vpark) != pytest.approx(
+        corner_fit.at_vctl(whole[15], vpark), rel=1e-6)
+
+    # a band in use gets every point, once
+    table = fitting.tune([15])[15]
+    assert len(table) == len(corner_fit.POINTS) and fitting.runs[-1] == (15, corner_fit.POINTS)
+    count = len(fitting.runs)
+    fitting.tune([15])
+    fitting.tune([15], points=short)
+    assert len(fitting.runs) == count
 
 
 def test_search_at_the_ends_of_the_range():

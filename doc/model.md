@@ -99,7 +99,10 @@ benches need:
 The band search in the fit mimics the logic's. It measures bands 0 and 15 first, guesses each
 target's band on a geometric ladder between the closest measured bands, and measures pairs until
 band b is at or below the target at vpark and band b + 1 is above it. At each corner run so far it
-measured eight or nine of the sixteen bands for the three targets.
+measured eight to ten of the sixteen bands for the three targets. Bands 0 and 15 serve only the
+first guess unless a target falls next to them, so they run on the control points up to vpark alone
+(3.7 ns of transient instead of 7 ns), which give the same reading at vpark. A bench that then needs
+one of them in full runs it again on every point.
 
 The filter is fitted from its admittance because Z = (1 + a s) / (b s + c s^2), with a = R C1,
 b = C1 + C2 and c = R C1 C2, is linear in a, b and c. The fit gives R, C1 and C2 to 1e-4 over
