@@ -233,6 +233,27 @@ On a quiet machine the start bench's cold runs take 12 to 15 s each and the drif
 180 s, against 106 to 127 s and 970 s with the oscillator model stepped at 10 points a period
 (doc/notes/model-event-oscillator.md, build/runs/evosc, build/runs/s7).
 
+Since that run the oscillator's tuning decks take a 2 ps step instead of 1 ps (note "Oscillator
+tuning runs at 2 ps"), the start and drift fits read the monitor from its short sweep (note "Short
+monitor sweep for the block fits"), and the fits' band search runs bands 0 and 15 only up to the
+park voltage. We ran the benches at ss once before and once after these changes, side by side or
+one after the other on a machine kept busy by other work, so the times are upper ones and compare
+only with each other (schematic fits, runs under `build/runs/fits/`):
+
+| bench at ss | before: wall, CPU | after: wall, CPU | runs before / after |
+|---|---|---|---|
+| osc, 125 C | 392 s, 365 s (one job) | 166 s, 261 s (two jobs) | osc_ab_1ps_ss125 / osc_ab_2ps_ss125 |
+| model, 125 C | 331 s, 325 s (one fit worker) | 86 s, 162 s | model_ss125_head / model_ss125_search |
+| start, 125 C | 243 s, 452 s | 134 s, 243 s | start_ss125_head / start_ss125_final |
+| drift | 352 s, 471 s | 232 s, 298 s | drift_ss_head / drift_ss_final |
+
+The least and greatest bandwidth went from 6.009 and 10.288 to 6.006 and 10.284 MHz and the margin
+from 58.74 to 58.75 degrees, since the lock points moved by 0.3 mV at most with the step. The worst
+lock time went from 4.075 to 4.069 us, with no band move after lock. A start run with the step
+changed and the full monitor sweep (start_ss125_fullmon) locked at 4.064 us, so the step moved it by
+-11 ns and the short sweep by +5 ns, about one reference cycle at 187.5 MHz. The ramp still took one
+band change with no lock drop, and its largest phase error went from 29.48 to 29.47 ps (model).
+
 The clean-clone `.ci/run` of bb7e628 took 5864 s (98 minutes): 3 minutes for the set-up and the
 tests, 5232 s for signoff's specification check and 419 s for the three planted faults. It ended
 SIGNOFF OPEN with every failing item listed in `signoff/pending`. That is over the 60 minutes

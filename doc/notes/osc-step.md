@@ -73,18 +73,28 @@ so the headroom went from 3.1687 to 3.1718, which is that 0.1 % and nothing else
 
 ## Cost
 
-The bench runs were made while the machine's load went from light to full, so their CPU times do
-not compare with each other. The deck's own counts do. Band 7 and band 15 at tt 25 C, one after the
-other on the same machine (`build/runs/fits/trial/cost_tt25_*`):
+The bench runs above were made while the machine's load went from light to full, so their CPU
+times do not compare with each other. The deck's own counts do. Bands at tt 25 C one after the other
+(`build/runs/fits/trial/cost_tt25_*`), and at ss 125 C with each pair of steps side by side
+(`cost_ss125_*`), on the same machine:
 
 | deck | step | time points | Newton iterations | transient time |
 |---|---|---|---|---|
-| band 7, four points | 1 ps | 4829 | 15519 | 20.2 s |
+| band 7 at tt 25 C, four points | 1 ps | 4829 | 15519 | 20.2 s |
 | | 2 ps | 2429 | 9154 | 10.5 s |
 | | 2.5 ps | 1952 | 8476 | 9.5 s |
-| band 15, seven points | 1 ps | 8147 | 27680 | 36.7 s |
+| band 15 at tt 25 C, seven points | 1 ps | 8147 | 27680 | 36.7 s |
 | | 2 ps | 4097 | 17535 | 23.0 s |
 | | 2.5 ps | 3293 | 15774 | 21.3 s |
+| band 8 at ss 125 C, four points | 1 ps | 4829 | 15587 | 27.5 s |
+| | 2 ps | 2429 | 8553 | 15.2 s |
+| band 15 at ss 125 C, seven points | 1 ps | 8147 | 26945 | 42.7 s |
+| | 2 ps | 4097 | 15598 | 25.9 s |
 
-Half the time points take more iterations each (3.8 to 4.3 against 3.2 to 3.4), so a band costs
+Half the time points take more iterations each (3.5 to 4.3 against 3.2 to 3.4), so a band costs
 0.5 to 0.65 of its 1 ps time. Going on to 2.5 ps would save only another 7 to 10 % of the iterations.
+
+The whole bench at ss 125 C, run before and after the change side by side on a busy machine
+(`osc_ab_1ps_ss125` with one job and `osc_ab_2ps_ss125` with two), took 365 s and 261 s of CPU. It
+gains less than its bands do, since the duty-cycle run stays at 1 ps and the load on the machine
+was not the same over both runs. Both gave the same figures as the earlier runs at their step.
