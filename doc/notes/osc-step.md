@@ -71,6 +71,24 @@ the CI run of bb7e628. Its ring run (band 15 at the window's top, then the pump'
 8.3548 GHz against 8.3631 GHz for the same deck at 1 ps (`build/runs/fits/trial/ring_1ps_ff-40`),
 so the headroom went from 3.1687 to 3.1718, which is that 0.1 % and nothing else.
 
+## The least overlap at -40 C
+
+At -40 C the least band overlap is that of band 14 over band 15, a difference of two frequencies
+6 to 7 GHz from two runs, so it magnifies their errors 45 to 55 times. There it moved by more than
+the bands did (schematic, 1 ps runs made with the bench as it was before the change):
+
+| corner | overlap_min_pct, 1 / 2 ps | largest band change | runs |
+|---|---|---|---|
+| tt -40 C | 27.30 / 27.08 | -0.089 % (band 14, window top) | osc_1ps_tt-40, osc_2ps_tt-40 |
+| ss -40 C | 27.08 / 27.36 | -0.055 % (band 15, pump top) | osc_1ps_ss-40, osc_2ps_ss-40 |
+
+The two corners moved in opposite directions. Bands 14 and 15 at tt -40 C run again at 1.5 ps and
+1.25 ps (`build/runs/fits/trial/ov_tt-40_*`) give an overlap of 27.10 % at both steps, as at 2 ps,
+against 27.29 % from the same bands at 1 ps. So no step above 1 ps brings this figure back to its
+1 ps value, and we have not shown which of the two is nearer a settled one. The figure stays 7 points clear of its limit
+of 20 %. At ff 125 C the bench at 2 ps gave 2.7051 to 7.3858 GHz, 35.69 % least overlap and a
+7.14 % largest step (`osc_2ps_ff125`), which match the CI run of bb7e628 to its printed digits.
+
 ## Cost
 
 The bench runs above were made while the machine's load went from light to full, so their CPU
