@@ -54,7 +54,11 @@ div bias: $(VENV)/.installed
 logic: build
 	$(PYTHON) bench/logic.py
 
-budget wires2x regs:
+# noise budget at one corner: ISF and .noise on transistors, loop from the fitted blocks
+budget: $(VENV)/.installed
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/budget.py
+
+wires2x regs:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 pytest: build

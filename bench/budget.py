@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+"""Noise budget behind the jitter row, at one corner."""
+import argparse
+import importlib.util
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import corner_fit  # noqa: E402
+import osc  # noqa: E402
+import spice  # noqa: E402
+
+# model/budget.py by path, since this script has the same name
+_spec = importlib.util.spec_from_file_location("budget_model", ROOT / "model/budget.py")
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
+
+FREF = 250e6
+TARGET = corner_fit.DIVIDE * FREF
+WORKERS = 2
+
+# kicks
+KICKS = 32
+SPACING = 3
+LEAD = 1.5e-9
+CHARGE = 20e-18
+CHECKS = 4
+LINEARITY = 0.1
+
+# ring nodes of stage 1 that a noise current can enter, as the deck names them
+STAGE = {"inp": "p7", "inn": "p3", "outp": "p0", "outn": "p4", "nb": "nb"}
+INTERNAL = ("pb", "headp", "headn", "tailp", "tailn")
+KICKED = ("outp", "outn") + INTERNAL
+SAMPLES = 32
+
+NB_OFFSET = 5e-3
+REFERENCE_DBC = -150.0
+NOISE_POINTS = 10
+
+
+def node(name):
+    return STAGE.get(name, f"xring.xstage1.{name}")
+
+
+# devices of a leaf cell
+
+def subcircuit(name):
+    """Text of one leaf cell: from signoff's netlist where signoff runs us, else from analog/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        for include in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
+            text += Path(include).read_text()
+    else:
+        text = (ROOT / "analog" / f"{name}.sp").read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise spice.SimulationError(f"no subcircuit {name} in the netlist")
+    return match[0]
+
+
+def devices(text):
+    """(name, drain, gate, source, bulk, model and sizes) of every transistor of a cell."""
+    found = []
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if re.match(r"^N\w+\s", line):
+            name, drain, gate, source, bulk, *rest = line.split()
+            found.append((name, drain, gate, source, bulk, " ".join(rest)))
+    if not found:
+        raise spice.SimulationError("no transistors in the cell")
+    return found
+
+
+# decks
+
+def ring_deck(band, vdd, temp, vctl, step, stop, saved, extra="", nb_offset=None):
+    """The oscillator bench's tuning deck at a fixed vctl, with our own run length and saved nodes."""
+    text = osc.deck(band, vdd, temp, vctl)
+    text = re.sub(r"^\.tran .*$", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}", text, flags=re.M)
+    text = re.sub(r"^wrdata .*$", f"wrdata {saved}", text, flags=re.M)
+    text = text.replace("* ring and lane loads", extra + "* ring and lane loads")
+    if nb_offset:
+        text = text.replace(" nb vring 0 ring", f" nbring vring 0 ring\nVnb_offset nbring nb {nb_offset}")
+    return text
+
+
+def frequency_run(band, vdd, temp, vlock, folder):
+    """Frequency at vlock with nb as it is, raised and lowered by NB_OFFSET through a series source."""
+    low, _, width = osc.window(vdd)
+    share = (vlock - low) / width
+    points = (share,) * 4
+    offsets = (0.0, 0.0, NB_OFFSET, -NB_OFFSET)
+    pwl, now = [], 0.0
+    for offset in offsets:
+        pwl += [f"{now:.4g} {offset:.5f}", f"{now + osc.SEGMENT - 20e-12:.4g} {offset:.5f}"]
+        now += osc.SEGMENT if now else osc.START
+    text = osc.deck(band, vdd, temp, points=points)
+    text = text.replace(" nb vring 0 ring", f" nbring vring 0 ring\nVnb_offset nbring nb pwl({' '.join(pwl)})")
+    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+    spice.run(text, folder, "frequency")
+    rows, *_ = osc.frequencies(folder / f"band{band}.txt", vdd, points)
+    frequency = rows[1, 0]
+    gain = (rows[2, 0] - rows[3, 0]) / (2 * NB_OFFSET)
+    return frequency, gain
+
+
+def kick_times(period, count, pitch):
+    return LEAD + np.arange(count) * pitch * period
+
+
+def isf_run(band, vdd, temp, vlock, period, folder, target=None, checks=False):
+    """One transient: unkicked (target None) or kicked at one node of stage 1. Returns the saved data."""
+    step = period / 200
+    kicks = kick_times(period, KICKS, SPACING + 1 / KICKS)
+    sizes = [CHARGE] * KICKS
+    if checks:
+        after = kicks[-1] + (SPACING + 1 / KICKS) * period
+        kicks = np.concatenate([kicks, after + np.arange(CHECKS) * (SPACING + 1 / CHECKS) * period])
+        sizes += [2 * CHARGE] * CHECKS
+    stop = kicks[-1] + (SPACING + 1) * period
+    # The unkicked run kicks a dummy resistor instead, so that both runs take the same breakpoints.
+    # With no kick source at all the changed time steps moved the edges by a few fs at every node.
+    pwl = " ".join(f"{time:.6g} 0 {time + step:.6g} {size / step:.6g} {time + 2 * step:.6g} 0"
+                   for time, size in zip(kicks, sizes))
+    if target is None:
+        saved = "wave.txt v(p0) v(p4) " + " ".join(f"v({node(name)})" for name in ("inp", "inn", "nb") + INTERNAL)
+        extra = f"Ikick 0 dummy pwl(0 0 {pwl})\nRdummy dummy 0 1k\n"
+    else:
+        saved = "wave.txt v(p0) v(p4)"
+        extra = f"Ikick 0 {node(target)} pwl(0 0 {pwl})\n"
+    text = ring_deck(band, vdd, temp, vlock, step, stop, saved, extra)
+    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+    spice.run(text, folder, "isf")
+    data = np.loadtxt(folder / "wave.txt", ndmin=2)
+    if data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{folder}: wave is garbled")
+    return data, kicks + step, np.array(sizes), stop
+
+
+def edges(data):
+    rises, falls = osc.crossings(data[:, 0], data[:, 1] - data[:, 2], 0.0)
+    return rises, np.sort(np.concatenate([rises, falls]))
+
+
+def isf(reference, kicked, kicks, sizes, period, stop):
+    """ISF samples (s/C) at the kicks' phases, and the kicks' phases."""
+    rises, reference_edges = edges(reference)
+    _, kicked_edges = edges(kicked)
+    reference_edges = reference_edges[reference_edges < stop - period / 2]
+    kicked_edges = kicked_edges[:len(reference_edges)]
+    shifts = model.kick_shifts(kicked_edges, reference_edges, kicks, period)
+    return shifts / sizes, model.kick_phases(kicks, rises, period)
+
+
+def bias_points(reference, kicks, period):
+    """Voltages of stage 1's nodes at SAMPLES equal steps of the cycle before the first kick."""
+    rises, _ = edges(reference)
+    start = rises[rises < kicks[0] - period][-1]
+    times = start + np.arange(SAMPLES) / SAMPLES * period
+    names = ("outp", "outn", "inp", "inn", "nb") + INTERNAL
+    found = {name: np.interp(times, reference[:, 0], reference[:, 1 + index]) for index, name in enumerate(names)}
+    span = (reference[:, 0] >= start) & (reference[:, 0] < start + period)
+    means = {name: float(reference[span, 1 + index].mean()) for index, name in enumerate(names)}
+    return found, means
+
+
+def noise_control(output, source, raw):
+    return f""".options sparse
+.control
+set filetype=ascii
+noise v({output}) {source} dec {NOISE_POINTS} {model.BAND[0]:g} {model.BAND[1]:g} 1
+setplot noise1
+write {raw}
+.endc
+"""
+
+
+def ring_noise(cell, points, vdd, temp, folder):
+    """Drain current noise of every device of one stage at each bias point. Every device copy sits
+    between ideal sources at that point's voltages, and a current-controlled source copies its drain
+    current into a 1 Ohm sum, so each device's own contribution is its drain current noise."""
+    lines = [f"* ring stage devices at {SAMPLES} bias points over one cycle", spice.header(temp=temp)]
+    lines += ["Vin in 0 dc 0 ac 1", "Rin in 0 1k", "Rsum sum 0 1"]
+    for index in range(SAMPLES):
+        level = {name: values[index] for name, values in points.items()}
+        level["vdd"], level["vss"] = vdd, 0.0
+        for name, value in level.items():
+            if name != "vss":
+                lines.append(f"V{name}_{index} {name}_{index} 0 {value:.6f}")
+        where = {name: ("0" if name == "vss" else f"{name}_{index}") for name in level}
+        for name, drain, gate, source, bulk, sizes in cell:
+            lines.append(f"{name}_{index} sense{name}_{index} {where[gate]} {where[source]} {where[bulk]} {sizes}")
+            lines.append(f"Vsense{name}_{index} sense{name}_{index} {where[drain]} 0")
+            lines.append(f"F{name}_{index} 0 sum Vsense{name}_{index} 1")
+    lines.append(noise_control("sum", "Vin", "ring.raw"))
+    spice.run("\n".join(lines), folder, "ring")
+    found = model.device_noise(model.read_raw(folder / "ring.raw"))
+    freqs = model.read_raw(folder / "ring.raw")["frequency"]
+    table = {}
+    for name, *_ in cell:
+        keys = [f"{name.lower()}_{index}" for index in range(SAMPLES)]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise model.NoiseError(f"no noise for {missing[0]} in {folder}/ring.raw")
+        white = np.array([np.median(found[key][0]) for key in keys])
+        flicker = np.array([found[key][1] for key in keys])
+        table[name] = (white, flicker)
+    return freqs, table
+
+
+def bias_chain(band, vdd, temp, vlock, means, cell, folder):
+    """Noise density at nb from the band DAC, slew filter (search low) and bias, with the ring's nb
+    gates as load. The gate load devices keep their other terminals at their cycle means."""
+    bits = "".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}\n" for bit in range(4))
+    levels = dict(means, vdd=vdd)
+    load = []
+    for stage in range(1, 5):
+        for name, drain, gate, source, bulk, sizes in cell:
+            if gate != "nb":
+                continue
+            terminal = {}
+            for pin in (drain, source, bulk):
+                terminal[pin] = "0" if pin == "vss" else f"{pin}_load"
+            load.append(f"{name}_ring{stage} {terminal[drain]} nb {terminal[source]} {terminal[bulk]} {sizes}")
+    held = {pin for line in load for pin in line.split()[1:5] if pin.endswith("_load")}
+    sources = "".join(f"V{pin} {pin} 0 {levels[pin[:-5]]:.6f}\n" for pin in sorted(held))
+    text = f"""* nb noise from the bias chain, band {band}
+{spice.header(temp=temp)}{corner_fit.cells(("band_dac", "slew_rc", "bias"))}
+Vdd vdd 0 {vdd}
+Vsearch search 0 0
+Vctl vctl 0 dc {vlock:.6f} ac 1
+{bits}
+Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
+Xslew nb_raw nb_slew search vdd 0 slew_rc
+Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+
+* ring gate load
+{sources}{chr(10).join(load)}
+{noise_control("nb", "Vctl", "nb.raw")}"""
+    spice.run(text, folder, "nb")
+    vectors = model.read_raw(folder / "nb.raw")
+    return vectors["frequency"], model.device_noise(vectors)
+
+
+def pump_noise(band, vdd, temp, vlock, folder):
+    """Output current noise of the pump with both sources steered into vctl, as during the reset pulse
+    in lock, with the bias block's own references."""
+    bits = "".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}\n" for bit in range(4))
+    text = f"""* pump output noise, both sources on
+{spice.header(temp=temp)}{corner_fit.cells(("band_dac", "slew_rc", "bias", "cp"))}
+Vdd vdd 0 {vdd}
+Vsearch search 0 0
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 {vdd}
+Vdnb dnb 0 0
+Vctl vctl 0 dc {vlock:.6f} ac 1
+{bits}
+Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
+Xslew nb_raw nb_slew search vdd 0 slew_rc
+Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xcp up upb dn dnb out vpark search nbias_cp pbias_cp vdd 0 cp
+Vsense out vctl 0
+Hsense sense 0 Vsense 1
+{noise_control("sense", "Vctl", "pump.raw")}"""
+    spice.run(text, folder, "pump")
+    vectors = model.read_raw(folder / "pump.raw")
+    return vectors["frequency"], model.device_noise(vectors)
+
+
+# grouping
+
+def nb_group(device):
+    if ".xdac." in device:
+        return "nb_band_dac"
+    if device.endswith(".xslew.rslew"):
+        return "nb_slew_resistor"
+    if ".xslew." in device:
+        return "nb_slew_switches"
+    if ".xbias." in device:
+        return "nb_bias"
+    if "_ring" in device:
+        return "nb_ring_gates"
+    return None
+
+
+def summed(table, group):
+    """White and 1/f squared densities summed over the devices of each group."""
+    found = {}
+    for device, (white, flicker) in table.items():
+        name = group(device)
+        if name is None:
+            continue
+        total = white + flicker
+        found[name] = found.get(name, 0) + total
+    return found
+
+
+# main
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    arguments = parser.parse_args()
+    if arguments.corner:
+        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    entry = spice.corner(arguments.corner)
+    temp = float(entry["temp"] if arguments.temp is None else arguments.temp)
+    if arguments.temp is not None:
+        os.environ["SIGNOFF_TEMP"] = f"{temp:g}"
+    label = f"{entry['name']}{temp:g}"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/budget" / label)
+    folder.mkdir(parents=True, exist_ok=True)
+    clock = Clock()
+
+    # band and lock point for 4 GHz, as search and the loop leave them
+    fit = corner_fit.Fit(folder / "fit", entry["name"], temp)
+    try:
+        pump = fit.pump_and_park()
+        park = corner_fit.park_source(pump)
+        filter_values = fit.filter()
+        band = fit.search([TARGET], park["vpark"])[TARGET]
+        measured = fit.tune([band])
+        reset = fit.reset_delay()
+    finally:
+        fit.close()
+    vdd = fit.vdd
+    vlock, kvco = corner_fit.lock_point(measured[band], TARGET)
+    currents = corner_fit.pump_at(pump, vlock)
+    icp = 0.5 * (currents["icp_up"] + currents["icp_dn"])
+    values = {"icp": icp, "kvco": kvco, "n": corner_fit.DIVIDE, "delay": 0.5 / FREF, **filter_values}
+    clock.mark("fit")
+
+    # ring frequency and nb gain at the lock point
+    frequency, gain = frequency_run(band, vdd, temp, vlock, folder / "frequency")
+    period = 1 / frequency
+    clock.mark("frequency")
+
+    # unkicked and kicked transients, two at a time
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {None: pool.submit(isf_run, band, vdd, temp, vlock, period, folder / "isf_none", None, True)}
+        for target in KICKED:
+            jobs[target] = pool.submit(isf_run, band, vdd, temp, vlock, period, folder / f"isf_{target}", target,
+                                       target == "outp")
+        runs = {target: job.result() for target, job in jobs.items()}
+    clock.mark("isf")
+    reference, *_ = runs[None]
+    grid = {}
+    linearity = []
+    for target in KICKED:
+        data, kicks, sizes, stop = runs[target]
+        samples, phases = isf(reference, data, kicks, sizes, period, stop)
+        grid[target] = model.periodic(phases[:KICKS], samples[:KICKS], SAMPLES)
+        if target == "outp":
+            linearity = check_linearity(phases, samples)
+    grid["vdd"] = grid["vss"] = np.zeros(SAMPLES)
+
+    # device noise of one stage over the cycle
+    cell = devices(subcircuit("ring_stage"))
+    points, means = bias_points(reference, runs["outp"][1], period)
+    freqs, ring_table = ring_noise(cell, points, vdd, temp, folder / "ring_noise")
+    clock.mark("ring noise")
+
+    nb_freqs, nb_table = bias_chain(band, vdd, temp, vlock, means, cell, folder / "nb_noise")
+    pump_freqs, pump_table = pump_noise(band, vdd, temp, vlock, folder / "pump_noise")
+    clock.mark("bias and pump noise")
+    for other in (nb_freqs, pump_freqs):
+        if other.shape != freqs.shape or not np.allclose(other, freqs):
+            raise model.NoiseError("noise runs differ in frequency")
+
+    # excess time at the output by source
+    low, high = model.transfers(values, freqs)
+    sources = {}
+    ring_open = 0
+    device_rows = []
+    # four stages, each a time-shifted copy of stage 1
+    for name, drain, gate, source, bulk, sizes in cell:
+        white, flicker = ring_table[name]
+        parts = [4 * model.ring_device(grid[drain], grid[source], white, 0 * flicker, freqs),
+                 4 * model.ring_device(grid[drain], grid[source], 0 * white, flicker, freqs)]
+        ring_open = ring_open + parts[0] + parts[1]
+        device_rows.append((name, parts[0] * high, parts[1] * high))
+    sources["ring"] = ring_open * high
+    for name, psd in summed(nb_table, nb_group).items():
+        sources[name] = model.frequency_modulation(gain, psd, frequency, freqs) * high
+    duty = reset * FREF
+    pump_white = sum(white for white, _ in pump_table.values())
+    pump_flicker = sum(flicker for _, flicker in pump_table.values())
+    sources["pump"] = model.pump(model.switched(pump_white, pump_flicker, duty), icp, FREF) * low
+    sources["filter_resistor"] = model.filter_resistor(values, temp, frequency, freqs) * high
+    sources["reference"] = model.reference(REFERENCE_DBC, FREF, freqs) * low
+    variances = {name: model.variance(freqs, psd) for name, psd in sources.items()}
+    total = model.jitter(variances)
+    share = model.shares(variances)
+    clock.mark("budget")
+
+    write_table(folder / "budget.csv", freqs, sources, variances, share, device_rows, nb_table, high,
+                gain, frequency)
+    plot(freqs, sources, frequency, label)
+
+    nb_total = sum(white + flicker for white, flicker in nb_table.values())
+    outp_dc, outp_rms = model.moments(grid["outp"])
+    bandwidth = model.equations.bandwidth(values)
+    print(f"# estimate from the impulse sensitivity function and .noise (schematic devices, model loop), "
+          f"not a noisy transient; run {folder}")
+    print(f"jitter_ps = {total * 1e12:.3f}")
+    for name in sources:
+        print(f"share_{name}_pct = {share[name]:.2f}")
+    for name in sources:
+        print(f"jitter_{name}_ps = {np.sqrt(variances[name]) * 1e12:.3f}")
+    for index, part in enumerate(("white", "flicker")):
+        psd = sum(row[1 + index] for row in device_rows)
+        print(f"jitter_ring_{part}_ps = {np.sqrt(model.variance(freqs, psd)) * 1e12:.3f}")
+    print(f"band = {band}")
+    print(f"vctl_v = {vlock:.4f}")
+    print(f"ring_freq_ghz = {frequency * 1e-9:.4f}")
+    print(f"kvco_ghz_per_v = {kvco * 1e-9:.3f}")
+    print(f"k_nb_ghz_per_v = {gain * 1e-9:.3f}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"pump_duty_pct = {duty * 100:.3f}")
+    print(f"bandwidth_mhz = {bandwidth * 1e-6:.3f}")
+    for at in (1e5, 1e6, 1e7, 1e8):
+        print(f"nb_noise_{at:.0e}_nv = {np.sqrt(np.interp(at, freqs, nb_total)) * 1e9:.2f}".replace("+0", ""))
+    print(f"isf_outp_dc_fs_per_ac = {outp_dc * 1e-3:.4f}")
+    print(f"isf_outp_rms_fs_per_ac = {outp_rms * 1e-3:.4f}")
+    print(f"linearity_err_pct = {max(abs(ratio - 1) for ratio in linearity) * 100:.2f}")
+    print(f"cpu_seconds = {clock.cpu():.0f}")
+    print(f"wall_seconds = {clock.wall():.0f}")
+    print("# parts: " + ", ".join(f"{name} {wall:.0f} s wall, {cpu:.0f} s CPU" for name, wall, cpu in clock.parts))
+    return 0
+
+
+def check_linearity(phases, samples):
+    """Ratio of the ISF from double kicks to the ISF from single kicks at the same phase, where the
+    ISF is at least a quarter of its peak. A ratio off by more than LINEARITY fails the bench."""
+    single = model.periodic(phases[:KICKS], samples[:KICKS], 1000)
+    peak = np.max(np.abs(single))
+    ratios = []
+    for phase, value in zip(phases[KICKS:], samples[KICKS:]):
+        expected = np.interp(phase, np.arange(1001) / 1000, np.append(single, single[0]))
+        if abs(expected) >= 0.25 * peak:
+            ratios.append(value / expected)
+    if not ratios:
+        raise spice.SimulationError("no linearity check fell where the ISF is large")
+    worst = max(ratios, key=lambda ratio: abs(ratio - 1))
+    if abs(worst - 1) > LINEARITY:
+        raise spice.SimulationError(f"double kicks give {worst:.3f} times the single ISF: kicks not linear")
+    return ratios
+
+
+class Clock:
+    """Wall and CPU time (this process and its ngspice children) of each part of the bench."""
+
+    def __init__(self):
+        self.start_wall = self.last_wall = time.monotonic()
+        self.start_cpu = self.last_cpu = self.now_cpu()
+        self.parts = []
+
+    @staticmethod
+    def now_cpu():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def mark(self, name):
+        wall, cpu = time.monotonic(), self.now_cpu()
+        self.parts.append((name, wall - self.last_wall, cpu - self.last_cpu))
+        self.last_wall, self.last_cpu = wall, cpu
+
+    def cpu(self):
+        return self.now_cpu() - self.start_cpu
+
+    def wall(self):
+        return time.monotonic() - self.start_wall
+
+
+def write_table(path, freqs, sources, variances, share, device_rows, nb_table, high, gain, frequency):
+    with open(path, "w") as handle:
+        handle.write("source,jitter_ps,share_pct\n")
+        for name in sources:
+            handle.write(f"{name},{np.sqrt(variances[name]) * 1e12:.4f},{share[name]:.3f}\n")
+        handle.write("\nring device (all four stages),white_ps,flicker_ps\n")
+        for name, white, flicker in device_rows:
+            handle.write(f"{name},{np.sqrt(model.variance(freqs, white)) * 1e12:.4f},"
+                         f"{np.sqrt(model.variance(freqs, flicker)) * 1e12:.4f}\n")
+        handle.write("\nnb device,jitter_ps\n")
+        for device, (white, flicker) in sorted(nb_table.items()):
+            psd = model.frequency_modulation(gain, white + flicker, frequency, freqs) * high
+            handle.write(f"{device},{np.sqrt(model.variance(freqs, psd)) * 1e12:.4f}\n")
+        handle.write("\nfrequency_hz," + ",".join(f"{name}_s2_per_hz" for name in sources) + "\n")
+        for index, at in enumerate(freqs):
+            handle.write(f"{at:.6g}," + ",".join(f"{psd[index]:.4e}" for psd in sources.values()) + "\n")
+
+
+def plot(freqs, sources, frequency, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=100)
+    total = sum(sources.values())
+    scale = (2 * np.pi * frequency) ** 2 / 2
+    for name, psd in sources.items():
+        axes.semilogx(freqs, 10 * np.log10(np.maximum(psd * scale, 1e-30)), linewidth=1, label=name)
+    axes.semilogx(freqs, 10 * np.log10(total * scale), color="k", linewidth=2, label="total")
+    axes.set_ylim(10 * np.log10(total.max() * scale) - 70, 10 * np.log10(total.max() * scale) + 5)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Phase noise by source, closed loop, {frequency * 1e-9:.2f} GHz, {label}\n"
+                   "(estimate from ISF and .noise, schematic)", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(spice.ROOT / "doc/plots" / f"budget_{label}.png")
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, OSError, ValueError, KeyError) as failure:
+        print(f"budget bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
