@@ -36,19 +36,13 @@ CHARGE = 20e-18
 CHECKS = 4
 LINEARITY = 0.1
 
-# ring nodes of stage 1 that a noise current can enter, as the deck names them
-STAGE = {"inp": "p7", "inn": "p3", "outp": "p0", "outn": "p4", "nb": "nb"}
-INTERNAL = ("pb", "headp", "headn", "tailp", "tailn")
-KICKED = ("outp", "outn") + INTERNAL
 SAMPLES = 32
+SUPPLIES = ("vdd", "vss")
+SHARED = "nb"
 
 NB_OFFSET = 5e-3
 REFERENCE_DBC = -150.0
 NOISE_POINTS = 10
-
-
-def node(name):
-    return STAGE.get(name, f"xring.xstage1.{name}")
 
 
 # devices of a leaf cell
@@ -56,15 +50,47 @@ def node(name):
 def subcircuit(name):
     """Text of one leaf cell: from signoff's netlist where signoff runs us, else from analog/."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+        text = path.read_text()
         for include in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
-            text += Path(include).read_text()
+            text += (path.parent / include).read_text()
     else:
         text = (ROOT / "analog" / f"{name}.sp").read_text()
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.S | re.M | re.I)
     if not match:
         raise spice.SimulationError(f"no subcircuit {name} in the netlist")
     return match[0]
+
+
+class Stage:
+    """The first ring_stage instance of the ring: its devices, the deck's name for each of its nodes,
+    and the nodes a noise current can enter (every drain and source but the supplies)."""
+
+    def __init__(self, cell_text, ring_text):
+        self.devices = devices(cell_text)
+        ports = cell_text.split("\n", 1)[0].split()[2:]
+        ring_ports = re.search(r"^\.subckt\s+ring\s+(.*)$", ring_text, re.M | re.I)
+        instance = re.search(r"^(X\S+)\s+(.*?)\s+ring_stage\s*$", ring_text, re.M | re.I)
+        if not instance or len(instance[2].split()) != len(ports) or not ring_ports:
+            raise spice.SimulationError("no ring_stage instance in the ring")
+        self.instance = instance[1].lower()
+        nets = dict(zip(ports, instance[2].split()))
+        every = re.findall(r"^X\S+\s+(.*?)\s+ring_stage\s*$", ring_text, re.M | re.I)
+        shared = set.intersection(*(set(line.split()) for line in every)) - {nets[supply] for supply in SUPPLIES}
+        if shared != {nets.get(SHARED)}:
+            raise spice.SimulationError(f"the stages share {sorted(shared)}, and the budget has a frequency "
+                                        f"modulation path for {SHARED} alone")
+        self.nets = nets
+        pins = [pin for device in self.devices for pin in device[1:5]]
+        self.nodes = [pin for pin in dict.fromkeys(pins) if pin not in SUPPLIES]
+        kicked = dict.fromkeys(pin for device in self.devices for pin in (device[1], device[3]) if pin not in SUPPLIES)
+        self.kicked = sorted(kicked, key=lambda pin: pin not in nets)
+
+    def deck_node(self, name):
+        if name in self.nets:
+            net = self.nets[name]
+            return net if re.fullmatch(rf"p\d|{SHARED}", net) else f"xring.{net}"
+        return f"xring.{self.instance}.{name}"
 
 
 def devices(text):
@@ -82,15 +108,12 @@ def devices(text):
 
 # decks
 
-def ring_deck(band, vdd, temp, vctl, step, stop, saved, extra="", nb_offset=None):
+def ring_deck(band, vdd, temp, vctl, step, stop, saved, extra=""):
     """The oscillator bench's tuning deck at a fixed vctl, with our own run length and saved nodes."""
     text = osc.deck(band, vdd, temp, vctl)
     text = re.sub(r"^\.tran .*$", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}", text, flags=re.M)
     text = re.sub(r"^wrdata .*$", f"wrdata {saved}", text, flags=re.M)
-    text = text.replace("* ring and lane loads", extra + "* ring and lane loads")
-    if nb_offset:
-        text = text.replace(" nb vring 0 ring", f" nbring vring 0 ring\nVnb_offset nbring nb {nb_offset}")
-    return text
+    return text.replace("* ring and lane loads", extra + "* ring and lane loads")
 
 
 def frequency_run(band, vdd, temp, vlock, folder):
@@ -117,7 +140,7 @@ def kick_times(period, count, pitch):
     return LEAD + np.arange(count) * pitch * period
 
 
-def isf_run(band, vdd, temp, vlock, period, folder, target=None, checks=False):
+def isf_run(stage, band, vdd, temp, vlock, period, folder, target=None, checks=False):
     """One transient: unkicked (target None) or kicked at one node of stage 1. Returns the saved data."""
     step = period / 200
     kicks = kick_times(period, KICKS, SPACING + 1 / KICKS)
@@ -132,11 +155,11 @@ def isf_run(band, vdd, temp, vlock, period, folder, target=None, checks=False):
     pwl = " ".join(f"{time:.6g} 0 {time + step:.6g} {size / step:.6g} {time + 2 * step:.6g} 0"
                    for time, size in zip(kicks, sizes))
     if target is None:
-        saved = "wave.txt v(p0) v(p4) " + " ".join(f"v({node(name)})" for name in ("inp", "inn", "nb") + INTERNAL)
+        saved = "wave.txt v(p0) v(p4) " + " ".join(f"v({stage.deck_node(name)})" for name in stage.nodes)
         extra = f"Ikick 0 dummy pwl(0 0 {pwl})\nRdummy dummy 0 1k\n"
     else:
         saved = "wave.txt v(p0) v(p4)"
-        extra = f"Ikick 0 {node(target)} pwl(0 0 {pwl})\n"
+        extra = f"Ikick 0 {stage.deck_node(target)} pwl(0 0 {pwl})\n"
     text = ring_deck(band, vdd, temp, vlock, step, stop, saved, extra)
     text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     spice.run(text, folder, "isf")
@@ -161,15 +184,19 @@ def isf(reference, kicked, kicks, sizes, period, stop):
     return shifts / sizes, model.kick_phases(kicks, rises, period)
 
 
-def bias_points(reference, kicks, period):
-    """Voltages of stage 1's nodes at SAMPLES equal steps of the cycle before the first kick."""
+def bias_points(stage, reference, kicks, period):
+    """Voltages of the stage's nodes at SAMPLES equal steps of the cycle before the first kick, and
+    their means over that cycle."""
+    if reference.shape[1] != 3 + len(stage.nodes):
+        raise spice.SimulationError("the unkicked run saved the wrong nodes")
     rises, _ = edges(reference)
     start = rises[rises < kicks[0] - period][-1]
     times = start + np.arange(SAMPLES) / SAMPLES * period
-    names = ("outp", "outn", "inp", "inn", "nb") + INTERNAL
-    found = {name: np.interp(times, reference[:, 0], reference[:, 1 + index]) for index, name in enumerate(names)}
     span = (reference[:, 0] >= start) & (reference[:, 0] < start + period)
-    means = {name: float(reference[span, 1 + index].mean()) for index, name in enumerate(names)}
+    found, means = {}, {}
+    for index, name in enumerate(stage.nodes):
+        found[name] = np.interp(times, reference[:, 0], reference[:, 3 + index])
+        means[name] = float(reference[span, 3 + index].mean())
     return found, means
 
 
@@ -225,7 +252,7 @@ def bias_chain(band, vdd, temp, vlock, means, cell, folder):
     load = []
     for stage in range(1, 5):
         for name, drain, gate, source, bulk, sizes in cell:
-            if gate != "nb":
+            if gate != SHARED:
                 continue
             terminal = {}
             for pin in (drain, source, bulk):
@@ -346,28 +373,30 @@ def main():
     period = 1 / frequency
     clock.mark("frequency")
 
-    # unkicked and kicked transients, two at a time
+    # unkicked and kicked transients, two at a time; the first kicked node also takes the linearity check
+    stage = Stage(subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
+    cell = stage.devices
+    first = stage.kicked[0]
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {None: pool.submit(isf_run, band, vdd, temp, vlock, period, folder / "isf_none", None, True)}
-        for target in KICKED:
-            jobs[target] = pool.submit(isf_run, band, vdd, temp, vlock, period, folder / f"isf_{target}", target,
-                                       target == "outp")
+        jobs = {None: pool.submit(isf_run, stage, band, vdd, temp, vlock, period, folder / "isf_none", None, True)}
+        for target in stage.kicked:
+            jobs[target] = pool.submit(isf_run, stage, band, vdd, temp, vlock, period, folder / f"isf_{target}",
+                                       target, target == first)
         runs = {target: job.result() for target, job in jobs.items()}
     clock.mark("isf")
     reference, *_ = runs[None]
     grid = {}
-    linearity = []
-    for target in KICKED:
+    for target in stage.kicked:
         data, kicks, sizes, stop = runs[target]
         samples, phases = isf(reference, data, kicks, sizes, period, stop)
         grid[target] = model.periodic(phases[:KICKS], samples[:KICKS], SAMPLES)
-        if target == "outp":
+        if target == first:
             linearity = check_linearity(phases, samples)
-    grid["vdd"] = grid["vss"] = np.zeros(SAMPLES)
+    for supply in SUPPLIES:
+        grid[supply] = np.zeros(SAMPLES)
 
     # device noise of one stage over the cycle
-    cell = devices(subcircuit("ring_stage"))
-    points, means = bias_points(reference, runs["outp"][1], period)
+    points, means = bias_points(stage, reference, runs[first][1], period)
     freqs, ring_table = ring_noise(cell, points, vdd, temp, folder / "ring_noise")
     clock.mark("ring noise")
 
@@ -409,7 +438,6 @@ def main():
     plot(freqs, sources, frequency, label)
 
     nb_total = sum(white + flicker for white, flicker in nb_table.values())
-    outp_dc, outp_rms = model.moments(grid["outp"])
     bandwidth = model.equations.bandwidth(values)
     print(f"# estimate from the impulse sensitivity function and .noise (schematic devices, model loop), "
           f"not a noisy transient; run {folder}")
@@ -431,8 +459,9 @@ def main():
     print(f"bandwidth_mhz = {bandwidth * 1e-6:.3f}")
     for at in (1e5, 1e6, 1e7, 1e8):
         print(f"nb_noise_{at:.0e}_nv = {np.sqrt(np.interp(at, freqs, nb_total)) * 1e9:.2f}".replace("+0", ""))
-    print(f"isf_outp_dc_fs_per_ac = {outp_dc * 1e-3:.4f}")
-    print(f"isf_outp_rms_fs_per_ac = {outp_rms * 1e-3:.4f}")
+    for target in stage.kicked:
+        dc, rms = model.moments(grid[target])
+        print(f"isf_{target}_rms_fs_per_ac = {rms * 1e-3:.4f}  # DC {dc * 1e-3:.4f}")
     print(f"linearity_err_pct = {max(abs(ratio - 1) for ratio in linearity) * 100:.2f}")
     print(f"cpu_seconds = {clock.cpu():.0f}")
     print(f"wall_seconds = {clock.wall():.0f}")

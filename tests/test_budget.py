@@ -222,3 +222,86 @@ def test_raw_without_devices_fails(tmp_path):
     path.write_text(RAW.replace("onoise_n.x1.n1_1overf", "inoise_spectrum"))
     with pytest.raises(budget.NoiseError):
         budget.device_noise(budget.read_raw(path))
+
+
+# bench helpers
+
+_bench_spec = importlib.util.spec_from_file_location("budget_bench", ROOT / "bench/budget.py")
+bench = importlib.util.module_from_spec(_bench_spec)
+_bench_spec.loader.exec_module(bench)
+
+
+def kicked_isf(scale):
+    """Single kicks of an ISF cos(2 pi x), then CHECKS double kicks that give scale times twice it."""
+    phases = np.concatenate([np.arange(bench.KICKS) / bench.KICKS, np.arange(bench.CHECKS) / bench.CHECKS + 0.01])
+    samples = np.cos(2 * np.pi * phases)
+    samples[bench.KICKS:] *= scale
+    return phases, samples
+
+
+def test_linearity_passes_when_linear():
+    ratios = bench.check_linearity(*kicked_isf(1.0))
+    assert len(ratios) >= 2
+    assert max(abs(ratio - 1) for ratio in ratios) < 0.01
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.15])
+def test_linearity_fails_either_way(scale):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.check_linearity(*kicked_isf(scale))
+
+
+def test_devices_of_a_cell():
+    text = """.subckt cell a b vdd vss
+* a comment
+Nup b a vdd vdd pmos_lvt l=20n nfin=4 $ a note
+Ndn b a vss vss nmos_lvt l=40n nfin=2
+Rload b vss 1k
+.ends cell"""
+    assert bench.devices(text) == [("Nup", "b", "a", "vdd", "vdd", "pmos_lvt l=20n nfin=4"),
+                                   ("Ndn", "b", "a", "vss", "vss", "nmos_lvt l=40n nfin=2")]
+    with pytest.raises(bench.spice.SimulationError):
+        bench.devices(".subckt empty a\nR1 a 0 1k\n.ends")
+
+
+def test_stage_of_the_ring():
+    stage = bench.Stage(bench.subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
+    assert stage.deck_node(stage.kicked[0]) == "p0"
+    assert stage.deck_node("inp") == "p7"
+    assert stage.deck_node("nb") == "nb"
+    assert stage.deck_node("pb") == "xring.xstage1.pb"
+    # every drain and source of the stage must have an ISF, or its noise would be lost
+    for name, drain, gate, source, bulk, sizes in stage.devices:
+        for pin in (drain, source):
+            assert pin in stage.kicked or pin in bench.SUPPLIES, (name, pin)
+
+
+RING = """.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 nb nf vdd vss
+Xstage1 p7 p3 p0 p4 nb nf vdd vss ring_stage
+Xstage2 p0 p4 p1 p5 nb nf vdd vss ring_stage
+Xstage3 p1 p5 p2 p6 nb nf vdd vss ring_stage
+Xstage4 p2 p6 p3 p7 nb nf vdd vss ring_stage
+.ends ring"""
+CELL = """.subckt ring_stage inp inn outp outn nb nf vdd vss
+Nup outp inn vdd vdd pmos_lvt l=20n nfin=4
+Ndn outp inn tail vss nmos_lvt l=20n nfin=4
+Ntail tail nf vss vss nmos_lvt l=40n nfin=4
+Nbias outn nb vss vss nmos_lvt l=40n nfin=4
+.ends ring_stage"""
+
+
+def test_stage_with_a_second_shared_node_fails():
+    with pytest.raises(bench.spice.SimulationError):
+        bench.Stage(CELL, RING)
+    stage = bench.Stage(CELL.replace(" nf vdd", " vdd").replace("tail nf", "tail inp"),
+                        RING.replace(" nf vdd", " vdd"))
+    assert stage.kicked == ["outp", "outn", "tail"]
+
+
+def test_nb_groups():
+    assert bench.nb_group("n.xdac.nout") == "nb_band_dac"
+    assert bench.nb_group("r.xslew.rslew") == "nb_slew_resistor"
+    assert bench.nb_group("n.xslew.nholdn") == "nb_slew_switches"
+    assert bench.nb_group("n.xbias.npout") == "nb_bias"
+    assert bench.nb_group("nstp_ring3") == "nb_ring_gates"
+    assert bench.nb_group("rsum") is None
