@@ -81,6 +81,7 @@ class Stage:
             raise spice.SimulationError(f"the stages share {sorted(shared)}, and the budget has a frequency "
                                         f"modulation path for {SHARED} alone")
         self.nets = nets
+        self.count = len(every)
         pins = [pin for device in self.devices for pin in device[1:5]]
         self.nodes = [pin for pin in dict.fromkeys(pins) if pin not in SUPPLIES]
         kicked = dict.fromkeys(pin for device in self.devices for pin in (device[1], device[3]) if pin not in SUPPLIES)
@@ -244,20 +245,20 @@ def ring_noise(cell, points, vdd, temp, folder):
     return freqs, table
 
 
-def bias_chain(band, vdd, temp, vlock, means, cell, folder):
+def bias_chain(band, vdd, temp, vlock, means, stage, folder):
     """Noise density at nb from the band DAC, slew filter (search low) and bias, with the ring's nb
     gates as load. The gate load devices keep their other terminals at their cycle means."""
     bits = "".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}\n" for bit in range(4))
     levels = dict(means, vdd=vdd)
     load = []
-    for stage in range(1, 5):
-        for name, drain, gate, source, bulk, sizes in cell:
+    for copy in range(1, stage.count + 1):
+        for name, drain, gate, source, bulk, sizes in stage.devices:
             if gate != SHARED:
                 continue
             terminal = {}
             for pin in (drain, source, bulk):
                 terminal[pin] = "0" if pin == "vss" else f"{pin}_load"
-            load.append(f"{name}_ring{stage} {terminal[drain]} nb {terminal[source]} {terminal[bulk]} {sizes}")
+            load.append(f"{name}_ring{copy} {terminal[drain]} {SHARED} {terminal[source]} {terminal[bulk]} {sizes}")
     held = {pin for line in load for pin in line.split()[1:5] if pin.endswith("_load")}
     sources = "".join(f"V{pin} {pin} 0 {levels[pin[:-5]]:.6f}\n" for pin in sorted(held))
     text = f"""* nb noise from the bias chain, band {band}
@@ -400,7 +401,7 @@ def main():
     freqs, ring_table = ring_noise(cell, points, vdd, temp, folder / "ring_noise")
     clock.mark("ring noise")
 
-    nb_freqs, nb_table = bias_chain(band, vdd, temp, vlock, means, cell, folder / "nb_noise")
+    nb_freqs, nb_table = bias_chain(band, vdd, temp, vlock, means, stage, folder / "nb_noise")
     pump_freqs, pump_table = pump_noise(band, vdd, temp, vlock, folder / "pump_noise")
     clock.mark("bias and pump noise")
     for other in (nb_freqs, pump_freqs):
@@ -412,11 +413,11 @@ def main():
     sources = {}
     ring_open = 0
     device_rows = []
-    # four stages, each a time-shifted copy of stage 1
+    # every stage a time-shifted copy of the first
     for name, drain, gate, source, bulk, sizes in cell:
         white, flicker = ring_table[name]
-        parts = [4 * model.ring_device(grid[drain], grid[source], white, 0 * flicker, freqs),
-                 4 * model.ring_device(grid[drain], grid[source], 0 * white, flicker, freqs)]
+        parts = [stage.count * model.ring_device(grid[drain], grid[source], white, 0 * flicker, freqs),
+                 stage.count * model.ring_device(grid[drain], grid[source], 0 * white, flicker, freqs)]
         ring_open = ring_open + parts[0] + parts[1]
         device_rows.append((name, parts[0] * high, parts[1] * high))
     sources["ring"] = ring_open * high
@@ -518,7 +519,7 @@ def write_table(path, freqs, sources, variances, share, device_rows, nb_table, h
         handle.write("source,jitter_ps,share_pct\n")
         for name in sources:
             handle.write(f"{name},{np.sqrt(variances[name]) * 1e12:.4f},{share[name]:.3f}\n")
-        handle.write("\nring device (all four stages),white_ps,flicker_ps\n")
+        handle.write("\nring device (every stage),white_ps,flicker_ps\n")
         for name, white, flicker in device_rows:
             handle.write(f"{name},{np.sqrt(model.variance(freqs, white)) * 1e12:.4f},"
                          f"{np.sqrt(model.variance(freqs, flicker)) * 1e12:.4f}\n")

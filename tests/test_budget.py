@@ -270,6 +270,7 @@ def test_stage_of_the_ring():
     assert stage.deck_node("inp") == "p7"
     assert stage.deck_node("nb") == "nb"
     assert stage.deck_node("pb") == "xring.xstage1.pb"
+    assert stage.count == 4
     # every drain and source of the stage must have an ISF, or its noise would be lost
     for name, drain, gate, source, bulk, sizes in stage.devices:
         for pin in (drain, source):

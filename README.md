@@ -173,9 +173,10 @@ turns on once the reset synchroniser has let go.
 | `make model` | the behavioural loop fitted from block benches at `CORNER`: bandwidth and margin at the three references, then the cold start with the logic through d_cosim |
 | `make drift` | the behavioural loop through the -40 to 125 C ramp at `CORNER` |
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
+| `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, nb as frequency modulation, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 
-`make budget`, `make wires2x` and `make regs` are not built yet and say so.
+`make wires2x` and `make regs` are not built yet and say so.
 
 Both main commands do their own set-up on a fresh machine of this kind. The Makefile makes a venv
 under `build/venv` with the pinned packages of `requirements.txt` (NumPy, SciPy, Matplotlib and
