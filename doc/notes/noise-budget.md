@@ -29,9 +29,9 @@ counted from the rising crossing of p0 over p4.
 
 Note that the unkicked run carries the same kick source into a dummy resistor. Without it the
 breakpoints of the kicks changed the time steps, and every node showed the same false ISF of a few
-fs per kick (build/runs/budget_wt/tt25_a, stopped after its ISF runs). The first kicked node also takes four kicks of twice the
-charge, and the bench fails if these give more than 10 % away from twice the single-kick ISF where
-the ISF is at least a quarter of its peak.
+fs per kick (build/runs/budget_wt/tt25_a, 10 aC kicks, stopped after its ISF runs). The first
+kicked node also takes four kicks of twice the charge, and the bench fails if these give more than
+10 % away from twice the single-kick ISF where the ISF is at least a quarter of its peak.
 
 Each device's drain current noise comes from one `.noise` run (sparse solver, since KLU breaks
 `.noise`). Every device of the first stage is copied 32 times, once for each of 32 equal steps of
@@ -71,7 +71,7 @@ reference devices count as pump noise.
 
 ## Result at tt 25 C
 
-Run build/runs/budget_wt/tt25 (schematic devices, model loop). Band 7 at vctl = 0.3112 V runs at
+Run build/runs/budget_wt/tt25_final (schematic devices, model loop). Band 7 at vctl = 0.3112 V runs at
 4.0019 GHz with Kvco 4.19 GHz/V and K_nb 46.6 GHz/V. Icp is 14.69 uA, the pump duty 0.88 % and the
 closed-loop bandwidth 7.35 MHz. The density at nb is 32.2, 16.5, 14.5 and 14.2 nV/sqrt(Hz) at 100 kHz,
 1, 10 and 100 MHz, as the design review found for finding W9.
@@ -92,6 +92,17 @@ closed-loop bandwidth 7.35 MHz. The density at nb is 32.2, 16.5, 14.5 and 14.2 n
 doc/plots/budget_tt25.png shows the phase noise by source. The run folder holds `budget.csv` with
 the same table, each device's part and the densities by frequency.
 
+The same bench at the other two corners (schematic devices, model loop) gives:
+
+| corner | band, vctl | K_nb, Kvco (GHz/V) | nb at 1 MHz (nV/sqrt(Hz)) | ring (ps) | nb (ps) | total (ps) | run |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | 7, 0.3112 V | 46.6, 4.19 | 16.5 | 3.24 | 18.14 | 18.47 | build/runs/budget_wt/tt25_final |
+| ss 125 C | 8, 0.3021 V | 29.0, 2.96 | 21.7 | 3.45 | 15.84 | 16.26 | build/runs/budget_wt/ss125 |
+| ff -40 C | 6, 0.3512 V | 64.0, 5.41 | 12.7 | 3.00 | 18.22 | 18.51 | build/runs/budget_wt/ff-40 |
+
+So ff -40 C is the worst of the three, by a small margin over tt. At ss 125 C the density at nb
+is higher but K_nb is lower.
+
 Among the ring devices the head bias pair (Nrep 1.37, Nrpd 1.16 ps), the heads (1.14, 1.11 ps) and
 the tails (1.33, 1.29 ps) give most. The ring alone is twice its share in the plan's jitter budget
 (gurnard-rx architecture, section Blocks, ports and budgets), which allows 1.5 ps.
@@ -102,9 +113,10 @@ currents into three nodes of the first stage (build/runs/budget_wt/dc_check and 
 schematic) gave -(df/f)/dI of 666 s/C at pb (±2 uA) against the ISF's DC value of 674, -143
 against -144 at headp and 167 against 185 at tailp (±10 uA).
 
-The whole bench took 920 s of CPU and 493 s of wall time with two ngspice processes on a machine
-running other jobs. The fit took 144 s of CPU, the K_nb run 18 s, the eight ISF transients 755 s
-and the three `.noise` runs about 2 s.
+The whole bench took 928 s of CPU and 503 s of wall time with two ngspice processes on a machine
+running other jobs. The fit took 139 s of CPU, the K_nb run 22 s, the eight ISF transients 764 s
+and the three `.noise` runs about 2 s. An earlier run of the same bench (build/runs/budget_wt/tt25)
+gave the same figures to the last digit.
 
 ## The jitter row misses
 
@@ -126,6 +138,8 @@ so it needs no change for that, unless the stages then share a second bias node.
   high than low.
 - K_nb is measured at DC. The ring follows a change of nb within a cycle or two, so the same gain
   is taken up to 100 MHz.
+- The first stage drives the divider's 1 fF on p0 as well, so it is not quite like the other three
+  that it stands for.
 - Divider, output buffers, PFD and supply noise are not in the budget. The plan allows 0.3 ps for
   the divider and buffers.
 - The same device's noise reaching the output by two paths is taken as uncorrelated. The bias
