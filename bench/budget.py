@@ -318,18 +318,15 @@ def nb_group(device):
         return "nb_bias"
     if "_ring" in device:
         return "nb_ring_gates"
-    return None
+    return "nb_other"
 
 
 def summed(table, group):
-    """White and 1/f squared densities summed over the devices of each group."""
+    """Squared densities, white and 1/f together, summed over the devices of each group."""
     found = {}
     for device, (white, flicker) in table.items():
         name = group(device)
-        if name is None:
-            continue
-        total = white + flicker
-        found[name] = found.get(name, 0) + total
+        found[name] = found.get(name, 0) + white + flicker
     return found
 
 

@@ -305,4 +305,4 @@ def test_nb_groups():
     assert bench.nb_group("n.xslew.nholdn") == "nb_slew_switches"
     assert bench.nb_group("n.xbias.npout") == "nb_bias"
     assert bench.nb_group("nstp_ring3") == "nb_ring_gates"
-    assert bench.nb_group("rsum") is None
+    assert bench.nb_group("rsum") == "nb_other"

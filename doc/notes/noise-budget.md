@@ -71,10 +71,10 @@ reference devices count as pump noise.
 
 ## Result at tt 25 C
 
-Run build/runs/budget_wt/tt25_final (schematic devices, model loop). Band 7 at vctl = 0.3112 V runs at
-4.0019 GHz with Kvco 4.19 GHz/V and K_nb 46.6 GHz/V. Icp is 14.69 uA, the pump duty 0.88 % and the
-closed-loop bandwidth 7.35 MHz. The density at nb is 32.2, 16.5, 14.5 and 14.2 nV/sqrt(Hz) at 100 kHz,
-1, 10 and 100 MHz, as the design review found for finding W9.
+Run build/runs/budget_wt/tt25_final (schematic devices, model loop). Band 7 at vctl = 0.3112 V
+runs at 4.0019 GHz with Kvco 4.19 GHz/V and K_nb 46.6 GHz/V. Icp is 14.69 uA, the pump duty 0.88 %
+and the closed-loop bandwidth 7.35 MHz. The density at nb is 32.2, 16.5, 14.5 and 14.2 nV/sqrt(Hz)
+at 100 kHz, 1, 10 and 100 MHz, the same as in finding W9 of the design review.
 
 | source | jitter (ps rms) | share of the variance (%) |
 |---|---|---|
@@ -122,12 +122,12 @@ gave the same figures to the last digit.
 
 At 18.5 ps against 4 ps the row fails, and nb alone gives 18.1 ps of it. The cause is the one in
 finding W9 of the design review. Every stage's tails and head bias take their gate from nb, K_nb is
-eleven times Kvco, and nb is driven by the white noise of the four small devices after the slew
-filter (Npout, Npsum, Nnb and Nband), which nothing filters. Most of it lies between 1 and 10 MHz,
-where the loop's high-pass passes it. The fix is the change of the ring's bias that the review asks
-for, so that the band current reaches the stages through a filter with nothing noisy after it and
-the fine path's sensitivity is small. The bench measures whatever ring and bias are in `analog/`,
-so it needs no change for that, unless the stages then share a second bias node.
+eleven times Kvco, and nb carries the white noise of the four small devices after the slew filter
+(Npout, Npsum, Nnb and Nband), which nothing filters. 71 % of that variance lies between 1 and
+10 MHz at tt, around the loop's bandwidth. The fix is the change of the ring's bias that the review
+asks for, so that the band current reaches the stages through a filter with nothing noisy after it
+and the fine path's sensitivity is small. The bench measures whatever ring and bias are in
+`analog/`, so it needs no change for that, unless the stages then share a second bias node.
 
 ## Caveats
 
@@ -136,8 +136,9 @@ so it needs no change for that, unless the stages then share a second bias node.
 - The 1/f noise is taken to follow the instantaneous bias. Devices that switch off for part of the
   cycle have been reported to show less 1/f noise than that, so the ring's 1/f part is more likely
   high than low.
-- K_nb is measured at DC. The ring follows a change of nb within a cycle or two, so the same gain
-  is taken up to 100 MHz.
+- K_nb is measured at DC and taken as flat up to 100 MHz. With a stage delay near 31 ps we expect
+  the ring to follow nb far faster than that, but its response to nb over frequency was not
+  simulated.
 - The first stage drives the divider's 1 fF on p0 as well, so it is not quite like the other three
   that it stands for.
 - Divider, output buffers, PFD and supply noise are not in the budget. The plan allows 0.3 ps for
