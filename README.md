@@ -82,6 +82,7 @@ reasons.
 | band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI bb7e628 |
 | largest phase error after lock in the ramp (ps, model) | at most 100 | 38.64 | 29.48 | 46.84 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
+| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from ISF and .noise: schematic devices, model loop) | at most 4 | 18.47 | 16.26 | 18.51 | budget bench, build/runs/budget_wt/{tt25_final,ss125,ff-40} (doc/notes/noise-budget.md) |
 | register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI bb7e628 (no corners) |
 
 "CI bb7e628" is the clean-clone CI run of commit bb7e628.
@@ -176,9 +177,10 @@ turns on once the reset synchroniser has let go.
 | `make model` | the behavioural loop fitted from block benches at `CORNER`: bandwidth and margin at the three references, then the cold start with the logic through d_cosim |
 | `make drift` | the behavioural loop through the -40 to 125 C ramp at `CORNER` |
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
+| `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, nb as frequency modulation, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 
-`make budget`, `make wires2x` and `make regs` are not built yet and say so.
+`make wires2x` and `make regs` are not built yet and say so.
 
 Both main commands do their own set-up on a fresh machine of this kind. The Makefile makes a venv
 under `build/venv` with the pinned packages of `requirements.txt` (NumPy, SciPy, Matplotlib and
