@@ -31,8 +31,6 @@ STEP_AFTER_DIV = 100e-12
 # build/runs/s7/loop_tt), so 40 cycles hold the whole transient.
 STEP_CYCLES = 40
 MAX_CYCLES = 240           # longest settling run
-FALLBACK_CYCLES = 200      # settling run where the model never holds the lock window
-LOCK_CODE = 3              # the lock detector's window, in monitor steps
 LOCK_HOLD_CYCLES = 64
 CHECK_CYCLES = 10          # count and sign of the correction, on transistors
 SETTLE_BAND = 5e-12        # settled: within this of the final error for 64 cycles
@@ -105,7 +103,7 @@ def reference_lines(ref_delay):
             "Rref ref_source ref 50"]
 
 
-def control_lines(stop, outputs, step, temp):
+def control_lines(stop, outputs, step, temp, running=("run",)):
     # Trap with a little damping (xmu) and a looser vntol: without them the kit's devices stop the
     # run with "Timestep too small" at sharp edges. Below 0 C the divider's dynamic nodes leave the
     # operating point singular, so there every node gets 10 GOhm to ground; at 125 C the same shunt
@@ -118,13 +116,73 @@ def control_lines(stop, outputs, step, temp):
             "set wr_vecnames",
             "option numdgt=9",
             "save " + " ".join(outputs),
-            "run",
+            *running,
             "rusage all",
             f"wrdata loop.dat {' '.join(outputs)}",
             ".endc"]
 
 
-def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP):
+def until_settled(ref, ref_delay, stop, level):
+    """Run the deck a reference cycle at a time, and end it one cycle after the settling figures
+    are decided: the lock flag high at the last LOCK_HOLD_CYCLES reference edges, and the error at
+    the last LOCK_HOLD_CYCLES + 2 edges within SETTLE_BAND of its mean over the last 16.
+
+    Edges and levels are taken as read_waves, errors and main take them, from the first reference
+    edge with the pump on, so the bench's own figures from the shortened record agree. A run that
+    never gets there ends at stop as before."""
+    first = ref_delay + 2.75 * PERIOD
+    checks = int((stop - first) / PERIOD) + 2
+    window = LOCK_HOLD_CYCLES + 2
+    return [
+        f"let next = {first:.6e}",
+        "stop when time > $&next",
+        "run",
+        f"let errors = vector({checks}) * 0",
+        "let check = 0",
+        "let recorded = 0",
+        "let lock_cycles = 0",
+        "let decided = 0",
+        f"while check < {checks}",
+        # the run has ended, by its stop time or by an error
+        "  if time[length(time) - 1] < next",
+        "    break",
+        "  end",
+        "  if decided > 0",
+        "    break",
+        "  end",
+
+        # errors and flags at the last reference edge
+        f"  meas tran ref_edge when {ref}={level:.6f} rise=last",
+        f"  meas tran div_edge when v(div)={level:.6f} rise=last",
+        f"  meas tran enable_level find v(cp_en) when {ref}={level:.6f} rise=last",
+        f"  meas tran lock_level find v(lock) when {ref}={level:.6f} rise=last",
+        f"  if enable_level > {level:.6f}",
+        "    let errors[recorded] = div_edge - ref_edge",
+        "    let recorded = recorded + 1",
+        f"    if lock_level > {level:.6f}",
+        "      let lock_cycles = lock_cycles + 1",
+        "    else",
+        "      let lock_cycles = 0",
+        "    end",
+
+        # settled and held
+        f"    if recorded >= {window} and lock_cycles >= {LOCK_HOLD_CYCLES}",
+        "      let final = mean(errors[recorded - 16, recorded - 1])",
+        f"      if vecmax(abs(errors[recorded - {window}, recorded - 1] - final)) <= {SETTLE_BAND:.6e}",
+        "        let decided = 1",
+        "      end",
+        "    end",
+        "  end",
+
+        f"  let next = next + {PERIOD:.6e}",
+        "  let check = check + 1",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "end"]
+
+
+def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP, settle=False):
     """One closed deck, with the logic through d_cosim.
 
     kind "transistor" is the whole analog top. kind "settling" keeps the detector, pump, filter,
@@ -164,7 +222,8 @@ def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP):
     lines += logic_lines(band)
     lines.append(f".ic v(vctl)={presets['vctl']:.5f} v({core}xfilter.n1)={presets['vctl']:.5f} "
                  f"v({core}nb_slew)={presets['nb']:.5f} {start}")
-    lines += control_lines(stop, saved(kind), step, temp)
+    running = until_settled(f"v({core}ref_in)", ref_delay, stop, 0.5 * VDD) if settle else ["run"]
+    lines += control_lines(stop, saved(kind), step, temp, running)
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -380,16 +439,6 @@ def model_step(params, band, vctl, step, cycles, folder):
     return table[:, 2] * 1e-12
 
 
-def cycles_to_hold(error, step):
-    """Reference cycles until the lock flag has held: the error inside the detector's window for 64
-    cycles to raise it, 64 more to hold it."""
-    inside = np.abs(error) <= LOCK_CODE * step
-    for first in range(len(inside)):
-        if inside[first:first + LOCK_HOLD_CYCLES].all() and first + LOCK_HOLD_CYCLES <= len(inside):
-            return first + 2 * LOCK_HOLD_CYCLES
-    return None
-
-
 def main():
     global VDD
     parser = argparse.ArgumentParser()
@@ -397,7 +446,7 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--run", default=None)
     parser.add_argument("--cold", action="store_true")
-    parser.add_argument("--cycles", type=int, default=None, help="closed-loop cycles instead of the model's estimate")
+    parser.add_argument("--cycles", type=int, default=None, help=f"longest settling run in cycles instead of {MAX_CYCLES}")
     args = parser.parse_args()
     # the oscillator decks of the fit read the corner from the environment, as under signoff
     os.environ["SIGNOFF_CORNER"] = args.corner
@@ -467,12 +516,9 @@ def main():
               f"again at {RETRY_STEP * 1e12:g} ps (retries.txt)")
 
     # The settling deck's oscillator is the measured band itself, so its run starts beside the open
-    # run, and its length comes from the model's step response at the band's lock point.
+    # run. It ends itself once its figures are decided (until_settled), else after cycles.
     settling = dict(presets, table=list(zip(voltages, frequencies)))
-    estimate = model_step(params, band, vlock, STEP_AFTER_DIV, MAX_CYCLES, folder / "model_estimate")
-    needed = cycles_to_hold(estimate, params["mon_step"])
-    cycles = args.cycles or min(MAX_CYCLES, needed + 32 if needed else FALLBACK_CYCLES)
-    print(f"# run model_{label}: the model's step response asks for {needed} cycles; settling run of {cycles}")
+    cycles = args.cycles or MAX_CYCLES
 
     # open and step runs of the whole deck, and the settling run beside them
     def transistor():
@@ -501,7 +547,8 @@ def main():
         _, reference, divided = first_comparison(read_waves(settle_folder / "loop.dat"))
         delay = (divided + STEP_AFTER_DIV - reference) % PERIOD
         log = simulate(lambda step: deck("settling", args.corner, temp, band, settling, delay,
-                                         (cycles + 3) * PERIOD, settle_folder, step), settle_folder, "closed")
+                                         (cycles + 3) * PERIOD, settle_folder, step, settle=True),
+                       settle_folder, "closed")
         return read_waves(settle_folder / "loop.dat"), log, time.time() - began
 
     with ThreadPoolExecutor(2) as pool:
@@ -528,7 +575,8 @@ def main():
     run = f"settle_{label}"
     print(f"# run {run}: oscillator and divider behavioural (d_osc fitted to the oscillator bench), every "
           f"other block on transistors (schematic), logic through d_cosim; "
-          f"{cycles + 3} cycles, {settle_seconds:.0f} s, {timepoints(settle_log)} time points")
+          f"{waves['time'][-1] / PERIOD:.1f} of at most {cycles + 3} cycles, {settle_seconds:.0f} s, "
+          f"{timepoints(settle_log)} time points")
     ref, error = errors(waves)
     lock = np.interp(ref, waves["time"], waves["v(lock)"]) > 0.5 * vdd
     final = float(np.mean(error[-16:]))

@@ -1,0 +1,122 @@
+"""Known answers for the settling deck's own end, run in ngspice on source waveforms."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+# model/ has a loop.py of its own, so the bench's is loaded by path
+_spec = importlib.util.spec_from_file_location("bench_loop", ROOT / "bench/loop.py")
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
+
+FOLDER = ROOT / "build/tests/loop"
+PERIOD = loop.PERIOD
+LEVEL = 0.35
+DELAY = 0.6e-9
+ENABLED = 4                        # the pump turns on after this reference edge
+CYCLES = 200
+STOP = (CYCLES + 3) * PERIOD
+
+
+def reference_edge(n):
+    return DELAY + 15e-12 + n * PERIOD
+
+
+def ramp(rises, falls, low=0.0, high=2 * LEVEL):
+    """PWL points of a signal that crosses LEVEL at the given rising and falling times."""
+    points = [(0.0, low)]
+    for time, rising in sorted([(t, True) for t in rises] + [(t, False) for t in falls]):
+        start, end = (low, high) if rising else (high, low)
+        points += [(time - 15e-12, start), (time + 15e-12, end)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def synthetic(errors, lock_edges, div=True):
+    """Reference, divided clock, pump enable and lock flag. errors[n] puts the divided edge that
+    far after reference edge n; the lock flag is high at the reference edges in lock_edges."""
+    ref = [reference_edge(n) for n in range(CYCLES + 4)]
+    rises = [edge + error for edge, error in zip(ref, errors)]
+    falls = [edge + 0.5 * PERIOD for edge in rises]
+    lock_high = np.zeros(len(ref), dtype=bool)
+    lock_high[list(lock_edges)] = True
+    # flags change 100 ps after a reference edge, as the logic's outputs do
+    lock_rises = [ref[n - 1] + 100e-12 for n in range(1, len(ref)) if lock_high[n] and not lock_high[n - 1]]
+    lock_falls = [ref[n - 1] + 100e-12 for n in range(1, len(ref)) if lock_high[n - 1] and not lock_high[n]]
+    lines = ["settling deck end, synthetic",
+             f"Vref ref_in 0 pulse(0 {2 * LEVEL} {DELAY:.6e} 30p 30p {0.5 * PERIOD - 30e-12:.6e} {PERIOD:.6e})",
+             f"Vdiv div 0 pwl({ramp(rises, falls)})" if div else "Vdiv div 0 0",
+             f"Ven cp_en 0 pwl({ramp([ref[ENABLED] + 100e-12], [])})",
+             f"Vlock lock 0 pwl({ramp(lock_rises, lock_falls)})"]
+    lines += [f"R{node} {node} 0 1k" for node in ("ref_in", "div", "cp_en", "lock")]
+    lines += [f".tran 20p {STOP:.6e} 0 20p", ".control", "set wr_singlescale", "set wr_vecnames", "save all"]
+    lines += loop.until_settled("v(ref_in)", DELAY, STOP, LEVEL)
+    lines += ["wrdata wave.dat v(ref_in) v(div) v(cp_en) v(lock)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, errors, lock_edges, div=True):
+    folder = FOLDER / name
+    spice.run(synthetic(errors, lock_edges, div), folder, "deck")
+    return measure.read_wrdata(folder / "wave.dat")
+
+
+def last_compared(waves):
+    """The last reference edge that the bench compares: one with a divided edge half a period after."""
+    ref = measure.crossings(waves["time"], waves["v(ref_in)"], LEVEL)
+    div = measure.crossings(waves["time"], waves["v(div)"], LEVEL)
+    ref = ref[ref < div[-1] - 0.5 * PERIOD]
+    held = measure.held(np.interp(ref, waves["time"], waves["v(lock)"]) > LEVEL)
+    return int(round((ref[-1] - reference_edge(0)) / PERIOD)), held
+
+
+def decaying(spikes=()):
+    # 100 ps decaying by 0.85 a cycle from the first comparison: inside 5 ps from edge 24 on
+    errors = np.array([100e-12 * 0.85 ** max(n - ENABLED - 1, 0) for n in range(CYCLES + 4)])
+    for edge, size in spikes:
+        errors[edge] += size
+    return errors
+
+
+def test_ends_one_cycle_after_the_lock_flag_has_held():
+    # The flag is high from edge 61, so it has held 64 edges at edge 124, and the run ends at the
+    # check after edge 125.
+    waves = run("held", decaying(), range(61, CYCLES + 4))
+    assert waves["time"][-1] == pytest.approx(reference_edge(125) - 15e-12 + 0.75 * PERIOD, abs=25e-12)
+    assert last_compared(waves) == (124, 64)
+
+
+def test_a_dropped_flag_starts_the_hold_again():
+    waves = run("dropped", decaying(), [n for n in range(61, CYCLES + 4) if n != 100])
+    assert last_compared(waves) == (164, 64)
+
+
+@pytest.mark.parametrize("size", [6e-12, -6e-12])
+def test_an_error_outside_the_band_starts_the_settling_again(size):
+    # A spike at edge 110 must leave 66 edges in band after it: 111 to 176.
+    waves = run(f"spike{size * 1e12:+.0f}", decaying([(110, size)]), range(61, CYCLES + 4))
+    assert last_compared(waves) == (176, 116)
+
+
+@pytest.mark.parametrize("size", [4e-12, -4e-12])
+def test_an_error_inside_the_band_does_not(size):
+    waves = run(f"inside{size * 1e12:+.0f}", decaying([(110, size)]), range(61, CYCLES + 4))
+    assert last_compared(waves) == (124, 64)
+
+
+def test_never_locked_runs_to_the_stop_time():
+    waves = run("unlocked", decaying(), [])
+    assert waves["time"][-1] == pytest.approx(STOP, rel=1e-9)
+    assert last_compared(waves)[1] == 0
+
+
+def test_missing_divided_clock_fails_the_run():
+    with pytest.raises(spice.SimulationError):
+        run("no_div", decaying(), range(61, CYCLES + 4), div=False)
