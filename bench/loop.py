@@ -103,6 +103,20 @@ def reference_lines(ref_delay):
             "Rref ref_source ref 50"]
 
 
+def edge_points(ref_delay, before=120e-12, after=160e-12, spacing=5e-12):
+    """A source that drives nothing but a resistor, with a corner every 5 ps from 120 ps before
+    to 160 ps after each reference edge.
+
+    ngspice makes every corner a breakpoint, and restarts trap there at first order with a tenth
+    of the step, so the detector, the monitor's gate and its samplers switch under steps of 2 ps
+    and less while the rest of the cycle keeps 2.5 ps. At a plain 2.5 ps the ff -40 C settling run
+    stopped on the monitor's gate at the 89th reference edge (the note on the ff settling stop)."""
+    corners = int(round((before + after) / spacing))
+    points = " ".join(f"{n * spacing:.4e} {n % 2}" for n in range(corners + 1))
+    start = (ref_delay - before) % PERIOD
+    return [f"Vedges edges 0 pwl({points} {PERIOD:.5e} 0) r=0 td={start:.5e}", "Redges edges 0 1k"]
+
+
 def control_lines(stop, outputs, step, temp, running=("run",)):
     # Trap with a little damping (xmu) and a looser vntol: without them the kit's devices stop the
     # run with "Timestep too small" at sharp edges. Below 0 C the divider's dynamic nodes leave the
@@ -130,7 +144,11 @@ def until_settled(ref, ref_delay, stop, level):
     Edges and levels are taken as read_waves, errors and main take them, from the first reference
     edge with the pump on, so the bench's own figures from the shortened record agree. A run that
     never gets there ends at stop as before."""
-    first = ref_delay + 2.75 * PERIOD
+    # The checks fall three quarters of a cycle after each reference edge, where nothing switches.
+    # A pause on the reference's own level, within its edge, stopped the ff deck with "Timestep too
+    # small" on resuming. The check times sit on a whole picosecond, because "stop when" reads them
+    # with six digits, and the end test below must compare with exactly that time.
+    first = round(ref_delay + 2.75 * PERIOD, 12)
     checks = int((stop - first) / PERIOD) + 2
     window = LOCK_HOLD_CYCLES + 2
     return [
@@ -143,7 +161,7 @@ def until_settled(ref, ref_delay, stop, level):
         "let lock_cycles = 0",
         "let decided = 0",
         f"while check < {checks}",
-        # the run has ended, by its stop time or by an error
+        # Ended by its stop time or by an error. A resume after an error would start the run again.
         "  if time[length(time) - 1] < next",
         "    break",
         "  end",
@@ -217,6 +235,7 @@ def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP, 
                   "rise_delay=1p fall_delay=1p)",
                   ".model divide_by_4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1p fall_delay=1p)",
                   ".model divided dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)"]
+        lines += edge_points(ref_delay)
         start = ""
 
     lines += logic_lines(band)

@@ -26,8 +26,8 @@ CYCLES = 200
 STOP = (CYCLES + 3) * PERIOD
 
 
-def reference_edge(n):
-    return DELAY + 15e-12 + n * PERIOD
+def reference_edge(n, delay=DELAY):
+    return delay + 15e-12 + n * PERIOD
 
 
 def ramp(rises, falls, low=0.0, high=2 * LEVEL):
@@ -39,10 +39,10 @@ def ramp(rises, falls, low=0.0, high=2 * LEVEL):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def synthetic(errors, lock_edges, div=True):
+def synthetic(errors, lock_edges, div=True, delay=DELAY):
     """Reference, divided clock, pump enable and lock flag. errors[n] puts the divided edge that
     far after reference edge n; the lock flag is high at the reference edges in lock_edges."""
-    ref = [reference_edge(n) for n in range(CYCLES + 4)]
+    ref = [reference_edge(n, delay) for n in range(CYCLES + 4)]
     rises = [edge + error for edge, error in zip(ref, errors)]
     falls = [edge + 0.5 * PERIOD for edge in rises]
     lock_high = np.zeros(len(ref), dtype=bool)
@@ -51,30 +51,31 @@ def synthetic(errors, lock_edges, div=True):
     lock_rises = [ref[n - 1] + 100e-12 for n in range(1, len(ref)) if lock_high[n] and not lock_high[n - 1]]
     lock_falls = [ref[n - 1] + 100e-12 for n in range(1, len(ref)) if lock_high[n - 1] and not lock_high[n]]
     lines = ["settling deck end, synthetic",
-             f"Vref ref_in 0 pulse(0 {2 * LEVEL} {DELAY:.6e} 30p 30p {0.5 * PERIOD - 30e-12:.6e} {PERIOD:.6e})",
+             f"Vref ref_in 0 pulse(0 {2 * LEVEL} {delay:.9e} 30p 30p {0.5 * PERIOD - 30e-12:.6e} {PERIOD:.6e})",
              f"Vdiv div 0 pwl({ramp(rises, falls)})" if div else "Vdiv div 0 0",
              f"Ven cp_en 0 pwl({ramp([ref[ENABLED] + 100e-12], [])})",
              f"Vlock lock 0 pwl({ramp(lock_rises, lock_falls)})"]
     lines += [f"R{node} {node} 0 1k" for node in ("ref_in", "div", "cp_en", "lock")]
-    lines += [f".tran 20p {STOP:.6e} 0 20p", ".control", "set wr_singlescale", "set wr_vecnames", "save all"]
-    lines += loop.until_settled("v(ref_in)", DELAY, STOP, LEVEL)
+    lines += [f".tran 20p {STOP:.6e} 0 20p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "save all"]
+    lines += loop.until_settled("v(ref_in)", delay, STOP, LEVEL)
     lines += ["wrdata wave.dat v(ref_in) v(div) v(cp_en) v(lock)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(name, errors, lock_edges, div=True):
+def run(name, errors, lock_edges, div=True, delay=DELAY):
     folder = FOLDER / name
-    spice.run(synthetic(errors, lock_edges, div), folder, "deck")
+    spice.run(synthetic(errors, lock_edges, div, delay), folder, "deck")
     return measure.read_wrdata(folder / "wave.dat")
 
 
-def last_compared(waves):
+def last_compared(waves, delay=DELAY):
     """The last reference edge that the bench compares: one with a divided edge half a period after."""
     ref = measure.crossings(waves["time"], waves["v(ref_in)"], LEVEL)
     div = measure.crossings(waves["time"], waves["v(div)"], LEVEL)
     ref = ref[ref < div[-1] - 0.5 * PERIOD]
     held = measure.held(np.interp(ref, waves["time"], waves["v(lock)"]) > LEVEL)
-    return int(round((ref[-1] - reference_edge(0)) / PERIOD)), held
+    return int(round((ref[-1] - reference_edge(0, delay)) / PERIOD)), held
 
 
 def decaying(spikes=()):
@@ -85,12 +86,13 @@ def decaying(spikes=()):
     return errors
 
 
-def test_ends_one_cycle_after_the_lock_flag_has_held():
+@pytest.mark.parametrize("delay", [DELAY, 0.5849213e-9])
+def test_ends_one_cycle_after_the_lock_flag_has_held(delay):
     # The flag is high from edge 61, so it has held 64 edges at edge 124, and the run ends at the
-    # check after edge 125.
-    waves = run("held", decaying(), range(61, CYCLES + 4))
-    assert waves["time"][-1] == pytest.approx(reference_edge(125) - 15e-12 + 0.75 * PERIOD, abs=25e-12)
-    assert last_compared(waves) == (124, 64)
+    # check after edge 125 (a delay off the picosecond grid moves the checks by under 1 ps).
+    waves = run(f"held{delay * 1e15:.0f}", decaying(), range(61, CYCLES + 4), delay=delay)
+    assert waves["time"][-1] == pytest.approx(reference_edge(125, delay) - 15e-12 + 0.75 * PERIOD, abs=25e-12)
+    assert last_compared(waves, delay) == (124, 64)
 
 
 def test_a_dropped_flag_starts_the_hold_again():
@@ -120,3 +122,51 @@ def test_never_locked_runs_to_the_stop_time():
 def test_missing_divided_clock_fails_the_run():
     with pytest.raises(spice.SimulationError):
         run("no_div", decaying(), range(61, CYCLES + 4), div=False)
+
+
+@pytest.mark.parametrize("ref_delay", [0.6e-9, 50e-12])
+def test_edge_points_put_time_points_around_every_reference_edge(ref_delay):
+    lines = ["edge points alone"] + loop.edge_points(ref_delay)
+    lines += [f".tran 2.5p {4 * PERIOD:.6e} 0 2.5p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata wave.dat v(edges)", ".endc", ".end"]
+    folder = FOLDER / f"edges{ref_delay * 1e12:.0f}"
+    spice.run("\n".join(lines) + "\n", folder, "deck")
+    time = measure.read_wrdata(folder / "wave.dat")["time"]
+
+    # every 5 ps from 120 ps before to 160 ps after the third edge (the second wraps for 50 ps)
+    edge = ref_delay + 2 * PERIOD
+    corners = edge + np.arange(-120e-12, 161e-12, 5e-12)
+    assert np.min(np.abs(time[:, None] - corners[None, :]), axis=0) == pytest.approx(np.zeros(len(corners)),
+                                                                                    abs=1e-18)
+    # and the plain step elsewhere
+    quiet = (time > edge + 300e-12) & (time < edge + PERIOD - 300e-12)
+    assert np.diff(time[quiet]).min() > 2.4e-12
+    assert np.sum(quiet) < 1.02 * (PERIOD - 600e-12) / 2.5e-12
+
+
+def test_a_failed_run_is_not_started_again():
+    # A B-source pair with no solution once its input passes 0.5 V stops ngspice with "Timestep too
+    # small" near 41 ns; a resume after that would start the run again from zero.
+    text = synthetic(decaying(), range(61, CYCLES + 4))
+    trap = ["Vtrip trip 0 pwl(0 0 40n 0 41n 1)", "Rtrip trip trap 1k", "Ctrip trap 0 1p",
+            "Bfeed feed 0 V = v(trap) > 0.5 ? 1e6*(v(trap)-0.5) : 0", "Bload trap 0 I = v(feed) > 1 ? -v(feed) : 0",
+            "Rfeed feed 0 1"]
+    text = text.replace("\n.tran", "\n" + "\n".join(trap) + "\n.tran", 1)
+    folder = FOLDER / "failed"
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run(text, folder, "deck")
+    log = (folder / "deck.log").read_text()
+    assert "run starting" not in log
+    # the failed run's own record, whose last points repeat the time where the step went to zero
+    time = np.loadtxt(folder / "wave.dat", skiprows=1)[:, 0]
+    assert time[0] == 0 and 40e-9 < time[-1] < 42e-9 and np.all(np.diff(time) >= 0)
+
+
+def test_check_times_survive_six_digits():
+    # "stop when time > $&next" reads next with six digits, and the run ends early unless that is
+    # exactly the time it is compared with afterwards
+    lines = loop.until_settled("v(ref_in)", 0.5849213e-9, (loop.MAX_CYCLES + 3) * PERIOD, LEVEL)
+    first = float(next(line for line in lines if line.startswith("let next =")).split("=")[1])
+    for check in range(loop.MAX_CYCLES + 3):
+        time = first + check * PERIOD
+        assert float(f"{time:.5e}") == pytest.approx(time, rel=0, abs=1e-18)
