@@ -103,17 +103,17 @@ def reference_lines(ref_delay):
             "Rref ref_source ref 50"]
 
 
-def edge_points(ref_delay, before=120e-12, after=160e-12, spacing=5e-12):
+def edge_points(ref_delay):
     """A source that drives nothing but a resistor, with a corner every 5 ps from 120 ps before
     to 160 ps after each reference edge.
 
     ngspice makes every corner a breakpoint, and restarts trap there at first order with a tenth
     of the step, so the detector, the monitor's gate and its samplers switch under steps of 2 ps
     and less while the rest of the cycle keeps 2.5 ps. At a plain 2.5 ps the ff -40 C settling run
-    stopped on the monitor's gate at the 89th reference edge (the note on the ff settling stop)."""
-    corners = int(round((before + after) / spacing))
-    points = " ".join(f"{n * spacing:.4e} {n % 2}" for n in range(corners + 1))
-    start = (ref_delay - before) % PERIOD
+    stopped on the monitor's gate at the 89th reference edge (the note "Settling run stop at ff
+    -40 C")."""
+    points = " ".join(f"{n * 5e-12:.4e} {n % 2}" for n in range(57))
+    start = (ref_delay - 120e-12) % PERIOD
     return [f"Vedges edges 0 pwl({points} {PERIOD:.5e} 0) r=0 td={start:.5e}", "Redges edges 0 1k"]
 
 

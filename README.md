@@ -147,7 +147,7 @@ reference lagging.
 | run | deck | length | figures |
 |---|---|---|---|
 | `step_<corner>` | every block on transistors, logic through d_cosim | 46 reference cycles | `count_ok`, `sign_ok` (first 10 cycles), `power_mw`, `step_err_pct` against the model over 40 cycles |
-| `settle_<corner>` | ring and divider replaced by an XSPICE `d_osc` and `d_fdiv` fitted to the oscillator bench, every other block on transistors, logic through d_cosim | until the error has settled and the lock flag has held for 64 cycles, from the model's step response and 32 cycles more (240 cycles at most) | `settle_us`, `phase_err_ps`, `lock_held_cycles`, `monitor_code`, `monitor_err_steps` |
+| `settle_<corner>` | ring and divider replaced by an XSPICE `d_osc` and `d_fdiv` fitted to the oscillator bench, every other block on transistors, logic through d_cosim | until the error has settled and the lock flag has held for 64 cycles, as the deck decides for itself (240 cycles at most) | `settle_us`, `phase_err_ps`, `lock_held_cycles`, `monitor_code`, `monitor_err_steps` |
 | `model_<corner>` | behavioural loop fitted at the corner | as the step run | the response that `step_err_pct` compares |
 
 `locked` is 1 only when the settling run has settled and held its lock flag for 64 cycles and the
@@ -156,9 +156,24 @@ against it. The specification allows this pair of runs in place of one settling 
 where that would take over 30 minutes a corner, and at the measured cost of the whole deck a settling
 run of 170 cycles would take well over an hour. Both closed runs go side by side in two ngspice
 processes, with trap at a 2.5 ps step (1/100 of the period), for the reasons in
-doc/notes/loop-deck-timestep.md and doc/notes/loop-step.md. A run that stops with "Timestep too
-small" is run again at 2 ps. The ring's period moves by about 0.1 % between the two steps, so when
-the step run falls back to 2 ps its open run is repeated at 2 ps as well.
+doc/notes/loop-deck-timestep.md and doc/notes/loop-step.md.
+
+The settling deck ends itself, so it runs no longer than its figures need. Three quarters of a cycle
+after each reference edge it pauses and takes that edge's error and lock flag with `meas`. One cycle
+after the flag has been high at 64 edges in a row, and the error at the last 66 edges has stayed
+within 5 ps of its mean over the last 16, it stops. These are the bench's own tests on the same
+edges, so the figures that the bench then takes from the record agree with the deck's decision, and
+`lock_held_cycles` comes out at 64. A run that never gets there ends after 240 cycles, and a loop
+that has not settled and held its flag by then reports `locked = 0`. The loop lives in the deck's
+`.control` block, so the deck still runs by hand with `ngspice -b`.
+
+The settling deck also has a time point every 5 ps from 120 ps before to 160 ps after each
+reference edge, from the corners of a source that drives only a resistor. Without them the ff
+-40 C run stopped with "Timestep too small" on the monitor's gate at the 89th reference edge, and
+with them it ran through (the note "Settling run stop at ff -40 C"). They cost about a tenth more
+time points. A run that still stops with "Timestep too small" is run again at 2 ps. The ring's
+period moves by about 0.1 % between the two steps, so when the step run falls back to 2 ps its
+open run is repeated at 2 ps as well.
 
 Note that rst_n is not pulsed in this bench. In manual mode the logic drives the manual band with
 `search` low from the first instant, so the preset slew node and vctl are left alone, and the pump
@@ -240,3 +255,26 @@ aimed at. The loop bench starts only once the benches of the rows before it are 
 22 minutes in, and its settling run then takes 36 minutes at tt and ss. At ff that run stopped at a
 2.5 ps step after 89 reference cycles and ran again from the start at 2 ps, which put the ff loop
 at 65 minutes and the check's end about 23 minutes after the other corners.
+
+Since then the settling deck ends itself and has its extra time points around the reference
+edges (see the loop bench above). One whole loop bench at tt 25 C (build/runs/loopwork/tt25,
+schematic) then took 30.4 minutes of wall time and 59 minutes of CPU, on this machine with other
+benches running beside it (a load of about 9 on 8 cores):
+
+| part | wall | CPU |
+|---|---|---|
+| block fit | 167 s | 280 s or more (the bench's CPU less the elapsed time of its ngspice runs) |
+| open run of the whole deck | 186 s | 186 s |
+| step run, 46 cycles of the whole deck | 1431 s | 1431 s |
+| settling deck, open run | 67 s | 67 s |
+| settling deck, closed run, ended itself after 145 cycles | 1585 s | 1585 s |
+
+The ngspice runs report elapsed time only, and as each is one thread, its CPU is at most that.
+The closed settling run took 262960 time points (1815 a reference cycle, 10.9 s a cycle). In the
+CI run of bb7e628 it ran about 27 cycles longer, since its flag held 91 cycles where 64 are
+needed. The step run, which starts after the open run, now ends about when the settling run
+does, so the two make up the loop bench's critical path together. The figures came out within
+0.02 of the CI run's, apart from the flag's hold: `locked` 1, lock flag held 64 cycles, settling
+0.26 us, static phase error -5.62 ps, monitor error 0.55 steps, 1.819 mW and 2.85 % against the
+model. At ff -40 C the settling deck with its extra time points, run by hand, went through at
+2.5 ps and ended itself after 145 cycles (build/runs/loopwork/ff-40-edges3).
