@@ -324,7 +324,7 @@ def fit_blocks(corner, temp, vdd, folder):
         "cp": lambda: block_bench("blocks/cp.py", corner, folder / "cp"),
         "pfd": lambda: reset_delay(temp, vdd, folder / "pfd"),
         "wcomp": lambda: block_bench("blocks/wcomp.py", corner, folder / "wcomp"),
-        "monitor": lambda: block_bench("monitor.py", corner, folder / "monitor"),
+        "monitor": lambda: block_bench("monitor.py", corner, folder / "monitor", "--fit"),
     }
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
