@@ -210,11 +210,19 @@ project's benches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN 
 failing item is listed in `signoff/pending` with its reason, and the design is not signed off.
 `signoff/gurnard.limits.toml` is an equal copy of the locked limits, and `signoff/gurnard.toml`
 includes it, names the leaf blocks and holds the benches, the project's own rows (slew, park, pump
-reference and lane duty cycle) and three planted faults. Each fault is a patch under
-`tests/faults/` that signoff applies to a copy: the filter resistor entered ten times too large
-(caught by the model bench's bandwidth), the monitor tap's first inverter drawn at 40 nm (caught by
-the monitor step at ss 125 C) and FREQ's high byte read without its latch (caught by the logic
-bench).
+reference and lane duty cycle) and three planted faults. The locked rows start the loop, drift, budget
+and oscillator benches first, and judge bandwidth and margin at both temperature ends of every
+corner. The loop bench holds the longest path, so every other bench runs under `nice -n 10` and
+takes the cores that the loop's runs leave. Their time-outs allow for that wait.
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy: the filter resistor
+entered ten times too large (aimed at the model bench's greatest bandwidth), the monitor tap's first
+inverter drawn at 40 nm (caught by the monitor step at ss 125 C) and FREQ's high byte read without
+its latch (caught by the logic bench). Since the greatest bandwidth already misses at ff 125 C, the
+filter fault can catch nothing until that row passes, and it is listed in `signoff/pending`.
+Kit cells (the logic's input buffers and the lane inputs) come from the kit's schematic netlist
+`asap7sc7p5t_28_L.cdl` rather than the extracted `.sp`, since this is a pre-layout design and the
+extracted cells carry eight times the nodes.
 
 ## Run time
 
