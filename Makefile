@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias logic test pytest signoff pending budget wires2x regs clean
+.PHONY: all build loop model drift osc div bias logic test pytest signoff pending budget phases wires2x regs clean
 
 all: build
 
@@ -57,6 +57,10 @@ logic: build
 # noise budget at one corner: ISF and .noise on transistors, loop from the fitted blocks
 budget: $(VENV)/.installed
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/budget.py
+
+# lane phase spacing over 30 fixed mismatch seeds at one corner
+phases: $(VENV)/.installed
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/phases.py
 
 wires2x regs:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
