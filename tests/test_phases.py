@@ -184,3 +184,16 @@ def test_missing_nominal_fails():
     del results[None]
     lines, problems = phases.summary(results)
     assert problems and "spacing_err_ps" not in figures(lines)
+
+
+def test_devices_from_signoff_netlist(tmp_path, monkeypatch):
+    root = Path(__file__).resolve().parent.parent
+    stage = (root / "analog/ring_stage.sp").read_text().replace("nfin=64", "nfin=4")
+    (tmp_path / "netlist.sp").write_text(stage + f'.include "{root}/analog/outbuf.sp"\n')
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+    sigma = {(instance, device): value for instance, device, value in phases.devices(0.03)}
+    assert sigma[("xring.xstage3", "npup")] == pytest.approx(0.03 / 2, rel=1e-9)
+    assert sigma[("xbuf2", "nn2")] == pytest.approx(0.03 / np.sqrt(40), rel=1e-9)
+    (tmp_path / "netlist.sp").write_text(stage)
+    with pytest.raises(spice.SimulationError, match="outbuf"):
+        phases.devices(0.03)

@@ -1,0 +1,70 @@
+# Phase-spacing bench
+
+The phases bench (`bench/phases.py`, `make phases`) measures how far each lane's rising edge sits
+from an ideal grid of eight edges 45 degrees apart, untrimmed, at 4 GHz over 30 fixed mismatch seeds.
+It prints `spacing_err_ps` for the phase_spacing row and `seeds` for the phase_seeds row.
+
+## Deck and operating point
+
+The deck is the oscillator bench's tuning deck at a fixed vctl: ring, band DAC, slew filter, bias,
+the eight output buffers with their 20 fF routes and lane inverters, and the 1 fF divider load on p0.
+The band and vctl come from a short fit at the corner, as in the other benches. We measure the park
+voltage from the bias block's DC sweep, let the band search start from bands 7 and 8 (the pair that
+brackets 4 GHz at tt), run the chosen band on the fit's vctl points at 2 ps, and take the lock point
+for 4 GHz from that band's table. At tt 25 C this takes a DC sweep and three band runs.
+
+Every seed then runs 3 ns at 1.25 ps (200 steps a cycle). Its first 1.5 ns carry the ring's start-up
+and are skipped, and five cycles after lane 0's first rising edge are measured. Seeds run two at a
+time, and a nominal run without mismatch goes with them.
+
+## Mismatch
+
+Every device of the four ring stages and the eight buffers gets a threshold shift through
+`alter @n.<instance>.<device>[delvtrand]`, drawn from a normal distribution with sigma = sigvt /
+sqrt(nfin x L / 20 nm). The devices, fins and lengths are read from the netlist that signoff gives
+(analog/ outside signoff), and sigvt is the corner's parameter. Seed n draws its 88 shifts from
+NumPy's generator seeded with n (plus `SIGNOFF_SEED` where it is set), always in the same device
+order. The band DAC, slew filter and bias stay nominal.
+
+## Grid fit
+
+For each lane the five rising edges at vdd/2 are taken from lane 0's first edge on. The period is the
+seed's own, the mean over the lanes of the span from first to last edge divided by four. Lane k's
+edges are compared with a grid through lane 0's first edge at k/8 of the period, each edge folded to
+its own cycle, and averaged over the five cycles. The grid's time offset is then fitted by least
+squares, which removes the mean of the eight offsets. A seed's error is the largest remaining
+distance, and `spacing_err_ps` is the largest over the seeds.
+
+The measurement stops the bench instead of giving a number when a lane has fewer than five edges,
+when edges are missing, doubled or unsorted (a gap more than 20 % off the period), or when a lane
+lands nearer another lane's slot (phases out of order). A seed that fails in ngspice or whose ring
+does not start is counted out of `seeds`, and the bench then prints no `spacing_err_ps` and exits
+non-zero. We chose to fail both rows because a worst taken over fewer draws would read better than
+the design is, and a ring that does not start at one seed is a design failure in its own right.
+
+## Result at tt 25 C
+
+The run is build/runs/phases/tt25 (schematic, transistors, tt, 25 C). Search gave band 7 and the
+lock point 0.3112 V, where the nominal ring ran at 4.0019 GHz.
+
+| figure | this bench | review finding W10 |
+|---|---|---|
+| worst over 30 seeds (ps) | 3.985 (seed 29, lane 6) | 3.995 (seed 29) |
+| mean of each seed's worst lane (ps) | 2.170 | 2.14 |
+| sigma of each seed's worst lane (ps) | 0.686 | 0.70 |
+| rms move of one lane about its nominal place (ps) | 0.94 to 1.33 | 1.0 to 1.35 |
+| nominal error (ps) | 0.691, lane 0 late | lane 0 about 0.8 late |
+| seeds that ran | 30 | 30 |
+
+| lane | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| worst over seeds (ps) | 2.766 | 2.763 | 2.853 | 2.641 | 1.782 | 3.408 | 3.985 | 2.416 |
+
+The figures agree with W10's run to within a few percent, with the same worst seed. The row passes
+at tt by 15 fs, which is no margin at all. The lanes' spread is still set by the ring stage's delay
+sigma, and the nominal offset of lane 0 is the divider's load on p0. Both are what the ring and bias
+plan addresses. Other corners and the doubled wire load have not been run with this bench.
+
+The whole bench took 2 min 43 s of wall time and 306 s of CPU (user and system, ngspice included)
+on a machine shared with other runs. The fit took 31 s and the 31 transient runs 132 s, about 9 s of
+CPU each.
