@@ -83,6 +83,7 @@ reasons.
 | largest phase error after lock in the ramp (ps, model) | at most 100 | 38.64 | 29.48 | 46.84 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
 | integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from ISF and .noise: schematic devices, model loop) | at most 4 | 18.47 | 16.26 | 18.51 | budget bench, build/runs/budget_wt/{tt25_final,ss125,ff-40} (doc/notes/noise-budget.md) |
+| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 3.985 | not run | not run | phases bench, build/runs/phases/tt25 (doc/notes/phase-spacing-bench.md) |
 | register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI bb7e628 (no corners) |
 
 "CI bb7e628" is the clean-clone CI run of commit bb7e628.
@@ -193,6 +194,7 @@ turns on once the reset synchroniser has let go.
 | `make drift` | the behavioural loop through the -40 to 125 C ramp at `CORNER` |
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
 | `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, nb as frequency modulation, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
+| `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 
 `make wires2x` and `make regs` are not built yet and say so.
