@@ -216,7 +216,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/phases" / label)
     folder.mkdir(parents=True, exist_ok=True)
     sigvt = float(os.environ.get("SIGNOFF_SIGVT", entry["params"]["sigvt"]))
-    base = int(os.environ.get("SIGNOFF_SEED", "0"))
+    base = int(os.environ.get("SIGNOFF_SEED") or 0)
     began = time.monotonic()
 
     # band and vctl for 4 GHz at the park voltage

@@ -83,7 +83,7 @@ reasons.
 | largest phase error after lock in the ramp (ps, model) | at most 100 | 38.64 | 29.48 | 46.84 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
 | integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from ISF and .noise: schematic devices, model loop) | at most 4 | 18.47 | 16.26 | 18.51 | budget bench, build/runs/budget_wt/{tt25_final,ss125,ff-40} (doc/notes/noise-budget.md) |
-| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 3.985 | not run | not run | phases bench, build/runs/phases/tt25 (doc/notes/phase-spacing-bench.md) |
+| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 3.985 | 2.763 | 5.229 | phases bench, build/runs/phases/{tt25,ss125,ff-40} (doc/notes/phase-spacing-bench.md) |
 | register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI bb7e628 (no corners) |
 
 "CI bb7e628" is the clean-clone CI run of commit bb7e628.
