@@ -309,6 +309,92 @@ polarity, the slew filter's timing, noise and leakage, the precharge and park bu
 the park switch's on-resistance, charge injection and hot leakage, the window ladder, the duty cycle
 at 4.5 GHz, and the netlist rules.
 
+Review after the corners closed
+-------------------------------
+
+With the loop locked at the three corners, the design was read again from its netlists, benches,
+model and notes, with short runs at the temperature ends that the corners leave out, 30 fixed
+mismatch seeds of the comparator, the precharge buffer and the ring, and `.noise` of the ring's bias
+chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The pump reference is a beta multiplier, so the pump current rises with absolute
+       temperature and Icp R Kvco with it. The model bench gives 14.01 MHz at ff 125 C at the
+       187.5 MHz reference (band 0, 24.6 uA), against 12 MHz.
+     - row missed
+     - A pump reference flat over temperature, for instance the beta multiplier summed with a copy
+       of the band reference's Vgs/R current, and a drift model with pump and Kvco measured at both
+       ends. Planned in the ring and bias plan (see P3), not built.
+     - Model bench at both temperature ends of every corner (bandwidth_high, listed in
+       signoff/pending).
+   * - W2
+     - The precharge buffer's offset (8.1 mV sigma at ss 125 C) moves the band current by about
+       one band rms when search falls, and waiting for the slew filter cannot cure it.
+     - lock failure
+     - Auto-zero the buffer in the first settling cycles, or grow it about a hundredfold.
+     - Not yet built. A fixed-seed mismatch run of the bias bench at handover.
+   * - W3
+     - The window comparators' trips move 32 to 39 mV rms with mismatch, leaving as little as
+       41.5 mV of window and losing the hysteresis in 6 of 30 seeds.
+     - lock failure
+     - Size the pairs and loads for 4 mV sigma or less and park near 0.3 of the window.
+     - Not yet built. A 30-seed comparator bench at every corner.
+   * - W4
+     - The bias bench reads a code step that never happened as settled in 0 ns.
+     - wrong pass
+     - The step must be seen, else the figure fails.
+     - Not yet built.
+   * - W5
+     - The loop bench builds its model from the design's own filter values and a corner table of
+       its own, not from the model bench's netlist fit.
+     - wrong figure
+     - One filter fit and one source of corner parameters.
+     - Not yet built.
+   * - W6
+     - The oscillator bench's frequency arithmetic, the monitor bench's arithmetic and the loop
+       bench's code decode have no known-answer tests.
+     - wrong pass
+     - Short tests on synthetic waves with known answers, both orders and a garbled file.
+     - Not yet built.
+   * - W7
+     - The comparator bench drives vl and vh from ideal sources, while the design takes them from
+       ladder taps that also bias the comparators.
+     - wrong figure
+     - Take vl and vh from the bias block.
+     - Not yet built.
+   * - W8
+     - The clean-clone CI run took 98 minutes of the 120 allowed, with the noise budget, the
+       phase-spacing seeds and the logic flow still to come.
+     - CI time
+     - Longest benches first, fits that run only what their bench needs (tuning runs at 2 ps,
+       a short monitor sweep), a settling deck that ends itself, time points around the
+       reference edges that cure the ff stop, and every other bench at a lower priority than the
+       loop (doc/notes/ci-time.md).
+     - The clean-clone CI run's wall time in the README.
+   * - W9
+     - Every stage's tails and head bias hang on the shared nb, whose gain (about 48.7 GHz/V at tt)
+       turns the thermal noise of four small bias devices into about 18 ps of jitter.
+     - row missed
+     - Band devices on a filtered node that nothing noisy follows, and a quiet fine path. Planned
+       (doc/ring-bias-plan.md), reviewed, not built.
+     - Budget bench (jitter row, listed in signoff/pending).
+   * - W10
+     - The worst lane over 30 seeds sits 3.995 ps from its grid at tt, with no margin, and the
+       nominal ring has lane 0 about 0.8 ps late from the divider's load on p0 alone.
+     - row at risk
+     - A shared head replica, stage devices sized for 0.5 ps of delay sigma and the divider load
+       balanced across the phases. Planned, reviewed, not built.
+     - Phases bench (phase_spacing, which misses at ff -40 C and is listed in signoff/pending).
+
 Review of the ring and bias plan
 --------------------------------
 
