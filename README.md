@@ -58,52 +58,58 @@ reasons.
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
 |---|---|---|---|---|---|
-| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.15 / 2.56 | 2.15 / 2.49 | 2.23 / 2.70 | osc bench, CI bb7e628 |
-| fastest band at VH, -40 / 125 C (GHz) | at least 4.5 | 7.26 / 6.45 | 6.33 / 5.54 | 8.23 / 7.39 | same |
-| least band overlap, -40 / 125 C (%) | at least 20 | 27.3 / 36.1 | 27.1 / 35.9 | 27.9 / 35.7 | same |
+| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.16 / 2.56 | 2.15 / 2.49 | 2.23 / 2.71 | osc bench, CI 79272ec |
+| fastest band at VH, -40 / 125 C (GHz) | at least 4.5 | 7.26 / 6.45 | 6.32 / 5.54 | 8.23 / 7.39 | same |
+| least band overlap, -40 / 125 C (%) | at least 20 | 27.1 / 36.1 | 27.4 / 35.9 | 27.9 / 35.7 | same |
 | largest band step, -40 / 125 C (%) | at most 10 | 8.1 / 6.4 | 7.2 / 6.1 | 8.5 / 7.1 | same |
 | lane duty cycle at 4.5 GHz, -40 / 125 C (%) | 45 to 55 (own) | 49.7-49.8 / 49.1-49.3 | 49.4-49.6 / 48.7-48.9 | 49.9 / 49.5-49.6 | same |
-| Kvco over the window at the band nearest 4 GHz, -40 / 125 C (GHz/V) | | 4.84 / 4.05 | 3.85 / 3.17 | 5.55 / 4.99 | same |
-| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 23.25 / 20.75 | 19.25 / 17.25 | 26.5 / 24.25 | div bench, CI bb7e628 |
-| divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 3.16 / 3.18 | 3.01 / 3.08 | 3.17 / 3.24 | same |
-| band current settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 0.07 / 0.10 | 0.08 / 0.10 | 0.06 / 0.09 | bias bench, CI bb7e628 |
+| Kvco over the window at the band nearest 4 GHz, -40 / 125 C (GHz/V) | | 4.84 / 4.05 | 3.85 / 3.17 | 5.55 / 4.98 | same |
+| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 23.25 / 20.75 | 19.25 / 17.25 | 26.5 / 24.25 | div bench, CI 79272ec |
+| divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 3.16 / 3.18 | 3.01 / 3.09 | 3.17 / 3.25 | same |
+| band current settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 0.07 / 0.10 | 0.08 / 0.10 | 0.06 / 0.09 | bias bench, CI 79272ec |
+| the same after code 15 to 0, -40 / 125 C (ns) | at most 32 (own) | 0.07 / 0.18 | 0.08 / 0.17 | 0.12 / 0.07 | same |
 | band slew 10-90 % outside search, -40 / 125 C (us) | at least 11 (own) | 17.7 / 17.8 | 25.5 / 25.6 | 11.3 / 11.4 | same |
 | vctl from vpark after 8 cycles of 281.25 MHz, -40 / 125 C (mV) | at most 5 (own) | 2.19 / 2.61 | 2.70 / 3.04 | 1.84 / 2.28 | same |
 | pump reference change for VDD +-5 %, -40 / 125 C (%) | within 1 (own) | 0.005 / 0.034 | 0.007 / 0.064 | 0.004 / 0.023 | same |
 | pump up / down at the window's centre (uA) | | 14.90 / 14.90 | 16.24 / 16.28 | | pump bench with the bias block's reference, pump/bias_ref_{tt25,ss125} |
 | pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.25 / -5.24 | +0.10 / -0.16 | same; ff from pump/final/cp_ff-40 (emulated reference) |
 | PFD reset pulse (ps) | 30 to 50 (plan) | 37.8 | 52.2 | 28.4 | pump/final/pfd_* |
-| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI bb7e628 |
-| monitor reading error over -40 to 40 ps skew, -40 / 125 C (steps) | at most 2 | 1.26 / 1.11 | 1.21 / 1.06 | 1.32 / 1.20 | same |
-| bandwidth, least / greatest over the three references (MHz, model) | 4 to 12 | 7.35 / 8.35 | 6.01 / 10.29 | 7.67 / 7.82 | model bench, CI bb7e628 |
-| phase margin, least over the three references (deg, model) | at least 55 | 61.72 | 58.74 | 59.11 | same |
-| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.95 | 4.08 | 3.45 | start bench, CI bb7e628 |
+| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI 79272ec |
+| monitor reading error over -40 to 40 ps skew (steps) | at most 2 | 1.18 | 1.06 | 1.32 | same, at the corner's own temperature |
+| bandwidth, least over the three references, -40 / 125 C (MHz, model) | at least 4 | 6.61 / 8.75 | 4.24 / 6.01 | 7.67 / 10.55 | model bench, CI 79272ec |
+| bandwidth, greatest over the three references, -40 / 125 C (MHz, model) | at most 12 | 7.48 / 11.28 | 5.38 / 10.28 | 7.82 / **14.01** | same; missed at ff 125 C (review finding W1, listed in `signoff/pending`) |
+| phase margin, least over the three references, -40 / 125 C (deg, model) | at least 55 | 62.00 / 59.94 | 63.31 / 58.75 | 59.11 / 58.90 | same |
+| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.95 | 4.07 | 3.46 | start bench, CI 79272ec |
 | band moves in the 20 us after lock (model) | 0 | 0 | 0 | 0 | same |
-| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI bb7e628 |
-| largest phase error after lock in the ramp (ps, model) | at most 100 | 38.64 | 29.48 | 46.84 | same |
+| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI 79272ec |
+| largest phase error after lock in the ramp (ps, model) | at most 100 | 38.65 | 29.47 | 46.85 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
-| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from ISF and .noise: schematic devices, model loop) | at most 4 | 18.47 | 16.26 | 18.51 | budget bench, build/runs/budget_wt/{tt25_final,ss125,ff-40} (doc/notes/noise-budget.md) |
-| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 3.985 | 2.763 | 5.229 | phases bench, build/runs/phases/{tt25,ss125,ff-40} (doc/notes/phase-spacing-bench.md) |
-| register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI bb7e628 (no corners) |
+| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from the ISF and .noise of the schematic's devices through the model loop) | at most 4 | **18.46** | **16.26** | **18.47** | budget bench, CI 79272ec; missed, mostly the shared nb node (review finding W9, listed) |
+| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 3.99 | 2.76 | **5.23** | phases bench, CI 79272ec; missed at ff (finding W10, listed) |
+| mismatch seeds that ran in the phases bench | 30 | 30 | 30 | 30 | same |
+| register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI 79272ec (no corners) |
 
-"CI bb7e628" is the clean-clone CI run of commit bb7e628.
+"CI 79272ec" is the clean-clone CI run of commit 79272ec. Figures in bold miss their limit. The
+model bench runs at both temperature ends of each corner, the other benches without a temperature
+in the figure at the corner's own (25, 125 and -40 C).
 
-Closed loop on transistors (loop bench), CI bb7e628 (schematic; the settling run has the ring and divider
-behavioural, as described below):
+Closed loop on transistors (loop bench), CI 79272ec (schematic; the settling run has the ring and
+divider behavioural, as described below):
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
-| `locked` (settled, lock flag held 64 cycles, count and sign right) | 1 | 1 (flag held 91 cycles) | 1 (92 cycles) | 1 (91 cycles) |
-| settling time after the 100 ps step (us) | | 0.26 | 0.28 | 0.21 |
-| static phase error, last 16 cycles (ps) | | -5.64 | -4.16 | -4.82 |
-| monitor reading error (steps) | at most 2 | 0.56 | 0.31 | 0.61 |
+| `locked` (settled, lock flag held 64 cycles, count and sign right) | 1 | 1 | 1 | 1 |
+| settling run length, ended by the deck itself (reference cycles) | at most 240 | 144.9 | 143.9 | 144.9 |
+| settling time after the 100 ps step (us) | | 0.264 | 0.264 | 0.216 |
+| static phase error, last 16 cycles (ps) | | -5.62 | -3.58 | -5.30 |
+| monitor reading error (steps) | at most 2 | 0.55 | 0.26 | 0.67 |
 | supply power at 4 GHz, lane loads included (mW) | at most 20 (tt) | 1.82 | 1.53 | 2.32 |
-| model against transistors on the step, 40 cycles (%) | at most 20 | 2.85 | 4.51 | 3.37 |
-| whole deck against the oscillator bench at the preset vctl (MHz) | | +25.1 | +28.6 | +25.9 |
+| model against transistors on the step, 40 cycles (%) | at most 20 | 2.23 | 4.99 | 3.03 |
+| whole deck against the oscillator bench at the preset vctl (MHz) | | +25.0 | +29.1 | +24.9 |
 
 The drift bench ramps the behavioural loop from -40 to 125 C in 200 us. The reworked ring drifts by
-only a few per cent over that range (+252 ppm/K at tt, +427 at ff, -85 at ss, fitted from the
-oscillator bench at both ends), less than a band's span over the window, so a lock in mid-window
+only a few per cent over that range (+271 ppm/K at tt, +457 at ff, -76 at ss, fitted from the
+oscillator bench at both ends in CI 79272ec), less than a band's span over the window, so a lock in mid-window
 would ride out the ramp without a band change. Tracking leaves a lock point anywhere in the window,
 so the ramp starts from one near the edge that the drift drives vctl toward: the loop locks at
 -40 C in manual mode on the band that search leaves for 250 MHz, with the reference set so the lock
@@ -242,33 +248,55 @@ deck, and a settling run of 170 cycles on transistors alone would take about 85 
 The bench runs the settling deck for the settling run and 46 cycles of the whole deck beside it. A
 5 ps step, which would halve both, is out of reach (doc/notes/loop-step.md).
 
-Wall time of each bench in the clean-clone CI run of bb7e628, where signoff runs about eight jobs at
-once on this 8-core machine, one ngspice thread a run. Benches that run two or more ngspice
-processes themselves (osc, the fits of model, start, drift and loop) share the cores with the rest,
-so the figures are upper ones.
+The clean-clone `.ci/run` of 79272ec took 2605 s (43 minutes), against 98 minutes for bb7e628 before
+the changes below: about 2 minutes for the set-up and the tests (344 passed), 2237 s for signoff's
+specification check and 238 s for the three planted faults. It ended SIGNOFF OPEN with every
+failing item listed in `signoff/pending`. That is under the 60 minutes we hold CI to, and over the
+30 that the specification aims at.
+
+The loop's three runs start first and hold six cores at normal priority until about 36 minutes in,
+while every other bench runs at `nice -n 10` on what is left. Wall time of each run in that CI run
+(one ngspice thread a run; benches that start two ngspice processes of their own share the cores
+with the rest, so the times of the lower-priority benches are mostly waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, 16 bands, two jobs, -40 / 125 C | 471 / 444 s | 458 / 431 s | 470 / 449 s |
-| div, -40 / 125 C | 211 / 213 s | 223 / 240 s | 190 / 210 s |
-| bias, -40 / 125 C | 60 / 59 s | 60 / 58 s | 51 / 50 s |
-| monitor, 25 C in the corner's own run, -40 / 125 C | 167 s, 204 / 191 s | 245 s, 162 / 141 s | 257 s, 144 / 145 s |
-| model (fit of the bands near the three targets, pump, park and filter) | 318 s | 433 s | 444 s |
-| start (fit, then three cold starts on the event oscillator) | 548 s | 498 s | 515 s |
-| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 900 s (ramp 337 s) | 897 s (342 s) | 799 s (249 s) |
-| logic (no corners) | 147 s | | |
-| loop (fit, then the settling run beside the open and step runs) | about 42 minutes | about 42 minutes | about 66 minutes (settling run stopped at 2.5 ps after 89 cycles and ran again at 2 ps) |
+| loop (fit, then the settling run beside the open and step runs) | 1563 s | 1536 s | 1782 s |
+| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 822 s | 834 s | 826 s |
+| budget (fit, K of nb, eight ISF transients, .noise) | 1572 s | 1604 s | 1157 s |
+| osc, 16 bands, two jobs, -40 / 125 C | 590 / 540 s | 283 / 250 s | 272 / 213 s |
+| start (fit, then three cold starts on the event oscillator) | 197 s | 208 s | 247 s |
+| model, -40 / 125 C | 130 / 125 s | 120 / 141 s | 162 / 100 s |
+| phases (fit, 31 transients) | 301 s | 274 s | 277 s |
+| div, -40 / 125 C | 129 / 129 s | 120 / 114 s | 116 / 113 s |
+| monitor, own temperature and -40 / 125 C | 61 s, 95 / 98 s | 61 s, 85 / 78 s | 58 s, 71 / 69 s |
+| bias, -40 / 125 C | 25 / 24 s | 28 / 25 s | 27 / 23 s |
+| logic (no corners) | 68 s | | |
 
-On a quiet machine the start bench's cold runs take 12 to 15 s each and the drift ramp 160 to
-180 s, against 106 to 127 s and 970 s with the oscillator model stepped at 10 points a period
-(doc/notes/model-event-oscillator.md, build/runs/evosc, build/runs/s7).
+Parts of the loop bench in the same run:
 
-Since that run the oscillator's tuning decks take a 2 ps step instead of 1 ps (note "Oscillator
-tuning runs at 2 ps"), the start and drift fits read the monitor from its short sweep (note "Short
-monitor sweep for the block fits"), and the fits' band search runs bands 0 and 15 only up to the
-park voltage. We ran the benches at ss once before and once after these changes, side by side or
-one after the other on a machine kept busy by other work, so the times are upper ones and compare
-only with each other (schematic fits, runs under `build/runs/fits/`):
+| part | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| block fit | 105 s | 101 s | 133 s |
+| open run of the whole deck | 122 s | 97 s | 144 s |
+| step run, 46 cycles of the whole deck (time points) | 1409 s (88031) | 1126 s (74187) | 1647 s (106769) |
+| settling deck's closed run (time points) | 1454 s (262982) | 1432 s (261134) | 1393 s (263192) |
+
+No run stopped with "Timestep too small", so none ran again at 2 ps. The budget bench printed its
+own CPU time, 797 s at tt, of which 716 s were the ISF transients.
+
+Four changes took the run from 98 to 43 minutes (doc/notes/ci-time.md). The locked rows now start
+the longest benches first. The oscillator's tuning decks take a 2 ps step instead of 1 ps, the
+block fits read the monitor from a short sweep and run bands 0 and 15 only up to the park voltage
+(notes "Oscillator tuning runs at 2 ps" and "Short monitor sweep for the block fits"). The settling
+deck ends itself once its figures are decided (about 145 cycles, where bb7e628 ran about 175), and
+its time points around each reference edge cured the stop at ff -40 C that used to cost a second
+run (notes "The settling deck's own end" and "Settling run stop at ff -40 C"). Every other bench runs
+below the loop's priority.
+
+We measured the fits once before and once after the step and sweep changes at ss, on a machine kept
+busy by other work, so the times are upper ones and compare only with each other (schematic fits,
+runs under `build/runs/fits/`):
 
 | bench at ss | before: wall, CPU | after: wall, CPU | runs before / after |
 |---|---|---|---|
@@ -277,40 +305,7 @@ only with each other (schematic fits, runs under `build/runs/fits/`):
 | start, 125 C | 243 s, 452 s | 134 s, 243 s | start_ss125_head / start_ss125_final |
 | drift | 352 s, 471 s | 232 s, 298 s | drift_ss_head / drift_ss_final |
 
-The least and greatest bandwidth went from 6.009 and 10.288 to 6.006 and 10.284 MHz and the margin
-from 58.74 to 58.75 degrees, since the lock points moved by 0.3 mV at most with the step. The worst
-lock time went from 4.075 to 4.069 us, with no band move after lock. A start run with the step
-changed and the full monitor sweep (start_ss125_fullmon) locked at 4.064 us, so the step moved it by
--11 ns and the short sweep by +5 ns, about one reference cycle at 187.5 MHz. The ramp still took one
-band change with no lock drop, and its largest phase error went from 29.48 to 29.47 ps (model).
-
-The clean-clone `.ci/run` of bb7e628 took 5864 s (98 minutes): 3 minutes for the set-up and the
-tests, 5232 s for signoff's specification check and 419 s for the three planted faults. It ended
-SIGNOFF OPEN with every failing item listed in `signoff/pending`. That is over the 60 minutes
-aimed at. The loop bench starts only once the benches of the rows before it are under way, about
-22 minutes in, and its settling run then takes 36 minutes at tt and ss. At ff that run stopped at a
-2.5 ps step after 89 reference cycles and ran again from the start at 2 ps, which put the ff loop
-at 65 minutes and the check's end about 23 minutes after the other corners.
-
-Since then the settling deck ends itself and has its extra time points around the reference
-edges (see the loop bench above). One whole loop bench at tt 25 C (build/runs/loopwork/tt25,
-schematic) then took 30.4 minutes of wall time and 59 minutes of CPU, on this machine with other
-benches running beside it (a load of about 9 on 8 cores):
-
-| part | wall | CPU |
-|---|---|---|
-| block fit | 167 s | 280 s or more (the bench's CPU less the elapsed time of its ngspice runs) |
-| open run of the whole deck | 186 s | 186 s |
-| step run, 46 cycles of the whole deck | 1431 s | 1431 s |
-| settling deck, open run | 67 s | 67 s |
-| settling deck, closed run, ended itself after 145 cycles | 1585 s | 1585 s |
-
-The ngspice runs report elapsed time only, and as each is one thread, its CPU is at most that.
-The closed settling run took 262960 time points (1815 a reference cycle, 10.9 s a cycle). In the
-CI run of bb7e628 it ran about 27 cycles longer, since its flag held 91 cycles where 64 are
-needed. The step run, which starts after the open run, now ends about when the settling run
-does, so the two make up the loop bench's critical path together. The figures came out within
-0.02 of the CI run's, apart from the flag's hold: `locked` 1, lock flag held 64 cycles, settling
-0.26 us, static phase error -5.62 ps, monitor error 0.55 steps, 1.819 mW and 2.85 % against the
-model. At ff -40 C the settling deck with its extra time points, run by hand, went through at
-2.5 ps and ended itself after 145 cycles (build/runs/loopwork/ff-40-edges3).
+The least and greatest bandwidth moved by under 0.005 MHz and the margin by 0.01 degree with the
+step, and the worst lock time by 6 ns. One whole loop bench at tt 25 C run by hand beside other work
+(build/runs/loopwork/tt25) took 30.4 minutes of wall time and 59 minutes of CPU. The phases bench
+took 306 to 378 s of CPU a corner and the budget bench 839 to 1020 s, both run by hand.
