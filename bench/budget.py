@@ -47,21 +47,6 @@ NOISE_POINTS = 10
 
 # devices of a leaf cell
 
-def subcircuit(name):
-    """Text of one leaf cell: from signoff's netlist where signoff runs us, else from analog/."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        path = Path(os.environ["SIGNOFF_NETLIST"])
-        text = path.read_text()
-        for include in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
-            text += (path.parent / include).read_text()
-    else:
-        text = (ROOT / "analog" / f"{name}.sp").read_text()
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not match:
-        raise spice.SimulationError(f"no subcircuit {name} in the netlist")
-    return match[0]
-
-
 class Stage:
     """The first ring_stage instance of the ring: its devices, the deck's name for each of its nodes,
     and the nodes a noise current can enter (every drain and source but the supplies)."""
@@ -372,7 +357,7 @@ def main():
     clock.mark("frequency")
 
     # unkicked and kicked transients, two at a time; the first kicked node also takes the linearity check
-    stage = Stage(subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
+    stage = Stage(spice.subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
     cell = stage.devices
     first = stage.kicked[0]
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -94,21 +94,6 @@ def worst(errors):
 
 # mismatch draws
 
-def subcircuit(name):
-    """One leaf cell's text: from signoff's netlist where signoff runs us, else from analog/."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        path = Path(os.environ["SIGNOFF_NETLIST"])
-        text = path.read_text()
-        for include in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
-            text += (path.parent / include).read_text()
-    else:
-        text = (ROOT / "analog" / f"{name}.sp").read_text()
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.S | re.M | re.I)
-    if not match:
-        raise spice.SimulationError(f"no subcircuit {name} in the netlist")
-    return match[0]
-
-
 def ring_stages():
     names = re.findall(r"^(X\w+)\s.*\bring_stage\s*$", (ROOT / "analog/ring.sp").read_text(), re.M | re.I)
     if not names:
@@ -118,8 +103,8 @@ def ring_stages():
 
 def devices(sigvt):
     """Every ring_stage and outbuf device as (instance path, device, sigma), in a fixed order."""
-    stage = osc.mismatch_devices(subcircuit("ring_stage"), sigvt)
-    buffer = osc.mismatch_devices(subcircuit("outbuf"), sigvt)
+    stage = osc.mismatch_devices(spice.subcircuit("ring_stage"), sigvt)
+    buffer = osc.mismatch_devices(spice.subcircuit("outbuf"), sigvt)
     found = [(instance, device, sigma) for instance in ring_stages() for device, sigma in stage]
     found += [(f"xbuf{lane}", device, sigma) for lane in range(LANES) for device, sigma in buffer]
     return found

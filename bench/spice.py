@@ -66,6 +66,21 @@ def parents(*names):
     return "".join(f'.include "{ROOT}/analog/{name}.sp"\n' for name in names)
 
 
+def subcircuit(name):
+    """Text of one leaf cell: from signoff's netlist where signoff runs us, else from analog/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        path = Path(os.environ["SIGNOFF_NETLIST"])
+        text = path.read_text()
+        for include in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
+            text += (path.parent / include).read_text()
+    else:
+        text = (ROOT / "analog" / f"{name}.sp").read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise SimulationError(f"no subcircuit {name} in the netlist")
+    return match[0]
+
+
 def kit_cells(names, folder):
     """Kit cells from the kit's schematic netlist, with transistor names moved from M to N for OSDI.
 

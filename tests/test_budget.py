@@ -265,7 +265,7 @@ Rload b vss 1k
 
 
 def test_stage_of_the_ring():
-    stage = bench.Stage(bench.subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
+    stage = bench.Stage(bench.spice.subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
     assert stage.deck_node(stage.kicked[0]) == "p0"
     assert stage.deck_node("inp") == "p7"
     assert stage.deck_node("nb") == "nb"
