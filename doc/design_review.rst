@@ -420,8 +420,11 @@ of the plan is built, and the plan is to be revised on these findings before it 
        schematic then tops out at 2.8 to 5.0 GHz, so the 4.5 GHz top is missed below a factor of
        about 0.72, and more band current cannot make it up (the rebuilt ring stops near 7.2 GHz).
      - row missed (extracted)
-     - Draw and extract one stage with its real loads before sizing, set the top from the
-       extracted factor and cut the load a phase.
+     - The plan designs for 0.70 of the schematic at the top with the doubled wire load. With
+       20 nm keepers and code 15 raised by 1.18 the rebuilt stage gives 6.41 GHz at ss 125 C. The
+       stage cannot pass about 7.7 GHz there, so factors under 0.70 stay open while nothing
+       analog is drawn on this kit. The outbuf input, most of the load a phase, stays for
+       phase spacing.
      - Not yet built. The doubled wire load run and the top band's margin against the extraction
        factor.
    * - P2
@@ -429,8 +432,10 @@ of the plan is built, and the plan is to be revised on these findings before it 
        0.665 V from 30 to 40 uA of band current, tt 25 C at 50 uA), while 20 nm keepers start.
        Search starts in band 15.
      - start failure
-     - Keep 20 nm keepers and recover Kvco and the top another way. A latched-start case at the
-       top bands at every corner, and a watchdog on a zero count in band 15.
+     - Keepers back to 16 fins at 20 nm. The sequencer holds band 0 from reset and search then
+       loads band 15, since a running ring stayed running up to 80 uA at ss 125 C and 100 uA at
+       ff -40 C. band_search reads a window under 16 edges as a stopped ring and goes back to
+       band 0, with lol after three tries.
      - Not yet built. Ring start from latched and mid-rail states (also O7).
    * - P3
      - The 48-fin ring's Kvco hardly moves with temperature (tt 4.56 GHz/V at -40 C, 4.39 at
@@ -438,39 +443,45 @@ of the plan is built, and the plan is to be revised on these findings before it 
        22 % when hot. Equal shares then move Icp Kvco by +13 to +19 % over temperature, and the
        bandwidth at ff 125 C to about 12.2 to 13.2 MHz.
      - row at risk
-     - Measure the new Kvco at both temperature ends of every corner, then mix about one third
-       beta multiplier, and win back bandwidth margin at ff 125 C.
+     - Kvco of the rebuilt stage with 20 nm keepers measured at both ends of every corner. One
+       third beta multiplier holds Icp Kvco within 2 % over temperature, with 8.80 MHz at
+       ff 125 C and 6.16 MHz at ss -40 C (computed).
      - Not yet built. Model bench at both temperature ends (bandwidth_high).
    * - P4
      - The shared head replica (8 fins at 100 nm) has about 8 to 12 mV of offset sigma, which moves
        frequency 5 to 8 % a sigma. The 11 % bottom margin at ff 125 C is then 1.4 to 2 sigma.
      - row at risk
-     - Size the replica at 72 fins or more, or use a smaller head ratio.
+     - Replica at 72 fins and 100 nm on both sides (9 times the DAC's current), about 1.7 to
+       2.7 % of frequency a sigma (estimate).
      - Not yet built. Osc bench on fixed mismatch seeds.
    * - P5
      - A class-A search follower at 100 uA a side reaches 2.2 to 2.7 mS at ss 125 C, not 3.5 mS,
        so a quarter step on 50 pF takes 26 to 31 ns against 28.4 ns. The head step at ss 125 C is
        15 to 21 mV, not at most 15.
      - row at risk
-     - Class-AB output or a larger tail, or 12 settling cycles at the top reference.
+     - Follower pair, load and tail doubled at the same density (400 uA), about 19 ns to a
+       quarter step of 21 mV at ss 125 C (estimate).
      - Not yet built. Bias bench search settling (search_settle_step).
    * - P6
      - The replica's nmos copy has 143 to 161 mV of drain room at ss 125 C, so the heads carry
        0.68 to 0.77 of the tail current, which costs 8 % of the top frequency at ss.
      - low
-     - A wider pmos diode or a cascoded copy.
+     - Unchanged. At the DAC's own band-15 currents the copy carries 0.93 of its share at
+       ss 125 C. A pmos diode and heads at half density (0.97) are held in reserve.
      - Not yet built.
    * - P7
      - At ff 125 C, 0.665 V and R at 0.8 the V-to-I's master has 49 mV of drain room at VH + 0.2 W
        and Kvco falls 25 % there.
      - low
-     - Add this crossing to the plan's table.
+     - Rows added to the plan's table. At 0.665 V the fine range ends at 0.466 V with 89 mV of
+       drain room and a slope 5 % under that below VH. The 49 mV case is at 0.514 V, outside it.
      - Not yet built.
    * - P8
      - The fine path's noise adds the pf and nf branches at equal weight, while the measured head
        and tail gains are 20.3 and 25.1 GHz/V, so the fine path is about 0.88 ps, not 0.80.
      - low
-     - Weight each branch by its own gain.
+     - Each branch weighted by its own gain, 0.88 ps at tt VH and the other rows scaled by 1.10
+       (estimate), 2.23 ps in the budget's sum.
      - Not yet built. The noise budget.
 
 The reviewer found sound: that the shared replica's offset leaves the phase spacing alone (under
