@@ -421,10 +421,10 @@ of the plan is built, and the plan is to be revised on these findings before it 
        about 0.72, and more band current cannot make it up (the rebuilt ring stops near 7.2 GHz).
      - row missed (extracted)
      - The plan designs for 0.70 of the schematic at the top with the doubled wire load. With
-       20 nm keepers and code 15 raised by 1.18 the rebuilt stage gives 6.41 GHz at ss 125 C. The
-       stage cannot pass about 7.7 GHz there, so factors under 0.70 stay open while nothing
-       analog is drawn on this kit. The outbuf input, most of the load a phase, stays for
-       phase spacing.
+       20 nm keepers and code 15 raised by 1.18 the rebuilt stage gives 6.43 GHz at ss 125 C.
+       Half the extra load a phase (mostly outbuf's input) gave 8.00 GHz, a factor of 0.56, but
+       outbuf keeps its size for phase spacing, so factors under 0.70 stay open while nothing
+       analog is drawn on this kit.
      - Not yet built. The doubled wire load run and the top band's margin against the extraction
        factor.
    * - P2
@@ -434,8 +434,9 @@ of the plan is built, and the plan is to be revised on these findings before it 
      - start failure
      - Keepers back to 16 fins at 20 nm. The sequencer holds band 0 from reset and search then
        loads band 15, since a running ring stayed running up to 80 uA at ss 125 C and 100 uA at
-       ff -40 C. band_search reads a window under 16 edges as a stopped ring and goes back to
-       band 0, with lol after three tries.
+       ff -40 C, and a static ring dropped to band 0 and raised again came back running.
+       band_search reads a window under 16 edges as a stopped ring and goes back to band 0, with
+       lol after three tries.
      - Not yet built. Ring start from latched and mid-rail states (also O7).
    * - P3
      - The 48-fin ring's Kvco hardly moves with temperature (tt 4.56 GHz/V at -40 C, 4.39 at

@@ -79,7 +79,11 @@ At ff -40 C, and possibly at ff 125 C and 0.665 V, the planned band 15 lies past
 that started. A running ring, though, does not fall into the static state as its current rises. With
 the slew capacitors cut to 0.1 pF and the band current ramped over 20 ns, the rebuilt stage kept
 oscillating from 20 to 80 uA at ss 125 C (7.68 GHz at the end) and from 30 to 100 uA at ff -40 C
-(13.22 GHz, `ramp_ss125.log` and `ramp_ff-40.log`). So we start the ring low and watch it:
+(13.22 GHz, `ramp_ss125.log` and `ramp_ff-40.log`). A ring held static at the top recovers the same
+way. Static at 60 uA at ss 125 C, dropped to band 0's current for 7 ns and raised again over 10 ns,
+it ran at 3.07 GHz in band 0 and 7.21 GHz back at the top, and static at 100 uA at ff -40 C it came
+back at 13.22 GHz (`recover_ss125.log`, `recover_ff-40_100.log`). So we start the ring low and watch
+it:
 
 - The sequencer holds band 0 in its reset state instead of band 15, so the ring starts at its lowest
   current, and loads band 15 when search begins. The followers then raise nb_band within about 0.1
@@ -105,20 +109,24 @@ extraction factor at which 4.5 GHz still holds.
 |---|---|---|---|
 | landed ring (oscillator bench, bb7e628) | | 5.54 | 0.81 |
 | first version, 40 nm keepers, landed DAC | 35.8 | about 6.3 (reviewer's estimate) | 0.71, but does not start |
-| 20 nm keepers, landed DAC | 35.8 | 6.02 (estimate between 30 and 40 uA) | 0.75 |
+| 20 nm keepers, landed DAC | 35.8 | 6.02 (between the 30 and 40 uA runs) | 0.75 |
 | 24-fin 20 nm keepers | 40 and 70 | 5.48 and 6.52 | 0.82 and 0.69 |
-| 20 nm keepers, DAC top x1.18 | 42.2 | 6.46, 6.41 with doubled wire | 0.70 |
+| 20 nm keepers, DAC top x1.18 | 42.2 | 6.476, 6.428 with doubled wire | 0.70 |
+| same, doubled wire, half the extra load a phase | 42.2 | 7.996 | 0.56 |
 | 20 nm keepers, running ring at 80 uA | 80 | 7.68 | 0.59 |
 
-We design for a factor of 0.70 with the doubled wire load. The ring's own ceiling is near 7.7 GHz at
-ss 125 C, so no current meets a factor under 0.59, and 0.45 would need 10 GHz. Above 42 uA each step
+We design for a factor of 0.70 with the doubled wire load. With today's load a phase the ring's own
+ceiling is near 7.7 GHz at ss 125 C, so current alone meets no factor under 0.59, and 0.45 would need
+10 GHz. Above 42 uA each step
 of current buys less (0.19 GHz from 50 to 55 uA against 0.79 GHz from 30 to 40 uA), and a larger top
 current widens the band steps, which the overlap pays for. Stronger keepers start from the static
 state at higher current but need about twice today's band-15 current for the same top, which the
-ladder can't give without coarse steps. The per-phase load is mostly
-outbuf's 32-fin input pair. Halving it would raise the top, but outbuf's delay sigma would go from
-0.29 to about 0.41 ps against its 0.35 ps share (estimate), and phase spacing already misses at ff
--40 C, so outbuf stays. The div_tap cells cost 0.5 %.
+ladder can't give without coarse steps. The per-phase load is the strongest lever. The rebuilt stage
+carries 6 fF a phase beyond its own devices, which we read as mostly outbuf's 32-fin input pair, and
+halving it raised band 15 by 24 % (`top_ss125.log`). Halving outbuf's input would take its delay
+sigma from 0.29 to about 0.41 ps against its 0.35 ps share (estimate), and phase spacing already
+misses at ff -40 C, so outbuf stays for now. If the phases bench shows margin once the divider load
+is balanced, a smaller outbuf input is the way to a factor near 0.56. The div_tap cells cost 0.5 %.
 
 The top current comes from band_dac's ladder. With the switched copies of bits 1, 2 and 3 at 4, 8
 and 13 fins (landed 3, 7 and 11) code 15 rises by 1.18 at ss 125 C and 1.19 at tt 25 C while code 0
@@ -138,10 +146,11 @@ which reaches pb_band through another 160 kOhm with 50 pF to VDD. Both filters u
 types, so head and tail currents slew together during a drift move. The replica's offset moves every
 head by the same amount, so it changes duty and frequency but not phase spacing.
 
-The replica carries 9 times the DAC's current, so the heads (96 fins) mirror it at 4 to 3. The review put
-the 8-fin replica's offset sigma at 8 to 12 mV, or 5 to 8 % of frequency. At 72 fins the area scaling gives a third
-of that, 1.7 to 2.7 % of frequency a sigma (estimate), so the 11 % bottom margin at ff 125 C is 4 to
-6.5 sigma. It costs about 0.07 mW at band 7 and 0.13 mW at band 15 at ss 125 C (estimate).
+The replica carries 9 times the DAC's current, so the heads (96 fins) mirror it at 4 to 3. The
+review put the 8-fin replica's offset sigma at 8 to 12 mV, or 5 to 8 % of frequency. At 72 fins the
+area scaling gives a third of that, 1.7 to 2.7 % of frequency a sigma (estimate), so the 11 % bottom
+margin at ff 125 C is 4 to 6.5 sigma. It costs about 0.07 mW at band 7 and 0.13 mW at band 15 at ss
+125 C (estimate).
 
 The copy's drain sits one pmos Vgs below VDD. At the DAC's own currents it carries 0.93 of its share
 at the planned band 15 at ss 125 C and about 0.95 at tt 25 C and at ff 125 C, 0.665 V
@@ -165,11 +174,11 @@ W2 (auto-zero in the first band's settling cycles, or about 1 mV of offset sigma
 
 ## Fine path
 
-The V-to-I in bias is the landed one scaled by 48, with Nfine of 768 fins at 40 nm over Rfine of 562.5
-Ohm (the loop filter's resistor type), into a pmos diode pf. A pmos copy of pf feeds an nmos diode
-nf. The fine heads mirror pf and the fine tails mirror nf, and both diodes are 256 fins at 80 nm, so
-the master keeps drain room at the top of the fine range. The band mirror and ring diode of the
-landed bias (Nband, Npsum, Npout and Nnb) go away.
+The V-to-I in bias is the landed one scaled by 48, with Nfine of 768 fins at 40 nm over Rfine of
+562.5 Ohm (the loop filter's resistor type), into a pmos diode pf. A pmos copy of pf feeds an nmos
+diode nf. The fine heads mirror pf and the fine tails mirror nf, and both diodes are 256 fins at 80
+nm, so the master keeps drain room at the top of the fine range. The band mirror and ring diode of
+the landed bias (Nband, Npsum, Npout and Nnb) go away.
 
 The fine path's noise comes from `.noise` on the V-to-I, both diodes and 16 fine gates, with vctl
 noiseless. The pf and nf branches are now weighted by the heads' and tails' own gains (20.3 and 25.1
@@ -302,8 +311,8 @@ Runs named here are under `build/runs/plan2/`, and "rebuilt" means the reviewer'
 
 | # | what the plan does now | run or computation |
 |---|---|---|
-| P1 | Designs for an extraction factor of 0.70 at the top with the doubled wire load. 20 nm keepers and code 15 raised by 1.18 give 6.41 GHz at ss 125 C. Factors under 0.70 stay open, because nothing analog is drawn on this kit and the stage cannot pass about 7.7 GHz there. | `ss125.log`, `ramp_ss125.log`, `dac/ladder.log` (rebuilt, schematic) |
-| P2 | Keepers back to 16 fins at 20 nm. The ring starts in band 0, search loads band 15, and a window under 16 edges sends it back to band 0, with lol after three tries. | static and mid-rail starts at four corners, ramps at ss 125 C and ff -40 C (rebuilt, schematic) |
+| P1 | Designs for an extraction factor of 0.70 at the top with the doubled wire load. 20 nm keepers and code 15 raised by 1.18 give 6.43 GHz at ss 125 C. Half the extra load a phase would reach 0.56 but costs outbuf's matching, so factors under 0.70 stay open while nothing analog is drawn on this kit. | `top_ss125.log`, `ss125.log`, `ramp_ss125.log`, `dac/ladder.log` (rebuilt, schematic) |
+| P2 | Keepers back to 16 fins at 20 nm. The ring starts in band 0, search loads band 15, and a window under 16 edges sends it back to band 0, with lol after three tries. | static and mid-rail starts at four corners, ramps and recovery from the static state at ss 125 C and ff -40 C (rebuilt, schematic) |
 | P3 | One third beta multiplier. Icp Kvco moves under 2 % over temperature, and the bandwidth is 8.80 MHz at ff 125 C and 6.16 MHz at ss -40 C. | `reftemp` (schematic DC), `kvco_*.log` (rebuilt), `loop/bw.log` (computed) |
 | P4 | Replica at 72 fins, 1.7 to 2.7 % of frequency a sigma, so the bottom margin is 4 to 6.5 sigma. | area scaling of the review's figure (estimate) |
 | P5 | Follower pair, load and tail doubled (400 uA), about 19 ns against 28.4 ns. | arithmetic on the review's gm/ID (estimate) |
@@ -313,7 +322,7 @@ Runs named here are under `build/runs/plan2/`, and "rebuilt" means the reviewer'
 
 ## Open questions for the reviewer
 
-- Is 0.70 the right extraction factor to design for, given that this stage cannot go under 0.59?
+- Is 0.70 the right extraction factor to design for, or should outbuf's input shrink now for 0.56?
 - Can the ladder rework of O5 give code 15 about a fifth more current with steps near today's?
 - Is 0.54 ps of stage sigma acceptable until the mismatch run, or should the band devices grow now?
 - Is a floor of 16 edges a window safe against every slow but running band 0?
