@@ -66,24 +66,27 @@ Doubling the wire load moved band 15 at ss 125 C by 0.8 % (6.852 to 6.800 GHz at
 
 The static state holds only at high band current. The table gives band 15 on the rebuilt stage's
 scale, the highest current that still started from the static state and the first that did not (4 ns
-runs from the static state and from mid-rail, `ss125.log`, `tt25*.log`, `ff-40*.log`, `ff125.log`).
+runs from the static state and from mid-rail, `ss125.log`, `ss-40.log`, `tt-40.log`, `tt25*.log`,
+`ff-40*.log`, `ff125.log`).
 
 | corner, vctl at VH | band 15 now | band 15 planned | starts from static | stays static |
 |---|---|---|---|---|
 | ss 125 C, 0.665 V | 35.8 | 42.2 | 50 (6.852 GHz) | 55 |
+| ss -40 C, 0.665 V | 38.9 | 46.3 | 50 (7.755 GHz) | 60 |
+| tt -40 C, 0.7 V | 48.5 | 58.1 | 60 (9.425 GHz) | 70 |
 | tt 25 C, 0.7 V | 46.8 | 55.8 | 60 (8.950 GHz) | 70 |
 | ff -40 C, 0.735 V | 63.4 | 76.1 | 70 (10.726 GHz) | 80 |
 | ff 125 C, 0.665 V | 52.5 | 62.3 | 60 (8.970 GHz) | not run |
 
-At ff -40 C, and possibly at ff 125 C and 0.665 V, the planned band 15 lies past the last current
-that started. A running ring, though, does not fall into the static state as its current rises. With
-the slew capacitors cut to 0.1 pF and the band current ramped over 20 ns, the rebuilt stage kept
-oscillating from 20 to 80 uA at ss 125 C (7.68 GHz at the end) and from 30 to 100 uA at ff -40 C
-(13.22 GHz, `ramp_ss125.log` and `ramp_ff-40.log`). A ring held static at the top recovers the same
-way. Static at 60 uA at ss 125 C, dropped to band 0's current for 7 ns and raised again over 10 ns,
-it ran at 3.07 GHz in band 0 and 7.21 GHz back at the top, and static at 100 uA at ff -40 C it came
-back at 13.22 GHz (`recover_ss125.log`, `recover_ff-40_100.log`). So we start the ring low and watch
-it:
+Band 15 keeps some start margin at ss and tt, but at ff -40 C, and possibly at ff 125 C and 0.665 V,
+the planned band 15 lies past the last current that started. A running ring, though, does not fall
+into the static state as its current rises. With the slew capacitors cut to 0.1 pF and the band
+current ramped over 20 ns, the rebuilt stage kept oscillating from 20 to 80 uA at ss 125 C (7.68 GHz
+at the end) and from 30 to 100 uA at ff -40 C (13.22 GHz, `ramp_ss125.log` and `ramp_ff-40.log`). A
+ring held static at the top recovers the same way. Static at 60 uA at ss 125 C, dropped to band 0's
+current for 7 ns and raised again over 10 ns, it ran at 3.07 GHz in band 0 and 7.21 GHz back at the
+top, and static at 100 uA at ff -40 C it came back at 13.22 GHz (`recover_ss125.log`,
+`recover_ff-40_100.log`). So we start the ring low and watch it:
 
 - The sequencer holds band 0 in its reset state instead of band 15, so the ring starts at its lowest
   current, and loads band 15 when search begins. The followers then raise nb_band within about 0.1
@@ -116,17 +119,17 @@ extraction factor at which 4.5 GHz still holds.
 | 20 nm keepers, running ring at 80 uA | 80 | 7.68 | 0.59 |
 
 We design for a factor of 0.70 with the doubled wire load. With today's load a phase the ring's own
-ceiling is near 7.7 GHz at ss 125 C, so current alone meets no factor under 0.59, and 0.45 would need
-10 GHz. Above 42 uA each step
-of current buys less (0.19 GHz from 50 to 55 uA against 0.79 GHz from 30 to 40 uA), and a larger top
-current widens the band steps, which the overlap pays for. Stronger keepers start from the static
-state at higher current but need about twice today's band-15 current for the same top, which the
-ladder can't give without coarse steps. The per-phase load is the strongest lever. The rebuilt stage
-carries 6 fF a phase beyond its own devices, which we read as mostly outbuf's 32-fin input pair, and
-halving it raised band 15 by 24 % (`top_ss125.log`). Halving outbuf's input would take its delay
-sigma from 0.29 to about 0.41 ps against its 0.35 ps share (estimate), and phase spacing already
-misses at ff -40 C, so outbuf stays for now. If the phases bench shows margin once the divider load
-is balanced, a smaller outbuf input is the way to a factor near 0.56. The div_tap cells cost 0.5 %.
+ceiling is near 7.7 GHz at ss 125 C, so current alone meets no factor under 0.59, and 0.45 would
+need 10 GHz. Above 42 uA each step of current buys less (0.19 GHz from 50 to 55 uA against 0.79 GHz
+from 30 to 40 uA), and a larger top current widens the band steps, which the overlap pays for.
+Stronger keepers start from the static state at higher current but need about twice today's band-15
+current for the same top, which the ladder can't give without coarse steps. The per-phase load is
+the strongest lever. The rebuilt stage carries 6 fF a phase beyond its own devices, which we read as
+mostly outbuf's 32-fin input pair, and halving it raised band 15 by 24 % (`top_ss125.log`). Halving
+outbuf's input would take its delay sigma from 0.29 to about 0.41 ps against its 0.35 ps share
+(estimate), and phase spacing already misses at ff -40 C, so outbuf stays for now. If the phases
+bench shows margin once the divider load is balanced, a smaller outbuf input is the way to a factor
+near 0.56. The div_tap cells cost 0.5 %.
 
 The top current comes from band_dac's ladder. With the switched copies of bits 1, 2 and 3 at 4, 8
 and 13 fins (landed 3, 7 and 11) code 15 rises by 1.18 at ss 125 C and 1.19 at tt 25 C while code 0
@@ -312,7 +315,7 @@ Runs named here are under `build/runs/plan2/`, and "rebuilt" means the reviewer'
 | # | what the plan does now | run or computation |
 |---|---|---|
 | P1 | Designs for an extraction factor of 0.70 at the top with the doubled wire load. 20 nm keepers and code 15 raised by 1.18 give 6.43 GHz at ss 125 C. Half the extra load a phase would reach 0.56 but costs outbuf's matching, so factors under 0.70 stay open while nothing analog is drawn on this kit. | `top_ss125.log`, `ss125.log`, `ramp_ss125.log`, `dac/ladder.log` (rebuilt, schematic) |
-| P2 | Keepers back to 16 fins at 20 nm. The ring starts in band 0, search loads band 15, and a window under 16 edges sends it back to band 0, with lol after three tries. | static and mid-rail starts at four corners, ramps and recovery from the static state at ss 125 C and ff -40 C (rebuilt, schematic) |
+| P2 | Keepers back to 16 fins at 20 nm. The ring starts in band 0, search loads band 15, and a window under 16 edges sends it back to band 0, with lol after three tries. | static and mid-rail starts at six corners, ramps and recovery from the static state at ss 125 C and ff -40 C (rebuilt, schematic) |
 | P3 | One third beta multiplier. Icp Kvco moves under 2 % over temperature, and the bandwidth is 8.80 MHz at ff 125 C and 6.16 MHz at ss -40 C. | `reftemp` (schematic DC), `kvco_*.log` (rebuilt), `loop/bw.log` (computed) |
 | P4 | Replica at 72 fins, 1.7 to 2.7 % of frequency a sigma, so the bottom margin is 4 to 6.5 sigma. | area scaling of the review's figure (estimate) |
 | P5 | Follower pair, load and tail doubled (400 uA), about 19 ns against 28.4 ns. | arithmetic on the review's gm/ID (estimate) |
