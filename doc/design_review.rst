@@ -403,7 +403,8 @@ one shared head replica, a balanced divider load and a mixed pump reference) wen
 who had only the specification and that plan. The reviewer rebuilt the planned stage from the
 plan's device table and ran short decks of its own (schematic, DC, .noise and transients of a few
 ns), so the figures below are the reviewer's runs or arithmetic on them, not project benches. None
-of the plan is built, and the plan is to be revised on these findings before it is.
+of the plan is built. The plan has since been revised on these findings, and the Fix column says
+what the revision does.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ doc/oscillator.md describes the ring, buffers, band current, slew filter, bias a
 doc/design_review.rst holds the review findings with their fixes.
 The plan "Ring and bias rework: plan for review" (under doc/) splits the ring's bias into filtered
 band devices and a quiet fine path (review findings W1, W9 and W10). It has been reviewed (findings
-P1 to P8 in doc/design_review.rst, two of them high) and is not built.
+P1 to P8 in doc/design_review.rst, two of them high), revised on the review, and is not built.
 
 ## Results
 
