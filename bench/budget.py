@@ -322,15 +322,7 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--temp", type=float, default=None)
     arguments = parser.parse_args()
-    if arguments.corner:
-        os.environ["SIGNOFF_CORNER"] = arguments.corner
-    entry = spice.corner(arguments.corner)
-    temp = float(entry["temp"] if arguments.temp is None else arguments.temp)
-    if arguments.temp is not None:
-        os.environ["SIGNOFF_TEMP"] = f"{temp:g}"
-    label = f"{entry['name']}{temp:g}"
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/budget" / label)
-    folder.mkdir(parents=True, exist_ok=True)
+    entry, temp, label, folder = spice.bench_point("budget", arguments.corner, arguments.temp)
     clock = Clock()
 
     # band and lock point for 4 GHz, as search and the loop leave them

@@ -191,15 +191,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--seeds", type=int, default=SEEDS)
     arguments = parser.parse_args()
-    if arguments.corner:
-        os.environ["SIGNOFF_CORNER"] = arguments.corner
-    entry = spice.corner(arguments.corner)
-    temp = float(entry["temp"] if arguments.temp is None else arguments.temp)
-    if arguments.temp is not None:
-        os.environ["SIGNOFF_TEMP"] = f"{temp:g}"
-    label = f"{entry['name']}{temp:g}"
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/phases" / label)
-    folder.mkdir(parents=True, exist_ok=True)
+    entry, temp, _, folder = spice.bench_point("phases", arguments.corner, arguments.temp)
     sigvt = float(os.environ.get("SIGNOFF_SIGVT", entry["params"]["sigvt"]))
     base = int(os.environ.get("SIGNOFF_SEED") or 0)
     began = time.monotonic()

@@ -35,6 +35,21 @@ def corner(name=None):
     raise KeyError(f"no corner {name} in the limits")
 
 
+def bench_point(bench, name=None, temp=None):
+    """Corner entry, temperature, label and run folder of one bench run. A corner or temperature
+    given by hand goes into the environment, as signoff passes its own, so that the decks see it."""
+    if name:
+        os.environ["SIGNOFF_CORNER"] = name
+    entry = corner(name)
+    chosen = float(entry["temp"] if temp is None else temp)
+    if temp is not None:
+        os.environ["SIGNOFF_TEMP"] = f"{chosen:g}"
+    label = f"{entry['name']}{chosen:g}"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs" / bench / label)
+    folder.mkdir(parents=True, exist_ok=True)
+    return entry, chosen, label, folder
+
+
 def header(name=None, temp=None):
     """The model and parameter lines: signoff's own header where signoff runs us, else the same lines made here."""
     if os.environ.get("SIGNOFF_HEADER"):
