@@ -68,3 +68,7 @@ plan addresses. Other corners and the doubled wire load have not been run with t
 The whole bench took 2 min 43 s of wall time and 306 s of CPU (user and system, ngspice included)
 on a machine shared with other runs. The fit took 31 s and the 31 transient runs 132 s, about 9 s of
 CPU each.
+
+Under signoff the bench first read its seed offset with `int(os.environ.get("SIGNOFF_SEED", "0"))`,
+which fails, because signoff sets `SIGNOFF_SEED` to an empty string for a row without samples. It
+now takes an empty value as 0, so the seeds are 0 to 29 both by hand and under signoff.
