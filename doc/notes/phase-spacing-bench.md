@@ -63,7 +63,7 @@ lock point 0.3112 V, where the nominal ring ran at 4.0019 GHz.
 The figures agree with W10's run to within a few percent, with the same worst seed. The row passes
 at tt by 15 fs, which is no margin at all. The lanes' spread is still set by the ring stage's delay
 sigma, and the nominal offset of lane 0 is the divider's load on p0. Both are what the ring and bias
-plan addresses. Other corners and the doubled wire load have not been run with this bench.
+plan addresses. In the clean-clone CI run of 79272ec the other corners gave 2.763 ps at ss 125 C and 5.229 ps at ff -40 C, which misses, and the doubled wire load has not been run with this bench.
 
 The whole bench took 2 min 43 s of wall time and 306 s of CPU (user and system, ngspice included)
 on a machine shared with other runs. The fit took 31 s and the 31 transient runs 132 s, about 9 s of
