@@ -50,7 +50,7 @@ Ni3p b3n b3 vdd vdd pmos_lvt l=20n nfin=1
 Ni3n b3n b3 vss vss nmos_lvt l=20n nfin=1
 
 * output diode
-Nout nb_raw nb_raw vss vss nmos_lvt l=40n nfin=4 $ matches Nband in bias
+Nout nb_raw nb_raw vss vss nmos_lvt l=100n nfin=8 $ a twelfth of a ring stage's band tail
 
 Cpd pd vss {cwire}
 Cng ng vss {cwire}

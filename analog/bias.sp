@@ -1,5 +1,5 @@
-* bias: ring bias, fine V-to-I, window ladder, park buffer and pump reference
-.subckt bias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd vss
+* bias: fine V-to-I, window ladder, park buffer and pump reference
+.subckt bias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd vss
 
 * reference core
 * A beta multiplier: the current is the Vgs difference of Nra and Nrb over Rref, with no term in VDD.
@@ -44,15 +44,13 @@ Crgate rgate vss {cwire}
 Crtail rtail vss {cwire}
 Crdiode rdiode vss {cwire}
 
-* band mirror and fine V-to-I
-Nband psum nb_slew vss vss nmos_lvt l=40n nfin=4 $ equals the band DAC output diode
-Nfine psum vctl src vss nmos_lvt l=40n nfin=16 $ wide: low gate drive at the bottom of the range
-Rfine src vss {27k*rfac}
-Npsum psum psum vdd vdd pmos_lvt l=40n nfin=32 $ wide: headroom, nb reaches 0.47 V at ss
-Npout nb psum vdd vdd pmos_lvt l=40n nfin=32
-
-* ring diode
-Nnb nb nb vss vss nmos_lvt l=40n nfin=4 $ 40 nm: same length as the ring's starving pair
+* fine V-to-I
+* It runs at 48 times the current that a single diode would need, so its noise at nf and pf is low.
+Nfine pf vctl src vss nmos_lvt l=40n nfin=768 $ wide: low gate drive at the bottom of the range
+Rfine src vss {562.5*rfac}
+Npf pf pf vdd vdd pmos_lvt l=80n nfin=256 $ 80 nm: the fine heads' length, drain room for Nfine
+Npcopy nf pf vdd vdd pmos_lvt l=80n nfin=256
+Nnf nf nf vss vss nmos_lvt l=80n nfin=256 $ 80 nm: the fine tails' length
 
 * window ladder
 Rladder1 vdd vh {350k*rfac}
@@ -81,6 +79,5 @@ Cbout bout vss {cwire}
 Cbdiode bdiode vss {cwire}
 Cbzero bzero vss {cwire}
 
-Cpsum psum vss {cwire}
 Csrc src vss {cwire}
 .ends bias

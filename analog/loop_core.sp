@@ -1,6 +1,6 @@
 * loop_core: detector, pump, filter, bias, band current, comparator and monitor
 .subckt loop_core ref band0 band1 band2 band3 search cp_en div wc_hi wc_lo
-+ mon_q0 mon_q1 mon_q2 mon_q3 mon_q4 mon_q5 mon_q6 mon_q7 mon_lead vctl nb vdd vss
++ mon_q0 mon_q1 mon_q2 mon_q3 mon_q4 mon_q5 mon_q6 mon_q7 mon_lead vctl nbb pbb nf pf vdd vss
 
 * logic and reference inputs, through kit buffers as placed logic would drive them
 Xbuf_ref ref vdd vss ref_in BUFx2_ASAP7_75t_L
@@ -13,8 +13,8 @@ Xbuf_en cp_en vdd vss en BUFx2_ASAP7_75t_L
 
 * band current and bias
 Xdac b0 b1 b2 b3 nb_raw vdd vss band_dac
-Xslew nb_raw nb_slew search_in vdd vss slew_rc
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd vss bias
+Xslew nb_raw nbb pbb search_in vdd vss slew_rc
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd vss bias
 
 * detector, pump and filter
 Xpfd ref_in div en up upb dn dnb vdd vss pfd
@@ -34,7 +34,6 @@ Cw_b3 b3 vss {cwire}
 Cw_search search_in vss {cwire}
 Cw_en en vss {cwire}
 Cw_nb_raw nb_raw vss {cwire}
-Cw_nb_slew nb_slew vss {cwire}
 Cw_pbias pbias_cp vss {cwire}
 Cw_nbias nbias_cp vss {cwire}
 Cw_vl vl vss {cwire}

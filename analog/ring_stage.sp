@@ -1,27 +1,26 @@
 * ring_stage: pseudo-differential delay cell starved on both edges
-.subckt ring_stage inp inn outp outn nb vdd vss
-
-* head bias from nb
-Nrep pb nb vss vss nmos_lvt l=40n nfin=32 $ wide: its mismatch moves both rising edges
-Nrpd pb pb vdd vdd pmos_lvt l=40n nfin=32
+.subckt ring_stage inp inn outp outn nbb pbb nf pf vdd vss
 
 * outp half, driven from inn
-Nhdp headp pb vdd vdd pmos_lvt l=40n nfin=48 $ 40 nm: flicker and mirror accuracy
+Nhbp headp pbb vdd vdd pmos_lvt l=100n nfin=96 $ band head: 100 nm for matching and flicker, gate on the slew capacitor
+Nhfp headp pf vdd vdd pmos_lvt l=80n nfin=48 $ fine head: sets Kvco
 Npup outp inn headp vdd pmos_lvt l=20n nfin=64
 Nkpp outp outn headp vdd pmos_lvt l=20n nfin=16
 Nswp outp inn tailp vss nmos_lvt l=20n nfin=64
 Nknp outp outn tailp vss nmos_lvt l=20n nfin=16
-Nstp tailp nb vss vss nmos_lvt l=40n nfin=48 $ 40 nm: flicker and mirror accuracy
+Ntbp tailp nbb vss vss nmos_lvt l=100n nfin=96 $ band tail: 12 times the DAC's output diode
+Ntfp tailp nf vss vss nmos_lvt l=80n nfin=48 $ fine tail: 48/256 of the V-to-I
 
 * outn half, driven from inp
-Nhdn headn pb vdd vdd pmos_lvt l=40n nfin=48 $ 40 nm: flicker and mirror accuracy
+Nhbn headn pbb vdd vdd pmos_lvt l=100n nfin=96
+Nhfn headn pf vdd vdd pmos_lvt l=80n nfin=48
 Npun outn inp headn vdd pmos_lvt l=20n nfin=64
 Nkpn outn outp headn vdd pmos_lvt l=20n nfin=16
 Nswn outn inp tailn vss nmos_lvt l=20n nfin=64
 Nknn outn outp tailn vss nmos_lvt l=20n nfin=16
-Nstn tailn nb vss vss nmos_lvt l=40n nfin=48 $ 40 nm: flicker and mirror accuracy
+Ntbn tailn nbb vss vss nmos_lvt l=100n nfin=96
+Ntfn tailn nf vss vss nmos_lvt l=80n nfin=48
 
-Cpb pb vss {cwire}
 Cheadp headp vss {cwire}
 Cheadn headn vss {cwire}
 Ctailp tailp vss {cwire}

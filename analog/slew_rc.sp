@@ -1,52 +1,57 @@
-* slew_rc: band current slew filter with search bypass and capacitor precharge
-.subckt slew_rc nb_raw nb_slew search vdd vss
+* slew_rc: band current slew filters, head replica and search followers
+.subckt slew_rc nb_raw nb_band pb_band search vdd vss
 
 * search inverter
-Nsinvp searchb search vdd vdd pmos_lvt l=20n nfin=1
-Nsinvn searchb search vss vss nmos_lvt l=20n nfin=1
+Nsinvp searchb search vdd vdd pmos_lvt l=20n nfin=2
+Nsinvn searchb search vss vss nmos_lvt l=20n nfin=2
 
-* slew filter
-Rslew nb_raw ncap {160k*rfac}
-Cslew ncap vss {50p*cfac}
+* head replica
+* One copy of the DAC's output diode for every head, so no stage carries a replica of its own.
+Nrep pb_raw nb_raw vss vss nmos_lvt l=100n nfin=72 $ 9 times the DAC diode: offset a third of an 8-fin copy
+Nrpd pb_raw pb_raw vdd vdd pmos_lvt l=100n nfin=72 $ heads are 96 fins: 12 times the DAC current
 
-* search bypass
-* During search the capacitor is taken off nb_slew and nb_slew follows the DAC diode directly,
-* because 50 pF on that diode settles in about 400 ns. The buffer below keeps the capacitor at nb_raw,
-* so nb_slew does not jump when the hold switch closes again.
-Nbypn nb_raw search nb_slew vss nmos_lvt l=20n nfin=2
-Nbypp nb_raw searchb nb_slew vdd pmos_lvt l=20n nfin=2
-Nholdn ncap searchb nb_slew vss nmos_lvt l=20n nfin=8 $ wide: its noise reaches the band mirror unfiltered
-Nholdp ncap search nb_slew vdd pmos_lvt l=20n nfin=8 $ wide: its noise reaches the band mirror unfiltered
+* slew filters
+* The capacitors sit on the ring's gates with nothing in series, so no switch noise reaches them.
+Rslewn nb_raw nb_band {160k*rfac}
+Cslewn nb_band vss {50p*cfac}
+Rslewp pb_raw pb_band {160k*rfac}
+Cslewp pb_band vdd {50p*cfac}
 
-* precharge bias, on only during search
+* follower bias, on only during search
 Nen enref searchb vdd vdd pmos_lvt l=20n nfin=2
 Rpre enref nref {20k*rfac}
 Nref nref nref vss vss nmos_lvt l=40n nfin=4 $ 20 uA
-Ntail tail nref vss vss nmos_lvt l=40n nfin=8
+Nrefp pref nref vss vss nmos_lvt l=40n nfin=4
+Nprd pref pref vdd vdd pmos_lvt l=40n nfin=4
 
-* precharge buffer, first stage
-Nin1 d1 ncap tail vss nmos_lvt l=40n nfin=20 $ weak inversion: tail headroom at band 0
-Nin2 d2 nb_raw tail vss nmos_lvt l=40n nfin=20
-Nld1 d1 d1 vdd vdd pmos_lvt l=40n nfin=10
-Nld2 d2 d1 vdd vdd pmos_lvt l=40n nfin=10
-Noff d2 search vdd vdd pmos_lvt l=20n nfin=1 $ holds the output device off outside search
+* tail follower: drives nb_band to nb_raw in search
+* The ring runs on the capacitor node while search counts, so a band step must settle in 8 cycles.
+Ntailn tailn pref vdd vdd pmos_lvt l=40n nfin=80 $ 400 uA: 50 pF slews a band step in 3 ns
+Nin1n dn1 nb_raw tailn vdd pmos_lvt l=100n nfin=160 $ large: offset moves the band current at handover
+Nin2n on nb_band tailn vdd pmos_lvt l=100n nfin=160
+Nld1n dn1 dn1 vss vss nmos_lvt l=100n nfin=64
+Nld2n on dn1 vss vss nmos_lvt l=100n nfin=64
+Nswn1 on search nb_band vss nmos_lvt l=20n nfin=16 $ open outside search: the OTA's leakage stays off Rslew
+Nswn2 on searchb nb_band vdd pmos_lvt l=20n nfin=16
 
-* precharge buffer, output stage
-* The 50 pF is the dominant pole, so the stage needs no compensation capacitor. The output devices
-* sit behind small series switches, because outside search their leakage flows through Rslew and
-* 20-fin devices on ncap offset nb_slew by 3 mV at ss 125 C.
-Ndrive dout d2 vdd vdd pmos_lvt l=40n nfin=10 $ load density: no systematic offset
-Ndriveon ncap searchb dout vdd pmos_lvt l=20n nfin=4 $ small: leakage
-Nsinkon ncap search sout vss nmos_lvt l=20n nfin=8 $ twice Ndriveon: the two leakages cancel
-Nsink sout nref vss vss nmos_lvt l=40n nfin=4 $ 20 uA
+* head follower: drives pb_band to pb_raw in search
+Ntailp tailp pref vdd vdd pmos_lvt l=40n nfin=80
+Nin1p dp1 pb_raw tailp vdd pmos_lvt l=100n nfin=160
+Nin2p op pb_band tailp vdd pmos_lvt l=100n nfin=160
+Nld1p dp1 dp1 vss vss nmos_lvt l=100n nfin=64
+Nld2p op dp1 vss vss nmos_lvt l=100n nfin=64
+Nswp1 op search pb_band vss nmos_lvt l=20n nfin=16
+Nswp2 op searchb pb_band vdd pmos_lvt l=20n nfin=16
 
 Csearchb searchb vss {cwire}
-Cncap ncap vss {cwire}
+Cpb_raw pb_raw vss {cwire}
 Cenref enref vss {cwire}
 Cnref nref vss {cwire}
-Ctail tail vss {cwire}
-Cd1 d1 vss {cwire}
-Cd2 d2 vss {cwire}
-Cdout dout vss {cwire}
-Csout sout vss {cwire}
+Cpref pref vss {cwire}
+Ctailn tailn vss {cwire}
+Cdn1 dn1 vss {cwire}
+Con on vss {cwire}
+Ctailp tailp vss {cwire}
+Cdp1 dp1 vss {cwire}
+Cop op vss {cwire}
 .ends slew_rc
