@@ -9,14 +9,34 @@ filter several microseconds away from the park voltage when search began.
 ## Ring and buffers
 
 The ring has four pseudo-differential stages (eight phases 45 degrees apart). Each half of a stage is
-an inverter (64-fin switches) with a cross-coupled keeper (16 fins), and both share a pmos head and an
-nmos tail of 48 fins each at L = 40 nm, so both edges are starved and the ring nodes sit near 50 %
-duty. The tail gates are on nb. Since the stage has no pmos bias port, each stage makes its own head
-bias from nb with a 32-fin nmos into a 32-fin pmos diode. Head and tail carry 12 times the current of
-the 4-fin diode that makes nb in the bias block.
+an inverter (64-fin switches) with a cross-coupled keeper (16 fins). Both edges are starved, so the
+ring nodes sit near 50 % duty. Each half has two heads and two tails in parallel:
+
+| device (each half) | size | gate | sets |
+|---|---|---|---|
+| band tail | 96 fins, 100 nm | nb_band | band current, 12 times the DAC's output diode |
+| band head | 96 fins, 100 nm | pb_band | the same current from the shared head replica |
+| fine tail | 48 fins, 80 nm | nf | fine current, 48/256 of the V-to-I |
+| fine head | 48 fins, 80 nm | pf | the same |
+
+The band devices take their gates straight from the slew capacitors, so the only noise on them is
+what the 160 kOhm and 50 pF filters let through. The earlier ring made its heads' bias in every stage
+from a shared nb, and the four small devices that made nb gave about 18 ps of random jitter (review
+finding W9) while the per-stage replicas set most of a stage's 1.17 ps of delay sigma (W10). The
+band devices are long for the same reason. A 100 nm device of 96 fins has about a third of the
+threshold sigma of the 48-fin 40 nm one it replaces.
+
+The keepers stay at 20 nm. A ring of eight inverters with cross-coupled keepers also has a static
+state with every other output high, and at high current that state is stable: at ss 125 C with vctl
+at the window top it held at band 7 and band 15 after a current kick, while band 0 started
+(schematic, 8 ns decks, build/runs/quick/kick2_ss125_*). A running ring does not fall into it when
+its current rises, so the sequencer holds band 0 in reset and only loads band 15 when the search
+begins, and the search treats a silent count as a stopped ring.
 
 Each phase drives one outbuf, two inverters of 32/32 fins and 48/40 fins, into 20 fF of route and a
-kit INVx4_ASAP7_75t_L lane input.
+kit INVx4_ASAP7_75t_L lane input. Each phase also carries a div_tap inverter, and the one on p0
+clocks the divider. With the divider's load on p0 alone lane 0 ran 0.83 ps late at tt 25 C, so every
+phase gets the same tap.
 
 ## Band current
 
@@ -25,26 +45,33 @@ filter's resistor type), so the current has no term in VDD and goes as 1/rfac. A
 (Rsu, Nsd, Nsu) pulls the loop out of its zero-current state. Two 12-fin copies leave the loop: a
 fixed floor current straight into the output diode, which keeps the steps even near band 0 where the
 ring barely runs below an offset current, and the input of a four-stage switched mirror chain with
-ratios 9/8, 15/12, 19/12 and 19/8 (about 12 % of chain current a code). The output diode (4 fins,
-L = 40 nm) makes nb_raw.
+ratios 9/8, 15/12, 19/12 and 19/8 (about 12 % of chain current a code). The output diode (8 fins,
+L = 100 nm, a twelfth of a band tail) makes nb_raw.
 
-## Slew filter
+## Slew filters and head replica
 
-Outside search, nb_raw reaches nb_slew through 160 kOhm and 50 pF (tau 8 us nominal). During search
-the capacitor is switched off nb_slew, a transmission gate ties nb_slew to nb_raw, and a small buffer
-that runs only during search keeps the capacitor at nb_raw. When search falls the capacitor goes back
-on nb_slew with less than 0.4 % of band current of error.
+nb_raw reaches nb_band through 160 kOhm with 50 pF to ground (tau 8 us nominal). A head replica (72
+fins at 100 nm from nb_raw into an equal pmos diode) makes pb_raw, which reaches pb_band through
+another 160 kOhm with 50 pF to VDD. Both filters use the same parts, so heads and tails slew together
+when the band moves in lock. The replica carries 9 times the DAC's current and the 96-fin heads
+mirror it at 4 to 3. Its offset moves every head alike, so it changes duty and frequency but not the
+phase spacing.
+
+The ring runs on the capacitor nodes while search counts, so during search two followers drive each
+capacitor to its raw node within the 8 settling cycles of a band step. They are off outside search,
+behind series switches, so their leakage does not offset the filters.
 
 ## Bias
 
-The bias block mirrors the slewed band current (Nband, 4 fins, as the DAC's output diode) and adds the
-fine current of a degenerated V-to-I (Nfine 16 fins, Rfine 27 kOhm) into a 32-fin pmos mirror, which
-feeds the ring's 4-fin nmos diode nb. The pump reference is a beta multiplier (Nra 2 fins, Nrb 32
-fins, Rref 21 kOhm of the filter's type) with an amplifier that holds both drains equal, so the
-reference does not move with VDD, and a start-up kick. It makes the 5 uA pump reference diodes
-(nbias_cp and pbias_cp). The window ladder (1 MOhm) sets VL = 0.40 VDD and VH = 0.65 VDD and a park
-reference at VL + 0.15 W; a two-stage buffer (20 uA first stage, 120 uA output, Miller 0.3 pF with
-1 kOhm) drives vpark, so the park switch never loads the ladder.
+The fine V-to-I is a degenerated nmos (Nfine, 768 fins over Rfine, 562.5 Ohm of the filter's type)
+into a pmos diode pf. A pmos copy feeds an nmos diode nf, and both diodes are 256 fins at 80 nm. It
+runs at 48 times the current that the old single diode needed, which lowers its noise voltage at nf
+and pf. The pump reference is a beta multiplier (Nra 2 fins, Nrb 32 fins, Rref 21 kOhm of the
+filter's type) with an amplifier that holds both drains equal, so the reference does not move with
+VDD, and a start-up kick. It makes the 5 uA pump reference diodes (nbias_cp and pbias_cp). The window
+ladder (1 MOhm) sets VL = 0.40 VDD and VH = 0.65 VDD and a park reference at VL + 0.15 W; a two-stage
+buffer (20 uA first stage, 120 uA output, Miller 0.3 pF with 1 kOhm) drives vpark, so the park switch
+never loads the ladder.
 
 ## Park path
 
