@@ -38,8 +38,12 @@ DWELL_CYCLES = 64
 HOLDOFF_CYCLES = 4096
 SYNC_CYCLES = 2
 SLIP_WINDOW = 1024
+SEARCH_TRIES = 3
+PARK_CYCLES = 288
+# a search that finds the ring stopped: one idle cycle, 8 to settle and the 32-cycle window
+STOPPED_SEARCH_CYCLES = 41
 
-STATE_SEARCH, STATE_ACQUIRE, STATE_LOCKED, STATE_LOST = 1, 2, 3, 4
+STATE_RESET, STATE_SEARCH, STATE_ACQUIRE, STATE_LOCKED, STATE_LOST, STATE_PARK = 0, 1, 2, 3, 4, 5
 
 COLUMNS = ["vctl", "b0", "b1", "b2", "b3", "search", "cp_en", "lock", "lol", "oor", "st0", "st1", "st2",
            "pc0", "pc1", "pc2", "pc3", "pc4", "wc_hi", "wc_lo"]
@@ -127,6 +131,22 @@ def falls(signal, times):
     return times[np.flatnonzero(~level[1:] & level[:-1]) + 1]
 
 
+def runs(mask, times):
+    """(start, end) of every run of True in mask; a run still going at the end ends at the last sample."""
+    mask = np.asarray(mask, bool)
+    starts = np.flatnonzero(mask[1:] & ~mask[:-1]) + 1
+    ends = np.flatnonzero(~mask[1:] & mask[:-1]) + 1
+    if mask[0]:
+        starts = np.insert(starts, 0, 0)
+    if mask[-1]:
+        ends = np.append(ends, len(mask) - 1)
+    return [(times[start], times[end]) for start, end in zip(starts, ends)]
+
+
+def value_at(values, times, time):
+    return int(values[min(np.searchsorted(times, time), len(times) - 1)])
+
+
 def changes(values, times):
     """(time, old, new) for every change of an integer trace."""
     index = np.flatnonzero(np.diff(values)) + 1
@@ -191,7 +211,9 @@ def describe(time, window, timing):
 # checks
 
 def check_search(waves, timing, expected):
-    """Search walks down one band at a time from 15 and ends in the expected band."""
+    """Band 0 in reset, band 15 as search begins, then down one band at a time to the expected band.
+
+    After stopped tries the steps are checked in the last search before acquire."""
     times = waves["time"]
     live = times >= timing.release
     band = bits(waves, "b", 4)
@@ -199,14 +221,21 @@ def check_search(waves, timing, expected):
     acquire = first(times[live & (state == STATE_ACQUIRE)])
     if acquire is None:
         return [Check("search hands over to acquire", False, "acquire never reached")]
-    during = live & (times < acquire)
+    begins = [start for start, _ in runs(state == STATE_SEARCH, times) if start < acquire]
+    if not begins:
+        return [Check("search hands over to acquire", False, "search never began")]
+    in_reset = band[(times > timing.first_edge + timing.tref / 2) & (times < begins[0])]
+    reset_bands = sorted(set(int(value) for value in in_reset))
+    # the band is read half a cycle in, clear of the edge that loads it
+    start = value_at(band, times, begins[-1] + timing.tref / 2)
+    during = (times >= begins[-1]) & (times < acquire)
     steps = changes(band[during], times[during])
     downward = all(new == old - 1 for _, old, new in steps)
-    start = int(band[np.flatnonzero(live)[0]])
-    end = int(band[np.searchsorted(times, acquire)])
+    end = value_at(band, times, acquire)
     return [Check("search hands over to acquire", True, f"{cycles(acquire - timing.release, timing):.0f} cycles"),
-            Check("search starts in band 15 and steps down by one", start == 15 and downward,
-                  f"start {start}, steps {[new for _, _, new in steps]}"),
+            Check("band 0 in reset", reset_bands == [0], f"bands {reset_bands}"),
+            Check("search begins in band 15", start == 15, f"band {start}"),
+            Check("search steps down by one", downward, f"steps {[new for _, _, new in steps]}"),
             Check(f"search ends in band {expected}", end in expected if isinstance(expected, tuple) else end == expected,
                   f"band {end}")]
 
@@ -249,6 +278,69 @@ def check_gives_up(waves, timing):
     checks.append(Check("the loop restarts into search", None not in (lost, searched) and lost <= searched,
                         "never" if searched is None else f"{cycles(searched - lol_at, timing):.1f} cycles after lol"))
     checks.append(Check("lol stays set through the restart", bool(high(waves["lol"][after]).all())))
+    return checks
+
+
+def check_stopped_tries(waves, timing, tries):
+    """The first `tries` searches find the ring stopped. Each stays 41 cycles in band 15 and hands over to
+    a park of 288 cycles in band 0 with search high and the pump off."""
+    times = waves["time"]
+    band = bits(waves, "b", 4)
+    state = bits(waves, "st", 3)
+    searches = runs(state == STATE_SEARCH, times)[:tries]
+    parks = runs(state == STATE_PARK, times)[:tries]
+    if len(searches) < tries or len(parks) < tries:
+        return [Check(f"{tries} stopped searches, each followed by a park", False,
+                      f"{len(searches)} searches and {len(parks)} parks")]
+    search_cycles = [cycles(end - start, timing) for start, end in searches]
+    search_bands = [sorted(set(int(value) for value in band[(times > start + timing.tref / 2) & (times < end)]))
+                    for start, end in searches]
+    park_cycles = [cycles(end - start, timing) for start, end in parks]
+    handed = all(abs(search_end - park_start) < timing.tref / 4
+                 for (_, search_end), (park_start, _) in zip(searches, parks))
+    parked = [(times > start + timing.tref / 2) & (times < end) for start, end in parks]
+    park_bands = sorted(set(int(value) for mask in parked for value in band[mask]))
+    search_high = all(high(waves["search"][mask]).all() and not high(waves["cp_en"][mask]).any() for mask in parked)
+    searches_text = "one search" if tries == 1 else f"{tries} searches"
+    return [Check(f"{searches_text} of {STOPPED_SEARCH_CYCLES} cycles in band 15",
+                  all(abs(value - STOPPED_SEARCH_CYCLES) <= 0.5 for value in search_cycles)
+                  and all(found == [15] for found in search_bands),
+                  f"{', '.join(f'{value:.1f}' for value in search_cycles)} cycles, bands {search_bands}"),
+            Check("every stopped search hands over to a park", handed),
+            Check(f"each park lasts {PARK_CYCLES} cycles in band 0",
+                  all(abs(value - PARK_CYCLES) <= 0.5 for value in park_cycles) and park_bands == [0],
+                  f"{', '.join(f'{value:.1f}' for value in park_cycles)} cycles, bands {park_bands}"),
+            Check("search high and the pump off in the parks", search_high)]
+
+
+def check_stopped_gives_up(waves, timing):
+    """After the park of the third stopped try lol is set and the loop goes to lost in band 0, then
+    restarts (auto_restart) into a search from band 15; lock and the pump never come on."""
+    times = waves["time"]
+    band = bits(waves, "b", 4)
+    state = bits(waves, "st", 3)
+    parks = runs(state == STATE_PARK, times)
+    lol_at = first(rises(waves["lol"], times))
+    checks = [Check("lock never declared", not high(waves["lock"]).any()),
+              Check("the pump never turned on", not high(waves["cp_en"]).any())]
+    if len(parks) < SEARCH_TRIES or lol_at is None:
+        return checks + [Check(f"lol set as park {SEARCH_TRIES} ends", False,
+                               f"{len(parks)} parks, lol {'set' if lol_at is not None else 'never set'}")]
+    third_end = parks[SEARCH_TRIES - 1][1]
+    checks.append(Check(f"lol set as park {SEARCH_TRIES} ends", abs(lol_at - third_end) <= timing.tref,
+                        f"{cycles(lol_at - third_end, timing):+.1f} cycles"))
+    lost = value_at(state, times, lol_at + timing.tref / 2)
+    lost_band = value_at(band, times, lol_at + timing.tref / 2)
+    checks.append(Check("lost in band 0", lost == STATE_LOST and lost_band == 0, f"state {lost}, band {lost_band}"))
+    restarts = [start for start, _ in runs(state == STATE_SEARCH, times) if start > lol_at]
+    restart_band = value_at(band, times, restarts[0] + timing.tref / 2) if restarts else None
+    reset_bands = sorted(set(int(value) for value in band[(times > lol_at) & (state == STATE_RESET)]))
+    checks.append(Check("the loop restarts into a search from band 15 with band 0 in reset",
+                        restart_band == 15 and reset_bands == [0],
+                        "no restart" if not restarts else
+                        f"{cycles(restarts[0] - lol_at, timing):.1f} cycles after lol, band {restart_band}, "
+                        f"bands in reset {reset_bands}"))
+    checks.append(Check("lol stays set through the restart", bool(high(waves["lol"][times > lol_at]).all())))
     return checks
 
 
@@ -406,6 +498,23 @@ def drop_every_other_edge(text):
                         f"fall_delay={delay})")
 
 
+def ring_held(params, until=None):
+    """An oscillator that gives div4 no edges until `until`, or never, as a ring stuck in its static
+    state would. The gate's delay is kept negligible so that the divided edges come as late as before."""
+    def edit(text):
+        original = "Aquarter [quarter] [d_div4] quarter_edges"
+        if original not in text:
+            raise CaseError("the model deck has no event oscillator to hold")
+        lines = ["Aquarter [quarter] [d_div4_free] quarter_edges",
+                 f"Ahold [d_div4_free {'d_zero' if until is None else 'd_running'}] d_div4 ring_hold",
+                 ".model ring_hold d_and(rise_delay=1e-15 fall_delay=1e-15)"]
+        if until is not None:
+            lines += [f"Vrunning running 0 {model_deck.pwl([(0, 0), (until, 0), (until + 2e-12, params['vdd'])])}",
+                      "Arunning [running] [d_running] to_digital"]
+        return text.replace(original, "\n".join(lines))
+    return edit
+
+
 def case_cold(key):
     def run(context):
         params = design_point(REFERENCES[key])
@@ -435,6 +544,26 @@ def case_below_band0(context):
     waves, timing = model_run(context["folder"], "below_band0", params, 9.3e-6, context["cosim"])
     return (check_search(waves, timing, 0) + check_oor(waves, timing, 0, "wc_lo")
             + check_gives_up(waves, timing))
+
+
+def case_stopped_ring(context):
+    params = design_point(REFERENCES["250"])
+    tref = 1.0 / params["fref"]
+    stop = timing_of(params)[0].release + (SEARCH_TRIES * (STOPPED_SEARCH_CYCLES + PARK_CYCLES) + 80) * tref
+    waves, timing = model_run(context["folder"], "stopped_ring", params, stop, context["cosim"],
+                              edit=ring_held(params))
+    return check_stopped_tries(waves, timing, SEARCH_TRIES) + check_stopped_gives_up(waves, timing)
+
+
+def case_late_start(context):
+    # The ring starts in the middle of the first park, 150 cycles after release.
+    params = design_point(REFERENCES["250"])
+    timing = timing_of(params)[0]
+    waves, timing = model_run(context["folder"], "late_start", params, 5.4e-6, context["cosim"],
+                              edit=ring_held(params, timing.release + 150 * timing.tref))
+    parks = len(runs(bits(waves, "st", 3) == STATE_PARK, waves["time"]))
+    return (check_stopped_tries(waves, timing, 1) + [Check("one park only", parks == 1, f"parks {parks}")]
+            + check_search(waves, timing, expected_band(params)) + check_locked(waves, timing))
 
 
 def case_divider_drops(context):
@@ -612,6 +741,10 @@ CASES = [
      "loop restarts", case_above_band15),
     ("below_band0", "target below band 0: search walks to 0, oor rises, acquire times out, lol is set and the loop "
      "restarts", case_below_band0),
+    ("stopped_ring", "a ring that never starts: three searches in band 15 read it stopped, each parks it in band 0 "
+     "for 288 cycles, then lol is set and the loop restarts", case_stopped_ring),
+    ("late_start", "a ring stopped through the first search and running from the park on: one park, then search "
+     "from band 15 to the expected band and lock", case_late_start),
     ("divider_drops", "a divider that drops every other edge: no lock, oor, time-out, lol and restart",
      case_divider_drops),
     ("monitor_offset", "a monitor offset that holds the code at 4: no lock, time-out, lol and restart",

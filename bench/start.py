@@ -35,7 +35,7 @@ def oscillator(fit, vpark):
 
 
 def cold_start(params, folder):
-    """One cold start from reset at band 15 with the filter discharged (vctl at 0 V); waveforms on a
+    """One cold start from reset at band 0 with the filter discharged (vctl at 0 V); waveforms on a
     grid of one point a reference cycle, on the reference edges."""
     tref = 1 / params["fref"]
     text = model_deck.deck(params, STOP, mode="cold", vctl=0.0, tref0=4 * tref, tstep=tref,

@@ -209,7 +209,7 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
          manual_band=None, manual_until=None, columns=COLUMNS, waves="waves.txt", cosim=COSIM):
     """Write the whole loop as one ngspice deck.
 
-    mode "cold" starts in reset at band 15 with vctl parked and lets the logic search, or skip the
+    mode "cold" starts in reset at band 0 with vctl parked and lets the logic search, or skip the
     search for manual_band (handed to the logic's own band at manual_until, if given). mode
     "preset" holds the band at `band` as fixed codes, without the logic, and starts vctl at `vctl`."""
     if logic and mode == "preset":
@@ -230,7 +230,7 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
     else:
         tmax = 1.0 / (params.get("steps_per_period", 50) * fmax(params, temps))
     vctl0 = params["vpark"] if vctl is None else vctl
-    band0 = band if mode != "cold" else 15 if manual_band is None else manual_band
+    band0 = band if mode != "cold" else 0 if manual_band is None else manual_band
     release_at = 4 * tref + tref0 if release_at is None else release_at
     edge = 2e-12
     delay = fmt(DIGITAL_DELAY)

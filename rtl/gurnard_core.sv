@@ -80,7 +80,7 @@ module gurnard_core (
   );
 
   // search, lock and drift
-  logic search_down, search_done, lock_good, lock_lost;
+  logic search_down, search_done, search_stopped, lock_good, lock_lost;
   logic drift_enable, drift_up, drift_down;
 
   band_search #(.EDGE_WIDTH(EDGE_WIDTH)) searcher (
@@ -90,6 +90,7 @@ module gurnard_core (
     .band     (band),
     .edges    (edges),
     .step_down(search_down),
+    .stopped  (search_stopped),
     .done     (search_done)
   );
 
@@ -126,6 +127,7 @@ module gurnard_core (
     .lol_clear     (lol_clear),
     .search_down   (search_down),
     .search_done   (search_done),
+    .search_stopped(search_stopped),
     .lock_good     (lock_good),
     .lock_lost     (lock_lost),
     .drift_up      (drift_up),

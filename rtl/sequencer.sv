@@ -1,8 +1,8 @@
-// Start-up sequencer and owner of the band code. From reset it parks vctl and runs the band
-// search from band 15, then turns the pump on and waits up to 1024 reference cycles for lock.
-// With manual_band_en the outputs carry the manual band and search stays low from reset, and the
-// sequencer goes from reset straight to acquire. In lock it applies drift moves, refusing any
-// past either end, and on a time-out or loss of lock it sets the sticky lol and restarts if allowed.
+// Start-up sequencer and owner of the band code. Reset holds band 0 with vctl parked, search
+// starts from band 15, and then the pump is turned on with up to 1024 reference cycles for lock.
+// A search that finds the ring stopped parks it in band 0 and tries again, and after the park of
+// the third stopped try we set the sticky lol and go to lost. Manual mode goes from reset straight
+// to acquire on the manual band, and in lock the sequencer applies drift moves.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -15,6 +15,7 @@ module sequencer (
   input  logic       lol_clear,
   input  logic       search_down,
   input  logic       search_done,
+  input  logic       search_stopped,
   input  logic       lock_good,
   input  logic       lock_lost,
   input  logic       drift_up,
@@ -37,24 +38,40 @@ module sequencer (
   localparam logic [2:0] ACQUIRE = 3'd2;
   localparam logic [2:0] LOCKED  = 3'd3;
   localparam logic [2:0] LOST    = 3'd4;
+  localparam logic [2:0] PARK    = 3'd5;
 
   localparam int ACQUIRE_CYCLES = 1024;
   localparam int EDGE_CYCLES    = 64;
+  localparam int SEARCH_TRIES   = 3;
+
+  // The park after a stopped search lasts 288 cycles, 1.02 us at 281.25 MHz and longer at the
+  // slower references. That lets the band current fall and the ring start in band 0, and lets
+  // C1 settle to vpark behind its 8 kOhm (tau up to 207 ns) before the next try.
+  localparam int PARK_CYCLES    = 288;
 
   logic [2:0] state_next;
   logic [9:0] acquire_timer;
   logic       timed_out;
   logic [3:0] auto_band;
   logic       auto_search;
+  logic [8:0] park_timer;
+  logic [1:0] tries;
+  logic       park_done, gave_up;
 
   assign timed_out = (acquire_timer == 10'(ACQUIRE_CYCLES - 1)) && !lock_good;
+  assign park_done = (state == PARK) && (park_timer == 9'(PARK_CYCLES - 1));
+  assign gave_up   = park_done && (tries == 2'(SEARCH_TRIES));
 
   // next state
   always_comb begin
     state_next = state;
     case (state)
       RESET:   if (enable) state_next = manual_band_en ? ACQUIRE : SEARCH;
-      SEARCH:  if (search_done) state_next = ACQUIRE;
+      SEARCH: begin
+        if (search_done)         state_next = ACQUIRE;
+        else if (search_stopped) state_next = PARK;
+      end
+      PARK:    if (park_done) state_next = gave_up ? LOST : SEARCH;
       ACQUIRE: begin
         if (lock_good)      state_next = LOCKED;
         else if (timed_out) state_next = LOST;
@@ -74,7 +91,7 @@ module sequencer (
       lock        <= 1'b0;
     end else begin
       state       <= state_next;
-      auto_search <= (state_next == RESET) || (state_next == SEARCH);
+      auto_search <= (state_next == RESET) || (state_next == SEARCH) || (state_next == PARK);
       cp_en       <= (state_next == ACQUIRE) || (state_next == LOCKED);
       lock        <= (state_next == LOCKED);
     end
@@ -86,8 +103,23 @@ module sequencer (
     else                        acquire_timer <= acquire_timer + 1'b1;
   end
 
+  // stopped ring, park and retry
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)              park_timer <= '0;
+    else if (state != PARK)  park_timer <= '0;
+    else                     park_timer <= park_timer + 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                  tries <= '0;
+    else if (state == RESET)                     tries <= '0;
+    else if (state == SEARCH && search_stopped)  tries <= tries + 1'b1;
+  end
+
   // band code
-  logic drift_step_up, drift_step_down;
+  logic drift_step_up, drift_step_down, search_begins;
+
+  assign search_begins = (state_next == SEARCH) && (state != SEARCH);
 
   assign drift_enable    = (state == LOCKED) && track_en && !manual_band_en;
   assign drift_step_up   = drift_enable && drift_up && auto_band != 4'd15;
@@ -95,16 +127,18 @@ module sequencer (
   assign drift_moved     = drift_step_up || drift_step_down;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                    auto_band <= 4'd15;
+    if (!rst_n)                                    auto_band <= 4'd0;
     else if (manual_band_en)                       auto_band <= manual_band;
-    else if (state == RESET)                       auto_band <= 4'd15;
+    else if (search_begins)                        auto_band <= 4'd15;
+    else if (state_next == RESET || state_next == PARK)
+                                                   auto_band <= 4'd0;
     else if (state == SEARCH && search_down && auto_band != 4'd0)
                                                    auto_band <= auto_band - 1'b1;
     else if (drift_step_up)                        auto_band <= auto_band + 1'b1;
     else if (drift_step_down)                      auto_band <= auto_band - 1'b1;
   end
 
-  // Manual mode bypasses the flops, because their reset values (band 15, search high) would drag
+  // Manual mode bypasses the flops, because their reset values (band 0, search high) would drag
   // the preset slew node and vctl for as long as reset is held.
   assign band   = manual_band_en ? manual_band : auto_band;
   assign search = auto_search && !manual_band_en;
@@ -112,7 +146,8 @@ module sequencer (
   // loss of lock, sticky
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                                  lol <= 1'b0;
-    else if ((state == ACQUIRE && timed_out) || (state == LOCKED && lock_lost)) lol <= 1'b1;
+    else if ((state == ACQUIRE && timed_out) || (state == LOCKED && lock_lost) || gave_up)
+                                                                 lol <= 1'b1;
     else if (lol_clear)                                          lol <= 1'b0;
   end
 

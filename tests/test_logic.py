@@ -55,9 +55,9 @@ def write_waves(path, waves):
     return path
 
 
-def cold_start(final_band=9, lock_cycle=400):
-    """Search from 15 down to final_band at 40 cycles a band, then lock at lock_cycle."""
-    trace = Trace(600)
+def cold_start(final_band=9, lock_cycle=400, reset_band=0):
+    """Band 0 in reset, then search from 15 down to final_band at 40 cycles a band and lock at lock_cycle."""
+    trace = Trace(600).set("band", reset_band, 0, 7)
     trace.set("state", 1, 7)
     cycle = 7
     for band in range(15, final_band - 1, -1):
@@ -76,6 +76,37 @@ def gives_up(wait=1024, restart=True):
     trace.set("state", 4, 50 + wait).set("lol", 1, 50 + wait)
     if restart:
         trace.set("state", 0, 51 + wait).set("state", 1, 52 + wait)
+    return trace
+
+
+def stopped(tries=3, park=288, lol_cycle=None, restart=True, park_band=0):
+    """Band 0 in reset, then `tries` searches of 41 cycles in band 15, each followed by a park in band 0,
+    then lost with lol and a restart into search."""
+    trace = Trace(7 + tries * (41 + park) + 200).set("band", 0, 0, 7).set("search", 1, 0)
+    cycle = 7
+    for _ in range(tries):
+        trace.set("state", 1, cycle).set("band", 15, cycle)
+        cycle += 41
+        trace.set("state", 5, cycle).set("band", park_band, cycle)
+        cycle += park
+    trace.set("state", 4, cycle).set("search", 0, cycle).set("lol", 1, cycle if lol_cycle is None else lol_cycle)
+    if restart:
+        trace.set("state", 0, cycle + 1).set("search", 1, cycle + 1).set("state", 1, cycle + 2)
+        trace.set("band", 15, cycle + 2)
+    return trace
+
+
+def late_start():
+    """One stopped search and its park, then search from 15 down to band 9 and lock."""
+    trace = Trace(1000).set("band", 0, 0, 7).set("state", 1, 7).set("search", 1, 7)
+    trace.set("state", 5, 48).set("band", 0, 48)
+    cycle = 48 + 288
+    trace.set("state", 1, cycle)
+    for band in range(15, 8, -1):
+        trace.set("band", band, cycle)
+        cycle += 40
+    trace.set("state", 2, cycle).set("cp_en", 1, cycle).set("search", 0, cycle)
+    trace.set("state", 3, cycle + 200).set("lock", 1, cycle + 200)
     return trace
 
 
@@ -148,7 +179,17 @@ def test_search_wrong_band_fails():
 def test_search_step_up_fails():
     trace = cold_start()
     trace.set("band", 14, 7 + 40 * 3, 7 + 40 * 3 + 4)
-    assert "search starts in band 15 and steps down by one" in failed(logic.check_search(trace.waves(), TIMING, 9))
+    assert failed(logic.check_search(trace.waves(), TIMING, 9)) == ["search steps down by one"]
+
+
+def test_search_from_band_15_in_reset_fails():
+    waves = cold_start(reset_band=15).waves()
+    assert failed(logic.check_search(waves, TIMING, 9)) == ["band 0 in reset"]
+
+
+def test_search_beginning_below_15_fails():
+    trace = cold_start().set("band", 14, 7, 47)
+    assert failed(logic.check_search(trace.waves(), TIMING, 9)) == ["search begins in band 15"]
 
 
 def test_lock_drop_or_flags_fail():
@@ -238,6 +279,50 @@ def test_code_dipping_into_window_fails_in_both_orders():
 def test_code_mostly_elsewhere_fails():
     trace = gives_up().set("code", 8, 50)
     assert "phase code mostly at 4" in failed(logic.check_code_held(trace.waves(), TIMING, 4))
+
+
+# stopped ring
+
+def test_stopped_ring_passes():
+    waves = stopped().waves()
+    assert failed(logic.check_stopped_tries(waves, TIMING, 3)) == []
+    assert failed(logic.check_stopped_gives_up(waves, TIMING)) == []
+
+
+def test_short_park_fails():
+    assert failed(logic.check_stopped_tries(stopped(park=256).waves(), TIMING, 3)) == [
+        "each park lasts 288 cycles in band 0"]
+
+
+def test_park_in_band_15_fails():
+    assert failed(logic.check_stopped_tries(stopped(park_band=15).waves(), TIMING, 3)) == [
+        "each park lasts 288 cycles in band 0"]
+
+
+def test_two_tries_fail():
+    waves = stopped(tries=2).waves()
+    assert failed(logic.check_stopped_tries(waves, TIMING, 3)) == ["3 stopped searches, each followed by a park"]
+    assert failed(logic.check_stopped_gives_up(waves, TIMING)) == ["lol set as park 3 ends"]
+
+
+def test_early_lol_or_no_restart_fails():
+    early = 7 + 2 * (41 + 288) + 41
+    assert failed(logic.check_stopped_gives_up(stopped(lol_cycle=early).waves(), TIMING)) == [
+        "lol set as park 3 ends", "lost in band 0"]
+    assert failed(logic.check_stopped_gives_up(stopped(restart=False).waves(), TIMING)) == [
+        "the loop restarts into a search from band 15 with band 0 in reset"]
+
+
+def test_late_start_passes():
+    waves = late_start().waves()
+    assert failed(logic.check_stopped_tries(waves, TIMING, 1)) == []
+    assert failed(logic.check_search(waves, TIMING, 9)) == []
+    assert failed(logic.check_locked(waves, TIMING)) == []
+
+
+def test_runs():
+    times = np.arange(6.0)
+    assert logic.runs(np.array([1, 1, 0, 1, 0, 1], bool), times) == [(0, 2), (3, 4), (5, 5)]
 
 
 # slip and drift

@@ -17,10 +17,11 @@ REGS_TESTBENCH = ROOT / "tests/rtl/tb_regs.sv"
 BUS_TESTBENCH = ROOT / "tests/rtl/tb_ctrl_bus.sv"
 
 CASES = ["search_down", "bottom_band", "fast_count", "manual_band", "manual_reset", "lock", "timeout",
-         "auto_restart", "oor_high", "drift", "slip", "full_scale"]
+         "auto_restart", "oor_high", "drift", "slip", "full_scale", "stopped_ring", "stopped_restart", "late_start",
+         "stopped_threshold"]
 REGS_CASES = ["reset_values", "ctrl_write", "band_write", "read_only", "lol_clear", "freq", "freq_latch",
               "phase_max", "moves"]
-BUS_CASES = ["lol_clear", "restart", "moves"]
+BUS_CASES = ["lol_clear", "restart", "moves", "park"]
 
 
 def tool(name):

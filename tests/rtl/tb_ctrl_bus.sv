@@ -10,6 +10,7 @@ module tb_ctrl_bus;
   localparam logic [2:0] ACQUIRE = 3'd2;
   localparam logic [2:0] LOCKED  = 3'd3;
   localparam logic [2:0] LOST    = 3'd4;
+  localparam logic [2:0] PARK    = 3'd5;
 
   logic       clk_ref = 1'b0, rst_n = 1'b0, div4 = 1'b0;
   logic       wc_hi = 1'b0, wc_lo = 1'b0;
@@ -26,8 +27,9 @@ module tb_ctrl_bus;
   always #(REF_HALF_PS) clk_ref = ~clk_ref;
 
   // Oscillator stand-in, as in the core testbench: div4 follows the band on a 6.3 % ladder
-  // during search and sits at locked_hz once the pump is on.
+  // during search and sits at locked_hz once the pump is on. With running low div4 holds.
   bit  follow_band = 1'b1;
+  bit  running     = 1'b1;
   real band9_hz    = 0.99e9;
   real locked_hz   = 1.0e9;
   real div4_hz;
@@ -35,7 +37,8 @@ module tb_ctrl_bus;
   always begin
     if (follow_band && !cp_en) div4_hz = band9_hz * (1.063 ** ($itor(band) - 9.0));
     else                       div4_hz = locked_hz;
-    #(0.5e12 / div4_hz) div4 = ~div4;
+    #(0.5e12 / div4_hz);
+    if (running) div4 = ~div4;
   end
 
   // checking
@@ -205,6 +208,22 @@ module tb_ctrl_bus;
     check(data == 8'd0, $sformatf("PHASE_MAX %0d after clear at code 0", data));
   endtask
 
+  // A stopped ring through the bus: STATUS reads the park state and BAND reads 0.
+  task automatic case_park();
+    int taken;
+    logic [7:0] data;
+    running = 1'b0;
+    release_reset();
+    wait_state(PARK, 100, taken);
+    check(taken >= 0, "no park with the ring stopped");
+    bus_read(4'd1, data);
+    check(data == 8'd0 && search && !cp_en, $sformatf("band %0d, search %b, cp_en %b in park", data, search, cp_en));
+    wait_state(SEARCH, 400, taken);
+    check(taken >= 0, "no second try after the park");
+    bus_read(4'd1, data);
+    check(data == 8'd15, $sformatf("second try in band %0d, expected 15", data));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", name)) name = "reset";
     if      (name == "reset")         case_reset(1'b0);
@@ -212,6 +231,7 @@ module tb_ctrl_bus;
     else if (name == "lol_clear")     case_lol_clear();
     else if (name == "restart")       case_restart();
     else if (name == "moves")         case_moves();
+    else if (name == "park")          case_park();
     else begin
       failures++;
       $display("FAIL unknown case %s", name);

@@ -10,6 +10,10 @@ module tb_gurnard_ctrl;
   localparam logic [2:0] ACQUIRE = 3'd2;
   localparam logic [2:0] LOCKED  = 3'd3;
   localparam logic [2:0] LOST    = 3'd4;
+  localparam logic [2:0] PARK    = 3'd5;
+
+  localparam int SEARCH_CYCLES = 41;
+  localparam int PARK_CYCLES   = 288;
 
   logic              clk_ref = 1'b0, rst_n = 1'b0, div4 = 1'b0;
   logic              wc_hi = 1'b0, wc_lo = 1'b0;
@@ -32,8 +36,9 @@ module tb_gurnard_ctrl;
 
   // Oscillator stand-in. During search div4 follows the band on a 6.3 % ladder with band 9
   // just below 1 GHz. Once the pump is on, the loop is taken as locked, and div4 sits at
-  // locked_hz whatever the band.
+  // locked_hz whatever the band. With running low the ring is stopped and div4 holds.
   bit  follow_band = 1'b1;
+  bit  running     = 1'b1;
   real band9_hz    = 0.99e9;
   real locked_hz   = 1.0e9;
   real div4_hz;
@@ -41,7 +46,8 @@ module tb_gurnard_ctrl;
   always begin
     if (follow_band && !cp_en) div4_hz = band9_hz * (1.063 ** ($itor(band) - 9.0));
     else                       div4_hz = locked_hz;
-    #(0.5e12 / div4_hz) div4 = ~div4;
+    #(0.5e12 / div4_hz);
+    if (running) div4 = ~div4;
   end
 
   // checking
@@ -87,7 +93,7 @@ module tb_gurnard_ctrl;
 
   task automatic release_reset();
     wait_cycles(3);
-    check(band == (manual_band_en ? manual_band : 4'd15) && search == !manual_band_en && !cp_en
+    check(band == (manual_band_en ? manual_band : 4'd0) && search == !manual_band_en && !cp_en
           && !lock && !lol && !oor && state == RESET, "outputs at reset");
     rst_n = 1'b1;
   endtask
@@ -107,6 +113,7 @@ module tb_gurnard_ctrl;
     release_reset();
     wait_state(SEARCH, 10, taken);
     check(taken >= 0, "no search after reset");
+    check(band == 4'd15, $sformatf("search began in band %0d, expected 15", band));
     moves = 0;
     last  = band;
     while (state == SEARCH && moves < 20) begin
@@ -324,6 +331,79 @@ module tb_gurnard_ctrl;
     check(lol, "lol not set");
   endtask
 
+  // One search try that finds the ring stopped: 41 cycles in band 15, then a park in band 0.
+  task automatic stopped_try(input int number, input bit last, input bit lol_before);
+    int taken;
+    wait_state(SEARCH, 10, taken);
+    check(taken >= 0, $sformatf("try %0d: no search", number));
+    check(band == 4'd15 && search && !cp_en, $sformatf("try %0d: search began in band %0d", number, band));
+    wait_state(PARK, 100, taken);
+    check(taken == SEARCH_CYCLES, $sformatf("try %0d: park %0d cycles into search, expected %0d", number,
+                                            taken, SEARCH_CYCLES));
+    check(band == 4'd0 && search && !cp_en, $sformatf("try %0d: band %0d in park", number, band));
+    check(lol == lol_before, $sformatf("try %0d: lol %b before the last park ended", number, lol));
+    wait_state(last ? LOST : SEARCH, PARK_CYCLES + 10, taken);
+    check(taken == PARK_CYCLES, $sformatf("try %0d: park lasted %0d cycles, expected %0d", number, taken,
+                                          PARK_CYCLES));
+  endtask
+
+  task automatic case_stopped_ring();
+    running = 1'b0;
+    release_reset();
+    for (int number = 1; number <= 3; number++) stopped_try(number, number == 3, 1'b0);
+    check(state == LOST && lol && !cp_en && !search, "outputs after the third stopped try");
+    check(band == 4'd0, $sformatf("band %0d in lost after a stopped ring, expected 0", band));
+    wait_cycles(500);
+    check(state == LOST && lol && band == 4'd0, "lost state did not hold without auto_restart");
+  endtask
+
+  // With auto_restart the sequencer starts over with three new tries, and lol stays set.
+  task automatic case_stopped_restart();
+    int taken;
+    running      = 1'b0;
+    auto_restart = 1'b1;
+    release_reset();
+    for (int number = 1; number <= 3; number++) stopped_try(number, number == 3, 1'b0);
+    check(lol, "no lol after three stopped tries");
+    wait_state(SEARCH, 5, taken);
+    check(taken >= 0 && band == 4'd15, "no restart into search in band 15");
+    for (int number = 4; number <= 6; number++) stopped_try(number, number == 6, 1'b1);
+    check(lol, "lol not sticky through the restart");
+  endtask
+
+  // The ring is stopped for the first try and runs from the middle of the park on.
+  task automatic case_late_start();
+    int taken;
+    running = 1'b0;
+    release_reset();
+    stopped_try(1, 1'b0, 1'b0);
+    running = 1'b1;
+    check(state == SEARCH && band == 4'd15, "second try did not begin in band 15");
+    wait_state(ACQUIRE, 400, taken);
+    check(taken >= 0, "second try did not reach acquire");
+    check(band == 4'd9, $sformatf("search ended in band %0d, expected 9", band));
+    check(!lol, "lol set by one stopped try");
+  endtask
+
+  // Window counts either side of the threshold: 14.1 edges reads as stopped, 17.9 does not.
+  task automatic case_stopped_threshold();
+    int taken;
+    follow_band = 1'b0;
+    locked_hz   = 0.110e9;
+    release_reset();
+    wait_state(PARK, 60, taken);
+    check(taken >= 0, "14.1 edges a window not read as stopped");
+    locked_hz = 0.140e9;
+    wait_state(SEARCH, PARK_CYCLES + 10, taken);
+    repeat (60) begin
+      @(negedge clk_ref);
+      if (dut.searcher.window_end)
+        check(dut.searcher.total >= 11'd17 && dut.searcher.total <= 11'd18,
+              $sformatf("window count %0d at 0.14 GHz, expected 17.9", dut.searcher.total));
+    end
+    check(state == ACQUIRE && band == 4'd15, $sformatf("17.9 edges a window: state %0d, band %0d", state, band));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", name)) name = "search_down";
     if      (name == "search_down")  case_search_down();
@@ -338,6 +418,10 @@ module tb_gurnard_ctrl;
     else if (name == "drift")        case_drift();
     else if (name == "slip")         case_slip();
     else if (name == "full_scale")   case_full_scale();
+    else if (name == "stopped_ring")      case_stopped_ring();
+    else if (name == "stopped_restart")   case_stopped_restart();
+    else if (name == "late_start")        case_late_start();
+    else if (name == "stopped_threshold") case_stopped_threshold();
     else begin
       failures++;
       $display("FAIL unknown case %s", name);

@@ -12,8 +12,8 @@ released reset.
 | gurnard_ctrl | top: gurnard_core and regs |
 | gurnard_core | the control modules below, with enable, restart, auto_restart, track_en, manual band and lol_clear as pins |
 | regs | APB-style register block (see Registers) |
-| sequencer | states, band code, acquire time-out, lol and oor |
-| band_search | counts div4 over 32 reference cycles and steps the band down while the count is above 128 |
+| sequencer | states, band code, park and retry of a stopped ring, acquire time-out, lol and oor |
+| band_search | counts div4 over 32 reference cycles, steps the band down while the count is above 128 and reports a stopped ring below 16 |
 | freq_counter | Gray counter on div4, read through two flops on clk_ref, giving div4 edges per reference cycle |
 | lock_detect | lock entry and loss of lock |
 | phase_decode | signed phase code from the monitor's eight samples and mon_lead |
@@ -32,13 +32,26 @@ released reset.
 
 ## Operation
 
-From reset, band 15 is selected and `search` is high, so vctl is parked and the pump is off. The
-search waits 8 cycles for the band to settle and then counts div4 edges over 32 cycles. On
-frequency div4 runs at four times the reference, so the count is 128. A count above 128 means the
-ring is too fast, and the band goes down by one and the search repeats. A count of 128 or less, or
-band 0, ends the search. With `manual_band_en` set the band outputs carry `manual_band` and `search`
-stays low from reset on, even while `rst_n` is held, so a preset slew node and vctl are left alone.
-The sequencer then goes from reset straight to acquire.
+In reset, band 0 is selected and `search` is high, so vctl is parked, the pump is off and the ring
+powers up at its lowest current. Band 15 is loaded as the search begins. The search waits 8 cycles
+for the band current to rise and settle and then counts div4 edges over 32 cycles. On frequency div4
+runs at four times the reference, so the count is 128. A count above 128 means the ring is too fast,
+and the band goes down by one and the search repeats. A count of 16 to 128 ends the search, and so
+does band 0 with a count above 128. With `manual_band_en` set the band outputs carry `manual_band`
+and `search` stays low from reset on, even while `rst_n` is held, so a preset slew node and vctl are
+left alone. The sequencer then goes from reset straight to acquire.
+
+A count below 16 means the ring is not running, since 16 edges in 32 cycles is a ring near 0.5 GHz
+at 250 MHz. We start low because the ring has a static state with p0, p2, p4 and p6 high that holds
+at high band current, while a running ring does not fall into it as its current rises
+(doc/ring-bias-plan.md, "Start-up and watchdog"). On a stopped count the sequencer parks the ring
+for 288 cycles in band 0 with `search` high and then searches again from band 15. The park is 1.02
+us at 281.25 MHz and longer at the slower references, enough for the band current to fall and for C1
+to settle to vpark behind its 8 kOhm before the next try. The first search after reset or a restart
+still begins without such a hold, so finding O4 stays open. After the park of the third stopped try
+lol is set and the sequencer goes to the lost state, still in band 0. For example, a ring that never
+starts gives three searches of 41 cycles and three parks, and lol rises 987 cycles after search
+first began.
 
 In acquire `search` is low and `cp_en` is high. Lock is declared once the phase code has stayed
 within 3 steps of zero for 64 cycles and the last 32-cycle count was 127 to 129. If that has not
@@ -61,6 +74,7 @@ otherwise waits there. lol stays set until rst_n or `lol_clear`.
 | acquire | 2 | 0 | 1 |
 | locked | 3 | 0 | 1 |
 | lost | 4 | 0 | 0 |
+| park | 5 | 1 | 0 |
 
 The phase code counts the ones among the eight samples and takes its sign from `mon_lead`. It is
 positive when the reference leads. Counting ones keeps a bubble from a metastable sampler to one
@@ -139,9 +153,9 @@ Icarus testbenches, the synthesis check and both decks:
 
 | testbench | what it covers |
 |---|---|
-| tests/rtl/tb_gurnard_ctrl.sv | gurnard_core: search, lock, time-out, restart, oor, drift, slip, full scale, manual band |
+| tests/rtl/tb_gurnard_ctrl.sv | gurnard_core: search, lock, time-out, restart, oor, drift, slip, full scale, manual band, a stopped ring with and without auto_restart, a ring that starts in the first park, counts of 14 and 18 either side of the stopped threshold |
 | tests/rtl/tb_regs.sv | regs alone: every address read and written, FREQ and its latch (0x0fff to 0x1000 and back), the lol clear pulse, PHASE_MAX and MOVES clear |
-| tests/rtl/tb_ctrl_bus.sv | gurnard_ctrl through the bus: the reset test, lol write-1-to-clear, restart, MOVES after a drift move |
+| tests/rtl/tb_ctrl_bus.sv | gurnard_ctrl through the bus: the reset test, lol write-1-to-clear, restart, MOVES after a drift move, the park state and band 0 in STATUS and BAND |
 
 The reset test (`+case=reset`) drives every input, holds rst_n low for four cycles and then runs
 search, acquire, a time-out and a restart while the bus reads every address. It prints
@@ -162,9 +176,11 @@ library, and prints one line a case with pass or fail and its run time, then `fa
 | reset | no output unknown from the first clock, all inputs driven |
 | reset_unknown_input | with mon_lead at x the count rises above 0 |
 | freq_read | the A2 read of FREQ across 0x0fff to 0x1000 |
-| cold_187, cold_250, cold_281 | search steps down one band at a time to the band the model's ladder predicts, lock is declared and held, lol and oor stay low |
+| cold_187, cold_250, cold_281 | band 0 in reset, search begins in band 15 and steps down one band at a time to the band the model's ladder predicts, lock is declared and held, lol and oor stay low |
 | above_band15 | band 15 tops out at 4.14 GHz against 4.5 GHz: search stays in 15, oor rises, acquire times out after 1024 cycles, lol is set and the loop restarts |
 | below_band0 | band 0 starts at 3.24 GHz against 3.0 GHz: search walks to band 0, then as above with wc_lo |
+| stopped_ring | div4 held low throughout: three searches of 41 cycles in band 15, each followed by a park of 288 cycles in band 0, lol as the third park ends, lost in band 0, then a restart into band 15 |
+| late_start | div4 held low until 150 cycles after release, in the first park: one park, then the search and lock of cold_250 |
 | divider_drops | a divide-by-2 in front of div4: no lock, oor, time-out, lol and restart |
 | monitor_offset | the monitor's sampling clock 4.5 steps late: the code sits at 4, so no lock, time-out, lol and restart |
 | slip | lock in band 15 near its top, then a 6 C rise leaves the ring 0.1 % short: lol within 2048 cycles and restart (R9) |
@@ -178,20 +194,27 @@ sides of each edge.
 
 The run folder is `$SIGNOFF_DIR`, or `build/runs/logic/bench`. `--case NAME` runs one case.
 
-Results of the run in `build/runs/logic/final2` (model around the logic, Icarus for the first
-three cases, one core, 6 min 51 s of wall time in all with the library build):
+Results of `make logic` on branch r-logic with the band 0 reset and the stopped-ring retry (model
+around the logic, Icarus for the first three cases, one core, 58 s of wall time in all with the
+library build):
 
 | case | result | run time (s) | figure |
 |---|---|---|---|
-| reset | pass | 0.4 | 0 output bits unknown |
-| reset_unknown_input | pass | 0.5 | 5 output bits unknown |
-| freq_read | pass | 0.1 | 0x0fff, and 0x1000 the other way round |
-| cold_187 | pass | 23.3 | band 4, lock 3.42 us after release |
-| cold_250 | pass | 18.7 | band 9, lock 1.87 us after release |
-| cold_281 | pass | 21.8 | band 11, lock 1.43 us after release |
-| above_band15 | pass | 18.1 | lol 1024.0 cycles into acquire, search again 2 cycles later |
-| below_band0 | pass | 64.8 | search ends in band 0 after 644 cycles, lol 1024.0 cycles into acquire |
-| divider_drops | pass | 31.4 | no lock, lol 1024.0 cycles into acquire |
-| monitor_offset | pass | 25.5 | code magnitude 4 in 90 % of the late acquire, never below 4 |
-| slip | pass | 42.5 | lol 293 cycles after the ramp ends |
-| drift | pass | 145.0 | moves at 13.382 and 30.023 us, 4160.0 cycles apart, wc_hi high through the hold-off |
+| reset | pass | 0.2 | 0 output bits unknown |
+| reset_unknown_input | pass | 0.3 | 5 output bits unknown |
+| freq_read | pass | 0.0 | 0x0fff, and 0x1000 the other way round |
+| cold_187 | pass | 1.3 | band 4, lock 3.45 us after release |
+| cold_250 | pass | 1.6 | band 9, lock 1.82 us after release |
+| cold_281 | pass | 2.0 | band 11, lock 1.43 us after release |
+| above_band15 | pass | 2.6 | lol 1024.0 cycles into acquire, search again 2 cycles later |
+| below_band0 | pass | 2.9 | search ends in band 0 after 644 cycles, lol 1024.0 cycles into acquire |
+| stopped_ring | pass | 0.8 | searches of 41.0 cycles, parks of 288.0 cycles, lol as the third park ends |
+| late_start | pass | 1.8 | band 9, lock 3.18 us after release |
+| divider_drops | pass | 11.9 | no lock, lol 1024.0 cycles into acquire |
+| monitor_offset | pass | 2.3 | code magnitude 4 in all of the late acquire, never below 4 |
+| slip | pass | 8.1 | lol 1358 cycles after the ramp ends |
+| drift | pass | 13.9 | moves at 13.366 and 30.007 us, 4160.0 cycles apart, wc_hi high through the hold-off |
+
+The cold starts lock 14 to 48 ns away from their times with band 15 in reset (3.41, 1.87 and 1.42 us
+in a run of the previous commit on the same machine). We put that down to the ring running in band 0
+through reset, so it meets acquire at another phase.
