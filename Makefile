@@ -62,7 +62,13 @@ budget: $(VENV)/.installed
 phases: $(VENV)/.installed
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/phases.py
 
-wires2x regs:
+# every transistor bench at every corner with cwire at 1x and 2x, outside CI
+JOBS ?= 4
+wires2x: build
+	$(PYTHON) bench/wires2x.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES)) \
+		$(if $(CORNERS),--corners $(CORNERS)) $(if $(REPORT),--report $(REPORT))
+
+regs:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 pytest: build

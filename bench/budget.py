@@ -524,7 +524,7 @@ def plot(freqs, sources, frequency, label):
     axes.legend(fontsize=7, ncol=2)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(spice.ROOT / "doc/plots" / f"budget_{label}.png")
+    figure.savefig(spice.plot_path(f"budget_{label}.png"))
     plt.close(figure)
 
 

@@ -371,7 +371,7 @@ def plot(table, levels, low, high, label):
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"Oscillator bands, schematic, {label}")
     figure.tight_layout()
-    path = spice.ROOT / "doc/plots" / f"tuning_{label}.png"
+    path = spice.plot_path(f"tuning_{label}.png")
     figure.savefig(path)
     plt.close(figure)
 

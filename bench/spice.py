@@ -50,20 +50,48 @@ def bench_point(bench, name=None, temp=None):
     return entry, chosen, label, folder
 
 
+def wire_scale():
+    """Factor on cwire from WIRE_SCALE (make wires2x), 1 where it is unset."""
+    text = os.environ.get("WIRE_SCALE", "").strip()
+    if not text:
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        raise SimulationError(f"WIRE_SCALE={text!r} is not a number") from None
+    if not scale > 0 or scale == float("inf"):
+        raise SimulationError(f"WIRE_SCALE={text!r} must be a positive number")
+    return scale
+
+
 def header(name=None, temp=None):
     """The model and parameter lines: signoff's own header where signoff runs us, else the same lines made here."""
+    scale = wire_scale()
     if os.environ.get("SIGNOFF_HEADER"):
+        # Under signoff the corner's parameters are signoff's to set, so a scaled run is refused there.
+        if scale != 1:
+            raise SimulationError("WIRE_SCALE works only outside signoff, where the benches make their own header")
         text = f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
         if temp is not None:
             text += f".temp {temp}\n"
         return text
     entry = corner(name)
+    params = dict(entry.get("params", {}))
+    if scale != 1:
+        if "cwire" not in params:
+            raise SimulationError(f"corner {entry['name']} has no cwire for WIRE_SCALE to scale")
+        params["cwire"] = params["cwire"] * scale
     lines = [f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
              ".option seed=1",
              f".temp {entry['temp'] if temp is None else temp}",
              f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
+
+
+def plot_path(name):
+    """Path of a bench's plot, in PLOT_DIR where it is set and else in doc/plots."""
+    return Path(os.environ.get("PLOT_DIR") or ROOT / "doc/plots") / name
 
 
 def leaf_cells():

@@ -202,14 +202,57 @@ turns on once the reset synchroniser has let go.
 | `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, nb as frequency modulation, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
+| `make wires2x` | every transistor bench at every corner with the wire load at 1x and 2x, and how each row's margin moves (below) |
 
-`make wires2x` and `make regs` are not built yet and say so.
+`make regs` is not built yet and says so.
 
 Both main commands do their own set-up on a fresh machine of this kind. The Makefile makes a venv
 under `build/venv` with the pinned packages of `requirements.txt` (NumPy, SciPy, Matplotlib and
 pytest), compiles the oscillator model with OpenVAF and the logic with Verilator. ngspice 45,
 OpenVAF, Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT` come with the machine,
 and `.ci/run` adds Debian's make.
+
+### Doubled wire loads
+
+Nothing analog is drawn on this kit, so doubled wire loads stand in for layout. `make wires2x` runs
+every bench that simulates transistors twice at each corner, once with `cwire` as the limits give it
+and once with it doubled, and prints a line for every row of the specification: the limit, the
+figure at 1x and at 2x, the margin at each and the change. A margin is in the row's unit and
+positive when the row is met, and a row with two bounds takes the nearer one. The change is the 2x
+margin less the 1x margin. A negative change means the extra load has eaten into the margin.
+
+The benches are loop, budget, phases, osc, div, monitor, model, start, drift and bias. The model,
+start and drift benches are included because they fit their blocks from transistor decks at the
+corner. Only the logic bench is left out, since it is zero-delay logic. A bench is run at each
+temperature that one of its rows needs (both ends for rows with `at = {temp = [-40, 125]}`). Each
+run has its own folder, `build/runs/wires2x/<bench>/<corner><temp>/<1x|2x>`, holding the bench's
+own files and its output in `output.log` and `errors.log`. The table goes to
+`build/runs/wires2x/summary.md` and `summary.json`. The target is not part of CI, and a full run
+takes hours, because each loop, budget, drift and phases run takes 10 to 30 minutes.
+
+The summary also gives a figure for the datasheet. The ring's own nodes carry far more than a
+wire's load, and an extracted ring runs at 0.45 to 0.8 of its schematic frequency. We report band 15
+at VH at ss 125 C at 1x and 2x, and the lowest extraction factor at which it still meets the
+`range_high` limit (the limit divided by the figure).
+
+The scale reaches every deck through `spice.header()`, which multiplies `cwire` by `WIRE_SCALE`.
+Without the variable the header is unchanged, and under signoff a scale is refused, because there
+signoff sets the corner's parameters. The oscillator and budget benches write their plots to the run
+folder (`PLOT_DIR`) and leave `doc/plots` alone.
+
+A failed run, a missing figure or one that is not a number is printed as failed and makes the
+command exit non-zero. A row that only misses its limit is reported and is not an error.
+
+| variable | option of `bench/wires2x.py` | effect |
+|---|---|---|
+| `JOBS=4` | `--jobs 4` | bench runs at a time (default 4); osc, model, start, drift, budget and phases start two ngspice processes each, and the loop up to seven while it fits its blocks |
+| `BENCHES=osc,div` | `--benches osc,div` | only these benches |
+| `CORNERS=tt,ss` | `--corners tt,ss` | only these corners |
+| `REPORT=build/signoff/gurnard/report.json` | `--report [PATH]` | the 1x figures are read from a signoff report and the `spec/values.csv` beside it, and only the 2x runs are made; the command notes the report's input files that differ from the tree |
+| | `--plan` | lists the runs and stops |
+
+For example, `make wires2x BENCHES=bias,div CORNERS=tt JOBS=2` runs the bias and divider benches at
+tt, both temperature ends, at 1x and 2x.
 
 ## Sign-off
 
