@@ -31,10 +31,44 @@ Nsense kick ra vss vss nmos_lvt l=40n nfin=1
 Nkick rgate kick vss vss nmos_lvt l=40n nfin=1
 
 * pump references
-Npref nbias_cp rgate vdd vdd pmos_lvt l=40n nfin=4
-Nncp nbias_cp nbias_cp vss vss nmos_lvt l=40n nfin=2
+* The beta multiplier's current rises with temperature and the Vgs/R loop's falls. With a third from
+* the first and two thirds from the second, the pump rises about 2 % from -40 to 125 C, which offsets
+* the mean fall of the ring's Kvco.
+Npref nbias_cp rgate vdd vdd pmos_lvt l=40n nfin=2 $ 2.5 uA, a third of the diode's current
+Npvc nbias_cp vgate vdd vdd pmos_lvt l=40n nfin=4 $ twice a loop branch: 5 uA
+Nncp nbias_cp nbias_cp vss vss nmos_lvt l=40n nfin=3 $ 7.5 uA keeps 2.5 uA a fin, so the pump's mirrors keep their ratios
 Nmcp pbias_cp nbias_cp vss vss nmos_lvt l=40n nfin=2
 Npcp pbias_cp pbias_cp vdd vdd pmos_lvt l=40n nfin=2
+
+* Vgs/R loop
+* The amplifier holds vb at va, so Rvg carries the Vgs of Nvg. We built it like the core and not like
+* band_dac's loop, whose output copy sees a source-drain voltage that follows VDD while its diode's
+* does not. That moved the reference by 1.5 % over VDD -5 to +5 % at ss -40 C. Here the branches and
+* the copy all have their drains near 0.3 V.
+Npv1 va vgate vdd vdd pmos_lvt l=40n nfin=2 $ 2.5 uA a branch
+Npv2 vb vgate vdd vdd pmos_lvt l=40n nfin=2 $ equal to Npv1, so Rvg carries the branch current
+Nvg va va vss vss nmos_lvt l=40n nfin=4 $ low density: its Vgs falls fast enough to offset the beta multiplier
+Rvg vb vss {103.5k*rfac} $ the filter's resistor type, trimmed for 14.9 uA in the pump at tt 25 C
+
+* Vgs/R amplifier
+Nvtail vtail va vss vss nmos_lvt l=40n nfin=4 $ density of Nvg: 2.5 uA
+Nvin1 vdiode vb vtail vss nmos_lvt l=40n nfin=16 $ the core's pair: its 7.5 mV of offset sigma is about 4 % of the loop current
+Nvin2 vgate va vtail vss nmos_lvt l=40n nfin=16
+Nvld1 vdiode vdiode vdd vdd pmos_lvt l=40n nfin=2 $ density of Npv1 and Npv2
+Nvld2 vgate vdiode vdd vdd pmos_lvt l=40n nfin=2 $ vgate sits at the diode level
+Cvhold vgate vdd {2p*cfac} $ dominant pole on vgate, as in the core
+
+* Vgs/R start-up
+Rvstart vdd vkick {2000k*rfac} $ as in the core: 0.35 uA
+Nvsense vkick va vss vss nmos_lvt l=40n nfin=1 $ one fin: with two it let go early and the start at ss 125 C took 510 ns
+Nvkick vgate vkick vss vss nmos_lvt l=40n nfin=1 $ as in the core
+
+Cva va vss {cwire}
+Cvb vb vss {cwire}
+Cvgate vgate vss {cwire}
+Cvtail vtail vss {cwire}
+Cvdiode vdiode vss {cwire}
+Cvkick vkick vss {cwire}
 
 Cra ra vss {cwire}
 Crb rb vss {cwire}
