@@ -133,9 +133,17 @@ C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (`build/runs/pumpref/kick`). The bi
 more at tt 25 C (586.2 against 576.3 uA). Over the pump bench's other figures the mismatch at 125 C
 dropped with the lower current (1.8 against 5.2 % at ss 125 C), and the rest moved little.
 
+We also estimated the reference's mismatch at tt 25 C by shifting the threshold of each device of
+the core and the pump references by its own sigma in turn (DC, `build/runs/pumpref/mismatch`) and
+summing the changes of the copy current in rms. That gives 34 % a sigma after the change against 49 %
+before. The largest terms after it are Nncp (20 %), Npv2 (18 %) and Npvc (13 %), and before it Npb
+(29 %), Nncp (24 %) and Npref (19 %). Every device here is small and runs near weak inversion, so the
+pump current's spread from mismatch is far larger than its spread over temperature. No row covers
+it yet.
+
 ## Not run
 
 The model bench, the loop bench and the oscillator bench, which all still use the old ports. The
-noise of the new loop, which adds to the pump's share of the jitter budget, and its mismatch.
-Kvco of an extracted ring, which lowers the bandwidth at ss -40 C further, so the mix and Rvg must be
-checked again on measured Kvco.
+noise of the new loop, which adds to the pump's share of the jitter budget. Mismatch beyond the
+linear estimate above. Kvco of an extracted ring, which lowers the bandwidth at ss -40 C further, so
+the mix and Rvg must be checked again on measured Kvco.
