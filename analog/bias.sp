@@ -52,7 +52,7 @@ Rvg vb vss {103.5k*rfac} $ the filter's resistor type, trimmed for 14.9 uA in th
 
 * Vgs/R amplifier
 Nvtail vtail va vss vss nmos_lvt l=40n nfin=4 $ density of Nvg: 2.5 uA
-Nvin1 vdiode vb vtail vss nmos_lvt l=40n nfin=16 $ the core's pair: its 7.5 mV of offset sigma is about 4 % of the loop current
+Nvin1 vdiode vb vtail vss nmos_lvt l=40n nfin=16 $ the core's pair: its 7.5 mV of offset sigma is about 3.5 % of the loop current
 Nvin2 vgate va vtail vss nmos_lvt l=40n nfin=16
 Nvld1 vdiode vdiode vdd vdd pmos_lvt l=40n nfin=2 $ density of Npv1 and Npv2
 Nvld2 vgate vdiode vdd vdd pmos_lvt l=40n nfin=2 $ vgate sits at the diode level
