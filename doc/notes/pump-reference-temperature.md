@@ -128,6 +128,11 @@ Runs are under `build/runs/pumpref/ref_before` and `ref_after`, 4 to 5 s each.
 | ff -40 C | 6.11 | +0.004 | +0.094 | 93 | 90 |
 | ff 125 C | 6.24 | +0.023 | +0.118 | 137 | 136 |
 
+The park buffer takes its tail and source from pbias_cp, so it now runs on less current at 125 C
+than before. Its row (`bias.park_err_mv`, at most 5 mV) moved by at most 0.02 mV, with 3.04 mV at
+ss 125 C as the worst (the bias bench's `park()` through `build/runs/pumpref/park.py`, runs
+`park_before` and `park_after`, schematic, about 10 s each).
+
 A 100 nA, 1 ns kick into va, vb or vgate moved nbias_cp by at most 0.22 mV, with no ringing, at tt 25
 C, ss -40 C, ss 125 C, ff -40 C and ff 125 C (`build/runs/pumpref/kick`). The bias block draws 9.9 uA
 more at tt 25 C (586.2 against 576.3 uA). Over the pump bench's other figures the mismatch at 125 C
