@@ -38,8 +38,15 @@ COPY_LEVEL = 0.35
 SLEW_START = 1e-6
 SLEW_CODES = (15, 14)
 
-# band current, read from a copy of the band mirror device with its drain at VDD/2
-BAND_CURRENT = "i(vsense)"
+# the ring's band devices on nb_band and pb_band, drains held at VDD/2 so that they read the band currents
+RING_STAGES = 4
+BAND_TAIL = "nmos_lvt l=100n nfin=96"
+BAND_HEAD = "pmos_lvt l=100n nfin=96"
+NODES = {"tail": ("nb_band", "nb_raw", "i(vtails)", -1),
+         "head": ("pb_band", "xslew.pb_raw", "i(vheads)", 1)}
+
+# a one-code step moves the band current by about a tenth; less than this was not a step
+STEP_SEEN = 0.02
 
 
 def cells():
@@ -51,11 +58,12 @@ def cells():
 
 # measurements
 
-def settling_time(times, values, start, final, tolerance):
+def settling_time(times, values, start, final, tolerance, step=True):
     """Time from start until values stay within tolerance of final for the rest of the record.
 
     Raises when the record ends outside the band, or ends less than one settling time after the
-    entry, since then the wave has not been seen to stay."""
+    entry, since then the wave has not been seen to stay. With step set, a wave that never leaves
+    the band after start also raises, because then the step it should follow was not seen."""
     times, values = np.asarray(times, float), np.asarray(values, float)
     if tolerance <= 0:
         raise ValueError("tolerance must be positive")
@@ -67,6 +75,8 @@ def settling_time(times, values, start, final, tolerance):
     if outside[-1]:
         raise ValueError(f"not settled: ends {values[-1] - final:+.4g} from the final value")
     if not outside.any():
+        if step:
+            raise ValueError("step not seen: the wave never leaves the band after the start")
         return 0.0
     last = np.nonzero(outside)[0][-1]
 
@@ -77,6 +87,17 @@ def settling_time(times, values, start, final, tolerance):
     if times[-1] - entry < entry - start:
         raise ValueError("not settled: the record ends before the wave has stayed in for a settling time")
     return entry - start
+
+
+def overshoot(times, values, start, initial, final):
+    """Largest excursion past final after start, in the units of values; zero if it never passes."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if initial == final:
+        raise ValueError("no step")
+    after = values[times >= start]
+    if not len(after):
+        raise ValueError("no samples after the start")
+    return max(0.0, float(np.max((after - final) * np.sign(final - initial))))
 
 
 def rise_10_90(times, values, initial, final):
@@ -106,6 +127,16 @@ def value_at(times, values, when):
     return float(np.interp(when, times, values))
 
 
+def code_step(before, after):
+    """Relative size of a code step in band current; a step under STEP_SEEN was not made."""
+    if not (np.isfinite(before) and np.isfinite(after)) or before <= 0 or after <= 0:
+        raise ValueError("no band current")
+    size = (before - after) / after
+    if abs(size) < STEP_SEEN:
+        raise ValueError(f"code step not seen: the band current moved by {size * 100:+.3g} %")
+    return size
+
+
 def worst(values):
     """Largest magnitude of several figures; any missing figure fails."""
     values = [float(value) for value in values]
@@ -132,29 +163,45 @@ def band_sources(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
+def band_loads():
+    lines = []
+    for stage in range(1, RING_STAGES + 1):
+        for half in "pn":
+            lines.append(f"Ntb{stage}{half} tails nb_band 0 0 {BAND_TAIL}")
+            lines.append(f"Nhb{stage}{half} heads pb_band vdd vdd {BAND_HEAD}")
+    return "\n".join(lines) + "\n"
+
+
 def band_deck(title, codes, search, stop, step, vdd, temp):
+    columns = " ".join(f"{current} v({slewed}) v({raw})" for slewed, raw, current, _ in NODES.values())
     return f"""* {title}
 {spice.header(temp=temp)}{cells()}
 Vdd vdd 0 {vdd}
 Vsearch search 0 {search}
-Vctl vctl 0 {0.5 * vdd}
 {band_sources(codes, vdd)}
 Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
-Xslew nb_raw nb_slew search vdd 0 slew_rc
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
-Nsense sense nb_slew 0 0 nmos_lvt l=40n nfin=4
-Vsense sense 0 {0.5 * vdd}
+Xslew nb_raw nb_band pb_band search vdd 0 slew_rc
+
+* ring load
+{band_loads()}Vtails tails 0 {0.5 * vdd}
+Vheads heads 0 {0.5 * vdd}
+Cnbb nb_band 0 {{cwire}}
+Cpbb pb_band 0 {{cwire}}
 
 .options method=trap
 .tran {step} {stop} 0 {step}
 .control
-save {BAND_CURRENT} v(nb_raw) v(nb_slew) v(xslew.ncap)
+save {columns}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {title}.txt {BAND_CURRENT} v(nb_raw) v(nb_slew) v(xslew.ncap)
+wrdata {title}.txt {columns}
 .endc
 """
+
+
+def band_currents(wave):
+    return {node: sign * wave[current] for node, (_, _, current, sign) in NODES.items()}
 
 
 def settle(vdd, temp, folder):
@@ -162,27 +209,38 @@ def settle(vdd, temp, folder):
     search = f"pwl(0 {vdd} {SEARCH_FALL:.6g} {vdd} {SEARCH_FALL + EDGE:.6g} 0)"
     spice.run(band_deck("settle", codes, search, SETTLE_STOP, 50e-12, vdd, temp), folder, "settle")
     wave = measure.read_wrdata(folder / "settle.txt")
-    times, current = wave["time"], -wave[BAND_CURRENT]
-
-    at_15 = value_at(times, current, STEP_TO_0 - 1e-9)
-    at_0 = value_at(times, current, STEP_TO_15 - 1e-9)
-    at_14 = value_at(times, current, SEARCH_FALL - 1e-9)
-    quarter = abs(at_15 - at_14) / 4
+    times = wave["time"]
     early = times < STEP_TO_15
     late = times < SEARCH_FALL
-    figures = {
-        "settle_0_ns": settling_time(times[early], current[early], STEP_TO_0, at_0, quarter) * 1e9,
-        "settle_14_ns": settling_time(times[late], current[late], STEP_TO_14, at_14, quarter) * 1e9,
-    }
-
-    # handoff to the capacitor
-    # The hold switch kicks nb_slew for well under a nanosecond, so the level is averaged from 20 ns on.
     after = times >= SEARCH_FALL + 20e-9
     if after.sum() < 2:
         raise ValueError("no record after search falls")
-    level = np.trapezoid(current[after], times[after]) / (times[after][-1] - times[after][0])
-    figures["handoff_pct"] = (level - at_14) / at_14 * 100
-    figures["step_14_pct"] = (at_15 - at_14) / at_14 * 100
+
+    figures = {}
+    for node, current in band_currents(wave).items():
+        at_15 = value_at(times, current, STEP_TO_0 - 1e-9)
+        at_0 = value_at(times, current, STEP_TO_15 - 1e-9)
+        at_14 = value_at(times, current, SEARCH_FALL - 1e-9)
+        figures[f"step_14_{node}_pct"] = code_step(at_15, at_14) * 100
+        code_step(at_15, at_0)
+        quarter = abs(at_15 - at_14) / 4
+        figures[f"settle_0_{node}_ns"] = settling_time(times[early], current[early], STEP_TO_0, at_0,
+                                                       quarter) * 1e9
+        figures[f"settle_14_{node}_ns"] = settling_time(times[late], current[late], STEP_TO_14, at_14,
+                                                        quarter) * 1e9
+        figures[f"overshoot_0_{node}"] = overshoot(times[early], current[early], STEP_TO_0, at_15, at_0) / quarter
+        figures[f"overshoot_14_{node}"] = overshoot(times[late], current[late], STEP_TO_14, at_15, at_14) / quarter
+
+        # handover to the slew filter
+        # The follower switches kick the capacitor for well under a nanosecond, so the level is
+        # averaged from 20 ns on.
+        level = np.trapezoid(current[after], times[after]) / (times[after][-1] - times[after][0])
+        figures[f"handoff_{node}_pct"] = (level - at_14) / at_14 * 100
+
+    for name in ("settle_0_ns", "settle_14_ns", "handoff_pct"):
+        stem, unit = name.rsplit("_", 1)
+        figures[name] = worst(figures[f"{stem}_{node}_{unit}"] for node in NODES)
+    figures["overshoot"] = max(figures[f"overshoot_{step}_{node}"] for step in (0, 14) for node in NODES)
     return figures
 
 
@@ -192,12 +250,71 @@ def slew(vdd, temp, rfac, cfac, folder):
     codes = [(0, SLEW_CODES[0]), (SLEW_START, SLEW_CODES[1])]
     spice.run(band_deck("slew", codes, 0, stop, tau / 400, vdd, temp), folder, "slew")
     wave = measure.read_wrdata(folder / "slew.txt")
-    times, current = wave["time"], -wave[BAND_CURRENT]
-    initial = value_at(times, current, SLEW_START)
-    final = current[-1]
-    raw_final = wave["v(nb_raw)"][-1]
-    return {"slew_10_90_us": rise_10_90(times, current, initial, final) * 1e6,
-            "slew_offset_mv": (wave["v(nb_slew)"][-1] - raw_final) * 1e3}
+    times = wave["time"]
+
+    # both filters, the slower one counts, and the follower leakage through Rslew on either node
+    figures = {}
+    for node, current in band_currents(wave).items():
+        slewed, raw = NODES[node][:2]
+        initial = value_at(times, current, SLEW_START)
+        code_step(initial, current[-1])
+        figures[f"slew_{node}_us"] = rise_10_90(times, current, initial, current[-1]) * 1e6
+        figures[f"slew_offset_{node}_mv"] = (wave[f"v({slewed})"][-1] - wave[f"v({raw})"][-1]) * 1e3
+    figures["slew_10_90_us"] = min(figures[f"slew_{node}_us"] for node in NODES)
+    figures["slew_offset_mv"] = worst(figures[f"slew_offset_{node}_mv"] for node in NODES)
+    return figures
+
+
+def levels_deck(vdd, temp):
+    """Operating points at band 0 and band 15: follower levels and offset with search high, and the
+    followers' supply current as the difference from search low."""
+    steps = []
+    for code in (0, 15):
+        steps += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        steps += [f"alter vsearch dc = {vdd}", "op"]
+        for node, (slewed, raw, _, _) in NODES.items():
+            steps.append(f"let band{code}_{node}_v = v({slewed})")
+            steps.append(f"let band{code}_{node}_offset_mv = 1000 * (v({slewed}) - v({raw}))")
+        steps.append(f"let band{code}_on_ua = -1e6 * i(vdd)")
+        steps.append("print " + " ".join(level_names(code)[:-1]) + f" band{code}_on_ua")
+
+        # a new op makes a new plot, so every figure is printed beside the op that made it
+        steps += ["alter vsearch dc = 0", "op", f"let band{code}_off_ua = -1e6 * i(vdd)",
+                  f"print band{code}_off_ua"]
+    bits = "".join(f"Vb{bit} b{bit} 0 0\n" for bit in range(4))
+    body = "\n".join(steps)
+    return f"""* follower levels
+{spice.header(temp=temp)}{cells()}
+Vdd vdd 0 {vdd}
+Vsearch search 0 {vdd}
+{bits}Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
+Xslew nb_raw nb_band pb_band search vdd 0 slew_rc
+{band_loads()}Vtails tails 0 {0.5 * vdd}
+Vheads heads 0 {0.5 * vdd}
+.control
+{body}
+.endc
+"""
+
+
+def level_names(code):
+    names = [f"band{code}_{node}_{kind}" for node in NODES for kind in ("v", "offset_mv")]
+    return names + [f"band{code}_follower_ua"]
+
+
+def levels(vdd, temp, folder):
+    found = spice.values(spice.run(levels_deck(vdd, temp), folder, "levels"))
+    for code in (0, 15):
+        on, off = found.get(f"band{code}_on_ua"), found.get(f"band{code}_off_ua")
+        if on is not None and off is not None:
+            found[f"band{code}_follower_ua"] = on - off
+    names = level_names(0) + level_names(15)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"levels log lacks {', '.join(missing)}")
+    figures = {name: found[name] for name in names}
+    figures["search_offset_mv"] = worst(found[name] for name in names if name.endswith("offset_mv"))
+    return figures
 
 
 def park_deck(start, vdd, temp):
@@ -210,8 +327,7 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Vnb nb_slew 0 {0.55 * vdd}
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 Xcp up upb dn dnb vctl vpark search nbias_cp pbias_cp vdd 0 cp
 Xfilter vctl 0 loop_filter
 .ic v(vctl)={level} v(xfilter.n1)={level}
@@ -237,8 +353,7 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Vnb nb_slew 0 {0.55 * vdd}
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 Xcp up upb dn dnb vctl vpark search nbias_cp pbias_cp vdd 0 cp
 Itest 0 vctl 0
 .control
@@ -294,8 +409,7 @@ def reference_deck(vdd, temp, ramp, name):
 {spice.header(temp=temp)}{cells()}
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp:.6g} {vdd})
 Vctl vctl 0 dc {0.5 * vdd} pwl(0 0 {ramp:.6g} {0.5 * vdd})
-Vnb nb_slew 0 dc {0.55 * vdd} pwl(0 0 {ramp:.6g} {0.55 * vdd})
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 Ncopyn copyn nbias_cp 0 0 nmos_lvt l=40n nfin=2
 Vcopyn copyn 0 {COPY_LEVEL}
 Ncopyp copyp pbias_cp vdd vdd pmos_lvt l=40n nfin=2
@@ -342,7 +456,7 @@ def reference(vdd, temp, folder):
         # the ramp must end at the operating point, so the start-up has worked
         wave = measure.read_wrdata(folder / f"{name}.txt")
         starts.append(settling_time(wave["time"], wave["v(nbias_cp)"], ramp, found["nominal_gate"],
-                                    START_TOLERANCE) * 1e9)
+                                    START_TOLERANCE, step=False) * 1e9)
     figures = {"iref_ua": found["nominal_n"] * 1e6,
                "iref_p_ua": found["nominal_p"] * 1e6,
                "iref_supply_pct": supply_change(found["low_n"], found["nominal_n"], found["high_n"]),
@@ -368,7 +482,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = {}
-    for name, job in (("settle", lambda: settle(vdd, temp, folder)),
+    for name, job in (("levels", lambda: levels(vdd, temp, folder)),
+                      ("settle", lambda: settle(vdd, temp, folder)),
                       ("slew", lambda: slew(vdd, temp, params["rfac"], params["cfac"], folder)),
                       ("park", lambda: park(vdd, temp, folder)),
                       ("reference", lambda: reference(vdd, temp, folder))):

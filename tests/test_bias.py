@@ -32,9 +32,15 @@ def test_settling_counts_from_the_start():
     assert early == pytest.approx(5e-9 * np.log(20), rel=1e-3)
 
 
-def test_settling_of_a_wave_already_inside_is_zero():
+def test_a_step_that_never_leaves_the_band_is_not_seen():
     t = np.linspace(0, 1e-6, 101)
-    assert bias.settling_time(t, np.full_like(t, 0.5), 0.0, 0.5, 0.01) == 0.0
+    with pytest.raises(ValueError, match="step not seen"):
+        bias.settling_time(t, np.full_like(t, 0.5), 0.0, 0.5, 0.01)
+
+
+def test_a_level_already_inside_without_a_step_is_zero():
+    t = np.linspace(0, 1e-6, 101)
+    assert bias.settling_time(t, np.full_like(t, 0.5), 0.0, 0.5, 0.01, step=False) == 0.0
 
 
 def test_ringing_that_never_settles_raises():
@@ -54,6 +60,60 @@ def test_settling_needs_a_positive_tolerance():
     t, y = exponential(0.0, 1.0, 0.2, 10e-9, 300e-9)
     with pytest.raises(ValueError):
         bias.settling_time(t, y, 0.0, 0.2, 0.0)
+
+
+# code_step and overshoot
+
+def test_code_step_sign_and_size():
+    assert bias.code_step(3.0e-3, 2.8e-3) == pytest.approx(0.2 / 2.8)
+    assert bias.code_step(2.8e-3, 3.0e-3) == pytest.approx(-0.2 / 3.0)
+
+
+@pytest.mark.parametrize("before, after", [(3.0e-3, 2.99e-3), (2.99e-3, 3.0e-3), (1e-3, 1e-3)])
+def test_a_code_step_under_the_floor_is_not_seen(before, after):
+    with pytest.raises(ValueError, match="not seen"):
+        bias.code_step(before, after)
+
+
+@pytest.mark.parametrize("before, after", [(0.0, 1e-3), (1e-3, float("nan"))])
+def test_a_code_step_without_current_fails(before, after):
+    with pytest.raises(ValueError):
+        bias.code_step(before, after)
+
+
+@pytest.mark.parametrize("initial, final", [(1.0, 0.2), (0.2, 1.0)])
+def test_an_exponential_has_no_overshoot(initial, final):
+    t, y = exponential(20e-9, initial, final, 10e-9, 300e-9)
+    assert bias.overshoot(t, y, 20e-9, initial, final) == 0.0
+
+
+@pytest.mark.parametrize("initial, final", [(1.0, 0.2), (0.2, 1.0)])
+def test_a_damped_ring_gives_its_first_peak(initial, final):
+    t = np.linspace(0, 400e-9, 400001)
+    zeta, natural = 0.3, 2 * np.pi * 20e6
+    damped = natural * np.sqrt(1 - zeta**2)
+    response = 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped * t))
+    y = initial + (final - initial) * response
+    peak = np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2)) * abs(final - initial)
+    assert bias.overshoot(t, y, 0.0, initial, final) == pytest.approx(peak, rel=1e-4)
+
+
+# ring load
+
+def test_band_loads_are_the_rings_band_devices():
+    root = Path(__file__).resolve().parent.parent / "analog"
+    stage = (root / "ring_stage.sp").read_text().lower()
+    ring = (root / "ring.sp").read_text().lower()
+    stages = sum(1 for line in ring.splitlines() if line.startswith("x") and line.split()[-1] == "ring_stage")
+    assert stages == bias.RING_STAGES
+    devices = [line.split("$")[0].split() for line in stage.splitlines() if line.startswith("n")]
+    tails = [" ".join(words[5:]) for words in devices if words[2] == "nbb"]
+    heads = [" ".join(words[5:]) for words in devices if words[2] == "pbb"]
+    assert tails == [bias.BAND_TAIL] * 2
+    assert heads == [bias.BAND_HEAD] * 2
+    loads = bias.band_loads().splitlines()
+    assert sum(" nb_band " in line and line.endswith(bias.BAND_TAIL) for line in loads) == 2 * stages
+    assert sum(" pb_band " in line and line.endswith(bias.BAND_HEAD) for line in loads) == 2 * stages
 
 
 # rise_10_90
@@ -143,6 +203,34 @@ def test_garbled_wave_file_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", garbled)
     with pytest.raises(ValueError):
         bias.settle(0.7, 25, tmp_path)
+
+
+def flat_band_wave(folder, name):
+    """A settle or slew record in which the band code never moves the currents."""
+    columns = ["time"] + [f"{current} v({slewed}) v({raw})" for slewed, raw, current, _ in bias.NODES.values()]
+    names = " ".join(columns).split()
+    rows = [[when] + [-3e-3, 0.44, 0.44, 2.4e-3, 0.2, 0.2] for when in np.linspace(0, 60e-6, 601)]
+    text = " " + " ".join(names) + "\n" + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows)
+    (Path(folder) / f"{name}.txt").write_text(text)
+    return ""
+
+
+def test_settling_without_a_code_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: flat_band_wave(folder, name))
+    with pytest.raises(ValueError, match="not seen"):
+        bias.settle(0.7, 25, tmp_path)
+
+
+def test_slew_without_a_code_step_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: flat_band_wave(folder, name))
+    with pytest.raises(ValueError, match="not seen"):
+        bias.slew(0.7, 25, 1.0, 1.0, tmp_path)
+
+
+def test_levels_log_without_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "band0_tail_v = 0.35\n")
+    with pytest.raises(ValueError, match="lacks"):
+        bias.levels(0.7, 25, tmp_path)
 
 
 def test_reference_log_without_figures_fails(tmp_path, monkeypatch):

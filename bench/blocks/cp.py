@@ -28,8 +28,7 @@ def references():
     # the pump reference diodes from the bias block itself, on a supply of their own
     return """Vref_supply vref 0 {vdd}
 Vref_vctl ref_vctl 0 {0.5*vdd}
-Vref_band ref_band 0 0
-Xreference ref_vctl ref_band ref_nb pbias_cp nbias_cp ref_vl ref_vh ref_vpark vref 0 bias
+Xreference ref_vctl ref_nf ref_pf pbias_cp nbias_cp ref_vl ref_vh ref_vpark vref 0 bias
 """
 
 
