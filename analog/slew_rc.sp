@@ -18,45 +18,47 @@ Rslewp pb_raw pb_band {160k*rfac}
 Cslewp pb_band vdd {50p*cfac}
 
 * follower bias, on only during search
-* The reference runs from VDD through Rpre, so the tails carry 0.8 to 1.0 mA at ss 125 C and about
-* twice that at ff -40 C, where the followers are faster than they need to be.
+* The reference runs from VDD through Rpre. Sized for ss 125 C, it gives the followers 1.7 to 1.8 mA
+* together there and about 3 mA at ff -40 C, where they settle faster than they need to.
 Nen enref searchb vdd vdd pmos_lvt l=20n nfin=4
 Rpre enref nref {14k*rfac}
-Nref nref nref vss vss nmos_lvt l=100n nfin=12 $ 2 uA a fin, as the tails
+Nref nref nref vss vss nmos_lvt l=100n nfin=12 $ 100 nm: the tails' length
 Noffref nref searchb vss vss nmos_lvt l=20n nfin=1
 Nrefp pref nref vss vss nmos_lvt l=100n nfin=12
 Nprd pref pref vdd vdd pmos_lvt l=100n nfin=12
 Noffp pref search vdd vdd pmos_lvt l=20n nfin=2
 
-* Both followers are single-stage OTAs with the 50 pF as their only slow pole, so they need no
-* compensation. Their settling is linear for most of a band step, so the tail current is set by gm
-* (band 15 to 0 within 8 cycles at ss 125 C) and not by slew. Offset sigma with sigvt of 30 mV is
-* given beside each pair and load, and the load's share is referred to the input by gm_load/gm_in
-* (about 1 and 0.85). The 5T output also carries a systematic offset of up to 3.6 mV at ss 125 C,
-* because the output sits up to 0.1 V away from the load's diode node (doc/notes/slew-follower-offset.md).
+* Both followers are single-stage OTAs whose only slow pole is the 50 pF, so they need no
+* compensation. Most of a band step settles linearly, so gm and not slew sets the tail current (band
+* 15 to 0 within 8 cycles at ss 125 C). The offset sigma beside each pair and load uses sigvt = 30 mV,
+* with the load referred to the input by gm_load/gm_in. Note that the 5T output also carries a
+* systematic offset of up to 4.7 mV, because it sits up to 0.1 V from the load's diode node
+* (doc/notes/slew-followers.md).
 
 * tail follower: drives nb_band to nb_raw in search
-* An nmos pair, since a pmos pair's tail has under 0.03 V at band 15 at ss 125 C.
-Ntailn tailn nref vss vss nmos_lvt l=100n nfin=600 $ 50 times the reference, wide for room at band 0
-Nin1n dn1 nb_raw tailn vss nmos_lvt l=100n nfin=2880 $ weak inversion for gm; pair sigma 0.35 mV
+* An nmos pair, since a pmos pair's tail would have under 0.03 V at band 15 at ss 125 C.
+Ntailn tailn nref vss vss nmos_lvt l=100n nfin=600 $ 0.7 mA at ss 125 C; wide for drain room at band 0
+Nin1n dn1 nb_raw tailn vss nmos_lvt l=100n nfin=2880 $ weak inversion for gm/I; pair sigma 0.35 mV
 Nin2n on nb_band tailn vss nmos_lvt l=100n nfin=2880
-Nld1n dn1 dn1 vdd vdd pmos_lvt l=200n nfin=2048 $ weak inversion: output room at band 15; pair sigma 0.30 mV, in all 0.46 mV
-Nld2n on dn1 vdd vdd pmos_lvt l=200n nfin=2048
-Noffn dn1 search vdd vdd pmos_lvt l=20n nfin=2
+Nld1n dn1 dn1 hn vdd pmos_lvt l=200n nfin=2048 $ 0.30 mV, times gm_load/gm_in of 0.62; 0.40 mV in all
+Nld2n on dn1 hn vdd pmos_lvt l=200n nfin=2048
+* Off, the follower leaks 1.9 uA (ss 125 C) to 3.5 uA (ff 125 C) through its parked output into the
+* DAC's diode. The 40 nm header cuts that to 0.6 to 0.8 uA for 33 mV of the loads' room at band 15.
+Nhdn hn searchb vdd vdd pmos_lvt l=40n nfin=384
 
 * head follower: drives pb_band to pb_raw in search
-* A pmos pair, since pb_band falls to 0.18 V at band 15 at ss 125 C.
-Ntailp tailp pref vdd vdd pmos_lvt l=100n nfin=800 $ 67 times the reference
-Nin1p dp1 pb_raw tailp vdd pmos_lvt l=100n nfin=3840 $ weak inversion for gm; pair sigma 0.31 mV
+* A pmos pair, since pb_band falls to 0.17 V at band 15 at ss.
+Ntailp tailp pref vdd vdd pmos_lvt l=100n nfin=800 $ 1.0 mA at ss 125 C: the head's tolerance is the tighter
+Nin1p dp1 pb_raw tailp vdd pmos_lvt l=100n nfin=3840 $ weak inversion for gm/I; pair sigma 0.31 mV
 Nin2p op pb_band tailp vdd pmos_lvt l=100n nfin=3840
-Nld1p dp1 dp1 vss vss nmos_lvt l=100n nfin=4096 $ low density: dp1 near the middle of pb_band's range; pair sigma 0.30 mV, in all 0.40 mV
-Nld2p op dp1 vss vss nmos_lvt l=100n nfin=4096
-Noffdp dp1 searchb vss vss nmos_lvt l=20n nfin=2
+Nld1p dp1 dp1 fp vss nmos_lvt l=100n nfin=4096 $ dp1 mid-range; 0.30 mV times 1.26, 0.48 mV in all
+Nld2p op dp1 fp vss nmos_lvt l=100n nfin=4096
+Nftp fp search vss vss nmos_lvt l=40n nfin=384 $ footer: as the header above
 
 * output switches
-* Each OTA output is parked on its raw node outside search, so the open switch has no voltage across
-* it and leaks nothing through Rslew. Parked on nothing, 16-fin switches offset nb_band by 10 mV at
-* ss 125 C. The switches are wide because at 16 fins their drop limited the slew to about 5 mV/ns.
+* Outside search each OTA output is parked on its raw node, so the open switch has no voltage across
+* it and leaks nothing through Rslew (16-fin switches left floating put nb_band 10 mV high at ss
+* 125 C). The switches are wide because at 16 fins their drop held the slew to about 5 mV/ns.
 Nswn1 on search nb_band vss nmos_lvt l=20n nfin=96
 Nswn2 on searchb nb_band vdd pmos_lvt l=20n nfin=96
 Nswp1 op search pb_band vss nmos_lvt l=20n nfin=96
@@ -77,4 +79,6 @@ Con on vss {cwire}
 Ctailp tailp vss {cwire}
 Cdp1 dp1 vss {cwire}
 Cop op vss {cwire}
+Chn hn vss {cwire}
+Cfp fp vss {cwire}
 .ends slew_rc

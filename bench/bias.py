@@ -38,7 +38,7 @@ COPY_LEVEL = 0.35
 SLEW_START = 1e-6
 SLEW_CODES = (15, 14)
 
-# the ring's band devices on nb_band and pb_band, drains held at VDD/2 so that they read the band currents
+# the ring's band devices on nb_band and pb_band, drains at VDD/2 so that they read the band currents
 RING_STAGES = 4
 BAND_TAIL = "nmos_lvt l=100n nfin=96"
 BAND_HEAD = "pmos_lvt l=100n nfin=96"
@@ -228,8 +228,10 @@ def settle(vdd, temp, folder):
                                                        quarter) * 1e9
         figures[f"settle_14_{node}_ns"] = settling_time(times[late], current[late], STEP_TO_14, at_14,
                                                         quarter) * 1e9
-        figures[f"overshoot_0_{node}"] = overshoot(times[early], current[early], STEP_TO_0, at_15, at_0) / quarter
-        figures[f"overshoot_14_{node}"] = overshoot(times[late], current[late], STEP_TO_14, at_15, at_14) / quarter
+        figures[f"overshoot_0_{node}"] = overshoot(times[early], current[early], STEP_TO_0, at_15,
+                                                   at_0) / quarter
+        figures[f"overshoot_14_{node}"] = overshoot(times[late], current[late], STEP_TO_14, at_15,
+                                                    at_14) / quarter
 
         # handover to the slew filter
         # The follower switches kick the capacitor for well under a nanosecond, so the level is
@@ -252,7 +254,7 @@ def slew(vdd, temp, rfac, cfac, folder):
     wave = measure.read_wrdata(folder / "slew.txt")
     times = wave["time"]
 
-    # both filters, the slower one counts, and the follower leakage through Rslew on either node
+    # both filters: the faster slew counts, and the larger offset from leakage through Rslew
     figures = {}
     for node, current in band_currents(wave).items():
         slewed, raw = NODES[node][:2]
@@ -266,28 +268,31 @@ def slew(vdd, temp, rfac, cfac, folder):
 
 
 def levels_deck(vdd, temp):
-    """Operating points at band 0 and band 15: follower levels and offset with search high, and the
-    followers' supply current as the difference from search low."""
+    """Operating points at band 0 and band 15, first with search high and then with it low."""
     steps = []
     for code in (0, 15):
         steps += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-        steps += [f"alter vsearch dc = {vdd}", "op"]
-        for node, (slewed, raw, _, _) in NODES.items():
-            steps.append(f"let band{code}_{node}_v = v({slewed})")
-            steps.append(f"let band{code}_{node}_offset_mv = 1000 * (v({slewed}) - v({raw}))")
-        steps.append(f"let band{code}_on_ua = -1e6 * i(vdd)")
-        steps.append("print " + " ".join(level_names(code)[:-1]) + f" band{code}_on_ua")
-
-        # a new op makes a new plot, so every figure is printed beside the op that made it
-        steps += ["alter vsearch dc = 0", "op", f"let band{code}_off_ua = -1e6 * i(vdd)",
-                  f"print band{code}_off_ua"]
+        for state, level in (("held", vdd), ("free", 0)):
+            # a new op makes a new plot, so each op's figures are printed beside it
+            names = [f"band{code}_{state}_supply_ua", f"band{code}_{state}_raw_na"]
+            steps += [f"alter vsearch dc = {level}", "op",
+                      f"let {names[0]} = -1e6 * i(vdd)", f"let {names[1]} = 1e9 * i(vraw)"]
+            for node, (slewed, raw, current, sign) in NODES.items():
+                names.append(f"band{code}_{state}_{node}_ua")
+                steps.append(f"let {names[-1]} = {sign * 1e6:g} * {current}")
+                if state == "held":
+                    names += [f"band{code}_{node}_v", f"band{code}_{node}_offset_mv"]
+                    steps.append(f"let {names[-2]} = v({slewed})")
+                    steps.append(f"let {names[-1]} = 1000 * (v({slewed}) - v({raw}))")
+            steps.append("print " + " ".join(names))
     bits = "".join(f"Vb{bit} b{bit} 0 0\n" for bit in range(4))
     body = "\n".join(steps)
     return f"""* follower levels
 {spice.header(temp=temp)}{cells()}
 Vdd vdd 0 {vdd}
 Vsearch search 0 {vdd}
-{bits}Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
+{bits}Xdac b0 b1 b2 b3 nb_dac vdd 0 band_dac
+Vraw nb_dac nb_raw 0
 Xslew nb_raw nb_band pb_band search vdd 0 slew_rc
 {band_loads()}Vtails tails 0 {0.5 * vdd}
 Vheads heads 0 {0.5 * vdd}
@@ -297,23 +302,33 @@ Vheads heads 0 {0.5 * vdd}
 """
 
 
-def level_names(code):
-    names = [f"band{code}_{node}_{kind}" for node in NODES for kind in ("v", "offset_mv")]
-    return names + [f"band{code}_follower_ua"]
-
-
 def levels(vdd, temp, folder):
+    """Follower levels and offsets in search, the band current's move once search has fallen and the
+    filters have reached the raw nodes, current into nb_raw from slew_rc, and the followers' supply."""
     found = spice.values(spice.run(levels_deck(vdd, temp), folder, "levels"))
-    for code in (0, 15):
-        on, off = found.get(f"band{code}_on_ua"), found.get(f"band{code}_off_ua")
-        if on is not None and off is not None:
-            found[f"band{code}_follower_ua"] = on - off
-    names = level_names(0) + level_names(15)
+    names = [f"band{code}_{state}_{kind}" for code in (0, 15) for state in ("held", "free")
+             for kind in ["supply_ua", "raw_na"] + [f"{node}_ua" for node in NODES]]
+    names += [f"band{code}_{node}_{kind}" for code in (0, 15) for node in NODES
+              for kind in ("v", "offset_mv")]
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"levels log lacks {', '.join(missing)}")
-    figures = {name: found[name] for name in names}
-    figures["search_offset_mv"] = worst(found[name] for name in names if name.endswith("offset_mv"))
+
+    figures = {}
+    for code in (0, 15):
+        band = f"band{code}"
+        for node in NODES:
+            figures[f"{band}_{node}_v"] = found[f"{band}_{node}_v"]
+            figures[f"{band}_{node}_offset_mv"] = found[f"{band}_{node}_offset_mv"]
+            held, free = found[f"{band}_held_{node}_ua"], found[f"{band}_free_{node}_ua"]
+            figures[f"{band}_{node}_release_pct"] = (free - held) / held * 100
+        figures[f"{band}_raw_held_na"] = found[f"{band}_held_raw_na"]
+        figures[f"{band}_raw_free_na"] = found[f"{band}_free_raw_na"]
+        figures[f"{band}_follower_ua"] = found[f"{band}_held_supply_ua"] - found[f"{band}_free_supply_ua"]
+    offsets = [value for name, value in figures.items() if name.endswith("offset_mv")]
+    releases = [value for name, value in figures.items() if name.endswith("release_pct")]
+    figures["search_offset_mv"] = worst(offsets)
+    figures["release_pct"] = worst(releases)
     return figures
 
 

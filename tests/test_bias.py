@@ -91,10 +91,11 @@ def test_an_exponential_has_no_overshoot(initial, final):
 def test_a_damped_ring_gives_its_first_peak(initial, final):
     t = np.linspace(0, 400e-9, 400001)
     zeta, natural = 0.3, 2 * np.pi * 20e6
-    damped = natural * np.sqrt(1 - zeta**2)
-    response = 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped * t))
+    root = np.sqrt(1 - zeta**2)
+    damped = natural * root
+    response = 1 - np.exp(-zeta * natural * t) * (np.cos(damped * t) + zeta / root * np.sin(damped * t))
     y = initial + (final - initial) * response
-    peak = np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2)) * abs(final - initial)
+    peak = np.exp(-np.pi * zeta / root) * abs(final - initial)
     assert bias.overshoot(t, y, 0.0, initial, final) == pytest.approx(peak, rel=1e-4)
 
 
@@ -207,10 +208,12 @@ def test_garbled_wave_file_fails(tmp_path, monkeypatch):
 
 def flat_band_wave(folder, name):
     """A settle or slew record in which the band code never moves the currents."""
-    columns = ["time"] + [f"{current} v({slewed}) v({raw})" for slewed, raw, current, _ in bias.NODES.values()]
-    names = " ".join(columns).split()
-    rows = [[when] + [-3e-3, 0.44, 0.44, 2.4e-3, 0.2, 0.2] for when in np.linspace(0, 60e-6, 601)]
-    text = " " + " ".join(names) + "\n" + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows)
+    names = ["time"]
+    for slewed, raw, current, _ in bias.NODES.values():
+        names += [current, f"v({slewed})", f"v({raw})"]
+    rows = [[when, -3e-3, 0.44, 0.44, 2.4e-3, 0.2, 0.2] for when in np.linspace(0, 60e-6, 601)]
+    text = " " + " ".join(names) + "\n"
+    text += "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows)
     (Path(folder) / f"{name}.txt").write_text(text)
     return ""
 
@@ -231,6 +234,25 @@ def test_levels_log_without_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: "band0_tail_v = 0.35\n")
     with pytest.raises(ValueError, match="lacks"):
         bias.levels(0.7, 25, tmp_path)
+
+
+def test_levels_arithmetic(tmp_path, monkeypatch):
+    log = []
+    for code in (0, 15):
+        for state, supply, raw, tail, head in (("held", 2500.0, -4.0, 1100.0, 1000.0),
+                                               ("free", 300.0, -8.0, 1111.0, 990.0)):
+            log += [f"band{code}_{state}_supply_ua = {supply}", f"band{code}_{state}_raw_na = {raw}",
+                    f"band{code}_{state}_tail_ua = {tail}", f"band{code}_{state}_head_ua = {head}"]
+        log += [f"band{code}_tail_v = 0.35", f"band{code}_tail_offset_mv = 1.5",
+                f"band{code}_head_v = 0.3", f"band{code}_head_offset_mv = -2.5"]
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "\n".join(log) + "\n")
+    figures = bias.levels(0.7, 25, tmp_path)
+    assert figures["band0_follower_ua"] == pytest.approx(2200.0)
+    assert figures["band15_tail_release_pct"] == pytest.approx(1.0)
+    assert figures["band15_head_release_pct"] == pytest.approx(-1.0)
+    assert figures["band0_raw_free_na"] == -8.0
+    assert figures["search_offset_mv"] == 2.5
+    assert figures["release_pct"] == pytest.approx(1.0)
 
 
 def test_reference_log_without_figures_fails(tmp_path, monkeypatch):
