@@ -37,23 +37,23 @@ Noffp pref search vdd vdd pmos_lvt l=20n nfin=2
 
 * tail follower: drives nb_band to nb_raw in search
 * An nmos pair, since a pmos pair's tail would have under 0.03 V at band 15 at ss 125 C.
-Ntailn tailn nref vss vss nmos_lvt l=100n nfin=600 $ 0.7 mA at ss 125 C; wide for drain room at band 0
+Ntailn tailn nref vss vss nmos_lvt l=100n nfin=600 $ 0.7 mA at ss 125 C, wide for drain room at band 0
 Nin1n dn1 nb_raw tailn vss nmos_lvt l=100n nfin=2880 $ weak inversion for gm/I; pair sigma 0.35 mV
 Nin2n on nb_band tailn vss nmos_lvt l=100n nfin=2880
-Nld1n dn1 dn1 hn vdd pmos_lvt l=200n nfin=2048 $ 0.30 mV, times gm_load/gm_in of 0.62; 0.40 mV in all
+Nld1n dn1 dn1 hn vdd pmos_lvt l=200n nfin=2048 $ 0.30 mV times 0.62 for gm_load/gm_in, 0.40 mV in all
 Nld2n on dn1 hn vdd pmos_lvt l=200n nfin=2048
-* Off, the follower leaks 1.9 uA (ss 125 C) to 3.5 uA (ff 125 C) through its parked output into the
+* Without it the follower leaks 1.9 uA (ss 125 C) to 3.5 uA (ff 125 C) through its parked output into the
 * DAC's diode. The 40 nm header cuts that to 0.6 to 0.8 uA for 33 mV of the loads' room at band 15.
 Nhdn hn searchb vdd vdd pmos_lvt l=40n nfin=384
 
 * head follower: drives pb_band to pb_raw in search
 * A pmos pair, since pb_band falls to 0.17 V at band 15 at ss.
-Ntailp tailp pref vdd vdd pmos_lvt l=100n nfin=800 $ 1.0 mA at ss 125 C: the head's tolerance is the tighter
+Ntailp tailp pref vdd vdd pmos_lvt l=100n nfin=800 $ 1.0 mA at ss 125 C, for the heads' tighter tolerance
 Nin1p dp1 pb_raw tailp vdd pmos_lvt l=100n nfin=3840 $ weak inversion for gm/I; pair sigma 0.31 mV
 Nin2p op pb_band tailp vdd pmos_lvt l=100n nfin=3840
-Nld1p dp1 dp1 fp vss nmos_lvt l=100n nfin=4096 $ dp1 mid-range; 0.30 mV times 1.26, 0.48 mV in all
+Nld1p dp1 dp1 fp vss nmos_lvt l=100n nfin=4096 $ dp1 mid-range, 0.30 mV times 1.26, 0.48 mV in all
 Nld2p op dp1 fp vss nmos_lvt l=100n nfin=4096
-Nftp fp search vss vss nmos_lvt l=40n nfin=384 $ footer: as the header above
+Nftp fp search vss vss nmos_lvt l=40n nfin=384 $ as the header above
 
 * output switches
 * Outside search each OTA output is parked on its raw node, so the open switch has no voltage across
