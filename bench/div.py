@@ -30,24 +30,30 @@ RING_POINTS = (1.0, 1.2)
 def cells():
     if os.environ.get("SIGNOFF_NETLIST"):
         return spice.netlist()
-    return f'.include "{spice.ROOT}/analog/tspc_div2.sp"\n'
+    return "".join(f'.include "{spice.ROOT}/analog/{cell}.sp"\n' for cell in ("div_tap", "tspc_div2"))
 
 
 def deck(frequency, temp):
     period = 1 / frequency
-    # a step longer than a quarter of the edge stops the run at the first slow-clock edge
+    # The tap's output edges stay sharp at slow clocks, and with the former pulse clock a step over a
+    # quarter of its 12 ps edge stopped the run at the first edge.
     step = min(period / POINTS_PER_CYCLE, EDGE / 4)
-    edge = min(EDGE, period / 4)
     # shunt every node with 10 GOhm, since at -40 C the off devices leave the TSPC nodes too little
     # conductance for an operating point
     return f"""* divider chain at {frequency / 1e9:.3f} GHz
 {spice.header(temp=temp)}{cells()}{spice.parents("divider")}
 Vdd vdd 0 {{vdd}}
+Vtap vtap 0 {{vdd}}
 
-* sharp-edged pulse clock through 100 Ohm in place of the ring
-Vclk src 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge} {period})
-Rclk src clk 100
-Xdiv clk div4 div vdd 0 divider
+* rail-to-rail sine through 100 Ohm in place of p0, into the tap as on the top level
+* A sine rises from 20 to 80 % in 0.205 of a period and the ring's band 15 in 0.14 to 0.17 over the
+* corners, so the tap's output edge is not flattered. It starts at 0 V, since with the tap's input at mid-rail the
+* operating point failed at 125 C.
+Vclk src 0 sin({{vdd / 2}} {{vdd / 2}} {frequency} 0 0 -90)
+Rclk src p0 100
+Xtap p0 dclk vtap 0 div_tap
+Cw_dclk dclk 0 {{cwire}}
+Xdiv dclk div4 div vdd 0 divider
 Cdiv4 div4 0 1f
 Cdiv div 0 2f
 
@@ -56,8 +62,9 @@ Cdiv div 0 2f
 .control
 set wr_singlescale
 run
-wrdata wave.txt v(clk) v(div4) v(div)
+wrdata wave.txt v(dclk) v(div4) v(div)
 meas tran supply avg i(Vdd) from={SETTLE * period} to={CYCLES * period}
+meas tran tap_supply avg i(Vtap) from={SETTLE * period} to={CYCLES * period}
 .endc
 .end
 """
@@ -115,16 +122,33 @@ def search(passes, grid=GRID, resolution=RESOLUTION, top=TOP):
     return good
 
 
-def supply(log):
+def supply(log, name="supply"):
     """Average supply current from the deck's measure line."""
-    found = re.search(r"^supply\s*=\s*(\S+)", log, re.M)
+    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
     if not found:
-        raise ValueError("no supply measure in the log")
+        raise ValueError(f"no {name} measure in the log")
     return float(found[1])
 
 
-def power_uw(log, vdd):
-    return -supply(log) * vdd * 1e6
+def power_uw(log, vdd, name="supply"):
+    return -supply(log, name) * vdd * 1e6
+
+
+def rise_share(times, wave, low, high):
+    """Mean 20 to 80 % rise time of a clock as a share of its period; a sine gives 0.205."""
+    starts, ends = rising(times, wave, low), rising(times, wave, high)
+    if len(ends) < 3 or len(starts) < 3:
+        raise ValueError("fewer than three rising edges")
+    rises = [end - starts[starts < end][-1] for end in ends if np.any(starts < end)]
+    period = (ends[-1] - ends[0]) / (len(ends) - 1)
+    return float(np.mean(rises) / period)
+
+
+def ring_rise_share(path, vdd, begin):
+    """The same for the ring's p0 in the oscillator bench's last vctl segment."""
+    data = np.loadtxt(path, ndmin=2)
+    keep = data[:, 0] >= begin
+    return rise_share(data[keep, 0], data[keep, 1], 0.2 * vdd, 0.8 * vdd)
 
 
 def headroom(divider_fmax, ring_fmax):
@@ -145,6 +169,8 @@ def main():
     # ring at band 15, vctl 0.2 W over the pump's top
     _, rows, *_ = osc.simulate(RING_BAND, vdd, temp, folder / "ring", RING_POINTS)
     ring_fmax = rows[-1, 0]
+    last = osc.START + osc.SEGMENT * (len(RING_POINTS) - 2) + osc.SETTLE
+    ring_rise = ring_rise_share(folder / "ring" / f"band{RING_BAND}.txt", vdd, last)
 
     # divider search
     def passes(frequency):
@@ -152,6 +178,7 @@ def main():
         log = spice.run(deck(frequency, temp), run_folder, "div")
         if frequency == POWER_CLOCK:
             figures["power_uw"] = power_uw(log, vdd)
+            figures["tap_power_uw"] = power_uw(log, vdd, "tap_supply")
         result = check(run_folder / "wave.txt", frequency, vdd)
         print(f"# {frequency / 1e9:.3f} GHz {'divides' if result else 'fails'}", file=sys.stderr)
         return result
@@ -166,6 +193,8 @@ def main():
     print(f"ring_fmax_ghz = {ring_fmax / 1e9:.4f}")
     print(f"headroom = {headroom(fmax, ring_fmax):.4f}")
     print(f"power_uw = {figures['power_uw']:.2f}")
+    print(f"tap_power_uw = {figures['tap_power_uw']:.2f}")
+    print(f"ring_rise_share = {ring_rise:.3f}")
     print(f"bench_seconds = {time.time() - began:.0f}")
     return 0
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator tuning bench: ring, band DAC, slew filter, bias and output buffers on transistors."""
+"""Oscillator tuning bench: ring, divider taps, band DAC, slew filters, bias and output buffers on transistors."""
 import argparse
 import os
 import re
@@ -32,7 +32,13 @@ DUTY_STEP = 1e-12
 MISMATCH_STEP = 0.5e-12
 DUTY_SPAN = 1.5e-9
 DUTY_TARGET = 4.5e9
-OWN_CELLS = ("ring_stage", "band_dac", "slew_rc", "bias", "outbuf")
+OWN_CELLS = ("ring_stage", "div_tap", "band_dac", "slew_rc", "bias", "outbuf")
+# divider clock input on the p0 tap, as in the previous bench on p0 itself
+DIVIDER_LOAD = 1e-15
+# Largest gap of nb_band and pb_band from their raw nodes while search is high. The followers'
+# offset (8 mV on pb_band at band 15, tt 25 C) stays under it, while a slew capacitor that starts
+# off the operating point, or a gap of about a band step (21 mV on pb_band at ss 125 C), fails.
+HOLD_LIMIT = 0.015
 
 
 def cells():
@@ -51,9 +57,9 @@ def window(vdd):
     return low, high, high - low
 
 
-def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None):
+def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None, search=True):
     """The tuning deck, stepping vctl over points (POINTS unless given); with vctl given, a short run
-    at that level."""
+    at that level. With search low the followers are off and the ring runs as after handover."""
     low, _, width = window(vdd)
     if vctl is None:
         levels = [low + share * width for share in (points or POINTS)]
@@ -65,7 +71,8 @@ def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None):
         # residue at 2 ps, and ngspice gave up there with "Timestep too small".
         stop = START + SEGMENT * (len(levels) - 1) + step / 2
         source = f"pwl({' '.join(pwl)})"
-        saved = f"band{band}.txt v(p0) v(p4) i(vring) i(vbuf) i(vbias) v(vl) v(vh)"
+        saved = (f"band{band}.txt v(p0) v(p4) i(vring) i(vbuf) i(vbias) v(vl) v(vh) i(vtap) "
+                 "v(nb_raw) v(nb_band) v(xslew.pb_raw) v(pb_band)")
     else:
         stop = START + DUTY_SPAN
         source = f"{vctl:.5f}"
@@ -74,24 +81,28 @@ def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None):
     loads = "".join(f"Xbuf{k} p{k} lane{k} vbuf 0 outbuf\nCroute{k} lane{k} 0 20f\n"
                     f"Xlane{k} lane{k} vlane 0 lane_out{k} INVx4_ASAP7_75t_L\nCw_lane{k} lane_out{k} 0 {{cwire}}\n"
                     for k in range(8))
+    taps = "".join(f"Xtap{k} p{k} tap{k} vtap 0 div_tap\nCw_tap{k} tap{k} 0 {{cwire}}\n" for k in range(8))
     return f"""* oscillator tuning, band {band}
 {spice.header(temp=temp)}{cells()}{spice.parents("ring")}{{kit}}
 vring vring 0 {vdd}
 vbuf vbuf 0 {vdd}
 vlane vlane 0 {vdd}
 vbias vbias 0 {vdd}
-vsearch search 0 {vdd}
+vtap vtap 0 {vdd}
+vsearch search 0 {vdd if search else 0}
 vctl vctl 0 {source}
 {bits}
 * band current and bias
 Xdac b0 b1 b2 b3 nb_raw vbias 0 band_dac
-Xslew nb_raw nb_slew search vbias 0 slew_rc
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vbias 0 bias
+Xslew nb_raw nb_band pb_band search vbias 0 slew_rc
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias
 
 * ring and lane loads
-Xring p0 p1 p2 p3 p4 p5 p6 p7 nb vring 0 ring
-Cdivider p0 0 1f
+Xring p0 p1 p2 p3 p4 p5 p6 p7 nb_band pb_band nf pf vring 0 ring
 {loads}
+* divider taps
+{taps}Cdivider tap0 0 {DIVIDER_LOAD:g}
+
 .ic v(p0)=0 v(p4)={vdd} v(p1)=0 v(p5)={vdd}
 .options method=trap
 .tran {step} {stop} 0 {step}
@@ -106,7 +117,8 @@ wrdata {saved}
 def frequencies(path, vdd, points=None):
     """Frequency and supply powers in each vctl segment, from the differential crossings of p0 and p4."""
     data = np.loadtxt(path)
-    times, p0, p4, ring, buffers, bias, low, high = data.T
+    times, p0, p4, ring, buffers, bias, low, high, taps, nb_raw, nb_band, pb_raw, pb_band = data.T
+    hold = held(nb_raw, nb_band, pb_raw, pb_band)
     difference = p0 - p4
     crossing = np.where(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]
     crossing = crossing[difference[crossing] != difference[crossing + 1]]
@@ -123,9 +135,23 @@ def frequencies(path, vdd, points=None):
         frequency = 0.5 * (len(inside) - 1) / (inside[-1] - inside[0])
         span = (times >= inside[0]) & (times <= inside[-1])
         power = [-np.trapezoid(current[span], times[span]) / (times[span][-1] - times[span][0]) * vdd
-                 for current in (ring, buffers, bias)]
+                 for current in (ring, buffers, bias, taps)]
         rows.append((frequency, *power))
-    return np.array(rows), low[-1], high[-1]
+    return np.array(rows), low[-1], high[-1], hold
+
+
+def held(nb_raw, nb_band, pb_raw, pb_band):
+    """Largest distance of nb_band and pb_band from their raw nodes over the run, from the operating
+    point on. With search high the followers hold them there; a larger gap means the slew capacitors
+    started off their bias."""
+    gaps = np.array([np.abs(nb_band - nb_raw), np.abs(pb_band - pb_raw)])
+    if gaps.ndim != 2 or gaps.shape[1] == 0 or not np.all(np.isfinite(gaps)):
+        raise spice.SimulationError("band bias waveforms are garbled")
+    worst = gaps.max(axis=1)
+    if worst.max() > HOLD_LIMIT:
+        start = f"nb {gaps[0, 0] * 1e3:.1f} mV, pb {gaps[1, 0] * 1e3:.1f} mV at the operating point"
+        raise spice.SimulationError(f"band bias off its raw node by {worst.max() * 1e3:.1f} mV ({start})")
+    return float(worst[0]), float(worst[1])
 
 
 def crossings(times, values, level):
@@ -183,8 +209,8 @@ def duty_point(table, vdd):
     return best[0], low + best[1] * width
 
 
-def duty_run(band, vctl, vdd, temp, folder):
-    text = deck(band, vdd, temp, vctl, step=DUTY_STEP)
+def duty_run(band, vctl, vdd, temp, folder, search=True):
+    text = deck(band, vdd, temp, vctl, step=DUTY_STEP, search=search)
     text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     spice.run(text, folder, "duty")
     data = np.loadtxt(folder / "duty.txt")
@@ -225,12 +251,12 @@ def mismatch_devices(text, sigvt):
     return found
 
 
-def mismatch_run(band, vctl, vdd, temp, folder, instance=None, device=None, shift=0.0):
+def mismatch_run(band, vctl, vdd, temp, folder, instance=None, device=None, shift=0.0, search=True):
     """Stage 1 delays (p7 to p0, p3 to p4) and buffer 0 delays (p0 to lane0), rising and falling."""
     name = f"mismatch_{instance or 'nominal'}_{device or ''}".replace(".", "_")
     alters = f"alter @n.{instance}.{device}[delvtrand]={shift}\n" if instance else ""
     sub = folder / name
-    text = deck(band, vdd, temp, vctl, alters, MISMATCH_STEP)
+    text = deck(band, vdd, temp, vctl, alters, MISMATCH_STEP, search=search)
     text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], sub)).replace("duty.txt", f"{name}.txt")
     spice.run(text, sub, name)
     data = np.loadtxt(sub / f"{name}.txt")
@@ -240,34 +266,38 @@ def mismatch_run(band, vctl, vdd, temp, folder, instance=None, device=None, shif
     return (*delays(times, p7, p0, level), *delays(times, p3, p4, level), *delays(times, p0, lane0, level))
 
 
-def mismatch(band, vctl, vdd, temp, folder, jobs, sigvt):
-    """Delay sigma of one ring stage and one output buffer, each device shifted by its own sigma in turn."""
+def mismatch(band, vctl, vdd, temp, folder, jobs, sigvt, search=True):
+    """Delay sigma of one ring stage, the divider tap on its output and one output buffer, each device
+    shifted by its own sigma in turn."""
     cases = [(None, None, 0.0)]
-    for instance, cell in (("xring.xstage1", "ring_stage"), ("xbuf0", "outbuf")):
+    for instance, cell in (("xring.xstage1", "ring_stage"), ("xtap0", "div_tap"), ("xbuf0", "outbuf")):
         text = (spice.ROOT / "analog" / f"{cell}.sp").read_text()
         cases += [(instance, device, sigma) for device, sigma in mismatch_devices(text, sigvt)]
     with ThreadPoolExecutor(jobs) as pool:
-        table = list(pool.map(lambda case: mismatch_run(band, vctl, vdd, temp, folder, *case), cases))
+        table = list(pool.map(lambda case: mismatch_run(band, vctl, vdd, temp, folder, *case, search=search), cases))
     with open(folder / "mismatch.csv", "w") as handle:
         handle.write("instance,device,sigma_mv,p0_rise_ps,p0_fall_ps,p4_rise_ps,p4_fall_ps,lane_rise_ps,lane_fall_ps\n")
         for (instance, device, sigma), row in zip(cases, table):
             handle.write(f"{instance or 'nominal'},{device or ''},{sigma * 1e3:.2f},"
                          + ",".join(f"{value * 1e12:.4f}" for value in row) + "\n")
     ring = [row for (instance, *_), row in zip(cases, table) if instance == "xring.xstage1"]
+    tap = [row for (instance, *_), row in zip(cases, table) if instance == "xtap0"]
     buffer = [row for (instance, *_), row in zip(cases, table) if instance == "xbuf0"]
     _, stage_sigma = rms_shift([value for value in table[0][:4]], [row[:4] for row in ring])
+    _, tap_sigma = rms_shift([value for value in table[0][:4]], [row[:4] for row in tap])
     _, buffer_sigma = rms_shift([value for value in table[0][4:]], [row[4:] for row in buffer])
-    return stage_sigma, buffer_sigma, table[0]
+    return stage_sigma, tap_sigma, buffer_sigma, table[0]
 
 
-def simulate(band, vdd, temp, folder, points=None):
-    text = deck(band, vdd, temp, points=points).replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+def simulate(band, vdd, temp, folder, points=None, search=True):
+    text = deck(band, vdd, temp, points=points, search=search)
+    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     began = time.time()
     spice.run(text, folder, f"band{band}")
     seconds = time.time() - began
     samples = sum(1 for _ in open(folder / f"band{band}.txt"))
-    rows, low, high = frequencies(folder / f"band{band}.txt", vdd, points)
-    return band, rows, low, high, seconds, samples
+    rows, low, high, hold = frequencies(folder / f"band{band}.txt", vdd, points)
+    return band, rows, low, high, seconds, samples, hold
 
 
 def main():
@@ -277,6 +307,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--vdd", type=float, default=None, help="supply for a crossing, else the corner's")
     parser.add_argument("--label", default=None, help="run name for the plot, else corner and temperature")
+    parser.add_argument("--search-low", action="store_true",
+                        help="run with search low, followers off, as the ring runs after handover")
     parser.add_argument("--mismatch", action="store_true",
                         help="also estimate stage and buffer delay sigma at the duty-cycle point")
     arguments = parser.parse_args()
@@ -285,9 +317,10 @@ def main():
         os.environ["SIGNOFF_CORNER"] = arguments.corner
 
     entry = spice.corner(arguments.corner)
+    search = not arguments.search_low
     temp = arguments.temp if arguments.temp is not None else entry["temp"]
     vdd = arguments.vdd or entry["vdd"]
-    label = arguments.label or f"{entry['name']}{temp:g}"
+    label = arguments.label or f"{entry['name']}{temp:g}" + ("" if search else "_search_low")
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/runs/osc" / label)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -295,7 +328,8 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         # a folder a band, since every run writes its folder's .spiceinit
         order = list(EDGE_BANDS) + [band for band in BANDS if band not in EDGE_BANDS]
-        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}", band_points(band)), order)
+        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}", band_points(band), search),
+                         order)
         results = sorted(found, key=lambda result: result[0])
     table = np.array([[rows[band_points(band).index(share), 0] for share in TABLE_POINTS]
                       for band, rows, *_ in results]) * 1e-9
@@ -325,7 +359,7 @@ def main():
     # duty cycle at the lanes near 4.5 GHz
     duty_band, duty_vctl = duty_point(table * 1e9, vdd)
     began = time.time()
-    duty_min, duty_max, duty_frequency = duty_run(duty_band, duty_vctl, vdd, temp, folder)
+    duty_min, duty_max, duty_frequency = duty_run(duty_band, duty_vctl, vdd, temp, folder, search)
     duty_seconds = time.time() - began
 
     print(f"fmin_ghz = {at_low[0]:.4f}")
@@ -340,18 +374,23 @@ def main():
     print(f"ring_power_mw = {power[0]:.3f}")
     print(f"outbuf_power_mw = {power[1]:.3f}")
     print(f"bias_power_mw = {power[2]:.3f}")
+    print(f"tap_power_mw = {power[3]:.3f}")
     print(f"power_freq_ghz = {at_centre[nearest]:.4f}")
     print(f"duty_min_pct = {duty_min:.2f}")
     print(f"duty_max_pct = {duty_max:.2f}")
     print(f"duty_freq_ghz = {duty_frequency * 1e-9:.4f}")
     print(f"duty_band = {duty_band}")
     print(f"duty_vctl_v = {duty_vctl:.4f}")
+    print(f"nb_hold_mv = {max(result[6][0] for result in results) * 1e3:.2f}")
+    print(f"pb_hold_mv = {max(result[6][1] for result in results) * 1e3:.2f}")
     seconds = sum(result[4] for result in results) + duty_seconds
     points = sum(result[5] for result in results)
     if arguments.mismatch:
-        stage_sigma, buffer_sigma, nominal = mismatch(duty_band, duty_vctl, vdd, temp, folder, arguments.jobs,
-                                                   entry["params"]["sigvt"])
+        sigvt = entry["params"]["sigvt"]
+        stage_sigma, tap_sigma, buffer_sigma, nominal = mismatch(duty_band, duty_vctl, vdd, temp, folder,
+                                                                 arguments.jobs, sigvt, search)
         print(f"stage_sigma_ps = {stage_sigma * 1e12:.3f}")
+        print(f"tap_sigma_ps = {tap_sigma * 1e12:.3f}")
         print(f"outbuf_sigma_ps = {buffer_sigma * 1e12:.3f}")
         print(f"outbuf_delay_ps = {np.mean(nominal[4:]) * 1e12:.2f}")
     print(f"sim_seconds = {seconds:.1f}")

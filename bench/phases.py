@@ -102,10 +102,12 @@ def ring_stages():
 
 
 def devices(sigvt):
-    """Every ring_stage and outbuf device as (instance path, device, sigma), in a fixed order."""
+    """Every ring_stage, div_tap and outbuf device as (instance path, device, sigma), in a fixed order."""
     stage = osc.mismatch_devices(spice.subcircuit("ring_stage"), sigvt)
+    tap = osc.mismatch_devices(spice.subcircuit("div_tap"), sigvt)
     buffer = osc.mismatch_devices(spice.subcircuit("outbuf"), sigvt)
     found = [(instance, device, sigma) for instance in ring_stages() for device, sigma in stage]
+    found += [(f"xtap{lane}", device, sigma) for lane in range(LANES) for device, sigma in tap]
     found += [(f"xbuf{lane}", device, sigma) for lane in range(LANES) for device, sigma in buffer]
     return found
 
@@ -119,6 +121,25 @@ def alters(table, seed):
 
 
 # runs
+
+class Fit(corner_fit.Fit):
+    """The model's block fit, with its pump and park deck moved onto the new slew_rc and bias ports.
+
+    The fit's own deck still names the landed ports, and a port change to the model's fit is not
+    ours to make. Drop this class once corner_fit follows the new ports; the rewrite then finds
+    nothing to replace."""
+
+    LANDED = {"Xslew nb_raw nb_slew search vdd 0 slew_rc": "Xslew nb_raw nb_band pb_band search vdd 0 slew_rc",
+              "Xbias sweep nb_slew nb pbias_cp": "Xbias sweep nf pf pbias_cp"}
+
+    def submit(self, name, job, *args):
+        if name == "dc":
+            deck = args[0]
+            for landed, ported in self.LANDED.items():
+                deck = deck.replace(landed, ported)
+            args = (deck, *args[1:])
+        return super().submit(name, job, *args)
+
 
 def seed_run(band, vctl, vdd, temp, step, folder, table, seed):
     name = "nominal" if seed is None else f"seed{seed}"
@@ -197,7 +218,7 @@ def main():
     began = time.monotonic()
 
     # band and vctl for 4 GHz at the park voltage
-    fit = corner_fit.Fit(folder / "fit", entry["name"], temp)
+    fit = Fit(folder / "fit", entry["name"], temp)
     try:
         park = corner_fit.park_source(fit.pump_and_park())["vpark"]
         band = fit.search([TARGET], park, start=START_BANDS)[TARGET]

@@ -125,3 +125,31 @@ def test_supply_missing_raises():
 def test_power_is_positive_and_in_microwatts():
     log = "supply              =  -1.250000e-04 from=  1.0e-09 to=  1.6e-08\n"
     assert div.power_uw(log, 0.7) == pytest.approx(87.5)
+
+
+def test_supply_reads_a_named_measure():
+    log = ("supply              =  -1.250000e-04 from=  1.0e-09 to=  1.6e-08\n"
+           "tap_supply          =  -2.000000e-05 from=  1.0e-09 to=  1.6e-08\n")
+    assert div.power_uw(log, 0.7, "tap_supply") == pytest.approx(14.0)
+    assert div.power_uw(log, 0.7) == pytest.approx(87.5)
+
+
+# rise time
+
+def test_rise_share_of_a_sine():
+    times = np.linspace(0, 20 / FREQUENCY, 20001)
+    wave = VDD / 2 * (1 - np.cos(2 * np.pi * FREQUENCY * times))
+    assert div.rise_share(times, wave, 0.2 * VDD, 0.8 * VDD) == pytest.approx(0.2048, abs=0.001)
+
+
+def test_rise_share_of_a_trapezoid():
+    times = np.linspace(0, 20 / FREQUENCY, 20001)
+    phase = (times * FREQUENCY) % 1.0
+    wave = VDD * np.clip(np.minimum(phase / 0.1, (0.6 - phase) / 0.1), 0, 1)
+    assert div.rise_share(times, wave, 0.2 * VDD, 0.8 * VDD) == pytest.approx(0.06, abs=0.001)
+
+
+def test_rise_share_flat_wave_fails():
+    times = np.linspace(0, 20 / FREQUENCY, 2001)
+    with pytest.raises(ValueError):
+        div.rise_share(times, np.zeros_like(times), 0.2 * VDD, 0.8 * VDD)

@@ -128,3 +128,52 @@ def test_mismatch_devices_known_answer():
 def test_mismatch_devices_empty_fails():
     with pytest.raises(spice.SimulationError):
         osc.mismatch_devices("* nothing here\nR1 a b 1k\n", 0.030)
+
+
+def test_mismatch_devices_of_the_ring_stage():
+    text = (spice.ROOT / "analog/ring_stage.sp").read_text()
+    found = dict(osc.mismatch_devices(text, 0.030))
+    assert len(found) == 16
+    assert {"ntbp", "ntbn", "nhbp", "nhbn", "ntfp", "ntfn", "nhfp", "nhfn"} <= set(found)
+    assert found["ntbp"] == pytest.approx(0.030 / np.sqrt(96 * 100 / 20), rel=1e-6)
+    assert found["nhfn"] == pytest.approx(0.030 / np.sqrt(48 * 80 / 20), rel=1e-6)
+
+
+# band bias hold
+
+def held(nb_raw, nb_band, pb_raw, pb_band):
+    return osc.held(*(np.asarray(wave, float) for wave in (nb_raw, nb_band, pb_raw, pb_band)))
+
+
+def test_held_known_answer():
+    ramp = np.linspace(0.38, 0.39, 50)
+    nb, pb = held(ramp, ramp - 0.002, ramp - 0.1, ramp - 0.1 + np.linspace(0.003, 0.001, 50))
+    assert nb == pytest.approx(0.002, rel=1e-6)
+    assert pb == pytest.approx(0.003, rel=1e-6)
+
+
+def test_held_capacitor_from_zero_fails():
+    raw = np.full(50, 0.38)
+    band = np.concatenate([np.zeros(5), raw[5:]])
+    with pytest.raises(spice.SimulationError, match="off its raw node"):
+        held(raw, band, raw - 0.1, raw - 0.1)
+    with pytest.raises(spice.SimulationError, match="off its raw node"):
+        held(raw - 0.1, raw - 0.1, raw, band)
+
+
+def test_held_garbled_fails():
+    raw = np.full(50, 0.38)
+    band = raw.copy()
+    band[7] = np.nan
+    with pytest.raises(spice.SimulationError):
+        held(raw, band, raw, raw)
+
+
+def test_deck_follows_the_new_ports():
+    text = osc.deck(7, 0.7, 25)
+    assert "Xring p0 p1 p2 p3 p4 p5 p6 p7 nb_band pb_band nf pf vring 0 ring" in text
+    assert "Xslew nb_raw nb_band pb_band search vbias 0 slew_rc" in text
+    assert "Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias" in text
+    taps = [line for line in text.splitlines() if line.endswith(" div_tap")]
+    assert taps == [f"Xtap{k} p{k} tap{k} vtap 0 div_tap" for k in range(8)]
+    assert "Cdivider tap0 0 1e-15" in text and "Cdivider p0" not in text

@@ -135,15 +135,20 @@ def test_mismatch_draws_fixed_and_sized():
     assert first.splitlines()[0].startswith("alter @n.xring.xstage1.nrep[delvtrand]=")
 
 
-def test_every_ring_and_buffer_device_drawn():
+def test_every_ring_tap_and_buffer_device_drawn():
     table = phases.devices(0.03)
     stages = {instance for instance, _, _ in table if instance.startswith("xring.")}
+    taps = {instance for instance, _, _ in table if instance.startswith("xtap")}
     buffers = {instance for instance, _, _ in table if instance.startswith("xbuf")}
     assert stages == {f"xring.xstage{index}" for index in range(1, 5)}
+    assert taps == {f"xtap{lane}" for lane in range(8)}
     assert buffers == {f"xbuf{lane}" for lane in range(8)}
+    assert len(table) == 4 * 16 + 8 * 2 + 8 * 4
     sigma = {(instance, device): value for instance, device, value in table}
-    # nfin 32 at 40 nm and nfin 32 at 20 nm
-    assert sigma[("xring.xstage2", "nrep")] == pytest.approx(0.03 / 8, rel=1e-9)
+    # band tail 96 fins at 100 nm, fine head 48 fins at 80 nm, tap 2 fins and buffer 32 fins at 20 nm
+    assert sigma[("xring.xstage2", "ntbp")] == pytest.approx(0.03 / np.sqrt(480), rel=1e-9)
+    assert sigma[("xring.xstage4", "nhfn")] == pytest.approx(0.03 / np.sqrt(192), rel=1e-9)
+    assert sigma[("xtap0", "nn")] == pytest.approx(0.03 / np.sqrt(2), rel=1e-9)
     assert sigma[("xbuf7", "np1")] == pytest.approx(0.03 / np.sqrt(32), rel=1e-9)
 
 
@@ -189,11 +194,30 @@ def test_missing_nominal_fails():
 def test_devices_from_signoff_netlist(tmp_path, monkeypatch):
     root = Path(__file__).resolve().parent.parent
     stage = (root / "analog/ring_stage.sp").read_text().replace("nfin=64", "nfin=4")
-    (tmp_path / "netlist.sp").write_text(stage + f'.include "{root}/analog/outbuf.sp"\n')
+    tap = (root / "analog/div_tap.sp").read_text().replace("nfin=2", "nfin=9")
+    outbuf = f'.include "{root}/analog/outbuf.sp"\n'
+    (tmp_path / "netlist.sp").write_text(stage + tap + outbuf)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
     sigma = {(instance, device): value for instance, device, value in phases.devices(0.03)}
     assert sigma[("xring.xstage3", "npup")] == pytest.approx(0.03 / 2, rel=1e-9)
+    assert sigma[("xtap5", "np")] == pytest.approx(0.03 / 3, rel=1e-9)
     assert sigma[("xbuf2", "nn2")] == pytest.approx(0.03 / np.sqrt(40), rel=1e-9)
-    (tmp_path / "netlist.sp").write_text(stage)
+    (tmp_path / "netlist.sp").write_text(stage + tap)
     with pytest.raises(spice.SimulationError, match="outbuf"):
         phases.devices(0.03)
+    (tmp_path / "netlist.sp").write_text(stage + outbuf)
+    with pytest.raises(spice.SimulationError, match="div_tap"):
+        phases.devices(0.03)
+
+
+def test_fit_pump_deck_on_new_ports(monkeypatch):
+    landed = ("Xslew nb_raw nb_slew search vdd 0 slew_rc\n"
+              "Xbias sweep nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias\n")
+    sent = []
+    monkeypatch.setattr(phases.corner_fit.Fit, "submit", lambda self, name, job, *args: sent.append(args[0]))
+    fit = phases.Fit.__new__(phases.Fit)
+    fit.submit("dc", None, landed, "folder", "pump")
+    fit.submit("osc", None, landed)
+    assert sent[0] == ("Xslew nb_raw nb_band pb_band search vdd 0 slew_rc\n"
+                       "Xbias sweep nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias\n")
+    assert sent[1] == landed

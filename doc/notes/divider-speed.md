@@ -1,13 +1,19 @@
 # Divider speed and headroom
 
 The divider is four TSPC toggle stages. The first stage sees the ring's own frequency, so it sets
-the chain's speed. The `div` bench finds the highest clock that the chain divides by 16 and compares
-it with the ring's fastest frequency (band 15, vctl at 0.2 W over the pump's top) measured in the
-same run at the same corner and temperature.
+the chain's speed. Its clock comes from div_tap, a 2-fin inverter on p0, and every other phase
+carries an equal tap so that the divider's load does not skew lane 0. The `div` bench finds the
+highest clock that tap and chain divide by 16 and compares it with the ring's fastest frequency
+(band 15, vctl at 0.2 W over the pump's top) measured in the same run at the same corner and
+temperature.
 
 ## How the bench measures
 
-The clock is a pulse source with 12 ps edges through 100 Ohm, sharper than the ring's own waveform.
+The clock is a rail-to-rail sine through 100 Ohm into div_tap, whose output (with its wire load)
+clocks the first stage. A sine rises from 20 to 80 % in 0.205 of a period, slower than the ring
+itself (0.143 to 0.172 for band 15 at the pump's top, printed as `ring_rise_share`), so the tap is
+not given a sharper input than it will see. The sine starts at 0 V, because with the tap's input at
+mid-rail the operating point failed at 125 C. The tap's supply is measured on its own.
 Each trial runs 64 input cycles at 80 points a cycle (3 ps at most) and checks the last 48. A trial
 passes when div4 and div both swing past 90 % and 10 % of VDD and every rising edge of div4 (div)
 comes 4 (16) input periods after the last one, within 5 %. The search steps up in 4 GHz steps to the
@@ -20,7 +26,24 @@ why the ring figure at ff -40 C moved from 7.91 to 8.36 GHz between two runs.
 
 ## Results
 
-Schematic, run folders under `build/runs/div/`.
+With the tap (schematic, folders under `build/runs/div/` of the r-osc worktree), tap and chain
+divide at least 2.49 times faster than the ring's fastest at every point that ran. ff -40 C has the
+fastest ring. The 2-fin tap is strong enough, so it keeps its size. At ss 125 C the bench stops in
+its band 15 ring run, because the search followers hold pb_band 19.1 mV off pb_raw
+(doc/notes/osc-ring-rework.md).
+
+| corner | temperature (C) | fmax (GHz) | ring fastest (GHz) | headroom | chain power at 4 GHz (uW) | tap power (uW) | ring rise share | wall time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 21.75 | 8.20 | 2.65 | 8.37 | 1.66 | 0.145 | 50 |
+| tt | 25 | 20.50 | 7.74 | 2.65 | 8.33 | 1.88 | 0.156 | 46 |
+| tt | 125 | 19.25 | 7.07 | 2.72 | 8.64 | 2.39 | 0.172 | 49 |
+| ss | -40 | 18.00 | 7.22 | 2.49 | 6.85 | 1.26 | 0.143 | 46 |
+| ss | 125 | stopped | | | | | | 5 |
+| ff | -40 | 24.75 | 9.19 | 2.69 | 10.51 | 2.31 | 0.147 | 48 |
+| ff | 125 | 22.50 | 8.05 | 2.80 | 10.84 | 3.43 | 0.171 | 50 |
+
+The runs below drove the chain straight from a pulse source with 12 ps edges, before the tap and
+the reworked ring (schematic, run folders under `build/runs/div/`).
 
 | corner | temperature (C) | fmax (GHz) | ring fastest (GHz) | headroom | power at 4 GHz (uW) | folder |
 |---|---|---|---|---|---|---|

@@ -6,12 +6,18 @@ It prints `spacing_err_ps` for the phase_spacing row and `seeds` for the phase_s
 
 ## Deck and operating point
 
-The deck is the oscillator bench's tuning deck at a fixed vctl: ring, band DAC, slew filter, bias,
-the eight output buffers with their 20 fF routes and lane inverters, and the 1 fF divider load on p0.
-The band and vctl come from a short fit at the corner, as in the other benches. We measure the park
-voltage from the bias block's DC sweep, let the band search start from bands 7 and 8 (the pair that
-brackets 4 GHz at tt), run the chosen band on the fit's vctl points at 2 ps, and take the lock point
-for 4 GHz from that band's table. At tt 25 C this takes a DC sweep and three band runs.
+The deck is the oscillator bench's tuning deck at a fixed vctl: ring, band DAC, slew filters,
+bias, the eight output buffers with their 20 fF routes and lane inverters, and a div_tap on every
+phase. The tap on p0 carries the divider's 1 fF, and the other seven drive only their wire. Search
+is held high, as in the oscillator bench. The band and vctl come from a short fit at the corner, as
+in the other benches. We measure the park voltage from the bias block's DC sweep, let the band
+search start from bands 7 and 8 (the pair that brackets 4 GHz at tt), run the chosen band on the
+fit's vctl points at 2 ps, and take the lock point for 4 GHz from that band's table. At tt 25 C this
+takes a DC sweep and three band runs.
+
+The fit's DC sweep (`corner_fit.Fit.pump_and_park`) still names the landed slew_rc and bias ports.
+Until the model's fit is ported, the bench runs it through a subclass that rewrites those two
+instance lines to the new ports before the deck is run, and leaves any other deck alone.
 
 Every seed then runs 3 ns at 1.25 ps (200 steps a cycle). Its first 1.5 ns carry the ring's start-up
 and are skipped, and five cycles after lane 0's first rising edge are measured. Seeds run two at a
@@ -19,12 +25,13 @@ time, and a nominal run without mismatch goes with them.
 
 ## Mismatch
 
-Every device of the four ring stages and the eight buffers gets a threshold shift through
-`alter @n.<instance>.<device>[delvtrand]`, drawn from a normal distribution with sigma = sigvt /
-sqrt(nfin x L / 20 nm). The devices, fins and lengths are read from the netlist that signoff gives
-(analog/ outside signoff), and sigvt is the corner's parameter. Seed n draws its 88 shifts from
+Every device of the four ring stages, the eight divider taps and the eight buffers gets a threshold
+shift through `alter @n.<instance>.<device>[delvtrand]`, drawn from a normal distribution with
+sigma = sigvt / sqrt(nfin x L / 20 nm). The devices, fins and lengths are read from the netlist that
+signoff gives (analog/ outside signoff), and sigvt is the corner's parameter. Seed n draws its 112
+shifts (64 in the ring, 16 in the taps, 32 in the buffers) from
 NumPy's generator seeded with n (plus `SIGNOFF_SEED` where it is set), always in the same device
-order. The band DAC, slew filter and bias stay nominal.
+order. The band DAC, the slew filters with their head replica, and the bias stay nominal.
 
 ## Grid fit
 
@@ -42,7 +49,23 @@ does not start is counted out of `seeds`, and the bench then prints no `spacing_
 non-zero. We chose to fail both rows because a worst taken over fewer draws would read better than
 the design is, and a ring that does not start at one seed is a design failure in its own right.
 
-## Result at tt 25 C
+## Results
+
+These runs are on the reworked ring with a tap on every phase (schematic, transistors, folders under
+build/runs/phases/ of the r-osc worktree).
+
+| corner | band, vctl (V) | worst over 30 seeds (ps) | mean, sigma of a seed's worst (ps) | nominal error (ps) | seeds | wall time |
+|---|---|---|---|---|---|---|
+| tt 25 C | 7, 0.3412 | 1.805 (seed 16, lane 3) | 1.111, 0.298 | 0.016 | 30 | 2 min 11 s |
+| ss 125 C | 8, 0.3268 | 2.051 (seed 28, lane 7) | 1.006, 0.312 | 0.017 | 30 | 2 min 9 s |
+| ff -40 C | 7, 0.3273 | 2.070 (seed 16, lane 3) | 1.293, 0.334 | 0.015 | 30 | 2 min 28 s |
+
+The row's limit is 4 ps, so ff -40 C, which missed at 5.23 ps on the landed ring, now has about 2
+ps of margin. The divider's load on p0 no longer moves lane 0, and the nominal ring sits within
+0.017 ps of its grid. The ring stage's delay sigma is now 0.58 ps against 1.17 ps on the landed
+ring (doc/notes/osc-ring-rework.md).
+
+## Landed ring at tt 25 C
 
 The run is build/runs/phases/tt25 (schematic, transistors, tt, 25 C). Search gave band 7 and the
 lock point 0.3112 V, where the nominal ring ran at 4.0019 GHz.
