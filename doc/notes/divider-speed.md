@@ -30,7 +30,10 @@ With the tap (schematic, folders under `build/runs/div/` of the r-osc worktree),
 divide at least 2.49 times faster than the ring's fastest at every point that ran. ff -40 C has the
 fastest ring. The 2-fin tap is strong enough, so it keeps its size. At ss 125 C the bench stops in
 its band 15 ring run, because the search followers hold pb_band 19.1 mV off pb_raw
-(doc/notes/osc-ring-rework.md).
+(doc/notes/osc-ring-rework.md). The bench's search alone, run by hand there, found tap and chain
+dividing to 15.75 GHz, 2.44 times the ring's 6.456 GHz at the pump's top with search low
+(build/runs/diag/div_ss125 and build/runs/osc/ss125_search_low, 38 s). That is a diagnostic, not
+the bench's figure.
 
 | corner | temperature (C) | fmax (GHz) | ring fastest (GHz) | headroom | chain power at 4 GHz (uW) | tap power (uW) | ring rise share | wall time (s) |
 |---|---|---|---|---|---|---|---|---|
