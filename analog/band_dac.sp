@@ -35,11 +35,12 @@ Nw1 n2 b1n s1 vdd pmos_lvt l=20n nfin=2
 Ni1p b1n b1 vdd vdd pmos_lvt l=20n nfin=1
 Ni1n b1n b1 vss vss nmos_lvt l=20n nfin=1
 
-* bit 2 times 19/12
-Nd2 n2 n2 vss vss nmos_lvt l=40n nfin=12
-Nm2 p3 n2 vss vss nmos_lvt l=40n nfin=12
-Nx2 s2 n2 vss vss nmos_lvt l=40n nfin=7
-Nw2 p3 b2 s2 vss nmos_lvt l=20n nfin=2
+* bit 2 times 25/16
+* At 19/12 the carries into this bit stepped 10.9 % at ff -40 C on the reworked ring.
+Nd2 n2 n2 vss vss nmos_lvt l=40n nfin=32
+Nm2 p3 n2 vss vss nmos_lvt l=40n nfin=32
+Nx2 s2 n2 vss vss nmos_lvt l=40n nfin=18
+Nw2 p3 b2 s2 vss nmos_lvt l=20n nfin=5 $ density of the landed switch on 7 fins
 
 * bit 3 times 19/8
 Nd3 p3 p3 vdd vdd pmos_lvt l=40n nfin=8
