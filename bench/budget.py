@@ -33,14 +33,15 @@ KICKS = 32
 SPACING = 3
 LEAD = 1.5e-9
 CHARGE = 20e-18
-CHECKS = 4
+CHECKS = 16
 LINEARITY = 0.1
 
 SAMPLES = 32
 SUPPLIES = ("vdd", "vss")
-SHARED = "nb"
+SHARED = ("nbb", "pbb", "nf", "pf")
 
-NB_OFFSET = 5e-3
+OFFSET = 5e-3
+VCTL_GAIN_TOLERANCE = 0.2
 REFERENCE_DBC = -150.0
 NOISE_POINTS = 10
 
@@ -62,9 +63,9 @@ class Stage:
         nets = dict(zip(ports, instance[2].split()))
         every = re.findall(r"^X\S+\s+(.*?)\s+ring_stage\s*$", ring_text, re.M | re.I)
         shared = set.intersection(*(set(line.split()) for line in every)) - {nets[supply] for supply in SUPPLIES}
-        if shared != {nets.get(SHARED)}:
-            raise spice.SimulationError(f"the stages share {sorted(shared)}, and the budget has a frequency "
-                                        f"modulation path for {SHARED} alone")
+        if shared != {nets.get(node) for node in SHARED}:
+            raise spice.SimulationError(f"the stages share {sorted(shared)}, and the budget has frequency "
+                                        f"modulation paths for {', '.join(SHARED)} alone")
         self.nets = nets
         self.count = len(every)
         pins = [pin for device in self.devices for pin in device[1:5]]
@@ -75,7 +76,7 @@ class Stage:
     def deck_node(self, name):
         if name in self.nets:
             net = self.nets[name]
-            return net if re.fullmatch(rf"p\d|{SHARED}", net) else f"xring.{net}"
+            return net if re.fullmatch(rf"p\d|{'|'.join(SHARED)}", net) else f"xring.{net}"
         return f"xring.{self.instance}.{name}"
 
 
@@ -96,30 +97,54 @@ def devices(text):
 
 def ring_deck(band, vdd, temp, vctl, step, stop, saved, extra=""):
     """The oscillator bench's tuning deck at a fixed vctl, with our own run length and saved nodes."""
-    text = osc.deck(band, vdd, temp, vctl)
+    text = corner_fit.ring_deck(osc.deck(band, vdd, temp, vctl))
     text = re.sub(r"^\.tran .*$", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}", text, flags=re.M)
     text = re.sub(r"^wrdata .*$", f"wrdata {saved}", text, flags=re.M)
     return text.replace("* ring and lane loads", extra + "* ring and lane loads")
 
 
 def frequency_run(band, vdd, temp, vlock, folder):
-    """Frequency at vlock with nb as it is, raised and lowered by NB_OFFSET through a series source."""
+    """Frequency at vlock, and the gain (Hz/V) of each shared node from a series source in the ring's
+    input for that node, raised and then lowered by OFFSET while the others stay at zero."""
     low, _, width = osc.window(vdd)
     share = (vlock - low) / width
-    points = (share,) * 4
-    offsets = (0.0, 0.0, NB_OFFSET, -NB_OFFSET)
-    pwl, now = [], 0.0
-    for offset in offsets:
-        pwl += [f"{now:.4g} {offset:.5f}", f"{now + osc.SEGMENT - 20e-12:.4g} {offset:.5f}"]
-        now += osc.SEGMENT if now else osc.START
-    text = osc.deck(band, vdd, temp, points=points)
-    text = text.replace(" nb vring 0 ring", f" nbring vring 0 ring\nVnb_offset nbring nb pwl({' '.join(pwl)})")
-    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
-    spice.run(text, folder, "frequency")
+    steps = [None, None] + [(node, sign * OFFSET) for node in SHARED for sign in (1, -1)]
+    points = (share,) * len(steps)
+    ports = " ".join(f"{node}ring" for node in SHARED)
+    sources = []
+    for node in SHARED:
+        pwl, now = [], 0.0
+        for step in steps:
+            offset = step[1] if step and step[0] == node else 0.0
+            pwl += [f"{now:.4g} {offset:.5f}", f"{now + osc.SEGMENT - 20e-12:.4g} {offset:.5f}"]
+            now += osc.SEGMENT if now else osc.START
+        sources.append(f"V{node}_offset {node}ring {node} pwl({' '.join(pwl)})")
+    # the fit's retry at a shorter step, for the same stops on a source's corner
+    for step in (osc.STEP, corner_fit.RETRY_STEP):
+        text = corner_fit.ring_deck(osc.deck(band, vdd, temp, points=points, step=step))
+        ring = f" {' '.join(SHARED)} vring 0 ring\n"
+        if text.count(ring) != 1:
+            raise spice.SimulationError("the tuning deck's ring instance has other ports than the shared nodes")
+        text = text.replace(ring, f" {ports} vring 0 ring\n" + "\n".join(sources) + "\n")
+        text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+        name = "frequency" if step == osc.STEP else "frequency_retry"
+        try:
+            spice.run(text, folder, name)
+            break
+        except spice.SimulationError as failure:
+            if "Timestep too small" not in str(failure) or step != osc.STEP:
+                raise
     rows, *_ = osc.frequencies(folder / f"band{band}.txt", vdd, points)
-    frequency = rows[1, 0]
-    gain = (rows[2, 0] - rows[3, 0]) / (2 * NB_OFFSET)
-    return frequency, gain
+    return rows[1, 0], node_gains(rows[:, 0]), step
+
+
+def node_gains(frequencies):
+    """Gain of each shared node from the segments' frequencies: start-up, nominal, then each node
+    raised and lowered by OFFSET in SHARED's order."""
+    if len(frequencies) != 2 + 2 * len(SHARED):
+        raise spice.SimulationError(f"{len(frequencies)} frequency segments for {len(SHARED)} shared nodes")
+    return {node: (frequencies[2 + 2 * index] - frequencies[3 + 2 * index]) / (2 * OFFSET)
+            for index, node in enumerate(SHARED)}
 
 
 def kick_times(period, count, pitch):
@@ -230,38 +255,52 @@ def ring_noise(cell, points, vdd, temp, folder):
     return freqs, table
 
 
-def bias_chain(band, vdd, temp, vlock, means, stage, folder):
-    """Noise density at nb from the band DAC, slew filter (search low) and bias, with the ring's nb
-    gates as load. The gate load devices keep their other terminals at their cycle means."""
+def shared_noise(band, vdd, temp, vlock, means, stage, gains, folder, output="fm"):
+    """Noise at output from the band DAC, slew filters (search low) and bias with vctl held, and the
+    ring's gates on the shared nodes as load, their other terminals at their cycle means. Output fm
+    is the sum of the shared nodes weighted by their gains, in GHz, so that the correlated noise of
+    nbb and pbb (one DAC) and of nf and pf (one V-to-I) adds as it does in the ring."""
     bits = "".join(f"Vb{bit} b{bit} 0 {vdd if band >> bit & 1 else 0}\n" for bit in range(4))
     levels = dict(means, vdd=vdd)
     load = []
     for copy in range(1, stage.count + 1):
         for name, drain, gate, source, bulk, sizes in stage.devices:
-            if gate != SHARED:
+            if gate not in SHARED:
                 continue
             terminal = {}
             for pin in (drain, source, bulk):
                 terminal[pin] = "0" if pin == "vss" else f"{pin}_load"
-            load.append(f"{name}_ring{copy} {terminal[drain]} {SHARED} {terminal[source]} {terminal[bulk]} {sizes}")
+            load.append(f"{name}_ring{copy} {terminal[drain]} {gate} {terminal[source]} {terminal[bulk]} {sizes}")
     held = {pin for line in load for pin in line.split()[1:5] if pin.endswith("_load")}
     sources = "".join(f"V{pin} {pin} 0 {levels[pin[:-5]]:.6f}\n" for pin in sorted(held))
-    text = f"""* nb noise from the bias chain, band {band}
+    summing = summing_sources(gains)
+    text = f"""* shared node noise from the band DAC, slew filters and bias, band {band}
 {spice.header(temp=temp)}{corner_fit.cells(("band_dac", "slew_rc", "bias"))}
 Vdd vdd 0 {vdd}
 Vsearch search 0 0
 Vctl vctl 0 dc {vlock:.6f} ac 1
 {bits}
 Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
-Xslew nb_raw nb_slew search vdd 0 slew_rc
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xslew nb_raw nbb pbb search vdd 0 slew_rc
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 
 * ring gate load
 {sources}{chr(10).join(load)}
-{noise_control("nb", "Vctl", "nb.raw")}"""
-    spice.run(text, folder, "nb")
-    vectors = model.read_raw(folder / "nb.raw")
-    return vectors["frequency"], model.device_noise(vectors)
+
+* frequency sum, measurement only
+{summing}
+{noise_control(output, "Vctl", f"{output}.raw")}"""
+    spice.run(text, folder, output)
+    vectors = model.read_raw(folder / f"{output}.raw")
+    return vectors["frequency"], model.device_noise(vectors), vectors
+
+
+def summing_sources(gains):
+    """Noiseless controlled sources in series from ground to fm, one for each shared node, so that
+    v(fm) is the sum of the nodes' voltages times their gains in GHz/V."""
+    chain = ["0"] + [f"fm_{node}" for node in SHARED[:-1]] + ["fm"]
+    return "".join(f"Esum_{node} {chain[index + 1]} {chain[index]} {node} 0 {gains[node] * 1e-9:.6g}\n"
+                   for index, node in enumerate(SHARED))
 
 
 def pump_noise(band, vdd, temp, vlock, folder):
@@ -279,8 +318,8 @@ Vdnb dnb 0 0
 Vctl vctl 0 dc {vlock:.6f} ac 1
 {bits}
 Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
-Xslew nb_raw nb_slew search vdd 0 slew_rc
-Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xslew nb_raw nbb pbb search vdd 0 slew_rc
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 Xcp up upb dn dnb out vpark search nbias_cp pbias_cp vdd 0 cp
 Vsense out vctl 0
 Hsense sense 0 Vsense 1
@@ -292,18 +331,27 @@ Hsense sense 0 Vsense 1
 
 # grouping
 
-def nb_group(device):
+def shared_group(device):
+    """Block of a device in the shared-node noise deck, by its instance path."""
     if ".xdac." in device:
-        return "nb_band_dac"
-    if device.endswith(".xslew.rslew"):
-        return "nb_slew_resistor"
+        return "band_dac"
+    if re.search(r"\.xslew\.nr(ep|pd)$", device):
+        return "head_replica"
+    if re.search(r"\.xslew\.rslew[np]$", device):
+        return "slew_resistors"
     if ".xslew." in device:
-        return "nb_slew_switches"
+        return "followers"
+    if re.search(r"\.xbias\.(nfine|rfine)$", device):
+        return "fine_vtoi"
+    if re.search(r"\.xbias\.n(pf|nf)$", device):
+        return "fine_diodes"
+    if device.endswith(".xbias.npcopy"):
+        return "fine_copy"
     if ".xbias." in device:
-        return "nb_bias"
+        return "bias_other"
     if "_ring" in device:
-        return "nb_ring_gates"
-    return "nb_other"
+        return "ring_gates"
+    return "other"
 
 
 def summed(table, group):
@@ -343,8 +391,8 @@ def main():
     values = {"icp": icp, "kvco": kvco, "n": corner_fit.DIVIDE, "delay": 0.5 / FREF, **filter_values}
     clock.mark("fit")
 
-    # ring frequency and nb gain at the lock point
-    frequency, gain = frequency_run(band, vdd, temp, vlock, folder / "frequency")
+    # ring frequency and shared-node gains at the lock point
+    frequency, gains, frequency_step = frequency_run(band, vdd, temp, vlock, folder / "frequency")
     period = 1 / frequency
     clock.mark("frequency")
 
@@ -375,12 +423,21 @@ def main():
     freqs, ring_table = ring_noise(cell, points, vdd, temp, folder / "ring_noise")
     clock.mark("ring noise")
 
-    nb_freqs, nb_table = bias_chain(band, vdd, temp, vlock, means, stage, folder / "nb_noise")
+    # shared nodes, summed by their gains, then each node alone for the record
+    shared_folder = folder / "shared_noise"
+    shared_freqs, shared_table, shared_vectors = shared_noise(band, vdd, temp, vlock, means, stage, gains,
+                                                              shared_folder)
+    node_noise = {}
+    for node in SHARED:
+        *_, vectors = shared_noise(band, vdd, temp, vlock, means, stage, gains, shared_folder, node)
+        node_noise[node] = vectors["onoise_spectrum"]
     pump_freqs, pump_table = pump_noise(band, vdd, temp, vlock, folder / "pump_noise")
     clock.mark("bias and pump noise")
-    for other in (nb_freqs, pump_freqs):
+    for other in (shared_freqs, pump_freqs):
         if other.shape != freqs.shape or not np.allclose(other, freqs):
             raise model.NoiseError("noise runs differ in frequency")
+    vctl_gain = float(shared_vectors["onoise_spectrum"][0] / shared_vectors["inoise_spectrum"][0]) * 1e9
+    check_vctl_gain(vctl_gain, kvco)
 
     # excess time at the output by source
     low, high = model.transfers(values, freqs)
@@ -395,8 +452,8 @@ def main():
         ring_open = ring_open + parts[0] + parts[1]
         device_rows.append((name, parts[0] * high, parts[1] * high))
     sources["ring"] = ring_open * high
-    for name, psd in summed(nb_table, nb_group).items():
-        sources[name] = model.frequency_modulation(gain, psd, frequency, freqs) * high
+    for name, psd in summed(shared_table, shared_group).items():
+        sources[name] = model.frequency_modulation(1e9, psd, frequency, freqs) * high
     duty = reset * FREF
     pump_white = sum(white for white, _ in pump_table.values())
     pump_flicker = sum(flicker for _, flicker in pump_table.values())
@@ -408,11 +465,11 @@ def main():
     share = model.shares(variances)
     clock.mark("budget")
 
-    write_table(folder / "budget.csv", freqs, sources, variances, share, device_rows, nb_table, high,
-                gain, frequency)
-    plot(freqs, sources, frequency, label)
+    write_table(folder / "budget.csv", freqs, sources, variances, share, device_rows, shared_table, high,
+                frequency)
+    plot(freqs, sources, frequency, label, folder)
 
-    nb_total = sum(white + flicker for white, flicker in nb_table.values())
+    shared_total = sum(white + flicker for white, flicker in shared_table.values())
     bandwidth = model.equations.bandwidth(values)
     print(f"# estimate from the impulse sensitivity function and .noise (schematic devices, model loop), "
           f"not a noisy transient; run {folder}")
@@ -424,16 +481,27 @@ def main():
     for index, part in enumerate(("white", "flicker")):
         psd = sum(row[1 + index] for row in device_rows)
         print(f"jitter_ring_{part}_ps = {np.sqrt(model.variance(freqs, psd)) * 1e12:.3f}")
+    retried = sorted(path.parent.relative_to(folder).as_posix() for path in (folder / "fit").rglob("*_retry.log"))
+    print(f"# tuning runs again at {corner_fit.RETRY_STEP * 1e12:g} ps after a stop: "
+          + (", ".join(retried) if retried else "none"))
+    print(f"frequency_step_ps = {frequency_step * 1e12:g}")
     print(f"band = {band}")
     print(f"vctl_v = {vlock:.4f}")
     print(f"ring_freq_ghz = {frequency * 1e-9:.4f}")
     print(f"kvco_ghz_per_v = {kvco * 1e-9:.3f}")
-    print(f"k_nb_ghz_per_v = {gain * 1e-9:.3f}")
+    for node in SHARED:
+        print(f"k_{node}_ghz_per_v = {gains[node] * 1e-9:.3f}")
+    print(f"k_vctl_through_shared_ghz_per_v = {vctl_gain * 1e-9:.3f}")
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"pump_duty_pct = {duty * 100:.3f}")
     print(f"bandwidth_mhz = {bandwidth * 1e-6:.3f}")
     for at in (1e5, 1e6, 1e7, 1e8):
-        print(f"nb_noise_{at:.0e}_nv = {np.sqrt(np.interp(at, freqs, nb_total)) * 1e9:.2f}".replace("+0", ""))
+        density = np.sqrt(np.interp(at, freqs, shared_total)) * 1e9
+        print(f"shared_fm_{at:.0e}_hz = {density:.1f}".replace("+0", ""))
+    for node in SHARED:
+        for at in (1e5, 1e6, 1e7):
+            density = np.interp(at, freqs, node_noise[node]) * 1e9
+            print(f"{node}_noise_{at:.0e}_nv = {density:.3f}".replace("+0", ""))
     for target in stage.kicked:
         dc, rms = model.moments(grid[target])
         print(f"isf_{target}_rms_fs_per_ac = {rms * 1e-3:.4f}  # DC {dc * 1e-3:.4f}")
@@ -442,6 +510,16 @@ def main():
     print(f"wall_seconds = {clock.wall():.0f}")
     print("# parts: " + ", ".join(f"{name} {wall:.0f} s wall, {cpu:.0f} s CPU" for name, wall, cpu in clock.parts))
     return 0
+
+
+def check_vctl_gain(through_shared, kvco, tolerance=VCTL_GAIN_TOLERANCE):
+    """vctl's gain to frequency through the fine V-to-I and the summed shared nodes, against the
+    band's measured Kvco. A wrong sign or scale of a node's gain fails the bench here."""
+    ratio = through_shared / kvco
+    if not np.isfinite(ratio) or abs(ratio - 1) > tolerance:
+        raise spice.SimulationError(f"vctl moves the summed shared nodes by {through_shared * 1e-9:.3f} GHz/V "
+                                    f"against a Kvco of {kvco * 1e-9:.3f} GHz/V")
+    return ratio
 
 
 def check_linearity(phases, samples):
@@ -488,7 +566,7 @@ class Clock:
         return time.monotonic() - self.start_wall
 
 
-def write_table(path, freqs, sources, variances, share, device_rows, nb_table, high, gain, frequency):
+def write_table(path, freqs, sources, variances, share, device_rows, shared_table, high, frequency):
     with open(path, "w") as handle:
         handle.write("source,jitter_ps,share_pct\n")
         for name in sources:
@@ -497,31 +575,44 @@ def write_table(path, freqs, sources, variances, share, device_rows, nb_table, h
         for name, white, flicker in device_rows:
             handle.write(f"{name},{np.sqrt(model.variance(freqs, white)) * 1e12:.4f},"
                          f"{np.sqrt(model.variance(freqs, flicker)) * 1e12:.4f}\n")
-        handle.write("\nnb device,jitter_ps\n")
-        for device, (white, flicker) in sorted(nb_table.items()):
-            psd = model.frequency_modulation(gain, white + flicker, frequency, freqs) * high
-            handle.write(f"{device},{np.sqrt(model.variance(freqs, psd)) * 1e12:.4f}\n")
+        handle.write("\nshared-node device,group,jitter_ps\n")
+        for device, (white, flicker) in sorted(shared_table.items()):
+            psd = model.frequency_modulation(1e9, white + flicker, frequency, freqs) * high
+            handle.write(f"{device},{shared_group(device)},{np.sqrt(model.variance(freqs, psd)) * 1e12:.4f}\n")
         handle.write("\nfrequency_hz," + ",".join(f"{name}_s2_per_hz" for name in sources) + "\n")
         for index, at in enumerate(freqs):
             handle.write(f"{at:.6g}," + ",".join(f"{psd[index]:.4e}" for psd in sources.values()) + "\n")
 
 
-def plot(freqs, sources, frequency, label):
+def plot(freqs, sources, frequency, label, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(6.5, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 4.6), dpi=100)
     total = sum(sources.values())
     scale = (2 * np.pi * frequency) ** 2 / 2
-    for name, psd in sources.items():
-        axes.semilogx(freqs, 10 * np.log10(np.maximum(psd * scale, 1e-30)), linewidth=1, label=name)
+    top = 10 * np.log10(total.max() * scale)
+    floor = top - 70
+    hidden = []
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
+    for index, (name, psd) in enumerate(sources.items()):
+        level = 10 * np.log10(np.maximum(psd * scale, 1e-30))
+        if level.max() < floor:
+            hidden.append(name)
+            continue
+        axes.semilogx(freqs, level, linewidth=1, color=colours[(2 * index) % 20 + (2 * index) // 20 % 2],
+                      label=name)
     axes.semilogx(freqs, 10 * np.log10(total * scale), color="k", linewidth=2, label="total")
-    axes.set_ylim(10 * np.log10(total.max() * scale) - 70, 10 * np.log10(total.max() * scale) + 5)
+    axes.set_ylim(floor, top + 5)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
+    run = Path(folder).resolve()
+    run = run.relative_to(spice.ROOT) if run.is_relative_to(spice.ROOT) else run
     axes.set_title(f"Phase noise by source, closed loop, {frequency * 1e-9:.2f} GHz, {label}\n"
-                   "(estimate from ISF and .noise, schematic)", fontsize=10)
-    axes.legend(fontsize=7, ncol=2)
+                   f"(estimate from ISF and .noise, schematic devices, model loop, run {run})", fontsize=9)
+    legend = axes.legend(fontsize=7, ncol=2, title=f"under {floor:.0f} dBc/Hz: {', '.join(hidden)}" if hidden else None,
+                         title_fontsize=7)
+    legend.get_frame().set_alpha(0.9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(spice.ROOT / "doc/plots" / f"budget_{label}.png")

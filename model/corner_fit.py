@@ -30,7 +30,20 @@ DIVIDE = 16
 POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0)
 
 LEAVES = ("band_dac", "slew_rc", "bias", "cp")
+RETRY_STEP = 1e-12
 WORKERS = int(os.environ.get("FIT_WORKERS", "2"))
+
+# The oscillator bench still builds its tuning deck on the landed ports (nb_slew, nb), so the fit
+# moves that deck's bias, ring and divider-load lines onto the rebuilt ring's ports. A deck without
+# exactly these lines fails rather than passing through unchanged.
+LANDED_LINES = {
+    "Xslew nb_raw nb_slew search vbias 0 slew_rc": "Xslew nb_raw nbb pbb search vbias 0 slew_rc",
+    "Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vbias 0 bias":
+        "Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias",
+    "Xring p0 p1 p2 p3 p4 p5 p6 p7 nb vring 0 ring": "Xring p0 p1 p2 p3 p4 p5 p6 p7 nbb pbb nf pf vring 0 ring",
+    "Cdivider p0 0 1f": "".join(f"Xtap{k} p{k} tap{k} vring 0 div_tap\nCw_tap{k} tap{k} 0 {{cwire}}\n"
+                                for k in range(8)) + "Cdivider tap0 0 1f",
+}
 
 
 class Fit:
@@ -75,7 +88,7 @@ class Fit:
         missing = [band for band in dict.fromkeys(bands) if 0 <= band <= 15 and not self.measured(temp, band, points)]
         # one folder a run, since every run rewrites the .spiceinit in its folder
         name = "band{}" if points == POINTS else "band{}_search"
-        futures = [self.submit("osc", osc.simulate, band, self.vdd, temp,
+        futures = [self.submit("osc", simulate, band, self.vdd, temp,
                                self.folder / f"osc{temp:g}" / name.format(band), points) for band in missing]
         low, _, width = osc.window(self.vdd)
         for band, future in zip(missing, futures):
@@ -138,8 +151,8 @@ Vidle idle 0 0
 {bits}
 * band current and bias
 Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
-Xslew nb_raw nb_slew search vdd 0 slew_rc
-Xbias sweep nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xslew nb_raw nbb pbb search vdd 0 slew_rc
+Xbias sweep nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 
 * park switch on, pump idle
 Xpark 0 vdd 0 vdd park vpark search nbias_cp pbias_cp vdd 0 cp
@@ -243,6 +256,41 @@ def cells(names):
     if os.environ.get("SIGNOFF_NETLIST"):
         return spice.netlist()
     return "".join(f'.include "{ROOT}/analog/{name}.sp"\n' for name in names)
+
+
+# oscillator deck on the rebuilt ring
+
+def ring_deck(text):
+    """The oscillator bench's deck with the rebuilt ring's ports and a div_tap on every phase."""
+    for landed, rebuilt in LANDED_LINES.items():
+        if text.count(f"\n{landed}\n") != 1:
+            raise spice.SimulationError(f"the oscillator deck has no line '{landed}' to port")
+        text = text.replace(f"\n{landed}\n", f"\n{rebuilt}\n")
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        text = text.replace("{kit}", f'.include "{ROOT}/analog/div_tap.sp"\n{{kit}}', 1)
+    return text
+
+
+def simulate(band, vdd, temp, folder, points=None):
+    """osc.simulate on the rebuilt ring: the band's frequencies and supply powers on points.
+
+    A band that stops with "Timestep too small" at the tuning step runs once more at RETRY_STEP. On
+    the rebuilt ring band 7 at ff -40 C stopped at 2 ps on the corner of a vctl step, and a fixed
+    1 ps for every band would double the fit's time at every corner."""
+    try:
+        return band, *tuning_run(band, vdd, temp, folder, points, osc.STEP, f"band{band}")
+    except spice.SimulationError as failure:
+        if "Timestep too small" not in str(failure):
+            raise
+    return band, *tuning_run(band, vdd, temp, folder, points, RETRY_STEP, f"band{band}_retry")
+
+
+def tuning_run(band, vdd, temp, folder, points, step, name):
+    text = ring_deck(osc.deck(band, vdd, temp, points=points, step=step))
+    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
+    text = text.replace(f"wrdata band{band}.txt", f"wrdata {name}.txt")
+    spice.run(text, folder, name)
+    return osc.frequencies(folder / f"{name}.txt", vdd, points)
 
 
 def search_points(low, width, vpark):

@@ -268,8 +268,9 @@ def test_stage_of_the_ring():
     stage = bench.Stage(bench.spice.subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
     assert stage.deck_node(stage.kicked[0]) == "p0"
     assert stage.deck_node("inp") == "p7"
-    assert stage.deck_node("nb") == "nb"
-    assert stage.deck_node("pb") == "xring.xstage1.pb"
+    for node in bench.SHARED:
+        assert stage.deck_node(node) == node
+    assert stage.deck_node("headp") == "xring.xstage1.headp"
     assert stage.count == 4
     # every drain and source of the stage must have an ISF, or its noise would be lost
     for name, drain, gate, source, bulk, sizes in stage.devices:
@@ -277,32 +278,108 @@ def test_stage_of_the_ring():
             assert pin in stage.kicked or pin in bench.SUPPLIES, (name, pin)
 
 
-RING = """.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 nb nf vdd vss
-Xstage1 p7 p3 p0 p4 nb nf vdd vss ring_stage
-Xstage2 p0 p4 p1 p5 nb nf vdd vss ring_stage
-Xstage3 p1 p5 p2 p6 nb nf vdd vss ring_stage
-Xstage4 p2 p6 p3 p7 nb nf vdd vss ring_stage
+RING = """.subckt ring p0 p1 p2 p3 p4 p5 p6 p7 nbb pbb nf pf nx vdd vss
+Xstage1 p7 p3 p0 p4 nbb pbb nf pf nx vdd vss ring_stage
+Xstage2 p0 p4 p1 p5 nbb pbb nf pf nx vdd vss ring_stage
+Xstage3 p1 p5 p2 p6 nbb pbb nf pf nx vdd vss ring_stage
+Xstage4 p2 p6 p3 p7 nbb pbb nf pf nx vdd vss ring_stage
 .ends ring"""
-CELL = """.subckt ring_stage inp inn outp outn nb nf vdd vss
-Nup outp inn vdd vdd pmos_lvt l=20n nfin=4
+CELL = """.subckt ring_stage inp inn outp outn nbb pbb nf pf nx vdd vss
+Nhead head pbb vdd vdd pmos_lvt l=100n nfin=4
+Nfine head pf vdd vdd pmos_lvt l=80n nfin=2
+Nup outp inn head vdd pmos_lvt l=20n nfin=4
 Ndn outp inn tail vss nmos_lvt l=20n nfin=4
-Ntail tail nf vss vss nmos_lvt l=40n nfin=4
-Nbias outn nb vss vss nmos_lvt l=40n nfin=4
+Ntail tail nbb vss vss nmos_lvt l=100n nfin=4
+Ntfine tail nf vss vss nmos_lvt l=80n nfin=2
+Nextra outn nx vss vss nmos_lvt l=40n nfin=4
 .ends ring_stage"""
 
 
-def test_stage_with_a_second_shared_node_fails():
+def test_stage_with_a_fifth_shared_node_fails():
     with pytest.raises(bench.spice.SimulationError):
         bench.Stage(CELL, RING)
-    stage = bench.Stage(CELL.replace(" nf vdd", " vdd").replace("tail nf", "tail inp"),
-                        RING.replace(" nf vdd", " vdd"))
-    assert stage.kicked == ["outp", "outn", "tail"]
+    stage = bench.Stage(CELL.replace(" nx vdd", " vdd").replace("outn nx", "outn inp"),
+                        RING.replace(" nx vdd", " vdd"))
+    assert stage.kicked == ["outp", "outn", "head", "tail"]
 
 
-def test_nb_groups():
-    assert bench.nb_group("n.xdac.nout") == "nb_band_dac"
-    assert bench.nb_group("r.xslew.rslew") == "nb_slew_resistor"
-    assert bench.nb_group("n.xslew.nholdn") == "nb_slew_switches"
-    assert bench.nb_group("n.xbias.npout") == "nb_bias"
-    assert bench.nb_group("nstp_ring3") == "nb_ring_gates"
-    assert bench.nb_group("rsum") == "nb_other"
+def test_stage_without_a_shared_node_fails():
+    cell = CELL.replace(" nx vdd", " vdd").replace("outn nx", "outn inp")
+    ring = RING.replace(" nx vdd", " vdd")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.Stage(cell.replace(" nf pf", " pf").replace("tail nf", "tail inp"), ring.replace(" nf pf", " pf"))
+
+
+def test_node_gains_known():
+    gains = {"nbb": 50e9, "pbb": -40e9, "nf": 20e9, "pf": -25e9}
+    rows = [4.1e9, 4.0e9]
+    for node in bench.SHARED:
+        rows += [4.0e9 + gains[node] * bench.OFFSET, 4.0e9 - gains[node] * bench.OFFSET]
+    assert bench.node_gains(np.array(rows)) == pytest.approx(gains)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.node_gains(np.array(rows[:-2]))
+
+
+def test_summing_sources_weigh_each_node():
+    # v(fm) in GHz must be the sum of each node's voltage times its gain
+    gains = {"nbb": 50e9, "pbb": -40e9, "nf": 20e9, "pf": -25e9}
+    volts = {"nbb": 1e-3, "pbb": 2e-3, "nf": -3e-3, "pf": 4e-3}
+    lines = bench.summing_sources(gains).splitlines()
+    assert len(lines) == len(bench.SHARED)
+    level = {"0": 0.0}
+    for line in lines:
+        _, plus, minus, node, ground, gain = line.split()
+        assert ground == "0"
+        level[plus] = level[minus] + float(gain) * volts[node]
+    expected = sum(gains[node] * volts[node] for node in bench.SHARED)
+    assert level["fm"] * 1e9 == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("ratio", [0.9, 1.0, 1.15])
+def test_vctl_gain_within_tolerance(ratio):
+    assert bench.check_vctl_gain(ratio * 4.5e9, 4.5e9) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 2.0, np.nan])
+def test_vctl_gain_off_fails(ratio):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.check_vctl_gain(ratio * 4.5e9, 4.5e9)
+
+
+def test_shared_groups():
+    assert bench.shared_group("n.xdac.nout") == "band_dac"
+    assert bench.shared_group("n.xslew.nrep") == "head_replica"
+    assert bench.shared_group("n.xslew.nrpd") == "head_replica"
+    assert bench.shared_group("r.xslew.rslewn") == "slew_resistors"
+    assert bench.shared_group("r.xslew.rslewp") == "slew_resistors"
+    assert bench.shared_group("n.xslew.nin2n") == "followers"
+    assert bench.shared_group("n.xslew.nswp1") == "followers"
+    assert bench.shared_group("n.xbias.nfine") == "fine_vtoi"
+    assert bench.shared_group("r.xbias.rfine") == "fine_vtoi"
+    assert bench.shared_group("n.xbias.npf") == "fine_diodes"
+    assert bench.shared_group("n.xbias.nnf") == "fine_diodes"
+    assert bench.shared_group("n.xbias.npcopy") == "fine_copy"
+    assert bench.shared_group("n.xbias.nra") == "bias_other"
+    assert bench.shared_group("ntbp_ring3") == "ring_gates"
+    assert bench.shared_group("rsum") == "other"
+
+
+def test_shared_groups_cover_the_cells():
+    # every device of slew_rc and the fine path of bias falls in a named block, none in other
+    for cell, instance in (("slew_rc", "xslew"), ("bias", "xbias"), ("band_dac", "xdac")):
+        text = bench.spice.subcircuit(cell)
+        for line in text.splitlines():
+            name = line.split("$")[0].split()[0].lower() if line.strip() and line[0] in "NRnr" else None
+            if name:
+                assert bench.shared_group(f"{name[0]}.{instance}.{name}") not in ("other", "ring_gates"), name
+
+
+def test_tuning_deck_on_the_rebuilt_ports():
+    text = bench.corner_fit.ring_deck(bench.osc.deck(7, 0.7, 25, points=(0.0, 0.5)))
+    assert "Xring p0 p1 p2 p3 p4 p5 p6 p7 nbb pbb nf pf vring 0 ring\n" in text
+    assert "Xslew nb_raw nbb pbb search vbias 0 slew_rc\n" in text
+    assert "Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias\n" in text
+    assert sum(f"Xtap{k} p{k} tap{k} vring 0 div_tap\n" in text for k in range(8)) == 8
+    assert "Cdivider tap0 0 1f\n" in text and "nb_slew" not in text
+    with pytest.raises(bench.spice.SimulationError):
+        bench.corner_fit.ring_deck(text)
