@@ -199,7 +199,7 @@ turns on once the reset synchroniser has let go.
 | `make model` | the behavioural loop fitted from block benches at `CORNER`: bandwidth and margin at the three references, then the cold start with the logic through d_cosim |
 | `make drift` | the behavioural loop through the -40 to 125 C ramp at `CORNER` |
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
-| `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, nb as frequency modulation, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
+| `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, the shared nodes nbb, pbb, nf and pf as frequency modulation through one gain-weighted sum, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 

@@ -15,23 +15,35 @@ runs the band search at the park voltage and takes the lock point and Kvco from 
 measured line. It also measures the pump currents at that point and the PFD's reset pulse. These
 give the loop gain of the model's equations, with the detector's half-period sampling delay.
 
+The fit's tuning decks come from the oscillator bench, which still builds the landed ring's deck
+(nb_slew and nb). Until that bench is ported, `corner_fit.ring_deck()` moves the deck's slew filter,
+bias and ring lines onto the new ports, puts a div_tap on every phase as in the analog top and hangs
+the divider's 1 fF on tap0's output. A deck without exactly the landed lines fails. A tuning run that
+stops with "Timestep too small" at the 2 ps step runs once more at 1 ps, and the bench names every
+such run. On the rebuilt ring band 7 at ff -40 C stopped at 2 ps on the corner of a vctl step.
+Only the parts of the fit that the budget uses (the pump and park sweep and the tuning runs) are
+ported so far, and the model, start, drift and loop benches still need their own port.
+
 ## Ring devices
 
-The ISF comes from the oscillator bench's tuning deck (ring, band DAC, slew filter, bias, the eight
+The ISF comes from the same tuning deck (ring, band DAC, slew filters, bias, div_taps, the eight
 output buffers and their lane loads) held at the lock point, with a step of 1/200 of the period. We
 run it once unkicked and once for every node of the first stage that a drain or source touches
-(outp, outn, pb, headp, headn, tailp, tailn). The node list and devices are read from the ring and
-ring_stage netlists. Each kicked run puts 32 charge kicks of 20 aC into its node, 3 + 1/32 periods
-apart, so that the kicks walk once across the cycle. A kick's delay is the mean shift of the
-differential crossings of p0 and p4 from 1.5 periods after it up to the next kick, taken against the
-unkicked run, less the shift before it. The ISF is that delay over the charge (s/C), with its phase
-counted from the rising crossing of p0 over p4.
+(outp, outn, headp, headn, tailp, tailn). The node list and devices are read from the ring and
+ring_stage netlists, so the band and fine heads and tails of the rebuilt stage are all covered. Each
+kicked run puts 32 charge kicks of 20 aC into its node, 3 + 1/32 periods apart, so that the kicks walk
+once across the cycle. A kick's delay is the mean shift of the differential crossings of p0 and p4
+from 1.5 periods after it up to the next kick, taken against the unkicked run, less the shift before
+it. The ISF is that delay over the charge (s/C), with its phase counted from the rising crossing of
+p0 over p4.
 
 Note that the unkicked run carries the same kick source into a dummy resistor. Without it the
 breakpoints of the kicks changed the time steps, and every node showed the same false ISF of a few
-fs per kick (build/runs/budget_wt/tt25_a, 10 aC kicks, stopped after its ISF runs). The first
-kicked node also takes four kicks of twice the charge, and the bench fails if these give more than
-10 % away from twice the single-kick ISF where the ISF is at least a quarter of its peak.
+fs per kick. The first kicked node (outp) also takes 16 kicks of twice the charge, 1/16 of a cycle
+apart, and the bench fails if any of them lands where the ISF is at least a quarter of its peak and
+gives more than 10 % away from twice the single-kick ISF. It also fails if none lands there. That
+happened at ff -40 C with the four double kicks that the landed ring used, because the rebuilt ring's
+ISF at outp is about a tenth of a cycle wide (build/runs/budget/ff-40_checks4).
 
 Each device's drain current noise comes from one `.noise` run (sparse solver, since KLU breaks
 `.noise`). Every device of the first stage is copied 32 times, once for each of 32 equal steps of
@@ -46,21 +58,48 @@ carrier, so the excess time has S(f) = mean(Γ² S_white) / (2πf)². The 1/f pa
 carrier, so only the DC term counts, (mean(Γ √S_1/f))² / (2πf)². The four stages are time-shifted
 copies of one another, so the ring is four times the first stage.
 
-## Shared bias node
+## Shared bias nodes
 
-Every stage hangs on nb, so its noise moves all stages together and acts as frequency modulation.
-We measure K_nb = df/dV(nb) in the tuning deck with a series source of ±5 mV in the ring's nb input
-at the lock point, and take the noise density at nb from `.noise` of the bias chain: band DAC, slew
-filter with search low, bias with vctl held, and the ring's nb gates as load (their other terminals
-at their cycle means). The excess time is then K_nb² S_nb / (f0² (2πf)²). The bench fails if the
-stages share any node other than nb and the supplies, since it has no such path for another.
+Every stage hangs on four shared nodes: nbb and pbb, the band tails' and heads' gates on the slew
+capacitors, and nf and pf, the fine tails' and heads' gates on the V-to-I's diodes. Noise on any of
+them moves all stages together and acts as frequency modulation. We measure each node's gain
+K = df/dV in the tuning deck at the lock point, with a series source in the ring's input for that
+node alone, raised and then lowered by 5 mV while the other three stay at zero.
+
+nbb and pbb both come from the band DAC's diode (pbb through the head replica), and nf and pf both
+come from the V-to-I, so their noise is correlated and the nodes can't be added in power. The bench
+therefore takes one `.noise` run on a measurement-only output, v(fm), made by four voltage-controlled
+sources in series that sum the nodes' voltages times their gains in GHz/V. These sources are
+noiseless and sit outside the IP's signal path. The deck holds the band DAC, slew_rc with search low,
+bias with vctl from an ideal source, and every ring gate on the four nodes as load, with their other
+terminals at their cycle means. Each device's contribution to v(fm) then carries the right sign and
+weight on every node it reaches, and the excess time is S_fm / (f0² (2πf)²).
+
+As a check, vctl's gain to v(fm) (onoise over inoise of the same run) must lie within 20 % of the
+band's measured Kvco, which catches a node gain of the wrong sign or scale. It came to 0.99 to 1.03
+of Kvco. The bench also runs `.noise` on each node alone for the record, and fails if the stages share
+any node other than these four and the supplies.
+
+The shared-node sources are grouped by block as follows.
+
+| group | devices |
+|---|---|
+| band_dac | every device of band_dac, the output diode Nout among them |
+| head_replica | Nrep and Nrpd in slew_rc |
+| slew_resistors | Rslewn and Rslewp |
+| followers | the rest of slew_rc: both followers, their bias and switches, and the search inverter |
+| fine_vtoi | Nfine and Rfine in bias |
+| fine_diodes | Npf and Nnf |
+| fine_copy | Npcopy |
+| bias_other | the rest of bias (reference core, window ladder, park buffer, pump reference) |
+| ring_gates | the ring's gate devices on the four nodes |
 
 ## Loop
 
 | source | enters as | transfer to the output |
 |---|---|---|
 | ring devices | ISF and device noise, as above | 1/(1+G), high-pass |
-| nb (band DAC, slew resistor and switches, bias, ring gates) | K_nb times the density at nb | 1/(1+G) |
+| shared nodes (groups above) | density of the gain-weighted sum | 1/(1+G) |
 | filter resistor | 4kTR through the divider of R, C1 and C2 onto vctl, times Kvco | 1/(1+G) |
 | pump | output current noise with both sources steered into vctl, over (Icp fref)² | G/(1+G), low-pass |
 | reference | a floor of -150 dBc/Hz at 250 MHz, flat | G/(1+G) |
@@ -69,65 +108,72 @@ The pump reaches vctl only during the reset pulse, so its white part is scaled b
 pulse times fref) and its 1/f part by the duty squared. The pump deck includes the bias block, so its
 reference devices count as pump noise.
 
-## Result at tt 25 C
+## Results
 
-Run build/runs/budget_wt/tt25_final (schematic devices, model loop). Band 7 at vctl = 0.3112 V
-runs at 4.0019 GHz with Kvco 4.19 GHz/V and K_nb 46.6 GHz/V. Icp is 14.69 uA, the pump duty 0.88 %
-and the closed-loop bandwidth 7.35 MHz. The density at nb is 32.2, 16.5, 14.5 and 14.2 nV/sqrt(Hz)
-at 100 kHz, 1, 10 and 100 MHz, the same as in finding W9 of the design review.
+All three runs are schematic devices through the model loop, at commit fc6c426 of this bench on the
+rebuilt ring and bias (4f20d6c), under `build/runs/budget/<corner><temp>/`. Each folder holds
+`budget.csv` with the table by source, each ring device's part, each shared-node device's part and
+the densities by frequency. doc/plots/budget_tt25.png, budget_ss125.png and budget_ff-40.png show
+the phase noise by source. The same bench under `signoff sim signoff/gurnard.toml budget --corner tt`
+(signoff's header and netlist, build/signoff/budget_sim_tt) gave the same 3.268 ps in 318 s of wall
+time.
 
-| source | jitter (ps rms) | share of the variance (%) |
-|---|---|---|
-| nb from bias (Npout 9.40, Npsum 9.20, Nnb 8.33, Nband 7.68, Nfine 0.90 ps) | 17.53 | 90.13 |
-| nb from slew filter switches (Nholdn 3.34, Nholdp 3.20 ps) | 4.62 | 6.27 |
-| ring devices (white 3.19, 1/f 0.61 ps) | 3.24 | 3.09 |
-| filter resistor | 1.12 | 0.37 |
-| pump | 0.46 | 0.06 |
-| nb from slew resistor | 0.42 | 0.05 |
-| nb from band DAC | 0.29 | 0.02 |
-| reference | 0.09 | 0.00 |
-| nb from ring gates | 0.01 | 0.00 |
-| total | 18.47 | |
+| | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| band, vctl (V) | 7, 0.3412 | 8, 0.3268 | 7, 0.3274 |
+| ring frequency (GHz) | 3.9986 | 3.9994 | 3.9977 |
+| Kvco (GHz/V) | 4.497 | 3.921 | 4.387 |
+| K of nbb, pbb (GHz/V) | 28.44, -22.45 | 18.18, -14.60 | 39.42, -31.66 |
+| K of nf, pf (GHz/V) | 6.76, -6.05 | 5.11, -4.90 | 7.04, -6.03 |
+| vctl's gain through the summed nodes (GHz/V) | 4.474 | 3.920 | 4.530 |
+| noise at nbb, pbb, 1 MHz (nV/sqrt(Hz)) | 1.18, 1.28 | 1.16, 1.30 | 1.43, 1.51 |
+| noise at nf, pf, 1 MHz (nV/sqrt(Hz)) | 2.53, 2.18 | 3.36, 3.13 | 2.06, 1.69 |
+| Icp (uA), bandwidth (MHz) | 14.81, 8.00 | 16.16, 9.32 | 14.63, 6.36 |
+| double-kick linearity error (%) | 4.35 | 4.69 | 5.81 |
+| jitter (ps rms) | **3.27** | **3.40** | **3.36** |
+| wall time, CPU time (s) | 305, 521 | 341, 567 | 386, 602 |
+| tuning runs at 1 ps | none | none | band 7 of the fit |
 
-doc/plots/budget_tt25.png shows the phase noise by source. The run folder holds `budget.csv` with
-the same table, each device's part and the densities by frequency.
+Each source's jitter in ps rms, with its share of the variance in parentheses:
 
-The same bench at the other two corners (schematic devices, model loop) gives:
+| source | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| ring devices | 2.90 (78.6 %) | 3.02 (78.9 %) | 3.01 (80.3 %) |
+| filter resistor | 1.16 (12.6 %) | 1.20 (12.6 %) | 1.02 (9.1 %) |
+| fine_diodes | 0.54 (2.75 %) | 0.56 (2.75 %) | 0.48 (2.07 %) |
+| pump | 0.47 (2.07 %) | 0.57 (2.82 %) | 0.38 (1.24 %) |
+| fine_vtoi | 0.37 (1.29 %) | 0.41 (1.47 %) | 0.32 (0.92 %) |
+| slew_resistors | 0.34 (1.07 %) | 0.20 (0.34 %) | 0.61 (3.33 %) |
+| band_dac | 0.33 (1.02 %) | 0.27 (0.65 %) | 0.54 (2.53 %) |
+| fine_copy | 0.22 (0.45 %) | 0.21 (0.39 %) | 0.21 (0.38 %) |
+| reference | 0.09 (0.08 %) | 0.10 (0.08 %) | 0.09 (0.07 %) |
+| followers | 0.04 (0.01 %) | 0.03 (0.01 %) | 0.03 (0.01 %) |
+| head_replica | 0.02 (0.00 %) | 0.01 (0.00 %) | 0.02 (0.01 %) |
+| ring_gates | 0.02 (0.00 %) | 0.01 (0.00 %) | 0.02 (0.00 %) |
+| bias_other | 0.00 | 0.00 | 0.00 |
+| total | 3.27 | 3.40 | 3.36 |
 
-| corner | band, vctl | K_nb, Kvco (GHz/V) | nb at 1 MHz (nV/sqrt(Hz)) | ring (ps) | nb (ps) | total (ps) | run |
-|---|---|---|---|---|---|---|---|
-| tt 25 C | 7, 0.3112 V | 46.6, 4.19 | 16.5 | 3.24 | 18.14 | 18.47 | build/runs/budget_wt/tt25_final |
-| ss 125 C | 8, 0.3021 V | 29.0, 2.96 | 21.7 | 3.45 | 15.84 | 16.26 | build/runs/budget_wt/ss125 |
-| ff -40 C | 6, 0.3512 V | 64.0, 5.41 | 12.7 | 3.00 | 18.22 | 18.51 | build/runs/budget_wt/ff-40 |
+The jitter row (at most 4 ps) passes at all three corners, and the stretch of 3 ps does not. On the
+landed ring the same bench gave 18.47, 16.26 and 18.51 ps, with about 96 % of the variance through
+nb (review finding W9). That path is gone. The band path (band DAC, head replica, slew resistors and
+followers) now gives 0.47 ps at tt, 0.34 at ss and 0.81 at ff, and the fine path (V-to-I, diodes and
+copy) 0.69, 0.73 and 0.62 ps. The plan estimated 0.42, 0.34 and 0.55 ps for the band path and 0.88
+ps for the fine path at tt (doc/ring-bias-plan.md, section Budgets).
 
-So ff -40 C is the worst of the three, by a small margin over tt. At ss 125 C the density at nb
-is higher but K_nb is lower.
+vctl's gain through the weighted sum came within 3.3 % of the band's measured Kvco at every corner,
+so the four gains hold together. Note that at ff -40 C the band nodes' gains are about twice those
+at ss 125 C, which is why the slew resistors and the DAC weigh more there.
 
-Among the ring devices the head bias pair (Nrep 1.37, Nrpd 1.16 ps), the heads (1.14, 1.11 ps) and
-the tails (1.33, 1.29 ps) give most. The ring alone is twice its share in the plan's jitter budget
-(gurnard-rx architecture, section Blocks, ports and budgets), which allows 1.5 ps.
+The ring's own devices now set the figure. White noise gives 2.89 ps of their 2.90 ps at tt (1/f
+0.26 ps), and the band tails and heads alone give 2.37 ps of it (Ntbp 1.25, Ntbn 1.26, Nhbp 1.11,
+Nhbn 1.11 ps for the four stages together). The nmos keepers give 0.64 ps each, the fine tails and
+heads 0.53 to 0.56 ps each and the pmos keepers 0.51 to 0.52 ps each. The ring alone is about twice its
+share of 1.5 ps in the architecture's budget, so the stretch of 3 ps would need quieter band
+devices. The filter resistor is next at 1.0 to 1.2 ps against its 1.2 ps share.
 
-The ISF's first-node check gave double kicks within 0.16 % of twice the single ones. The DC terms,
-which carry the 1/f noise, were checked once outside the bench. Runs of the same deck with DC
-currents into three nodes of the first stage (build/runs/budget_wt/dc_check and dc_check2,
-schematic) gave -(df/f)/dI of 666 s/C at pb (±2 uA) against the ISF's DC value of 674, -143
-against -144 at headp and 167 against 185 at tailp (±10 uA).
-
-The whole bench took 928 s of CPU and 503 s of wall time with two ngspice processes on a machine
-running other jobs. The fit took 139 s of CPU, the K_nb run 22 s, the eight ISF transients 764 s
-and the three `.noise` runs about 2 s. An earlier run of the same bench (build/runs/budget_wt/tt25)
-gave the same figures to the last digit.
-
-## The jitter row misses
-
-At 18.5 ps against 4 ps the row fails, and nb alone gives 18.1 ps of it. The cause is the one in
-finding W9 of the design review. Every stage's tails and head bias take their gate from nb, K_nb is
-eleven times Kvco, and nb carries the white noise of the four small devices after the slew filter
-(Npout, Npsum, Nnb and Nband), which nothing filters. 71 % of that variance lies between 1 and
-10 MHz at tt, around the loop's bandwidth. The fix is the change of the ring's bias that the review
-asks for, so that the band current reaches the stages through a filter with nothing noisy after it
-and the fine path's sensitivity is small. The bench measures whatever ring and bias are in
-`analog/`, so it needs no change for that, unless the stages then share a second bias node.
+The ISF of outp peaks near 3.2 fs/aC at ff -40 C over about a tenth of a cycle, and the head and
+tail nodes carry DC terms of 0.11 to 0.20 fs/aC, similar to those of the landed ring's tail and
+head nodes.
 
 ## Caveats
 
@@ -136,14 +182,15 @@ and the fine path's sensitivity is small. The bench measures whatever ring and b
 - The 1/f noise is taken to follow the instantaneous bias. Devices that switch off for part of the
   cycle have been reported to show less 1/f noise than that, so the ring's 1/f part is more likely
   high than low.
-- K_nb is measured at DC and taken as flat up to 100 MHz. With a stage delay near 31 ps we expect
-  the ring to follow nb far faster than that, but its response to nb over frequency was not
-  simulated.
-- The first stage drives the divider's 1 fF on p0 as well, so it is not quite like the other three
-  that it stands for.
-- Divider, output buffers, PFD and supply noise are not in the budget. The plan allows 0.3 ps for
-  the divider and buffers.
+- The node gains are measured at DC and taken as flat up to 100 MHz. The ring's response to its
+  bias nodes over frequency was not simulated.
+- The shared-node deck holds search low. During search the followers drive the slew capacitors, but
+  the budget is for the locked loop.
+- Divider, output buffers, div_taps, PFD and supply noise are not in the budget. The plan allows
+  0.3 ps for the divider and buffers.
 - The same device's noise reaching the output by two paths is taken as uncorrelated. The bias
-  block's reference core feeds the pump and the park buffer, and the nb branch is a separate path,
-  so the overlap is small.
+  block's reference core feeds the pump and the park buffer but none of the four shared nodes, so
+  the overlap is small.
 - The reference is a stated floor, not a simulation.
+- The check of the ISF's DC terms against DC currents into the stage's nodes was made on the landed
+  ring and has not been repeated on the rebuilt one.
