@@ -108,14 +108,14 @@ def frequency_run(band, vdd, temp, vlock, folder):
     input for that node, raised and then lowered by OFFSET while the others stay at zero."""
     low, _, width = osc.window(vdd)
     share = (vlock - low) / width
-    steps = [None, None] + [(node, sign * OFFSET) for node in SHARED for sign in (1, -1)]
-    points = (share,) * len(steps)
+    segments = [None, None] + [(node, sign * OFFSET) for node in SHARED for sign in (1, -1)]
+    points = (share,) * len(segments)
     ports = " ".join(f"{node}ring" for node in SHARED)
     sources = []
     for node in SHARED:
         pwl, now = [], 0.0
-        for step in steps:
-            offset = step[1] if step and step[0] == node else 0.0
+        for segment in segments:
+            offset = segment[1] if segment and segment[0] == node else 0.0
             pwl += [f"{now:.4g} {offset:.5f}", f"{now + osc.SEGMENT - 20e-12:.4g} {offset:.5f}"]
             now += osc.SEGMENT if now else osc.START
         sources.append(f"V{node}_offset {node}ring {node} pwl({' '.join(pwl)})")
@@ -594,14 +594,14 @@ def plot(freqs, sources, frequency, label, folder):
     top = 10 * np.log10(total.max() * scale)
     floor = top - 70
     hidden = []
-    colours = plt.cm.tab20(np.linspace(0, 1, 20))
+    # tab20's dark shades first, then its light ones
+    colours = [plt.cm.tab20(index) for index in [*range(0, 20, 2), *range(1, 20, 2)]]
     for index, (name, psd) in enumerate(sources.items()):
         level = 10 * np.log10(np.maximum(psd * scale, 1e-30))
         if level.max() < floor:
             hidden.append(name)
             continue
-        axes.semilogx(freqs, level, linewidth=1, color=colours[(2 * index) % 20 + (2 * index) // 20 % 2],
-                      label=name)
+        axes.semilogx(freqs, level, linewidth=1, color=colours[index % 20], label=name)
     axes.semilogx(freqs, 10 * np.log10(total * scale), color="k", linewidth=2, label="total")
     axes.set_ylim(floor, top + 5)
     axes.set_xlabel("offset (Hz)")
@@ -610,8 +610,8 @@ def plot(freqs, sources, frequency, label, folder):
     run = run.relative_to(spice.ROOT) if run.is_relative_to(spice.ROOT) else run
     axes.set_title(f"Phase noise by source, closed loop, {frequency * 1e-9:.2f} GHz, {label}\n"
                    f"(estimate from ISF and .noise, schematic devices, model loop, run {run})", fontsize=9)
-    legend = axes.legend(fontsize=7, ncol=2, title=f"under {floor:.0f} dBc/Hz: {', '.join(hidden)}" if hidden else None,
-                         title_fontsize=7)
+    title = f"under {floor:.0f} dBc/Hz: {', '.join(hidden)}" if hidden else None
+    legend = axes.legend(fontsize=7, ncol=2, title=title, title_fontsize=7)
     legend.get_frame().set_alpha(0.9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
