@@ -50,13 +50,15 @@ PORTS = ["ref", "band0", "band1", "band2", "band3", "search", "cp_en", "div", "w
 # the two closed decks: the whole loop on transistors, and the settling deck with the oscillator
 # and divider behavioural
 CORE = {"transistor": "xana.xcore.", "settling": "xcore."}
+# The band gates are ports of loop_core, so they take the name of the level above it.
+BAND_NODES = {"transistor": "xana.", "settling": ""}
 
 
 def saved(kind):
-    core = CORE[kind]
-    return [f"v({core}ref_in)", f"v({core}nb_slew)", "v(div)", "v(div4)", "v(vctl)", "v(lock)", "v(cp_en)",
-            "v(search)"] + [f"v(code{bit})" for bit in range(5)] + [f"v(mon_q{bit})" for bit in range(8)] + [
-            "v(mon_lead)", "i(vdd)"]
+    core, band = CORE[kind], BAND_NODES[kind]
+    return [f"v({core}ref_in)", f"v({band}nbb)", f"v({band}pbb)", "v(div)", "v(div4)", "v(vctl)", "v(lock)",
+            "v(cp_en)", "v(search)"] + [f"v(code{bit})" for bit in range(5)] + [
+            f"v(mon_q{bit})" for bit in range(8)] + ["v(mon_lead)", "i(vdd)"]
 
 
 # deck pieces
@@ -65,7 +67,7 @@ def logic_lines(band):
     """d_cosim with its bridges; the bench drives the control inputs as the register block would.
 
     rst_n is not pulsed. In manual mode the logic drives the manual band with search low from the
-    first instant, so the preset slew node and vctl are left alone, and the pump turns on once the
+    first instant, so the preset band gates and vctl are left alone, and the pump turns on once the
     reset synchroniser has let go."""
     controls = {
         "rst_n": "dc {vdd}",
@@ -223,8 +225,8 @@ def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP, 
                       f"Xlane{n} ph{n} vdd 0 lane{n} INVx4_ASAP7_75t_L", f"Cw_lane{n} lane{n} 0 {{cwire}}"]
         start = f"v(xana.p0)=0 v(xana.p4)={{vdd}}"
     else:
-        lines.append(f"Xcore {' '.join(PORTS)} nb vdd 0 loop_core")
-        lines.append("Cw_nb nb 0 {cwire}")
+        lines.append(f"Xcore {' '.join(PORTS)} nbb pbb nf pf vdd 0 loop_core")
+        lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("nbb", "pbb", "nf", "pf")]
         control, frequency = np.array(sorted(presets["table"])).T
         lines += ["* oscillator and divider, behavioural",
                   "Aosc vctl d_quarter quarter",
@@ -239,8 +241,9 @@ def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP, 
         start = ""
 
     lines += logic_lines(band)
+    gates = BAND_NODES[kind]
     lines.append(f".ic v(vctl)={presets['vctl']:.5f} v({core}xfilter.n1)={presets['vctl']:.5f} "
-                 f"v({core}nb_slew)={presets['nb']:.5f} {start}")
+                 f"v({gates}nbb)={presets['nbb']:.5f} v({gates}pbb)={presets['pbb']:.5f} {start}")
     running = until_settled(f"v({core}ref_in)", ref_delay, stop, 0.5 * VDD) if settle else ["run"]
     lines += control_lines(stop, saved(kind), step, temp, running)
     return "\n".join(lines) + "\n.end\n"
@@ -291,20 +294,29 @@ def tuning(vdd, temp, folder, bands=FIT_BANDS, points=osc.POINTS):
 
 
 def bias_point(corner, temp, band, folder):
-    """DC levels of the band DAC and the ladder at the preset band."""
+    """DC levels of the band gates and the ladder at the preset band, with search low.
+
+    The presets are the raw diode levels, which the slew filters reach in DC. The band nodes are
+    printed beside them, since the followers' switch leakage flows through Rslew."""
     lines = [f"gurnard-rx bias point, band {band}", spice.header(corner, temp), spice.netlist(), "Vdd vdd 0 {vdd}"]
     lines += [f"Vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(4)]
-    lines += ["Vsearch search 0 {vdd}",
+    lines += ["Vsearch search 0 0",
               "Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac",
-              "Xslew nb_raw nb_slew search vdd 0 slew_rc",
+              "Xslew nb_raw nb_band pb_band search vdd 0 slew_rc",
               "Vctl vctl 0 {0.5*vdd}",
-              "Xbias vctl nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias",
+              "Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias",
               ".control", "op"]
-    lines += [f"let level_{net} = v({net})\nprint level_{net}" for net in ("nb_slew", "vpark", "vl", "vh")]
+    levels = {"nb_raw": "nb_raw", "pb_raw": "xslew.pb_raw", "nb_band": "nb_band", "pb_band": "pb_band",
+              "vpark": "vpark", "vl": "vl", "vh": "vh"}
+    lines += [f"let level_{name} = v({node})\nprint level_{name}" for name, node in levels.items()]
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", folder, f"bias{band}")
     found = spice.values(log)
-    return {"nb": found["level_nb_slew"], "vpark": found["level_vpark"], "vl": found["level_vl"],
+    missing = [name for name in levels if f"level_{name}" not in found]
+    if missing:
+        raise spice.SimulationError(f"bias point of band {band}: no {', '.join(missing)} in {folder}")
+    return {"nbb": found["level_nb_raw"], "pbb": found["level_pb_raw"], "nb_band": found["level_nb_band"],
+            "pb_band": found["level_pb_band"], "vpark": found["level_vpark"], "vl": found["level_vl"],
             "vh": found["level_vh"]}
 
 
@@ -487,10 +499,12 @@ def main():
     voltages, frequencies = band_table(rows, band)
     params.update(operating_line(params, band, vlock, local_gain(voltages, frequencies, vlock), temp))
     bias = bias_point(args.corner, temp, band, folder / "fit")
-    presets = {"vctl": vlock, "nb": bias["nb"]}
+    presets = {"vctl": vlock, "nbb": bias["nbb"], "pbb": bias["pbb"]}
     run = f"fit_{label}"
     print(f"# run {run}: block benches at {label} (schematic), {time.time() - began:.0f} s; "
           f"preset band {band}, vctl {vlock:.4f} V")
+    print(f"# run {run}: band {band} gates preset to nb_raw {bias['nbb']:.5f} V and pb_raw {bias['pbb']:.5f} V "
+          f"(nb_band {bias['nb_band']:.5f} V, pb_band {bias['pb_band']:.5f} V with search low)")
     print(f"fit_kvco_ghz_per_v = {fit.kvco_at(params, band, temp) / 1e9:.3f}  # run {run}")
     print(f"fit_icp_ua = {0.5 * (params['icp_up'] + params['icp_dn']) * 1e6:.2f}  # run {run}")
     print(f"fit_mon_step_ps = {params['mon_step'] * 1e12:.2f}  # run {run}")

@@ -138,8 +138,8 @@ Vidle idle 0 0
 {bits}
 * band current and bias
 Xdac b0 b1 b2 b3 nb_raw vdd 0 band_dac
-Xslew nb_raw nb_slew search vdd 0 slew_rc
-Xbias sweep nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias
+Xslew nb_raw nb_band pb_band search vdd 0 slew_rc
+Xbias sweep nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
 
 * park switch on, pump idle
 Xpark 0 vdd 0 vdd park vpark search nbias_cp pbias_cp vdd 0 cp

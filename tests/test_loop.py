@@ -170,3 +170,36 @@ def test_check_times_survive_six_digits():
     for check in range(loop.MAX_CYCLES + 3):
         time = first + check * PERIOD
         assert float(f"{time:.5e}") == pytest.approx(time, rel=0, abs=1e-18)
+
+
+def ports(cell):
+    """Port count of one of the project's own cells, continuation lines included."""
+    text = (ROOT / "analog" / f"{cell}.sp").read_text().replace("\n+", " ")
+    return len(next(line for line in text.splitlines() if line.startswith(f".subckt {cell} ")).split()) - 2
+
+
+def instances(text):
+    """Subcircuit name and node count of every X line of a deck."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            found.append((fields[-1], len(fields) - 2))
+    return found
+
+
+@pytest.mark.parametrize("kind", ["transistor", "settling"])
+def test_closed_decks_follow_the_cells_ports(kind, tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    presets = {"vctl": 0.36, "nbb": 0.383, "pbb": 0.269, "table": [(0.25, 3.5e9), (0.45, 4.5e9)]}
+    text = loop.deck(kind, "tt", 25, 7, presets, 0.0, 4 * PERIOD, tmp_path)
+    own = {path.stem for path in (ROOT / "analog").glob("*.sp")}
+    checked = [(cell, count) for cell, count in instances(text) if cell in own]
+    assert {"loop_core", "gurnard_analog"} & {cell for cell, _ in checked}
+    for cell, count in checked:
+        assert count == ports(cell), cell
+
+    # the band gates are preset under the name of the level above loop_core
+    gates = "xana." if kind == "transistor" else ""
+    assert f"v({gates}nbb)=0.38300 v({gates}pbb)=0.26900" in text
+    assert "nb_slew" not in text
