@@ -151,9 +151,11 @@ The settling run starts at once, with the measured band as its oscillator's tabl
 open-loop run of the whole transistor deck, four reference cycles until the pump turns on, gives
 the deck's own frequency at the preset vctl and the times of its divided edges. The lock point of
 the step run is moved by the difference, and the model that the step run is compared with takes
-the tangent at that point. Both closed runs start from the preset band, vctl and slew node, with the
+the tangent at that point. Both closed runs start from the preset band, vctl and band gates, with the
 reference placed 100 ps after a divided edge, so the loop sees a phase step of 100 ps with the
-reference lagging.
+reference lagging. The band gates (nbb and pbb, which carry the slew capacitors) are set to nb_raw
+and pb_raw of a DC deck of band_dac, slew_rc and bias at the preset band with `search` low. In the
+settling deck nbb, pbb, nf and pf carry only their wire loads.
 
 | run | deck | length | figures |
 |---|---|---|---|
@@ -187,7 +189,7 @@ period moves by about 0.1 % between the two steps, so when the step run falls ba
 open run is repeated at 2 ps as well.
 
 Note that rst_n is not pulsed in this bench. In manual mode the logic drives the manual band with
-`search` low from the first instant, so the preset slew node and vctl are left alone, and the pump
+`search` low from the first instant, so the preset band gates and vctl are left alone, and the pump
 turns on once the reset synchroniser has let go.
 
 ## Commands
