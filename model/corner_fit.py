@@ -30,6 +30,7 @@ DIVIDE = 16
 POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0)
 
 LEAVES = ("band_dac", "slew_rc", "bias", "cp")
+RETRY_STEP = 1e-12
 WORKERS = int(os.environ.get("FIT_WORKERS", "2"))
 
 
@@ -75,7 +76,7 @@ class Fit:
         missing = [band for band in dict.fromkeys(bands) if 0 <= band <= 15 and not self.measured(temp, band, points)]
         # one folder a run, since every run rewrites the .spiceinit in its folder
         name = "band{}" if points == POINTS else "band{}_search"
-        futures = [self.submit("osc", osc.simulate, band, self.vdd, temp,
+        futures = [self.submit("osc", tuning, band, self.vdd, temp,
                                self.folder / f"osc{temp:g}" / name.format(band), points) for band in missing]
         low, _, width = osc.window(self.vdd)
         for band, future in zip(missing, futures):
@@ -83,7 +84,7 @@ class Fit:
             # A band that stops oscillating somewhere in the window is kept as None, which the band
             # search reads as too slow. It fails the bench only if it is a band in use.
             try:
-                _, rows, *_ = future.result()
+                rows = future.result()
             except spice.SimulationError as failure:
                 if "fewer than three edges" not in str(failure):
                     raise
@@ -237,6 +238,26 @@ wrdata filter.txt yr yi
 
     def cost(self):
         return ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(self.seconds.items()))
+
+
+def tuning(band, vdd, temp, folder, points):
+    """One band on the oscillator bench's deck: frequency and supply powers on points.
+
+    A run that stops with "Timestep too small" runs once more at RETRY_STEP in a folder of its own,
+    and the stop is kept in retries.txt. On the rebuilt ring band 8 at tt -40 C stopped at 2 ps on
+    the corner of a vctl step, and 1 ps for every band would double the fit's time."""
+    try:
+        return osc.simulate(band, vdd, temp, folder, points)[1]
+    except spice.SimulationError as failure:
+        if "Timestep too small" not in str(failure):
+            raise
+        with open(Path(folder) / "retries.txt", "a") as record:
+            record.write(f"band {band}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
+    retry = Path(folder) / "retry"
+    text = osc.deck(band, vdd, temp, points=points, step=RETRY_STEP)
+    spice.run(text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], retry)), retry, f"band{band}")
+    rows, *_ = osc.frequencies(retry / f"band{band}.txt", vdd, points)
+    return rows
 
 
 def cells(names):

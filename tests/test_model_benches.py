@@ -347,8 +347,36 @@ class CurvedFit(corner_fit.Fit):
         self.runs.append((band, tuple(points)))
         rows = np.array([[self.frequency(band, low + share * width)] for share in points])
         done = concurrent.futures.Future()
-        done.set_result((band, rows, low, low + width, 0.0, 0))
+        done.set_result(rows)
         return done
+
+
+def test_a_stopped_band_runs_again_at_the_retry_step(tmp_path, monkeypatch):
+    steps = []
+
+    def stopped(band, vdd, temp, folder, points):
+        raise spice.SimulationError(f"{folder}/band{band}.sp: Timestep too small; time = 5.88e-09")
+
+    monkeypatch.setattr(corner_fit.osc, "simulate", stopped)
+    monkeypatch.setattr(corner_fit.osc, "deck", lambda band, vdd, temp, points, step: steps.append(step) or "{kit}")
+    monkeypatch.setattr(corner_fit.spice, "kit_cells", lambda names, folder: "kit")
+    monkeypatch.setattr(corner_fit.spice, "run", lambda text, folder, name: steps.append((text, Path(folder).name, name)))
+    monkeypatch.setattr(corner_fit.osc, "frequencies", lambda path, vdd, points: (np.ones((2, 4)), 0.28, 0.455))
+    rows = corner_fit.tuning(8, 0.7, -40.0, tmp_path, (0.0, 1.0))
+    assert rows.shape == (2, 4)
+    assert steps == [corner_fit.RETRY_STEP, ("kit", "retry", "band8")]
+    assert "band 8: " in (tmp_path / "retries.txt").read_text()
+
+
+def test_a_band_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    def failed(band, vdd, temp, folder, points):
+        raise spice.SimulationError("fewer than three edges in vctl segment 0")
+
+    monkeypatch.setattr(corner_fit.osc, "simulate", failed)
+    monkeypatch.setattr(corner_fit.osc, "deck", lambda *args, **kwargs: pytest.fail("run again"))
+    with pytest.raises(spice.SimulationError, match="fewer than three edges"):
+        corner_fit.tuning(0, 0.7, 25.0, tmp_path, (0.0, 1.0))
+    assert not (tmp_path / "retries.txt").exists()
 
 
 def test_search_points_reach_vpark():
