@@ -244,8 +244,8 @@ def tuning(band, vdd, temp, folder, points):
     """One band on the oscillator bench's deck: frequency and supply powers on points.
 
     A run that stops with "Timestep too small" runs once more at RETRY_STEP in a folder of its own,
-    and the stop is kept in retries.txt. On the rebuilt ring band 8 at tt -40 C stopped at 2 ps on
-    the corner of a vctl step, and 1 ps for every band would double the fit's time."""
+    and the stop is kept in retries.txt. Tuning decks of the rebuilt ring have stopped at 2 ps on the
+    corner of a vctl step below 0 C, and 1 ps for every band would double the fit's time."""
     try:
         return osc.simulate(band, vdd, temp, folder, points)[1]
     except spice.SimulationError as failure:
