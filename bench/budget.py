@@ -95,9 +95,16 @@ def devices(text):
 
 # decks
 
+def shared_names(text):
+    """The oscillator bench's deck with its band gate nodes under the ring's own port names."""
+    for deck_name, ring_name in (("nb_band", "nbb"), ("pb_band", "pbb")):
+        text = re.sub(rf"\b{deck_name}\b", ring_name, text)
+    return text
+
+
 def ring_deck(band, vdd, temp, vctl, step, stop, saved, extra=""):
     """The oscillator bench's tuning deck at a fixed vctl, with our own run length and saved nodes."""
-    text = corner_fit.ring_deck(osc.deck(band, vdd, temp, vctl))
+    text = shared_names(osc.deck(band, vdd, temp, vctl))
     text = re.sub(r"^\.tran .*$", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}", text, flags=re.M)
     text = re.sub(r"^wrdata .*$", f"wrdata {saved}", text, flags=re.M)
     return text.replace("* ring and lane loads", extra + "* ring and lane loads")
@@ -121,7 +128,7 @@ def frequency_run(band, vdd, temp, vlock, folder):
         sources.append(f"V{node}_offset {node}ring {node} pwl({' '.join(pwl)})")
     # the fit's retry at a shorter step, for the same stops on a source's corner
     for step in (osc.STEP, corner_fit.RETRY_STEP):
-        text = corner_fit.ring_deck(osc.deck(band, vdd, temp, points=points, step=step))
+        text = shared_names(osc.deck(band, vdd, temp, points=points, step=step))
         ring = f" {' '.join(SHARED)} vring 0 ring\n"
         if text.count(ring) != 1:
             raise spice.SimulationError("the tuning deck's ring instance has other ports than the shared nodes")

@@ -122,25 +122,6 @@ def alters(table, seed):
 
 # runs
 
-class Fit(corner_fit.Fit):
-    """The model's block fit, with its pump and park deck moved onto the new slew_rc and bias ports.
-
-    The fit's own deck still names the landed ports, and a port change to the model's fit is not
-    ours to make. Drop this class once corner_fit follows the new ports; the rewrite then finds
-    nothing to replace."""
-
-    LANDED = {"Xslew nb_raw nb_slew search vdd 0 slew_rc": "Xslew nb_raw nb_band pb_band search vdd 0 slew_rc",
-              "Xbias sweep nb_slew nb pbias_cp": "Xbias sweep nf pf pbias_cp"}
-
-    def submit(self, name, job, *args):
-        if name == "dc":
-            deck = args[0]
-            for landed, ported in self.LANDED.items():
-                deck = deck.replace(landed, ported)
-            args = (deck, *args[1:])
-        return super().submit(name, job, *args)
-
-
 def seed_run(band, vctl, vdd, temp, step, folder, table, seed):
     name = "nominal" if seed is None else f"seed{seed}"
     sub = folder / name
@@ -218,7 +199,7 @@ def main():
     began = time.monotonic()
 
     # band and vctl for 4 GHz at the park voltage
-    fit = Fit(folder / "fit", entry["name"], temp)
+    fit = corner_fit.Fit(folder / "fit", entry["name"], temp)
     try:
         park = corner_fit.park_source(fit.pump_and_park())["vpark"]
         band = fit.search([TARGET], park, start=START_BANDS)[TARGET]

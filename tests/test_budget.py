@@ -375,11 +375,9 @@ def test_shared_groups_cover_the_cells():
 
 
 def test_tuning_deck_on_the_rebuilt_ports():
-    text = bench.corner_fit.ring_deck(bench.osc.deck(7, 0.7, 25, points=(0.0, 0.5)))
+    text = bench.shared_names(bench.osc.deck(7, 0.7, 25, points=(0.0, 0.5)))
     assert "Xring p0 p1 p2 p3 p4 p5 p6 p7 nbb pbb nf pf vring 0 ring\n" in text
     assert "Xslew nb_raw nbb pbb search vbias 0 slew_rc\n" in text
     assert "Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias\n" in text
-    assert sum(f"Xtap{k} p{k} tap{k} vring 0 div_tap\n" in text for k in range(8)) == 8
-    assert "Cdivider tap0 0 1f\n" in text and "nb_slew" not in text
-    with pytest.raises(bench.spice.SimulationError):
-        bench.corner_fit.ring_deck(text)
+    assert sum(f"Xtap{k} p{k} " in text for k in range(8)) == 8
+    assert "nb_slew" not in text and "nb_band" not in text

@@ -208,16 +208,3 @@ def test_devices_from_signoff_netlist(tmp_path, monkeypatch):
     (tmp_path / "netlist.sp").write_text(stage + outbuf)
     with pytest.raises(spice.SimulationError, match="div_tap"):
         phases.devices(0.03)
-
-
-def test_fit_pump_deck_on_new_ports(monkeypatch):
-    landed = ("Xslew nb_raw nb_slew search vdd 0 slew_rc\n"
-              "Xbias sweep nb_slew nb pbias_cp nbias_cp vl vh vpark vdd 0 bias\n")
-    sent = []
-    monkeypatch.setattr(phases.corner_fit.Fit, "submit", lambda self, name, job, *args: sent.append(args[0]))
-    fit = phases.Fit.__new__(phases.Fit)
-    fit.submit("dc", None, landed, "folder", "pump")
-    fit.submit("osc", None, landed)
-    assert sent[0] == ("Xslew nb_raw nb_band pb_band search vdd 0 slew_rc\n"
-                       "Xbias sweep nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias\n")
-    assert sent[1] == landed
