@@ -33,7 +33,6 @@ KICKS = 32
 SPACING = 3
 LEAD = 1.5e-9
 CHARGE = 20e-18
-CHECKS = 16
 LINEARITY = 0.1
 
 SAMPLES = 32
@@ -158,15 +157,12 @@ def kick_times(period, count, pitch):
     return LEAD + np.arange(count) * pitch * period
 
 
-def isf_run(stage, band, vdd, temp, vlock, period, folder, target=None, checks=False):
-    """One transient: unkicked (target None) or kicked at one node of stage 1. Returns the saved data."""
+def isf_run(stage, band, vdd, temp, vlock, period, folder, target=None, double=False):
+    """One transient: unkicked (target None) or kicked at one node of stage 1, at twice the charge if
+    double. Returns the saved data."""
     step = period / 200
     kicks = kick_times(period, KICKS, SPACING + 1 / KICKS)
-    sizes = [CHARGE] * KICKS
-    if checks:
-        after = kicks[-1] + (SPACING + 1 / KICKS) * period
-        kicks = np.concatenate([kicks, after + np.arange(CHECKS) * (SPACING + 1 / CHECKS) * period])
-        sizes += [2 * CHARGE] * CHECKS
+    sizes = [2 * CHARGE if double else CHARGE] * KICKS
     stop = kicks[-1] + (SPACING + 1) * period
     # The unkicked run kicks a dummy resistor instead, so that both runs take the same breakpoints.
     # With no kick source at all the changed time steps moved the edges by a few fs at every node.
@@ -403,7 +399,7 @@ def main():
     period = 1 / frequency
     clock.mark("frequency")
 
-    # unkicked and kicked transients, two at a time; the first kicked node also takes the linearity check
+    # unkicked and kicked transients, two at a time, and the first kicked node again at twice the charge
     stage = Stage(spice.subcircuit("ring_stage"), (ROOT / "analog/ring.sp").read_text())
     cell = stage.devices
     first = stage.kicked[0]
@@ -411,7 +407,9 @@ def main():
         jobs = {None: pool.submit(isf_run, stage, band, vdd, temp, vlock, period, folder / "isf_none", None, True)}
         for target in stage.kicked:
             jobs[target] = pool.submit(isf_run, stage, band, vdd, temp, vlock, period, folder / f"isf_{target}",
-                                       target, target == first)
+                                       target)
+        jobs["double"] = pool.submit(isf_run, stage, band, vdd, temp, vlock, period, folder / f"isf_{first}_double",
+                                     first, True)
         runs = {target: job.result() for target, job in jobs.items()}
     clock.mark("isf")
     reference, *_ = runs[None]
@@ -421,7 +419,9 @@ def main():
         samples, phases = isf(reference, data, kicks, sizes, period, stop)
         grid[target] = model.periodic(phases[:KICKS], samples[:KICKS], SAMPLES)
         if target == first:
-            linearity = check_linearity(phases, samples)
+            double_data, double_kicks, double_sizes, _ = runs["double"]
+            doubled, _ = isf(reference, double_data, double_kicks, double_sizes, period, stop)
+            linearity = check_linearity(samples[:KICKS], doubled[:KICKS])
     for supply in SUPPLIES:
         grid[supply] = np.zeros(SAMPLES)
 
@@ -529,16 +529,17 @@ def check_vctl_gain(through_shared, kvco, tolerance=VCTL_GAIN_TOLERANCE):
     return ratio
 
 
-def check_linearity(phases, samples):
-    """Ratio of the ISF from double kicks to the ISF from single kicks at the same phase, where the
-    ISF is at least a quarter of its peak. A ratio off by more than LINEARITY fails the bench."""
-    single = model.periodic(phases[:KICKS], samples[:KICKS], 1000)
+def check_linearity(single, doubled):
+    """Ratio of the ISF from double kicks to the ISF from single kicks at the same kick times, where the
+    ISF is at least a quarter of its peak. A ratio off by more than LINEARITY fails the bench.
+
+    Both runs kick at the same times, so no interpolation between kicks enters the ratio. Double kicks
+    placed between the single ones read 1.16 at ff -40 C, where the outp ISF is a tenth of a cycle wide."""
+    single, doubled = np.asarray(single, float), np.asarray(doubled, float)
+    if single.shape != doubled.shape or not single.size:
+        raise spice.SimulationError("single and double kick runs have different kicks")
     peak = np.max(np.abs(single))
-    ratios = []
-    for phase, value in zip(phases[KICKS:], samples[KICKS:]):
-        expected = np.interp(phase, np.arange(1001) / 1000, np.append(single, single[0]))
-        if abs(expected) >= 0.25 * peak:
-            ratios.append(value / expected)
+    ratios = [value / expected for expected, value in zip(single, doubled) if abs(expected) >= 0.25 * peak]
     if not ratios:
         raise spice.SimulationError("no linearity check fell where the ISF is large")
     worst = max(ratios, key=lambda ratio: abs(ratio - 1))

@@ -331,16 +331,21 @@ chain.
        temperature and Icp R Kvco with it. The model bench gives 14.01 MHz at ff 125 C at the
        187.5 MHz reference (band 0, 24.6 uA), against 12 MHz.
      - row missed
-     - A pump reference flat over temperature, for instance the beta multiplier summed with a copy
-       of the band reference's Vgs/R current, and a drift model with pump and Kvco measured at both
-       ends. Planned in the ring and bias plan (see P3), not built.
-     - Model bench at both temperature ends of every corner (bandwidth_high, listed in
-       signoff/pending).
+     - The pump reference is now a third beta multiplier and two thirds a Vgs/R loop of its own in
+       the bias block, so the pump rises 1.7 to 2.3 % from -40 to 125 C
+       (doc/notes/pump-reference-temperature.md). Together with the reworked ring's flatter Kvco the
+       model bench gives 6.24 to 9.17 MHz and at least 59.45 deg at both ends of every corner. The
+       drift model with pump and Kvco from both ends of the ramp is not built.
+     - Model bench at both temperature ends of every corner (bandwidth_low, bandwidth_high,
+       phase_margin). The lock point at VL and VH of each band in use is not yet in the bench.
    * - W2
      - The precharge buffer's offset (8.1 mV sigma at ss 125 C) moves the band current by about
        one band rms when search falls, and waiting for the slew filter cannot cure it.
      - lock failure
-     - Auto-zero the buffer in the first settling cycles, or grow it about a hundredfold.
+     - Auto-zero the buffer in the first settling cycles, or grow it about a hundredfold. The
+       reworked ring runs on the slew capacitors during search, and their followers have 0.4 to
+       0.5 mV of offset sigma, but a systematic offset of up to 4.7 mV that moves the band current
+       by up to 3.6 % when search falls (doc/notes/slew-followers.md), so the case stays open.
      - Not yet built. A fixed-seed mismatch run of the bias bench at handover.
    * - W3
      - The window comparators' trips move 32 to 39 mV rms with mismatch, leaving as little as
@@ -384,16 +389,18 @@ chain.
      - Every stage's tails and head bias hang on the shared nb, whose gain (about 48.7 GHz/V at tt)
        turns the thermal noise of four small bias devices into about 18 ps of jitter.
      - row missed
-     - Band devices on a filtered node that nothing noisy follows, and a quiet fine path. Planned
-       (doc/ring-bias-plan.md), reviewed, not built.
-     - Budget bench (jitter row, listed in signoff/pending).
+     - Band devices on the slew capacitors with nothing in series, and a fine V-to-I at 48 times
+       the current (doc/oscillator.md). The budget bench gives 3.3 to 3.7 ps, about 80 % from the
+       ring's own devices (doc/notes/noise-budget.md).
+     - Budget bench (jitter row).
    * - W10
      - The worst lane over 30 seeds sits 3.995 ps from its grid at tt, with no margin, and the
        nominal ring has lane 0 about 0.8 ps late from the divider's load on p0 alone.
      - row at risk
-     - A shared head replica, stage devices sized for 0.5 ps of delay sigma and the divider load
-       balanced across the phases. Planned, reviewed, not built.
-     - Phases bench (phase_spacing, which misses at ff -40 C and is listed in signoff/pending).
+     - One shared head replica, band devices at 100 nm and a div_tap on every phase. The phases
+       bench gives 1.8 to 2.2 ps over 30 seeds at every corner, and the nominal ring sits within
+       0.02 ps of its grid.
+     - Phases bench (phase_spacing, phase_seeds).
 
 Review of the ring and bias plan
 --------------------------------
@@ -402,9 +409,10 @@ The plan in doc/ring-bias-plan.md (split band and fine devices, band gates on th
 one shared head replica, a balanced divider load and a mixed pump reference) went to one reviewer
 who had only the specification and that plan. The reviewer rebuilt the planned stage from the
 plan's device table and ran short decks of its own (schematic, DC, .noise and transients of a few
-ns), so the figures below are the reviewer's runs or arithmetic on them, not project benches. None
-of the plan is built. The plan has since been revised on these findings, and the Fix column says
-what the revision does.
+ns), so the figures below are the reviewer's runs or arithmetic on them, not project benches. The
+plan was revised on these findings, and the Fix column says what the revision does. It has since
+been built, with the departures listed in the plan, and the last column says what covers each
+finding now.
 
 .. list-table::
    :header-rows: 1
@@ -426,8 +434,9 @@ what the revision does.
        Half the extra load a phase (mostly outbuf's input) gave 8.00 GHz, a factor of 0.56, but
        outbuf keeps its size for phase spacing, so factors under 0.70 stay open while nothing
        analog is drawn on this kit.
-     - Not yet built. The doubled wire load run and the top band's margin against the extraction
-       factor.
+     - Built without the raised code 15. Band 15 at ss 125 C reaches 6.29 GHz with search high
+       (oscillator bench), so 4.5 GHz holds down to 0.72 of the schematic. make wires2x gives the
+       same at twice the wire load.
    * - P2
      - With 40 nm keepers a ring that starts latched stays latched at the top bands (ss 125 C and
        0.665 V from 30 to 40 uA of band current, tt 25 C at 50 uA), while 20 nm keepers start.
@@ -438,7 +447,10 @@ what the revision does.
        ff -40 C, and a static ring dropped to band 0 and raised again came back running.
        band_search reads a window under 16 edges as a stopped ring and goes back to band 0, with
        lol after three tries.
-     - Not yet built. Ring start from latched and mid-rail states (also O7).
+     - Reset band and stopped-count retry built (logic bench cases stopped_ring and late_start).
+       The built ring held its static state at bands 7 and 15 at ss 125 C
+       (doc/notes/ring-static-state.md). A start from that state on the oscillator bench is not
+       built.
    * - P3
      - The 48-fin ring's Kvco hardly moves with temperature (tt 4.56 GHz/V at -40 C, 4.39 at
        125 C), while the plan mixed the pump reference against the landed Kvco, which falls 11 to
@@ -448,14 +460,16 @@ what the revision does.
      - Kvco of the rebuilt stage with 20 nm keepers measured at both ends of every corner. One
        third beta multiplier holds Icp Kvco within 2 % over temperature, with 8.80 MHz at
        ff 125 C and 6.16 MHz at ss -40 C (computed).
-     - Not yet built. Model bench at both temperature ends (bandwidth_high).
+     - Built as a Vgs/R loop in the bias block. Model bench at both temperature ends, 6.24 to
+       9.17 MHz. The built ring's Kvco thirds move up to 12 to 15 % over temperature, more than
+       this finding assumed.
    * - P4
      - The shared head replica (8 fins at 100 nm) has about 8 to 12 mV of offset sigma, which moves
        frequency 5 to 8 % a sigma. The 11 % bottom margin at ff 125 C is then 1.4 to 2 sigma.
      - row at risk
      - Replica at 72 fins and 100 nm on both sides (9 times the DAC's current), about 1.7 to
        2.7 % of frequency a sigma (estimate).
-     - Not yet built. Osc bench on fixed mismatch seeds.
+     - Built at 72 fins. No mismatch run of the replica yet.
    * - P5
      - A class-A search follower at 100 uA a side reaches 2.2 to 2.7 mS at ss 125 C, not 3.5 mS,
        so a quarter step on 50 pF takes 26 to 31 ns against 28.4 ns. The head step at ss 125 C is
@@ -463,28 +477,30 @@ what the revision does.
      - row at risk
      - Follower pair, load and tail doubled at the same density (400 uA), about 19 ns to a
        quarter step of 21 mV at ss 125 C (estimate).
-     - Not yet built. Bias bench search settling (search_settle_step).
+     - Built with 0.7 to 1 mA tails. Bias bench, search_settle_step at most 9.6 ns and
+       search_settle_span at most 24.7 ns (ss 125 C).
    * - P6
      - The replica's nmos copy has 143 to 161 mV of drain room at ss 125 C, so the heads carry
        0.68 to 0.77 of the tail current, which costs 8 % of the top frequency at ss.
      - low
      - Unchanged. At the DAC's own band-15 currents the copy carries 0.93 of its share at
        ss 125 C. A pmos diode and heads at half density (0.97) are held in reserve.
-     - Not yet built.
+     - Built as planned, not measured on its own.
    * - P7
      - At ff 125 C, 0.665 V and R at 0.8 the V-to-I's master has 49 mV of drain room at VH + 0.2 W
        and Kvco falls 25 % there.
      - low
      - Rows added to the plan's table. At 0.665 V the fine range ends at 0.466 V with 89 mV of
        drain room and a slope 5 % under that below VH. The 49 mV case is at 0.514 V, outside it.
-     - Not yet built.
+     - Built as planned. The drain-room table is not a project bench.
    * - P8
      - The fine path's noise adds the pf and nf branches at equal weight, while the measured head
        and tail gains are 20.3 and 25.1 GHz/V, so the fine path is about 0.88 ps, not 0.80.
      - low
      - Each branch weighted by its own gain, 0.88 ps at tt VH and the other rows scaled by 1.10
        (estimate), 2.23 ps in the budget's sum.
-     - Not yet built. The noise budget.
+     - Budget bench on the built ring. The fine V-to-I, its diodes and its copy give about 4 %
+       of the variance.
 
 The reviewer found sound: that the shared replica's offset leaves the phase spacing alone (under
 0.01 ps for 20 mV), the V-to-I's drain-room table, the 48-fin Kvco and span, the doubled wire load

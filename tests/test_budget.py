@@ -232,11 +232,9 @@ _bench_spec.loader.exec_module(bench)
 
 
 def kicked_isf(scale):
-    """Single kicks of an ISF cos(2 pi x), then CHECKS double kicks that give scale times twice it."""
-    phases = np.concatenate([np.arange(bench.KICKS) / bench.KICKS, np.arange(bench.CHECKS) / bench.CHECKS + 0.01])
-    samples = np.cos(2 * np.pi * phases)
-    samples[bench.KICKS:] *= scale
-    return phases, samples
+    """Single kicks of an ISF cos(2 pi x), and double kicks at the same times that give scale times it."""
+    single = np.cos(2 * np.pi * np.arange(bench.KICKS) / bench.KICKS)
+    return single, scale * single
 
 
 def test_linearity_passes_when_linear():
@@ -249,6 +247,12 @@ def test_linearity_passes_when_linear():
 def test_linearity_fails_either_way(scale):
     with pytest.raises(bench.spice.SimulationError):
         bench.check_linearity(*kicked_isf(scale))
+
+
+def test_linearity_needs_the_same_kicks():
+    single, doubled = kicked_isf(1.0)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.check_linearity(single, doubled[:-1])
 
 
 def test_devices_of_a_cell():

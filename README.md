@@ -28,11 +28,12 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 
 | block | file | function |
 |---|---|---|
-| ring_stage | analog/ring_stage.sp | pseudo-differential stage, two inverters starved on both edges under a shared head and tail, cross-coupled keeper, head bias made from nb |
+| ring_stage | analog/ring_stage.sp | pseudo-differential stage, two inverters starved on both edges, cross-coupled keeper, band head and tail on the slew capacitors, fine head and tail on the V-to-I's diodes |
 | ring | analog/ring.sp | four stages, eight phases |
+| div_tap | analog/div_tap.sp | 2-fin inverter on every phase, the one on p0 clocks the divider |
 | band_dac | analog/band_dac.sp | threshold-referenced current with start-up, a floor current and a four-stage switched mirror ladder |
-| slew_rc | analog/slew_rc.sp | 160 kOhm and 50 pF band slew; during `search` the capacitor is held apart and precharged |
-| bias | analog/bias.sp | band current mirror plus the V-to-I fine current into the ring's bias diode, beta-multiplier pump reference, window ladder and park buffer |
+| slew_rc | analog/slew_rc.sp | 160 kOhm and 50 pF slew filters for the band tails (nb_band) and, through a shared head replica, the band heads (pb_band); followers drive both capacitors during `search` |
+| bias | analog/bias.sp | fine V-to-I into the diodes pf and nf, pump reference from a beta multiplier and a Vgs/R loop, window ladder and park buffer |
 | tspc_div2, divider | analog/tspc_div2.sp, analog/divider.sp | four TSPC divide-by-two stages, div4 tap after the second |
 | pfd | analog/pfd.sp | tristate detector with its own flops and a delayed reset |
 | cp | analog/cp.sp | 15 uA current-steering pump, up source servoed to a replica at vctl, transmission-gate park switch |
@@ -45,9 +46,10 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 
 doc/oscillator.md describes the ring, buffers, band current, slew filter, bias and park path, and
 doc/design_review.rst holds the review findings with their fixes.
-The plan "Ring and bias rework: plan for review" (under doc/) splits the ring's bias into filtered
-band devices and a quiet fine path (review findings W1, W9 and W10). It has been reviewed (findings
-P1 to P8 in doc/design_review.rst, two of them high), revised on the review, and is not built.
+The plan "Ring and bias rework: plan for review" (under doc/) split the ring's bias into filtered
+band devices and a quiet fine path and mixed the pump reference against temperature (review findings
+W1, W9 and W10). It was reviewed (findings P1 to P8 in doc/design_review.rst), revised and then built,
+and it lists where the build departs from it.
 
 ## Results
 
@@ -120,7 +122,8 @@ point sits 0.3 of the expected vctl travel inside that edge, and is handed to tr
 
 Each block's shortest bench was run once outside CI at the crossings: ss at -40 C, ff at 125 C and
 0.665 V, and the passives at rfac = cfac = 0.8 with ss (125 C) and at 1.2 with ff (-40 C). Runs are
-under `build/runs/crossings/` unless named, schematic.
+under `build/runs/crossings/` unless named, schematic. These runs were made on the ring and bias
+before the rework and have not been repeated on the reworked ones.
 
 | block | ss -40 C | ff 125 C, 0.665 V | ss 125 C, passives 0.8 | ff -40 C, passives 1.2 |
 |---|---|---|---|---|

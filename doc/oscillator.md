@@ -66,9 +66,15 @@ behind series switches, so their leakage does not offset the filters.
 The fine V-to-I is a degenerated nmos (Nfine, 768 fins over Rfine, 562.5 Ohm of the filter's type)
 into a pmos diode pf. A pmos copy feeds an nmos diode nf, and both diodes are 256 fins at 80 nm. It
 runs at 48 times the current that the old single diode needed, which lowers its noise voltage at nf
-and pf. The pump reference is a beta multiplier (Nra 2 fins, Nrb 32 fins, Rref 21 kOhm of the
-filter's type) with an amplifier that holds both drains equal, so the reference does not move with
-VDD, and a start-up kick. It makes the 5 uA pump reference diodes (nbias_cp and pbias_cp). The window
+and pf.
+
+The pump reference sums two currents in the nbias_cp diode. A third (2.5 uA) comes from a beta
+multiplier (Nra 2 fins, Nrb 32 fins, Rref 21 kOhm of the filter's type), whose current rises with
+temperature, and two thirds (5 uA) from a Vgs/R loop (Nvg over Rvg, 103.5 kOhm), whose current
+falls. Each has an amplifier that holds its two drains equal, so neither moves with VDD, and a
+start-up kick. The pump then rises 1.7 to 2.3 % from -40 to 125 C at every corner, where the beta
+multiplier alone rose 65 to 67 % and took the bandwidth to 14 MHz at ff 125 C (review finding W1,
+doc/notes/pump-reference-temperature.md). The window
 ladder (1 MOhm) sets VL = 0.40 VDD and VH = 0.65 VDD and a park reference at VL + 0.15 W; a two-stage
 buffer (20 uA first stage, 120 uA output, Miller 0.3 pF with 1 kOhm) drives vpark, so the park switch
 never loads the ladder.

@@ -15,13 +15,23 @@ the landed ring the devices that make nb give about 18 ps of random jitter, and 
 replicas set most of the stage's 1.17 ps of delay sigma. The review of the first version (P1 to P8,
 Design review, section "Review of the ring and bias plan") is answered at the end.
 
-Nothing here is built, and no bench of the project was run or changed. Figures come from schematic
-runs under `build/runs/plan/` (first version) and `build/runs/plan2/` (this revision), or are marked
-as estimates, which means arithmetic on those runs. A "rebuilt stage" figure comes from the
-reviewer's deck of the planned stage (`build/review_runs/ring/ring.py`), which we ran with other
-keepers, currents and ramps. That deck matches the candidate ring's band 7 at tt 25 C only with
-about twice the DAC's current (23.6 against 11.92 uA, `build/runs/plan2/dac`), so we map a band onto
-its current scale by that factor of 1.98.
+This plan has since been built, and the built design is described in doc/oscillator.md. The build
+departs from it in these points:
+
+- Band 15 keeps today's current, since the ladder rework of O5 is not done. Bit 2 of band_dac
+  became 25/16 instead, because its carries stepped 10.85 % at ff -40 C on the new ring.
+- The search followers run at 0.7 to 1 mA a tail in search, not 400 uA. The tail follower has an
+  nmos pair for headroom at band 15 (doc/notes/slew-followers.md).
+- The pump reference's Vgs/R share comes from a small loop of its own in bias, so band_dac keeps its
+  ports (doc/notes/pump-reference-temperature.md).
+- The reset band, the stopped-count watchdog and the div_tap cells are built as planned.
+
+The figures below are the plan's own. Runs under `build/runs/plan/` (first version) and
+`build/runs/plan2/` (this revision) are schematic, and figures marked as estimates are arithmetic
+on those runs. A "rebuilt stage" figure comes from the reviewer's deck of the planned stage
+(`build/review_runs/ring/ring.py`), which we ran with other keepers, currents and ramps. That deck
+matches the candidate ring's band 7 at tt 25 C only with about twice the DAC's current (23.6 against
+11.92 uA, `build/runs/plan2/dac`), so we map a band onto its current scale by that factor of 1.98.
 
 ## Ring stage
 
