@@ -39,11 +39,14 @@ p0 over p4.
 
 Note that the unkicked run carries the same kick source into a dummy resistor. Without it the
 breakpoints of the kicks changed the time steps, and every node showed the same false ISF of a few
-fs per kick. The first kicked node (outp) also takes 16 kicks of twice the charge, 1/16 of a cycle
-apart, and the bench fails if any of them lands where the ISF is at least a quarter of its peak and
-gives more than 10 % away from twice the single-kick ISF. It also fails if none lands there. That
-happened at ff -40 C with the four double kicks that the landed ring used, because the rebuilt ring's
-ISF at outp is about a tenth of a cycle wide (build/runs/budget/ff-40_checks4).
+fs per kick. The first kicked node (outp) is kicked once more in a run of its own with twice the
+charge at the same kick times, and the bench fails if any kick where the single-kick ISF is at
+least a quarter of its peak gives more than 10 % away from twice it. The double kicks used to sit
+between the single ones in the same run and were compared with the interpolated ISF. The rebuilt
+ring's ISF at outp is about a tenth of a cycle wide at ff -40 C, so four such kicks found none where
+it is large (build/runs/budget/ff-40_checks4), and sixteen read 1.160 in the signoff run after the
+pump reference and band_dac changes, an interpolation error. With equal kick times the same point
+gives 5.76 % (run budgetfix/ff-40, 2.980 ps).
 
 Each device's drain current noise comes from one `.noise` run (sparse solver, since KLU breaks
 `.noise`). Every device of the first stage is copied 32 times, once for each of 32 equal steps of
