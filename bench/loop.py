@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 import time
@@ -37,7 +36,6 @@ CHECK_CYCLES = 10          # count and sign of the correction, on transistors
 SETTLE_BAND = 5e-12        # settled: within this of the final error for 64 cycles
 STEP = 2.5e-12             # 1/100 of the period at 4 GHz
 RETRY_STEP = 2e-12
-GATE_RUN = 12e-9
 COSIM = spice.ROOT / "build/cosim/gurnard_cosim.so"
 KIT = ["BUFx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 FIT_BANDS = (0, 3, 6, 9, 12, 15)
@@ -295,37 +293,6 @@ def tuning(vdd, temp, folder, bands=FIT_BANDS, points=osc.POINTS):
     return rows
 
 
-def gate_current(corner, temp, band, vctl, vdd, folder):
-    """Mean current that the running ring draws from nb_band and pb_band, over whole periods.
-
-    While the ring runs its band gates draw a few tens of nA on average, which the 160 kOhm filters
-    turn into mV. Preset at the DC level, the closed decks then drifted toward that level through
-    the run at 0.5 to 1 mV/us, enough to spoil the step's agreement with the model at ff."""
-    text = osc.deck(band, vdd, temp, vctl, search=False)
-    ring = " nb_band pb_band nf pf vring 0 ring"
-    if text.count(ring) != 1:
-        raise spice.SimulationError("the tuning deck's ring instance has other ports")
-    text = text.replace(ring, " nb_gates pb_gates nf pf vring 0 ring\nVnb_gates nb_band nb_gates 0\n"
-                              "Vpb_gates pb_band pb_gates 0")
-    text = re.sub(r"^\.tran (\S+) \S+", lambda match: f".tran {match[1]} {GATE_RUN:.6g}", text, flags=re.M)
-    text = re.sub(r"^wrdata .*$", "wrdata gates.txt v(p0) v(p4) i(vnb_gates) i(vpb_gates)", text, flags=re.M)
-    text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
-    spice.run(text, folder, "gates")
-    data = np.loadtxt(Path(folder) / "gates.txt", ndmin=2)
-    if data.shape[1] != 5 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{folder}: gates.txt is garbled")
-    times, p0, p4, nb_current, pb_current = data.T
-    difference = p0 - p4
-    rising = np.flatnonzero((difference[:-1] < 0) & (difference[1:] >= 0))
-    rising = rising[times[rising] > GATE_RUN / 2]
-    if len(rising) < 4:
-        raise spice.SimulationError(f"{folder}: fewer than four ring periods in the second half of the run")
-    span = slice(rising[0], rising[-1] + 1)
-    duration = times[span][-1] - times[span][0]
-    return {"nb": np.trapezoid(nb_current[span], times[span]) / duration,
-            "pb": np.trapezoid(pb_current[span], times[span]) / duration}
-
-
 def bias_point(corner, temp, band, folder):
     """DC levels of the band gates and the ladder at the preset band, with search low.
 
@@ -532,16 +499,12 @@ def main():
     voltages, frequencies = band_table(rows, band)
     params.update(operating_line(params, band, vlock, local_gain(voltages, frequencies, vlock), temp))
     bias = bias_point(args.corner, temp, band, folder / "fit")
-    gates = gate_current(args.corner, temp, band, vlock, vdd, folder / "fit" / "gates")
-    slew = 160e3 * float(entry.get("params", {}).get("rfac", 1.0))
-    presets = {"vctl": vlock, "nbb": bias["nb_band"] - gates["nb"] * slew, "pbb": bias["pb_band"] - gates["pb"] * slew}
+    presets = {"vctl": vlock, "nbb": bias["nbb"], "pbb": bias["pbb"]}
     run = f"fit_{label}"
     print(f"# run {run}: block benches at {label} (schematic), {time.time() - began:.0f} s; "
           f"preset band {band}, vctl {vlock:.4f} V")
-    print(f"# run {run}: band {band} gates preset to {presets['nbb']:.5f} V and {presets['pbb']:.5f} V, the DC "
-          f"levels with search low (nb_band {bias['nb_band']:.5f} V, pb_band {bias['pb_band']:.5f} V) moved by the "
-          f"running ring's mean gate currents ({gates['nb'] * 1e9:+.1f} and {gates['pb'] * 1e9:+.1f} nA) "
-          f"through {slew / 1e3:g} kOhm")
+    print(f"# run {run}: band {band} gates preset to nb_raw {bias['nbb']:.5f} V and pb_raw {bias['pbb']:.5f} V "
+          f"(nb_band {bias['nb_band']:.5f} V, pb_band {bias['pb_band']:.5f} V with search low)")
     print(f"fit_kvco_ghz_per_v = {fit.kvco_at(params, band, temp) / 1e9:.3f}  # run {run}")
     print(f"fit_icp_ua = {0.5 * (params['icp_up'] + params['icp_dn']) * 1e6:.2f}  # run {run}")
     print(f"fit_mon_step_ps = {params['mon_step'] * 1e12:.2f}  # run {run}")
