@@ -4,7 +4,7 @@ On the reworked ring the loop bench's step run at ff -40 C leaves the model afte
 The transistor loop takes the 100 ps step to -1.5 ps by cycle 18 with no overshoot, and then its
 error runs away at about -1.2 ps a cycle to -26 ps at cycle 40, while the model overshoots to
 +14.6 ps and decays. The row model_agreement reads 33.47 % against 20 % (signoff run of the ring
-branch at a6144ee's cells, build/signoff/gurnard/spec/loop/ff/step_compare.txt). At tt 25 C it
+branch at 812b7b9, build/signoff/gurnard/spec/loop/ff/step_compare.txt). At tt 25 C it
 reads 10.50 % and at ss 125 C 2.89 %, where the ring before the rework gave 2.23, 4.99 and 3.03 %.
 
 ## What we checked
