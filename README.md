@@ -60,58 +60,62 @@ reasons.
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
 |---|---|---|---|---|---|
-| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.16 / 2.56 | 2.15 / 2.49 | 2.23 / 2.71 | osc bench, CI 79272ec |
-| fastest band at VH, -40 / 125 C (GHz) | at least 4.5 | 7.26 / 6.45 | 6.32 / 5.54 | 8.23 / 7.39 | same |
-| least band overlap, -40 / 125 C (%) | at least 20 | 27.1 / 36.1 | 27.4 / 35.9 | 27.9 / 35.7 | same |
-| largest band step, -40 / 125 C (%) | at most 10 | 8.1 / 6.4 | 7.2 / 6.1 | 8.5 / 7.1 | same |
-| lane duty cycle at 4.5 GHz, -40 / 125 C (%) | 45 to 55 (own) | 49.7-49.8 / 49.1-49.3 | 49.4-49.6 / 48.7-48.9 | 49.9 / 49.5-49.6 | same |
-| Kvco over the window at the band nearest 4 GHz, -40 / 125 C (GHz/V) | | 4.84 / 4.05 | 3.85 / 3.17 | 5.55 / 4.98 | same |
-| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 23.25 / 20.75 | 19.25 / 17.25 | 26.5 / 24.25 | div bench, CI 79272ec |
-| divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 3.16 / 3.18 | 3.01 / 3.09 | 3.17 / 3.25 | same |
-| band current settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 0.07 / 0.10 | 0.08 / 0.10 | 0.06 / 0.09 | bias bench, CI 79272ec |
-| the same after code 15 to 0, -40 / 125 C (ns) | at most 32 (own) | 0.07 / 0.18 | 0.08 / 0.17 | 0.12 / 0.07 | same |
-| band slew 10-90 % outside search, -40 / 125 C (us) | at least 11 (own) | 17.7 / 17.8 | 25.5 / 25.6 | 11.3 / 11.4 | same |
-| vctl from vpark after 8 cycles of 281.25 MHz, -40 / 125 C (mV) | at most 5 (own) | 2.19 / 2.61 | 2.70 / 3.04 | 1.84 / 2.28 | same |
-| pump reference change for VDD +-5 %, -40 / 125 C (%) | within 1 (own) | 0.005 / 0.034 | 0.007 / 0.064 | 0.004 / 0.023 | same |
-| pump up / down at the window's centre (uA) | | 14.90 / 14.90 | 16.24 / 16.28 | | pump bench with the bias block's reference, pump/bias_ref_{tt25,ss125} |
-| pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.25 / -5.24 | +0.10 / -0.16 | same; ff from pump/final/cp_ff-40 (emulated reference) |
+| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.05 / 2.31 | 2.15 / 2.35 | 2.01 / 2.34 | osc bench, CI c03e6aa |
+| fastest band at VH, -40 / 125 C (GHz) | at least 4.5 | 8.20 / 7.24 | 7.24 / 6.29 | 9.19 / 8.24 | same |
+| least band overlap, -40 / 125 C (%) | at least 20 | 32.8 / 45.9 | 42.8 / 53.0 | 27.0 / 41.1 | same |
+| largest band step, -40 / 125 C (%) | at most 10 | 8.88 / 8.41 | 7.93 / 7.47 | 9.81 / 9.15 | same |
+| lane duty cycle at 4.5 GHz, -40 / 125 C (%) | 45 to 55 (own) | 49.9 / 49.5 | 49.7 / 49.1 | 50.1 / 49.7 | same |
+| Kvco over the window at the band nearest 4 GHz, -40 / 125 C (GHz/V) | | 4.58 / 4.29 | 4.24 / 3.89 | 4.90 / 4.65 | same |
+| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 21.75 / 19.25 | 18.0 / 15.75 | 24.75 / 22.5 | div bench, CI c03e6aa |
+| divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 2.60 / 2.61 | 2.44 / 2.46 | 2.64 / 2.68 | same |
+| band gates settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 3.9 / 5.9 | 6.3 / 9.6 | 2.3 / 3.5 | bias bench, CI c03e6aa |
+| the same after code 15 to 0, -40 / 125 C (ns) | at most 32 (own) | 9.4 / 14.3 | 15.8 / 24.7 | 5.2 / 8.1 | same |
+| band slew 10-90 % outside search, -40 / 125 C (us) | at least 11 (own) | 17.7 / 17.7 | 25.5 / 25.5 | 11.3 / 11.4 | same |
+| vctl from vpark after 8 cycles of 281.25 MHz, -40 / 125 C (mV) | at most 5 (own) | 2.19 / 2.62 | 2.71 / 3.04 | 1.84 / 2.30 | same |
+| pump reference change for VDD +-5 %, -40 / 125 C (%) | within 1 (own) | 0.13 / 0.15 | 0.21 / 0.22 | 0.09 / 0.12 | same |
+| pump current at the lock point (uA) | | 14.90 | 12.68 | 18.25 | loop bench's block fit, CI c03e6aa |
+| pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.25 / -5.24 | +0.10 / -0.16 | pump bench before the pump reference change, pump/bias_ref_{tt25,ss125}; ff from pump/final/cp_ff-40 (emulated reference) |
 | PFD reset pulse (ps) | 30 to 50 (plan) | 37.8 | 52.2 | 28.4 | pump/final/pfd_* |
-| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI 79272ec |
+| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI c03e6aa |
 | monitor reading error over -40 to 40 ps skew (steps) | at most 2 | 1.18 | 1.06 | 1.32 | same, at the corner's own temperature |
-| bandwidth, least over the three references, -40 / 125 C (MHz, model) | at least 4 | 6.61 / 8.75 | 4.24 / 6.01 | 7.67 / 10.55 | model bench, CI 79272ec |
-| bandwidth, greatest over the three references, -40 / 125 C (MHz, model) | at most 12 | 7.48 / 11.28 | 5.38 / 10.28 | 7.82 / **14.01** | same; missed at ff 125 C (review finding W1, listed in `signoff/pending`) |
-| phase margin, least over the three references, -40 / 125 C (deg, model) | at least 55 | 62.00 / 59.94 | 63.31 / 58.75 | 59.11 / 58.90 | same |
-| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.95 | 4.07 | 3.46 | start bench, CI 79272ec |
+| bandwidth, least over the three references, -40 / 125 C (MHz, model) | at least 4 | 6.97 / 7.19 | 6.24 / 6.85 | 8.44 / 8.36 | model bench, CI c03e6aa |
+| bandwidth, greatest over the three references, -40 / 125 C (MHz, model) | at most 12 | 7.95 / 7.49 | 7.63 / 7.15 | 9.17 / 8.55 | same |
+| phase margin, least over the three references, -40 / 125 C (deg, model) | at least 55 | 61.87 / 62.01 | 61.75 / 62.30 | 59.45 / 59.50 | same |
+| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.68 | 3.78 | 3.48 | start bench, CI c03e6aa |
 | band moves in the 20 us after lock (model) | 0 | 0 | 0 | 0 | same |
-| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI 79272ec |
-| largest phase error after lock in the ramp (ps, model) | at most 100 | 38.65 | 29.47 | 46.85 | same |
+| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI c03e6aa |
+| largest phase error after lock in the ramp (ps, model) | at most 100 | 49.71 | 45.23 | 51.77 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
-| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from the ISF and .noise of the schematic's devices through the model loop) | at most 4 | **18.46** | **16.26** | **18.47** | budget bench, CI 79272ec; missed, mostly the shared nb node (review finding W9, listed) |
-| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 3.99 | 2.76 | **5.23** | phases bench, CI 79272ec; missed at ff (finding W10, listed) |
+| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from the ISF and .noise of the schematic's devices through the model loop) | at most 4 (stretch 3) | 3.32 | 3.72 | 2.98 | budget bench, CI c03e6aa; about 80 % from the ring's own devices |
+| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 1.77 | 2.05 | 2.16 | phases bench, CI c03e6aa |
 | mismatch seeds that ran in the phases bench | 30 | 30 | 30 | 30 | same |
-| register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI 79272ec (no corners) |
+| register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI c03e6aa (no corners) |
 
-"CI 79272ec" is the clean-clone CI run of commit 79272ec. Figures in bold miss their limit. The
+"CI c03e6aa" is the clean-clone CI run of commit c03e6aa. Figures in bold miss their limit. The
 model bench runs at both temperature ends of each corner, the other benches without a temperature
 in the figure at the corner's own (25, 125 and -40 C).
 
-Closed loop on transistors (loop bench), CI 79272ec (schematic; the settling run has the ring and
+Closed loop on transistors (loop bench), CI c03e6aa (schematic; the settling run has the ring and
 divider behavioural, as described below):
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|---|
 | `locked` (settled, lock flag held 64 cycles, count and sign right) | 1 | 1 | 1 | 1 |
-| settling run length, ended by the deck itself (reference cycles) | at most 240 | 144.9 | 143.9 | 144.9 |
-| settling time after the 100 ps step (us) | | 0.264 | 0.264 | 0.216 |
-| static phase error, last 16 cycles (ps) | | -5.62 | -3.58 | -5.30 |
-| monitor reading error (steps) | at most 2 | 0.55 | 0.26 | 0.67 |
-| supply power at 4 GHz, lane loads included (mW) | at most 20 (tt) | 1.82 | 1.53 | 2.32 |
-| model against transistors on the step, 40 cycles (%) | at most 20 | 2.23 | 4.99 | 3.03 |
-| whole deck against the oscillator bench at the preset vctl (MHz) | | +25.0 | +29.1 | +24.9 |
+| settling run length, ended by the deck itself (reference cycles) | at most 240 | 144.9 | 143.9 | 143.9 |
+| settling time after the 100 ps step (us) | | 0.264 | 0.252 | 0.200 |
+| static phase error, last 16 cycles (ps) | | -5.63 | -2.98 | -4.96 |
+| monitor reading error (steps) | at most 2 | 0.55 | 0.22 | 0.63 |
+| supply power at 4 GHz, lane loads included (mW) | at most 20 (tt) | 1.59 | 1.48 | 2.18 |
+| model against transistors on the step, 40 cycles (%) | at most 20 | 10.50 | 2.89 | **33.47** |
+| whole deck against the oscillator bench at the preset vctl (MHz) | | +15.2 | +94.2 | +2.4 |
+
+The step at ff misses (doc/notes/loop-model-agreement-ff.md, listed in `signoff/pending`). The
+whole deck runs above the oscillator bench because the oscillator bench keeps search high, where
+the followers' offset holds the band gates a few mV off their raw nodes (doc/notes/loop-follower-offset.md).
 
 The drift bench ramps the behavioural loop from -40 to 125 C in 200 us. The reworked ring drifts by
-only a few per cent over that range (+271 ppm/K at tt, +457 at ff, -76 at ss, fitted from the
-oscillator bench at both ends in CI 79272ec), less than a band's span over the window, so a lock in mid-window
+only a few per cent over that range (+111 ppm/K at tt, +326 at ff, -126 at ss, fitted from the
+oscillator bench at both ends in CI c03e6aa), less than a band's span over the window, so a lock in mid-window
 would ride out the ramp without a band change. Tracking leaves a lock point anywhere in the window,
 so the ramp starts from one near the edge that the drift drives vctl toward: the loop locks at
 -40 C in manual mode on the band that search leaves for 250 MHz, with the reference set so the lock
@@ -274,8 +278,7 @@ takes the cores that the loop's runs leave. Their time-outs allow for that wait.
 Each fault is a patch under `tests/faults/` that signoff applies to a copy: the filter resistor
 entered ten times too large (aimed at the model bench's greatest bandwidth), the monitor tap's first
 inverter drawn at 40 nm (caught by the monitor step at ss 125 C) and FREQ's high byte read without
-its latch (caught by the logic bench). Since the greatest bandwidth already misses at ff 125 C, the
-filter fault can catch nothing until that row passes, and it is listed in `signoff/pending`.
+its latch (caught by the logic bench). All three are caught in CI c03e6aa.
 Kit cells (the logic's input buffers and the lane inputs) come from the kit's schematic netlist
 `asap7sc7p5t_28_L.cdl` rather than the extracted `.sp`, since this is a pre-layout design and the
 extracted cells carry eight times the nodes.
@@ -296,44 +299,45 @@ deck, and a settling run of 170 cycles on transistors alone would take about 85 
 The bench runs the settling deck for the settling run and 46 cycles of the whole deck beside it. A
 5 ps step, which would halve both, is out of reach (doc/notes/loop-step.md).
 
-The clean-clone `.ci/run` of 79272ec took 2605 s (43 minutes), against 98 minutes for bb7e628 before
-the changes below: about 2 minutes for the set-up and the tests (344 passed), 2237 s for signoff's
-specification check and 238 s for the three planted faults. It ended SIGNOFF OPEN with every
-failing item listed in `signoff/pending`. That is under the 60 minutes we hold CI to, and over the
-30 that the specification aims at.
+The clean-clone `.ci/run` of c03e6aa took 1765 s (29 minutes): about 2 minutes for the set-up and
+the tests (454 passed), 1511 s for signoff's specification check and 167 s for the three planted
+faults. It ended SIGNOFF OPEN with every failing item listed in `signoff/pending`. The run before
+the ring and bias rework, 79272ec, took 2605 s. Every long run is shorter than in 79272ec (step runs 678 to 1091 s against
+1126 to 1647 s, settling runs about 890 s against about 1430 s), and we have not separated how much
+of that is the reworked ring and how much is less waiting for cores. The run is now within the 30
+minutes that the specification aims at.
 
-The loop's three runs start first and hold six cores at normal priority until about 36 minutes in,
-while every other bench runs at `nice -n 10` on what is left. Wall time of each run in that CI run
-(one ngspice thread a run; benches that start two ngspice processes of their own share the cores
-with the rest, so the times of the lower-priority benches are mostly waiting):
+The loop's three runs start first at normal priority, while every other bench runs at `nice -n 10`
+on what is left. Wall time of each bench in CI c03e6aa (one ngspice thread a run; benches that start
+two ngspice processes of their own share the cores with the rest, so the times of the
+lower-priority benches are partly waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, then the settling run beside the open and step runs) | 1563 s | 1536 s | 1782 s |
-| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 822 s | 834 s | 826 s |
-| budget (fit, K of nb, eight ISF transients, .noise) | 1572 s | 1604 s | 1157 s |
-| osc, 16 bands, two jobs, -40 / 125 C | 590 / 540 s | 283 / 250 s | 272 / 213 s |
-| start (fit, then three cold starts on the event oscillator) | 197 s | 208 s | 247 s |
-| model, -40 / 125 C | 130 / 125 s | 120 / 141 s | 162 / 100 s |
-| phases (fit, 31 transients) | 301 s | 274 s | 277 s |
-| div, -40 / 125 C | 129 / 129 s | 120 / 114 s | 116 / 113 s |
-| monitor, own temperature and -40 / 125 C | 61 s, 95 / 98 s | 61 s, 85 / 78 s | 58 s, 71 / 69 s |
-| bias, -40 / 125 C | 25 / 24 s | 28 / 25 s | 27 / 23 s |
-| logic (no corners) | 68 s | | |
+| loop (fit, then the settling run beside the open and step runs) | 977 s | 963 s | 1182 s |
+| budget (fit, gains of the four shared nodes, ISF transients, .noise) | 1081 s | 1083 s | 849 s |
+| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 507 s | 504 s | 567 s |
+| osc, 16 bands, two jobs, -40 / 125 C | 396 / 344 s | 192 / 175 s | 209 / 162 s |
+| phases (fit, 31 transients) | 229 s | 217 s | 231 s |
+| start (fit, then three cold starts on the event oscillator) | 127 s | 144 s | 160 s |
+| model, -40 / 125 C | 113 / 84 s | 110 / 101 s | 108 / 83 s |
+| div, -40 / 125 C | 64 / 73 s | 61 / 64 s | 73 / 68 s |
+| monitor, own temperature and -40 / 125 C | 51 s, 63 / 58 s | 50 s, 56 / 55 s | 46 s, 56 / 55 s |
+| bias, -40 / 125 C | 25 / 24 s | 26 / 23 s | 25 / 23 s |
+| logic (no corners) | 59 s | | |
 
 Parts of the loop bench in the same run:
 
 | part | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| block fit | 105 s | 101 s | 133 s |
-| open run of the whole deck | 122 s | 97 s | 144 s |
-| step run, 46 cycles of the whole deck (time points) | 1409 s (88031) | 1126 s (74187) | 1647 s (106769) |
-| settling deck's closed run (time points) | 1454 s (262982) | 1432 s (261134) | 1393 s (263192) |
+| block fit | 69 s | 80 s | 87 s |
+| open run of the whole deck | 77 s | 65 s | 94 s |
+| step run, 46 cycles of the whole deck (time points) | 837 s (86055) | 678 s (74190) | 1091 s (112015) |
+| settling deck's closed run | 906 s | 881 s | 880 s |
 
-No run stopped with "Timestep too small", so none ran again at 2 ps. The budget bench printed its
-own CPU time, 797 s at tt, of which 716 s were the ISF transients.
+No run stopped with "Timestep too small", so none ran again at 2 ps.
 
-Four changes took the run from 98 to 43 minutes (doc/notes/ci-time.md). The locked rows now start
+Before the rework, four changes took the run from 98 to 43 minutes (doc/notes/ci-time.md). The locked rows now start
 the longest benches first. The oscillator's tuning decks take a 2 ps step instead of 1 ps, the
 block fits read the monitor from a short sweep and run bands 0 and 15 only up to the park voltage
 (notes "Oscillator tuning runs at 2 ps" and "Short monitor sweep for the block fits"). The settling
