@@ -435,8 +435,8 @@ finding now.
        outbuf keeps its size for phase spacing, so factors under 0.70 stay open while nothing
        analog is drawn on this kit.
      - Built without the raised code 15. Band 15 at ss 125 C reaches 6.29 GHz with search high
-       (oscillator bench), so 4.5 GHz holds down to 0.72 of the schematic. make wires2x gives the
-       same at twice the wire load.
+       (oscillator bench), so 4.5 GHz holds down to 0.715 of the schematic, and 0.721 with every
+       wire load doubled (make wires2x, 6.24 GHz).
    * - P2
      - With 40 nm keepers a ring that starts latched stays latched at the top bands (ss 125 C and
        0.665 V from 30 to 40 uA of band current, tt 25 C at 50 uA), while 20 nm keepers start.

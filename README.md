@@ -208,7 +208,7 @@ turns on once the reset synchroniser has let go.
 | `make model` | the behavioural loop fitted from block benches at `CORNER`: bandwidth and margin at the three references, then the cold start with the logic through d_cosim |
 | `make drift` | the behavioural loop through the -40 to 125 C ramp at `CORNER` |
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
-| `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, the shared nodes nbb, pbb, nf and pf as frequency modulation through one gain-weighted sum, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md) |
+| `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, the shared nodes nbb, pbb, nf and pf as frequency modulation through one gain-weighted sum, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md); run in the clean clone of c03e6aa at tt 25 C it gave 3.324 ps in 358 s |
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring, the eight divider taps and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 | `make wires2x` | every transistor bench at every corner with the wire load at 1x and 2x, and how each row's margin moves (below) |
@@ -262,6 +262,22 @@ command exit non-zero. A row that only misses its limit is reported and is not a
 
 For example, `make wires2x BENCHES=bias,div CORNERS=tt JOBS=2` runs the bias and divider benches at
 tt, both temperature ends, at 1x and 2x.
+
+We ran `make wires2x REPORT=build/signoff/gurnard/report.json JOBS=4` in the clean clone of c03e6aa
+after its CI run, so the 1x figures are those of CI c03e6aa and only the 46 runs at 2x were made
+(1553 s wall, schematic). Every row keeps its limit at twice the wire load except these:
+
+| row | corner, temperature | limit | 1x | 2x | what happened |
+|---|---|---|---|---|---|
+| monitor_step (ps) | ss -40 C / ss 125 C | at most 15 | 11.98 / 13.79 | **16.27 / 18.85** | the monitor taps' own nodes carry the wire load, and their step grows about 36 % |
+| loop_lock, monitor_reading, model_agreement | ss 125 C, ff -40 C | | | no figure | the whole deck's open run failed at its operating point ("Transient op failed, timestep too small"); at tt 25 C the loop ran and locked |
+
+The margins that moved most are the divider's (headroom 2.44 to 2.68 at 1x, 1.88 to 2.16 at 2x,
+limit 1.1) and the monitor step. The ring hardly moves: band 15 at VH at ss 125 C goes from 6.29 to
+6.24 GHz, so an extracted ring keeps 4.5 GHz down to 0.715 of its schematic frequency at 1x and
+0.721 at 2x, inside the 0.45 to 0.8 that extraction gives a ring. Jitter, phase spacing and
+bandwidth move by under 0.1 ps, 0.01 ps and 0.3 MHz. The two failing items are listed in
+`signoff/pending` (wires2x_monitor_step and wires2x_loop).
 
 ## Sign-off
 

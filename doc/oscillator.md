@@ -88,36 +88,29 @@ the filter's 18 pF charges through its 8 kOhm.
 
 ## Results
 
-Oscillator bench (schematic), Kvco at the band nearest 4 GHz, lane duty at about 4.5 GHz:
+Oscillator bench (schematic, clean-clone CI run of c03e6aa), with search high, Kvco at the band
+nearest 4 GHz and lane duty at about 4.5 GHz:
 
-| corner | fmin (GHz) | fmax (GHz) | overlap min (%) | step max (%) | Kvco (GHz/V) | lane duty (%) | run |
-|---|---|---|---|---|---|---|---|
-| tt 25 C | 2.34 | 6.90 | 30.8 | 7.3 | 4.59 | 49.4 to 49.6 | build/runs/osc/tt25_d |
-| tt -40 C | 2.15 | 7.26 | 27.2 | 8.1 | 4.95 | 49.7 to 49.8 | build/runs/osc/tt-40_d |
-| tt 125 C | 2.56 | 6.45 | 36.0 | 6.5 | 4.10 | 49.1 to 49.3 | build/runs/osc/tt125_d |
-| ss -40 C | 2.15 | 6.33 | 27.8 | 7.4 | 4.14 | 49.4 to 49.6 | build/runs/osc/ss-40_d |
-| ss 125 C | 2.49 | 5.54 | 37.3 | 5.8 | 3.24 | 48.7 to 48.9 | build/runs/osc/ss125_d |
-| ff -40 C | 2.23 | 8.23 | 28.1 | 8.7 | 5.65 | 49.9 to 49.9 | build/runs/osc/ff-40_d |
-| ff 125 C | 2.70 | 7.39 | 35.9 | 7.0 | 5.06 | 49.5 to 49.6 | build/runs/osc/ff125_d |
+| corner | fmin (GHz) | fmax (GHz) | overlap min (%) | step max (%) | Kvco (GHz/V) | lane duty (%) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 2.05 | 8.20 | 32.8 | 8.88 | 4.58 | 49.9 |
+| tt 125 C | 2.31 | 7.24 | 45.9 | 8.41 | 4.29 | 49.5 |
+| ss -40 C | 2.15 | 7.24 | 42.8 | 7.93 | 4.24 | 49.7 |
+| ss 125 C | 2.35 | 6.29 | 53.0 | 7.47 | 3.89 | 49.1 |
+| ff -40 C | 2.01 | 9.19 | 27.0 | 9.81 | 4.90 | 50.1 |
+| ff 125 C | 2.34 | 8.24 | 41.1 | 9.15 | 4.65 | 49.7 |
 
-Power at tt 25 C and 4 GHz (same runs): ring 1.04 mW, buffers 0.51 mW, DAC, slew filter and bias
-0.24 mW; the park buffer adds about 0.1 mW.
+Power near 4 GHz in the same runs, with search high: ring 0.45 / 0.52 mW, buffers 0.48 / 0.58 mW,
+band DAC, filters, followers and bias 2.17 / 2.41 mW at tt -40 / 125 C. Most of the last is the
+followers, which draw only while search is high (1.7 to 1.8 mA at ss 125 C,
+doc/notes/slew-followers.md). In lock the whole deck draws 1.59 mW at tt 25 C (loop bench).
 
 Delay sigma from a 1-sigma threshold shift of each device in turn, summed in rms (schematic, tt 25 C,
-4.5 GHz, build/runs/osc/tt25_d): outbuf 0.29 ps rising and 0.25 ps falling against 0.35 ps budgeted;
-ring stage 1.17 ps rising and 0.79 ps falling against 0.5 ps. The stage's own head bias, its tails and
-its heads give most of it, so the ring stage is over its share of the phase-spacing budget.
+the oscillator bench's mismatch option on the first build of the reworked cells, before the
+followers and band_dac's bit 2 were changed, doc/notes/osc-ring-rework.md): ring stage 0.583 ps against the 0.5 ps share,
+with the keepers now its largest part, and outbuf 0.284 ps. The phases bench, which draws every
+device at once over 30 seeds, gives 1.77 to 2.16 ps of worst lane error against 4 ps (CI c03e6aa).
 
-Slew and park (bias bench, schematic, build/runs/bias/<corner>): band current within a quarter step
-0.07 to 0.12 ns after a code step with search high, 10-90 % slew 11.3 to 25.6 us with search low, park
-error 1.8 to 3.0 mV, pump reference change 0.004 to 0.064 % for VDD +-5 %.
-
-## Known limits
-
-- The passive crossings fail the range: at ss 125 C with rfac and cfac at 0.8 the slowest band starts
-  at 3.71 GHz, and at ff -40 C with 1.2 bands 0 to 2 stop at the bottom of the fine range
-  (build/runs/osc/ss125_rfac0.8, build/runs/osc/ff-40_rfac1.2). Band and fine currents go as 1/rfac,
-  while the ring's own offset current does not.
-- The pump reference is close to proportional to absolute temperature: 3.3 uA at ss -40 C and 8.4 uA
-  at ff 125 C against about 5 uA at the three corners.
-- The ring stage's delay sigma, above.
+Slew and park (bias bench, CI c03e6aa): band gates within a quarter step 2.3 to 9.6 ns after a code
+step in search and 5.2 to 24.7 ns after code 15 to 0, 10-90 % slew 11.3 to 25.5 us with search low,
+park error 1.8 to 3.0 mV, pump reference change 0.09 to 0.22 % for VDD +-5 %.
