@@ -7,7 +7,7 @@ error runs away at about -1.2 ps a cycle to -26 ps at cycle 40, while the model 
 branch at 812b7b9, build/signoff/gurnard/spec/loop/ff/step_compare.txt). At tt 25 C it
 reads 10.50 % and at ss 125 C 2.89 %, where the ring before the rework gave 2.23, 4.99 and 3.03 %.
 
-## What we checked
+## What we checked (three attempts)
 
 - The band gates drift slowly in the step run: nb_band rises about 0.2 mV and pb_band falls about
   0.2 mV over the 184 ns, which raises the ring by about 0.8 MHz, the size of the run-away (about
@@ -24,8 +24,17 @@ reads 10.50 % and at ss 125 C 2.89 %, where the ring before the rework gave 2.23
 - The tuning deck with the loop deck's options (xmu 0.45, rshunt 1e10) drifts about a third as
   fast as the whole deck, so the options alone do not explain it.
 
+- With the ff gains from the budget bench (39.4 GHz/V on nb_band, -31.7 on pb_band) the band gates'
+  drift over the 184 ns step run (+0.19 and -0.20 mV) raises the ring by about 14 MHz, which is 2.9
+  mV of vctl, while the loop moved vctl only 1.7 mV. So the drift alone accounts for the run-away.
+- The first 60 ns of the same step deck were run again at other steps and methods (probes, not
+  kept). From 20 to 60 ns nb_band rose 0.020 mV at 2.5 ps (trap), 0.027 mV at 2 ps, 0.010 mV at
+  1.25 ps and 0.018 mV at 2.5 ps with gear, and pb_band fell by about the same. A circuit effect
+  would not shrink with the step, so most of the drift looks like the integration error of the
+  ring's large band devices on the high-impedance filter nodes, not something the chip would do.
+
 ## Status
 
-The cause is not found. Candidates still to run are the pump reference's recovery from the pump's
-switching (its Vgs/R loop has its dominant pole on 2 pF), the gates' coupling from the fine path,
-and the step deck at a 2 ps step. The row is listed in signoff/pending with its figure.
+The row is listed in signoff/pending with its figure. Running the step deck at 1.25 ps would about
+double its 18 minutes at ff, and it was not tried as a fix in this work. Candidates still to run are
+that smaller step over the whole step run, and the same probe at tt, where the row reads 10.50 %.
