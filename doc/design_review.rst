@@ -223,7 +223,8 @@ Review of the changed oscillator plan
 The reworked ring, buffers, band DAC, slew filter, bias and park path (doc/oscillator.md) went to
 one reviewer who had only the specification, that plan and its netlists. The review was by reading
 and hand calculation, with no simulation, so the figures below marked as estimates are the
-reviewer's arithmetic, not bench results. None of these findings is built yet.
+reviewer's arithmetic, not bench results. The ring and bias rework answered O3 and O6 and took up
+O1 and O7, and the others are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +242,9 @@ reviewer's arithmetic, not bench results. None of these findings is built yet.
      - lock failure
      - Let the DAC's diode settle the capacitor for 1 to 2 us with the buffer off before search
        ends, or grow the buffer's pair and loads about tenfold.
-     - Not yet built. A mismatch run of the bias bench with a handoff limit of a quarter step.
+     - The reworked ring runs on the slew capacitors in search, driven by followers of 0.4 to
+       0.5 mV offset sigma, but their systematic offset of up to 4.7 mV stays (W2,
+       doc/notes/slew-followers.md). The mismatch run at handover is not built.
    * - O2
      - The range misses at the passive crossings: at ss 125 C with passives at 0.8 the slowest band
        starts at 3.71 GHz, and ff 125 C at 0.665 V is not run.
@@ -254,7 +257,8 @@ reviewer's arithmetic, not bench results. None of these findings is built yet.
        against the 4 ps jitter row.
      - row at risk
      - Split each tail and head into a band device on a filtered bias and a fine device on nb.
-     - Not yet built. The noise budget (jitter row).
+     - Built in the ring and bias rework (band devices on the slew capacitors, nb gone). Budget
+       bench, jitter 2.98 to 3.72 ps.
    * - O4
      - The park settles vctl but not C1 behind 8 kOhm (tau 92 to 207 ns), so a search that ends
        after one or two windows leaves vctl near C1's voltage, not vpark.
@@ -274,13 +278,17 @@ reviewer's arithmetic, not bench results. None of these findings is built yet.
        ss 0.665 V, and the replicas burn about 0.6 mW.
      - row at risk
      - A pb port fed by one shared replica at low density.
-     - Not yet built. Phases bench.
+     - Built in the rework as one shared 72-fin replica behind its own slew filter. Phases bench,
+       1.77 to 2.16 ps.
    * - O7
      - The common mode of the ring has positive loop gain, and only the 16-fin keepers oppose a
        static state with even phases high; not settled by hand.
      - start failure
      - Stronger keepers or a start-up that forces one stage differential, if a test shows a latch.
-     - Not yet built. Ring start from latched and mid-rail states at the corners.
+     - The test showed a latch at bands 7 and 15 at ss 125 C on the reworked ring
+       (doc/notes/ring-static-state.md). The logic starts in band 0 and retries a stopped ring
+       (logic bench cases stopped_ring and late_start). A start from the latched state on the
+       oscillator bench is not built.
    * - O8
      - The band mirrors after the reference are not cascoded, so a 5 % supply change moves band
        current by 10 to 15 % at the top codes (estimate).

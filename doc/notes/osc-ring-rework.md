@@ -88,7 +88,16 @@ step at ff -40 C is between 7.97 and 9.69 %. The fix is in band_dac's ladder, wh
 bit 2 over bits 0 and 1 together must come down at ff cold. That is part of the ladder rework of
 finding O5, which must also raise code 15, so the two must be designed together.
 
+Until that rework, bit 2 went from 19/12 to 25/16 (32-fin mirror, 18-fin switched copy, 5-fin
+switch). A first try at 47/30 gave 10.04 %. At 25/16 the largest step at ff -40 C is 9.81 % (band 3
+to 4) and the carry into bit 3 rose to 9.65 % (osc bench at ff -40 C and tt -40 C by hand, then CI
+c03e6aa, schematic).
+
 ## Follower offset in search
+
+These figures are from the first-cut followers. The followers that replaced them
+(doc/notes/slew-followers.md) hold both nodes within 4.71 mV at every corner in CI c03e6aa, and the
+oscillator bench runs at ss 125 C again.
 
 With search high, pb_band sits above pb_raw and nb_band below nb_raw by an amount that grows with
 the band. On pb_band and nb_band the gap is 0.7 and 0.8 mV at band 0 and 7.8 and 3.0 mV at band
