@@ -289,8 +289,8 @@ def mismatch(band, vctl, vdd, temp, folder, jobs, sigvt, search=True):
     return stage_sigma, tap_sigma, buffer_sigma, table[0]
 
 
-def simulate(band, vdd, temp, folder, points=None, search=True):
-    text = deck(band, vdd, temp, points=points, search=search)
+def simulate(band, vdd, temp, folder, points=None, search=True, step=STEP):
+    text = deck(band, vdd, temp, points=points, search=search, step=step)
     text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     began = time.time()
     spice.run(text, folder, f"band{band}")

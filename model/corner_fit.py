@@ -253,11 +253,7 @@ def tuning(band, vdd, temp, folder, points):
             raise
         with open(Path(folder) / "retries.txt", "a") as record:
             record.write(f"band {band}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
-    retry = Path(folder) / "retry"
-    text = osc.deck(band, vdd, temp, points=points, step=RETRY_STEP)
-    spice.run(text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], retry)), retry, f"band{band}")
-    rows, *_ = osc.frequencies(retry / f"band{band}.txt", vdd, points)
-    return rows
+    return osc.simulate(band, vdd, temp, Path(folder) / "retry", points, step=RETRY_STEP)[1]
 
 
 def cells(names):

@@ -354,17 +354,16 @@ class CurvedFit(corner_fit.Fit):
 def test_a_stopped_band_runs_again_at_the_retry_step(tmp_path, monkeypatch):
     steps = []
 
-    def stopped(band, vdd, temp, folder, points):
-        raise spice.SimulationError(f"{folder}/band{band}.sp: Timestep too small; time = 5.88e-09")
+    def simulate(band, vdd, temp, folder, points, step=osc.STEP):
+        steps.append((step, Path(folder).name, band))
+        if step != corner_fit.RETRY_STEP:
+            raise spice.SimulationError(f"{folder}/band{band}.sp: Timestep too small; time = 5.88e-09")
+        return band, np.ones((2, 4)), 0.28, 0.455, 1.0, 100, 0.0
 
-    monkeypatch.setattr(corner_fit.osc, "simulate", stopped)
-    monkeypatch.setattr(corner_fit.osc, "deck", lambda band, vdd, temp, points, step: steps.append(step) or "{kit}")
-    monkeypatch.setattr(corner_fit.spice, "kit_cells", lambda names, folder: "kit")
-    monkeypatch.setattr(corner_fit.spice, "run", lambda text, folder, name: steps.append((text, Path(folder).name, name)))
-    monkeypatch.setattr(corner_fit.osc, "frequencies", lambda path, vdd, points: (np.ones((2, 4)), 0.28, 0.455))
+    monkeypatch.setattr(corner_fit.osc, "simulate", simulate)
     rows = corner_fit.tuning(8, 0.7, -40.0, tmp_path, (0.0, 1.0))
     assert rows.shape == (2, 4)
-    assert steps == [corner_fit.RETRY_STEP, ("kit", "retry", "band8")]
+    assert steps == [(osc.STEP, tmp_path.name, 8), (corner_fit.RETRY_STEP, "retry", 8)]
     assert "band 8: " in (tmp_path / "retries.txt").read_text()
 
 
