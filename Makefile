@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias logic test pytest signoff pending budget phases wires2x regs clean
+.PHONY: all build loop model drift osc div bias logic flow test pytest signoff pending budget phases wires2x regs clean
 
 all: build
 
@@ -53,6 +53,12 @@ div bias: $(VENV)/.installed
 
 logic: build
 	$(PYTHON) bench/logic.py
+
+# the logic through the stock OpenROAD flow, timed at slow and fast, then the picture of the routed block
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+flow:
+	python3 bench/flow.py --run build/runs/flow
+	$(KLAYOUT_PYTHON) flow/plot_layout.py --run build/runs/flow --out doc/plots/flow_layout.png
 
 # noise budget at one corner: ISF and .noise on transistors, loop from the fitted blocks
 budget: $(VENV)/.installed
