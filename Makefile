@@ -57,8 +57,8 @@ logic: build
 # the logic through the stock OpenROAD flow, timed at slow and fast, then the picture of the routed block
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 flow:
-	python3 bench/flow.py --run build/runs/flow
-	$(KLAYOUT_PYTHON) flow/plot_layout.py --run build/runs/flow --out doc/plots/flow_layout.png
+	python3 bench/flow.py --run build/runs/flow/bench
+	$(KLAYOUT_PYTHON) flow/plot_layout.py --run build/runs/flow/bench --out doc/plots/flow_layout.png
 
 # noise budget at one corner: ISF and .noise on transistors, loop from the fitted blocks
 budget: $(VENV)/.installed

@@ -149,7 +149,10 @@ def cell_counts(text):
         match = re.findall(rf"^{key} (\S+)\s*$", text, re.M)
         if len(match) != 1:
             raise FlowError(f"no single {key} line")
-        found[key] = float(match[0])
+        try:
+            found[key] = int(match[0]) if key == "cells" else float(match[0])
+        except ValueError as failure:
+            raise FlowError(f"{key} reads {match[0]}") from failure
     if found["cells"] <= 0 or found["core_area_um2"] <= 0:
         raise FlowError("the routed block has no cells or no core")
     return found
@@ -265,7 +268,7 @@ def run_folder(given):
         return Path(given)
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"])
-    return ROOT / "build/runs/flow"
+    return ROOT / "build/runs/flow/bench"
 
 
 def measure(folder):
@@ -287,13 +290,13 @@ def measure(folder):
         for share in DIV4_HIGH_SHARES:
             sessions[(corner, share)] = corner_figures(time_corner(folder, results, libraries[corner], corner, share))
     figures = summary(sessions, drc)
-    figures["flow_seconds"] = seconds
+    figures["flow_seconds"] = round(seconds, 1)
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR, else build/runs/flow)")
+    parser.add_argument("--run", help="run folder (default: $SIGNOFF_DIR, else build/runs/flow/bench)")
     args = parser.parse_args()
     folder = run_folder(args.run).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -307,10 +310,7 @@ def main():
         print(f"flow bench failed: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        text = f"{value:.4f}" if isinstance(value, float) and not value.is_integer() else f"{value:.0f}"
-        if name.endswith("_ns") or name.endswith("_pct") or name.endswith("_um2"):
-            text = f"{value:.4f}"
-        print(f"{name} = {text}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

@@ -104,8 +104,10 @@ which piece of work will build it.
      - The div4 domain must be constrained in the flow to a quarter of the ring's fastest
        frequency (band 15, vctl at the pump's top, about 2.1 GHz at ff), minimum pulse width
        included.
-     - Not yet built: the logic's OpenROAD flow. The rule is kept in the pending list against the
-       flow rows.
+     - The flow's SDC clocks div4 at 420 ps, a quarter of the ring's fastest frequency at ff -40 C
+       (9.38 GHz in the div bench of CI c03e6aa), and the flow bench checks the counter's minimum pulse width with 40 % and with
+       60 % high. The counter's increment is the block's worst setup path (rows flow_setup and
+       flow_hold).
    * - A2
      - With the loop locked at 4 GHz and a 1024-cycle window the count sits at 0x1000 and 0x0FFF.
        A read of the low byte, an update, and a read of the high byte give 0x10FF (4.25 GHz) or

@@ -6,7 +6,8 @@ current_design gurnard_ctrl
 set ref_period 3555
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 
-# div4 runs at a quarter of the ring's fastest frequency at ff -40 C (9.38 GHz, so 2.34 GHz).
+# div4 runs at a quarter of the ring's fastest frequency at ff -40 C, 9.38 GHz in the div bench of
+# the clean-clone CI run of c03e6aa (schematic), so at 2.34 GHz.
 # The TSPC divider's duty is not measured, so we assume 40/60 either way. The flow times a 40 %
 # high phase, and the flow bench times again with DIV4_HIGH_SHARE = 0.6 for the short low phase,
 # so the minimum pulse width check sees both worst pulses. A second clock on the port would stop
