@@ -83,15 +83,13 @@ def table_rows(text, title):
     for line in lines[start + 1:]:
         if line.startswith("----"):
             rule_seen = True
-            continue
-        if not rule_seen or not line.strip() or line.startswith("Pin "):
-            if rule_seen and not line.strip():
+        elif rule_seen:
+            if not line.strip():
                 break
-            continue
-        match = re.match(r"^(\S+)(?: \((?:high|low)\))?\s+(.*?)\s*\((MET|VIOLATED)\)\s*$", line)
-        if not match:
-            raise FlowError(f"unread row in the {title} table: {line.strip()}")
-        rows.append((match[1], match[2].split(), match[3]))
+            match = re.match(r"^(\S+)\s+(.*?)\s*\((MET|VIOLATED)\)\s*$", line)
+            if not match:
+                raise FlowError(f"unread row in the {title} table: {line.strip()}")
+            rows.append((match[1], match[2].split(), match[3]))
     if not rule_seen:
         raise FlowError(f"the {title} table has no header")
     return rows

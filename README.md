@@ -211,6 +211,7 @@ turns on once the reset synchroniser has let go.
 | `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, the shared nodes nbb, pbb, nf and pf as frequency modulation through one gain-weighted sum, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md); run in the clean clone of c03e6aa at tt 25 C it gave 3.324 ps in 358 s |
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring, the eight divider taps and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, and the picture of the routed block (below) |
 | `make wires2x` | every transistor bench at every corner with the wire load at 1x and 2x, and how each row's margin moves (below) |
 
 `make regs` is not built yet and says so.
@@ -279,6 +280,61 @@ limit 1.1) and the monitor step. The ring hardly moves: band 15 at VH at ss 125 
 bandwidth move by under 0.1 ps, 0.01 ps and 0.3 MHz. The two failing items are listed in
 `signoff/pending` (wires2x_monitor_step and wires2x_loop).
 
+## Logic flow
+
+`make flow` runs `bench/flow.py`, which takes `gurnard_ctrl` (every file under `rtl/` except the
+co-simulation wrapper) through the stock flow of OpenROAD-flow-scripts on the asap7 platform with
+`flow/config.mk` and `flow/gurnard_ctrl.sdc`. The flow reads the SystemVerilog through its slang
+front end, maps to the kit's low-threshold cells as the analog top does, synthesises on the slow
+library and repairs at the slow and fast corners (SS 0.63 V 100 C, FF 0.77 V 25 C). It runs on two
+threads and keeps all of its output under the run folder (`build/runs/flow/bench/orfs`, or
+`$SIGNOFF_DIR/orfs` under signoff).
+
+The bench then opens the routed database with the flow's extracted parasitics in four openroad
+sessions, one corner loaded in each, with a 5 % derate early and late on cells and nets. Each
+corner is timed once with div4 at 40 % high and once at 60 % high, since the divider's duty is not
+measured and the counter must see both short pulses. Recovery and removal of the flops' clears are
+timed too. Any flow step that fails and any report that is missing or cannot be read makes the bench
+exit with 1.
+
+| figure | meaning |
+|---|---|
+| setup_slack_ns | worst setup, recovery and minimum pulse width slack over both corners and both duty cycles (row flow_setup) |
+| hold_slack_ns | worst hold and removal slack over both corners (row flow_hold) |
+| violations | sum of the parts below (row flow_violations) |
+| drc_violations | the detailed router's count, which its report and its log must agree on |
+| antenna_violations | nets and pins from check_antennas |
+| slew_violations, cap_violations, fanout_violations | pins over Liberty's or the SDC's limit, added over both corners |
+| setup_slack_slow_ns, hold_slack_fast_ns, ... | each corner on its own, and pulse_width_slack_CORNER_ns |
+| cells, cell_area_um2, core_area_um2, utilisation_pct, flow_seconds | size of the routed block and the flow's wall time |
+
+The SDC is in ps and fF. clk_ref runs at the fastest reference (281.25 MHz, 3555 ps). div4 runs at
+420 ps, a quarter of the ring's fastest frequency at ff -40 C (9.38 GHz in the div bench of CI
+c03e6aa), which answers review finding A1. clk_ref and div4 are asynchronous clock groups, since
+the Gray count reaches clk_ref through sync2. wc_hi, wc_lo, mon_q, mon_lead and rst_n are false
+paths into their synchronisers. The bus has 40 % of the period outside the block on each side, with
+an input hold delay of 50 ps, and the outputs to the analog top have 1000 ps and 5 fF, for the kit
+buffer that takes each of them in. The fanout limit is 16, and the clock tree's sink clusters are
+kept to 16 to meet it (doc/notes/flow-clock-fanout.md).
+
+Results of `make flow` at fbb53e7 (build/runs/flow/bench, routed layout with extracted parasitics,
+5 min 53 s of wall time in all, of which the flow took 338 s, on this machine while other runs
+shared it):
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| setup slack (ns) | 0.0308 | 0.2079 | at least 0 |
+| hold slack (ns) | 0.0207 | 0.0099 | at least 0 |
+| minimum pulse width slack (ns) | 0.1281 | 0.1479 | counted in setup |
+| slew, capacitance and fanout violations | 0, 0, 0 | 0, 0, 0 | |
+| routing DRC and antenna violations | 0 and 0 | | |
+
+So setup_slack_ns is 0.0308, hold_slack_ns is 0.0099 and violations is 0. The worst setup path is
+the div4 counter's 8-bit increment at the slow corner, and the worst hold figure is the removal
+check of the released reset at a clk_ref flop of the counter at the fast corner. The routed block has 2901 cells (378.5 um2 of cells, 43.4 % of a 872.5 um2 core).
+`flow/plot_layout.py` draws `doc/plots/flow_layout.png` from the final GDS (routing layers M2 to
+M7), and `make flow` runs it after the bench.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification from the
@@ -286,7 +342,7 @@ project's benches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN 
 failing item is listed in `signoff/pending` with its reason, and the design is not signed off.
 `signoff/gurnard.limits.toml` is an equal copy of the locked limits, and `signoff/gurnard.toml`
 includes it, names the leaf blocks and holds the benches, the project's own rows (slew, park, pump
-reference and lane duty cycle) and three planted faults. The locked rows start the loop, drift, budget
+reference and lane duty cycle) and four planted faults. The locked rows start the loop, drift, budget
 and oscillator benches first, and judge bandwidth and margin at both temperature ends of every
 corner. The loop bench holds the longest path, so every other bench runs under `nice -n 10` and
 takes the cores that the loop's runs leave. Their time-outs allow for that wait.
@@ -294,7 +350,11 @@ takes the cores that the loop's runs leave. Their time-outs allow for that wait.
 Each fault is a patch under `tests/faults/` that signoff applies to a copy: the filter resistor
 entered ten times too large (aimed at the model bench's greatest bandwidth), the monitor tap's first
 inverter drawn at 40 nm (caught by the monitor step at ss 125 C) and FREQ's high byte read without
-its latch (caught by the logic bench). All three are caught in CI c03e6aa.
+its latch (caught by the logic bench). All three are caught in CI c03e6aa. The fourth, in the
+layout's constraints, leaves the asynchronous clock groups of clk_ref and div4 out of the SDC. The
+flow then times the crossings as paths between a 3555 ps and a 420 ps clock, and in a run of the
+flow bench on a patched copy (build/runs/flow/fault, not yet in CI) setup_slack_ns fell to -0.1889
+and hold_slack_ns to -0.0470, so row flow_setup fails.
 Kit cells (the logic's input buffers and the lane inputs) come from the kit's schematic netlist
 `asap7sc7p5t_28_L.cdl` rather than the extracted `.sp`, since this is a pre-layout design and the
 extracted cells carry eight times the nodes.
