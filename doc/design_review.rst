@@ -214,8 +214,10 @@ records. These findings follow the same form.
        the top at tt, so the static phase offset moves with every drift move.
      - wrong reading
      - A replica at vctl with a servo amplifier sets the up source, and up, upb, dn and dnb come
-       from matched paths (doc/notes/pump-mismatch.md). The mismatch is within +1.3 and -1.4 % at
-       both ends of the fine range at every corner.
+       from matched paths (doc/notes/pump-mismatch.md). With the pump reference's Vgs/R loop the
+       mismatch at the two ends of the fine range is +0.69 and -1.83 % at ss 125 C and within
+       0.4 % at tt and ff (pump bench, build/runs/pump/ref2_*), so the static offset moves by about
+       1 ps across the window, a tenth of a monitor step.
      - Pump bench figures mismatch_low_pct and mismatch_high_pct; row monitor_reading.
 
 

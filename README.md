@@ -74,7 +74,7 @@ reasons.
 | vctl from vpark after 8 cycles of 281.25 MHz, -40 / 125 C (mV) | at most 5 (own) | 2.19 / 2.62 | 2.71 / 3.04 | 1.84 / 2.30 | same |
 | pump reference change for VDD +-5 %, -40 / 125 C (%) | within 1 (own) | 0.13 / 0.15 | 0.21 / 0.22 | 0.09 / 0.12 | same |
 | pump current at the lock point (uA) | | 14.90 | 12.68 | 18.25 | loop bench's block fit, CI c03e6aa |
-| pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.25 / -5.24 | +0.10 / -0.16 | pump bench before the pump reference change, pump/bias_ref_{tt25,ss125}; ff from pump/final/cp_ff-40 (emulated reference) |
+| pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.69 / -1.83 | +0.11 / -0.13 | pump bench with the bias block's reference, pump/ref2_{tt25,ss125,ff-40} |
 | PFD reset pulse (ps) | 30 to 50 (plan) | 37.8 | 52.2 | 28.4 | pump/final/pfd_* |
 | monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI c03e6aa |
 | monitor reading error over -40 to 40 ps skew (steps) | at most 2 | 1.18 | 1.06 | 1.32 | same, at the corner's own temperature |
