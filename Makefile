@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias logic test pytest signoff pending budget phases wires2x regs clean
+.PHONY: all build loop model drift osc div bias pfdcp logic test pytest signoff pending budget phases wires2x regs clean
 
 all: build
 
@@ -50,6 +50,10 @@ osc: $(VENV)/.installed
 
 div bias: $(VENV)/.installed
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/$@.py
+
+# reference spur from the detector, pump and filter at lock with the measured oscillator gain
+pfdcp: $(VENV)/.installed
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/pfdcp.py
 
 logic: build
 	$(PYTHON) bench/logic.py

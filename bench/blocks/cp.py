@@ -56,12 +56,13 @@ wrdata static.txt i(Vup) i(Vdn) i(Vdd)
 """
 
 
-def cycle_deck(temp, centre):
+def cycle_deck(temp, centre, lead=0.0, period=PERIOD):
     # The detector starts in reset, as the logic holds it, since with en high and both clocks low its
     # set nodes are dynamic and the operating point has no unique solution. At -40 C the operating
     # point still needs more than the default 100 Newton iterations.
     edge = 30e-12
-    return f"""* pump with the detector at zero phase error
+    title = f"ref leading fb by {lead:g} ps" if lead else "zero phase error"
+    return f"""* pump with the detector at {title}
 {spice.header(temp=temp)}
 {cells("pfd", "cp", "bias")}
 {references()}
@@ -69,9 +70,9 @@ Vdd vdd 0 {{vdd}}
 Vpark vpark 0 0.3
 Vsearch search 0 0
 Vctl vctl 0 {centre:.6f}
-Vref sref 0 pulse(0 {{vdd}} 1n {edge} {edge} {PERIOD / 2 - edge} {PERIOD})
+Vref sref 0 pulse(0 {{vdd}} 1n {edge} {edge} {period / 2 - edge} {period})
 Rref sref ref 50
-Vfb sfb 0 pulse(0 {{vdd}} 1n {edge} {edge} {PERIOD / 2 - edge} {PERIOD})
+Vfb sfb 0 pulse(0 {{vdd}} {1e-9 + lead * 1e-12:.6g} {edge} {edge} {period / 2 - edge} {period})
 Rfb sfb fb 50
 Ven en 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
 Xpfd ref fb en up upb dn dnb vdd 0 pfd
@@ -81,12 +82,12 @@ Xcp up upb dn dnb pump vpark search nbias_cp pbias_cp vcp 0 cp
 Vcp vcp 0 {{vdd}}
 Vsense pump vctl 0
 .options method=trap itl1=1000
-.tran 0.5p {1e-9 + 3 * PERIOD} 0 0.5p
+.tran 0.5p {1e-9 + 3 * period} 0 0.5p
 .control
 set wr_singlescale
 run
-meas tran charge integ i(Vsense) from={1e-9 + 2 * PERIOD - 0.5e-9} to={1e-9 + 3 * PERIOD - 0.5e-9}
-meas tran supply avg i(Vcp) from={1e-9 + 2 * PERIOD - 0.5e-9} to={1e-9 + 3 * PERIOD - 0.5e-9}
+meas tran charge integ i(Vsense) from={1e-9 + 2 * period - 0.5e-9} to={1e-9 + 3 * period - 0.5e-9}
+meas tran supply avg i(Vcp) from={1e-9 + 2 * period - 0.5e-9} to={1e-9 + 3 * period - 0.5e-9}
 .endc
 .end
 """

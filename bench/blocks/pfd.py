@@ -2,6 +2,7 @@
 """Detector pulse widths against the lead of ref over fb."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -55,13 +56,19 @@ def widths(time, wave, level):
     return found[0] if found else 0.0
 
 
-def measure(lead, temp, vdd, enable=True):
+def measure(lead, temp, vdd, enable=True, base=None):
     name = f"lead{lead}" if enable else "disabled"
-    run_folder = folder("pfd") / name
+    run_folder = Path(base or folder("pfd")) / name
     spice.run(deck(lead, temp, enable), run_folder, "pfd")
     data = np.loadtxt(run_folder / "wave.txt")
     time = data[:, 0]
     return widths(time, data[:, 3], vdd / 2) * 1e12, widths(time, data[:, 4], vdd / 2) * 1e12
+
+
+def deadzone(found):
+    """Largest lead (ps) whose net pulse, up minus dn, misses the lead by over half of it."""
+    misses = [abs(lead) for lead, (up, dn) in found.items() if lead and abs((up - dn) - lead) > abs(lead) / 2]
+    return max(misses, default=0)
 
 
 def main():
@@ -77,10 +84,7 @@ def main():
         figures[f"up_{tag}_ps"] = up
         figures[f"dn_{tag}_ps"] = dn
     figures["reset_ps"] = min(found[0])
-
-    # dead zone: largest lead whose net pulse misses it by over half
-    misses = [abs(lead) for lead, (up, dn) in found.items() if lead and abs((up - dn) - lead) > abs(lead) / 2]
-    figures["deadzone_ps"] = max(misses, default=0)
+    figures["deadzone_ps"] = deadzone(found)
     figures["disabled_pulse_ps"] = max(disabled)
     if np.isnan(list(figures.values())).any():
         print("a pulse did not end inside the run", file=sys.stderr)
