@@ -37,12 +37,13 @@ CHARGE_LEADS = (-6.0, 6.0)
 START = 1e-9
 EDGE = 30e-12
 CYCLES = 5
-# A last cycle's charge over 0.1 ps of pump current means that the lead is off, so it is refined
-# once from that charge.
-RESIDUAL_LIMIT = 0.1e-12
+# The amplitude at the reference moves by about 7 % for 0.013 ps of lead (ff -40 C), so a last cycle
+# whose charge exceeds 0.01 ps of pump current has its lead refined from that charge, twice at most.
+RESIDUAL_LIMIT = 0.01e-12
+REFINE_STEPS = 2
 # The line through the last cycle's ends is taken out before the amplitude, so a drift that is left
-# changes the amplitude only by its curvature. The filter's own start-up still bends vctl by under a
-# tenth of a uV a cycle after four cycles (ff -40 C), so half the amplitude is allowed.
+# changes the amplitude only by its curvature. A slow start-up still moves vctl by about 0.04 uV a
+# cycle in the last cycles at ff -40 C with no charge left, so half the amplitude is allowed.
 DRIFT_SHARE = 0.5
 
 
@@ -285,15 +286,16 @@ def reference_run(pool, reference, band, static, vdd, temp, folder):
 
     run = f"ripple_{name}"
     last_charge, drift, ripple_pp, amplitude = pool.submit(ripple, vctl, lead, period, temp, folder / run).result()
-    refined = abs(last_charge / (up_lock * 1e-6)) > RESIDUAL_LIMIT
-    if refined:
+    refined = 0
+    while abs(last_charge / (up_lock * 1e-6)) > RESIDUAL_LIMIT:
+        if refined == REFINE_STEPS:
+            raise spice.SimulationError(f"{run}: {last_charge * 1e18:+.3f} aC in the last cycle after the lead "
+                                        f"was refined {refined} times to {lead:.4f} ps")
         lead -= last_charge / slope
-        run = f"ripple_{name}_refined"
+        refined += 1
+        run = f"ripple_{name}_refined{refined}"
         last_charge, drift, ripple_pp, amplitude = pool.submit(ripple, vctl, lead, period, temp,
                                                                folder / run).result()
-        if abs(last_charge / (up_lock * 1e-6)) > RESIDUAL_LIMIT:
-            raise spice.SimulationError(f"{run}: {last_charge * 1e18:+.3f} aC in the last cycle after the lead "
-                                        f"was refined to {lead:.3f} ps")
     check_drift(drift, amplitude)
     return {
         "band": band, "vctl": vctl, "kvco": kvco, "frequencies": frequencies, "retry": retry,
@@ -350,7 +352,8 @@ def main():
     print(f"reset_ps = {min(widths[0]):.2f}  # run pfd/lead0, shorter of up and dn at zero lead")
     print(f"kvco_ghz_per_v = {design['kvco'] / 1e9:.4f}  # run gain_{design_name}, band {design['band']} "
           f"at {design['vctl']:.4f} V, search low ({source})")
-    print(f"offset_ps = {design['lead']:.3f}  # runs charge_{design_name}_*, ref over fb at zero charge")
+    print(f"offset_ps = {design['lead']:.4f}  # runs charge_{design_name}_* and {design['run']}, ref over fb "
+          "at zero charge")
     print(f"drift_uv_per_cycle = {design['drift'] * 1e6:.4f}  # run {design['run']}, vctl over the last two cycles")
     print(f"ripple_pp_mv = {design['ripple_pp'] * 1e3:.5f}  # run {design['run']}, last cycle, drift removed")
     print(f"ripple_ref_uv = {design['amplitude'] * 1e6:.4f}  # run {design['run']}, amplitude at the reference")
@@ -372,9 +375,9 @@ def main():
         print(f"kvco_{name}_ghz_per_v = {result['kvco'] / 1e9:.4f}  # run gain_{name}")
         print(f"icp_up_{name}_ua = {result['icp_up']:.3f}  # run static")
         print(f"icp_dn_{name}_ua = {result['icp_dn']:.3f}  # run static")
-        refined = ", refined from the first ripple run" if result["refined"] else ""
-        print(f"offset_{name}_ps = {result['lead']:.3f}  # runs charge_{name}_*{refined}")
-        print(f"residual_{name}_ps = {result['residual'] * 1e12:.4f}  # run {run}, last cycle's charge over the up current")
+        refined = {0: "", 1: ", refined once", 2: ", refined twice"}[result["refined"]]
+        print(f"offset_{name}_ps = {result['lead']:.4f}  # runs charge_{name}_*{refined}")
+        print(f"residual_{name}_ps = {result['residual'] * 1e12:.4f}  # run {run}, last cycle's charge over Icp")
         print(f"drift_{name}_uv_per_cycle = {result['drift'] * 1e6:.4f}  # run {run}")
         print(f"ripple_pp_{name}_mv = {result['ripple_pp'] * 1e3:.5f}  # run {run}")
         print(f"ripple_ref_{name}_uv = {result['amplitude'] * 1e6:.4f}  # run {run}")
