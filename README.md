@@ -76,6 +76,9 @@ reasons.
 | pump current at the lock point (uA) | | 14.90 | 12.68 | 18.25 | loop bench's block fit, CI c03e6aa |
 | pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.69 / -1.83 | +0.11 / -0.13 | pump bench with the bias block's reference, pump/ref2_{tt25,ss125,ff-40} |
 | PFD reset pulse (ps) | 30 to 50 (plan) | 37.8 | 52.2 | 28.4 | pump/final/pfd_* |
+| reference spur, worst of 187.5, 250 and 281.25 MHz (dBc) | at most -35 (stretch) | -110.00 | -109.72 | -106.84 | pfdcp bench, build/runs/pfdcp_final_{tt,ss,ff} (nominal devices) |
+| vctl ripple at the zero-charge lead, 250 MHz: peak-to-peak (mV) / at the reference (uV) | | 0.060 / 0.340 | 0.034 / 0.224 | 0.080 / 0.336 | same |
+| Kvco at the 250 MHz lock point, search low (GHz/V) | | 4.658 | 3.903 | 4.975 | same |
 | monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI c03e6aa |
 | monitor reading error over -40 to 40 ps skew (steps) | at most 2 | 1.18 | 1.06 | 1.32 | same, at the corner's own temperature |
 | bandwidth, least over the three references, -40 / 125 C (MHz, model) | at least 4 | 6.97 / 7.19 | 6.24 / 6.85 | 8.44 / 8.36 | model bench, CI c03e6aa |
