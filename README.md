@@ -127,25 +127,24 @@ point sits 0.3 of the expected vctl travel inside that edge, and is handed to tr
 
 ## Crossings
 
-Each block's shortest bench was run once outside CI at the crossings: ss at -40 C, ff at 125 C and
-0.665 V, and the passives at rfac = cfac = 0.8 with ss (125 C) and at 1.2 with ff (-40 C). Runs are
-under `build/runs/crossings/` unless named, schematic. These runs were made on the ring and bias
-before the rework and have not been repeated on the reworked ones.
+The oscillator, divider, bias and monitor benches were run once outside CI on the reworked ring and
+bias at the crossings: ss at -40 C, ff at 125 C and 0.665 V, and the passives at rfac = cfac = 0.8
+with ss (125 C) and at 1.2 with ff (-40 C). Runs are under `build/runs/crossings2/`, schematic, with
+the corner's models and a header of the crossing's own parameters. The divider, bias and monitor
+benches take the corner's supply, so they were not run at the supply crossing.
 
 | block | ss -40 C | ff 125 C, 0.665 V | ss 125 C, passives 0.8 | ff -40 C, passives 1.2 |
 |---|---|---|---|---|
-| oscillator (osc rows) | pass: 2.15 to 6.33 GHz, step 7.2 % | pass: 2.90 to 6.96 GHz, step 6.4 % | miss: band 0 starts at 3.71 GHz | miss: band 0 near 1.0 GHz is too slow for the bench's segments; with 3.3 ns segments the step reaches 11.4 % |
-| divider (div rows) | pass: 19.25 GHz, headroom 3.01 | pass: 22.0 GHz, 3.13 | pass: 17.25 GHz, 2.80 | pass: 26.5 GHz, 4.39 |
-| bias (own rows) | pass: park 2.70 mV, slew 25.5 us | pass: 2.41 mV, 11.36 us | pass: 3.79 mV, 11.43 us, reference 0.53 % | pass: 1.50 mV, 25.4 us |
-| monitor (monitor rows) | pass: step 11.98 ps, 1.21 steps | pass: 10.05 ps, 1.23 steps | pass: 13.79 ps, 1.06 steps | pass: 7.98 ps, 1.32 steps |
-| pump (no row) | mismatch 0.18 % | 1.23 % | 4.88 % | 0.12 % |
-| detector (no row) | reset 45.3 ps | reset 36.8 ps | no R or C | no R or C |
-| comparator (no row) | hysteresis 9.9 mV (high) | 3.3 mV | 4.8 mV | 6.6 mV |
+| oscillator (osc rows) | pass: 2.15 to 7.24 GHz, step 7.93 %, overlap 42.8 % | pass: 2.66 to 7.95 GHz, step 8.29 %, overlap 46.9 % | miss: band 0 starts at 3.73 GHz (top 7.27 GHz, step 5.31 %) | not measured: band 0 gives fewer than three edges in the bench's first vctl segment |
+| divider (div rows) | pass: 18.0 GHz, headroom 2.44 | not run | pass: 15.75 GHz, 2.13 | pass: 24.75 GHz, 3.97 |
+| bias (own rows) | pass: park 2.71 mV, slew 25.5 us, settle 15.8 ns | not run | not measured: the bench's one-code step moves the band current by 1.67 %, which it takes as no step | pass: park 1.49 mV, slew 21.5 us, settle 10.7 ns |
+| monitor (monitor rows) | pass: step 11.98 ps, 1.21 steps | not run | pass: 13.79 ps, 1.06 steps | pass: 7.98 ps, 1.32 steps |
 
-The divider runs are under `build/runs/div/` and the pump and detector runs under
-`build/runs/pump/final/`. The two oscillator misses are the range at the passive crossings
-(doc/notes/osc-band-reference.md), listed in `signoff/pending` under `crossings`; the comparator's
-smaller hysteresis when hot is in doc/notes/wcomp-hysteresis-hot.md.
+At the passive crossings the band and fine currents go as 1/rfac while the ring's offset current
+does not (finding O2), so with short resistors at ss 125 C the bands crowd together above 3.7 GHz,
+and with long ones at ff -40 C band 0 runs too slow for the bench. These misses are listed in
+`signoff/pending` under `crossings`. The pump, detector and comparator were not run again at the
+crossings after the rework.
 
 ## Loop bench
 
