@@ -68,8 +68,9 @@ wires2x: build
 	$(PYTHON) bench/wires2x.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES)) \
 		$(if $(CORNERS),--corners $(CORNERS)) $(if $(REPORT),--report $(REPORT))
 
-regs:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# registers as read through the bus at the end of a loop run (RUN=ss125 or a run folder)
+regs: $(VENV)/.installed
+	$(PYTHON) bench/regs.py $(RUN)
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -20,6 +20,7 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
 import pfd as detector  # noqa: E402
+import regs  # noqa: E402
 import spice  # noqa: E402
 
 FREF = 250e6
@@ -44,6 +45,18 @@ LOGIC_INPUTS = ["clk_ref", "rst_n", "div4", "wc_hi", "wc_lo"] + [f"mon_q{bit}" f
     "mon_lead", "enable", "auto_restart", "track_en", "manual_band_en"] + [f"manual_band{bit}" for bit in range(4)]
 LOGIC_OUTPUTS = [f"band{bit}" for bit in range(4)] + ["search", "cp_en", "lock", "lol", "oor"] + [
     f"state{bit}" for bit in range(3)] + [f"code{bit}" for bit in range(5)]
+BUS_INPUTS = [f"paddr{bit}" for bit in range(4)] + ["psel", "penable", "pwrite"] + [f"pwdata{bit}" for bit in range(8)]
+READ_DATA = [f"prdata{bit}" for bit in range(8)]
+
+# control pins as the register block would drive them, and their bits in CTRL
+CONTROLS = {"enable": 1, "auto_restart": 0, "track_en": 0, "manual_band_en": 1}
+CTRL_BITS = {"enable": 0, "auto_restart": 2, "track_en": 3, "manual_band_en": 4}
+REGISTERS = 9
+WINDOW_LOG = 6             # FREQ counts over 64 cycles, so it holds a count within the run
+# The register block leaves reset two reference edges after the core's pins, so the first write
+# waits a little longer than that.
+FIRST_WRITE = 4
+BUS_RECORD = ["clk_ref", "psel", "penable", "pwrite"] + [f"paddr{bit}" for bit in range(4)] + READ_DATA
 PORTS = ["ref", "band0", "band1", "band2", "band3", "search", "cp_en", "div", "wc_hi", "wc_lo"] + [
     f"mon_q{n}" for n in range(8)] + ["mon_lead", "vctl"]
 
@@ -63,19 +76,14 @@ def saved(kind):
 
 # deck pieces
 
-def logic_lines(band):
+def logic_lines(band, bus=None):
     """d_cosim with its bridges; the bench drives the control inputs as the register block would.
 
     rst_n is not pulsed. In manual mode the logic drives the manual band with search low from the
     first instant, so the preset band gates and vctl are left alone, and the pump turns on once the
-    reset synchroniser has let go."""
-    controls = {
-        "rst_n": "dc {vdd}",
-        "enable": "dc {vdd}",
-        "auto_restart": "dc 0",
-        "track_en": "dc 0",
-        "manual_band_en": "dc {vdd}",
-    }
+    reset synchroniser has let go. The bus is idle unless bus (bus_cycles) is given."""
+    controls = {"rst_n": "dc {vdd}"}
+    controls.update({name: "dc {vdd}" if value else "dc 0" for name, value in CONTROLS.items()})
     for bit in range(4):
         controls[f"manual_band{bit}"] = "dc {vdd}" if band >> bit & 1 else "dc 0"
     lines = ["* logic through d_cosim"]
@@ -83,9 +91,20 @@ def logic_lines(band):
     inputs = ["ref" if name == "clk_ref" else name for name in LOGIC_INPUTS]
     lines.append(f"Aadc [{' '.join(inputs)}] [{' '.join('d_' + name for name in LOGIC_INPUTS)}] to_logic")
 
-    # d_cosim takes each vector most significant bit first
-    lines.append(f"Alogic [{' '.join('d_' + name for name in reversed(LOGIC_INPUTS))}] "
-                 f"[{' '.join('d_' + name for name in reversed(LOGIC_OUTPUTS))}] logic")
+    # An idle bus takes no sources of its own, so the transistor deck's equations stay as they were.
+    if bus is None:
+        lines.append("Abus_idle [0] [d_bus_idle] to_logic")
+        bus_nodes = ["d_bus_idle"] * len(BUS_INPUTS)
+    else:
+        lines.append("* register bus")
+        lines += bus_sources(bus)
+        lines.append(f"Abus [{' '.join(BUS_INPUTS)}] [{' '.join('d_' + name for name in BUS_INPUTS)}] to_logic")
+        bus_nodes = ["d_" + name for name in BUS_INPUTS]
+
+    # d_cosim takes the bus and then din, each most significant bit first
+    din = ["d_" + name for name in LOGIC_INPUTS] + bus_nodes
+    dout = ["d_" + name for name in LOGIC_OUTPUTS + READ_DATA]
+    lines.append(f"Alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] logic")
     lines.append(f"Adac [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] "
                  f"[{' '.join(name + '_logic' for name in LOGIC_OUTPUTS)}] from_logic")
 
@@ -97,6 +116,109 @@ def logic_lines(band):
     lines.append(f'.model logic d_cosim(simulation="{COSIM}" delay=10p)')
     lines.append(".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)")
     return lines
+
+
+# register bus
+
+def ctrl_value():
+    return sum(value << CTRL_BITS[name] for name, value in CONTROLS.items())
+
+
+def bus_cycles(band, cycles):
+    """Bus pins at each reference edge: writes of CTRL, BAND and WINDOW with the values on the
+    core's pins, then reads of every address in turn until the run ends.
+
+    A transfer is a setup cycle and an access cycle, and psel stays high from one transfer to the
+    next. Each entry is (paddr, psel, penable, pwrite, pwdata)."""
+    states = [(0, 0, 0, 0, 0)] * FIRST_WRITE
+    for address, data in ((0, ctrl_value()), (1, band), (5, WINDOW_LOG)):
+        states += [(address, 1, 0, 1, data), (address, 1, 1, 1, data)]
+    while len(states) < cycles:
+        for address in range(REGISTERS):
+            states += [(address, 1, 0, 0, 0), (address, 1, 1, 0, 0)]
+    return states[:cycles]
+
+
+def bus_levels(states):
+    """The level of every bus pin at each reference edge."""
+    levels = {f"paddr{bit}": [state[0] >> bit & 1 for state in states] for bit in range(4)}
+    for index, name in ((1, "psel"), (2, "penable"), (3, "pwrite")):
+        levels[name] = [state[index] for state in states]
+    levels.update({f"pwdata{bit}": [state[4] >> bit & 1 for state in states] for bit in range(8)})
+    return levels
+
+
+def bus_sources(bus):
+    """One source a bus pin. A pin changes half a cycle before the edge that takes it, on the
+    reference's own falling edge, so the sources add no time points of their own."""
+    states, ref_delay = bus
+    # The corners must fall on the reference source's own to well under a femtosecond, or ngspice
+    # keeps both as breakpoints, so the delay is rounded as reference_lines writes it.
+    delay = float(f"{ref_delay:.5e}")
+    lines = []
+    for name, levels in bus_levels(states).items():
+        points = [(0.0, levels[0])]
+        for cycle in range(1, len(levels)):
+            if levels[cycle] != levels[cycle - 1]:
+                start = delay + (cycle - 0.5) * PERIOD
+                points += [(start, levels[cycle - 1]), (start + 30e-12, levels[cycle])]
+        if len(points) == 1:
+            lines.append(f"Vbus_{name} {name} 0 dc {'{vdd}' if levels[0] else 0}")
+        else:
+            text = " ".join(f"{time:.12e} {'{vdd}' if level else 0}" for time, level in points)
+            lines.append(f"Vbus_{name} {name} 0 pwl({text})")
+    return lines
+
+
+def bus_reads(path):
+    """Every read in an eprint record of BUS_RECORD: (time, address, data) at each rising clk_ref
+    edge with psel and penable high and pwrite low, from the levels just before the edge."""
+    names = ["d_" + name for name in BUS_RECORD]
+    lines = Path(path).read_text().splitlines()
+    try:
+        start = lines.index("Time or Step")
+    except ValueError:
+        raise ValueError(f"{path}: no eprint table") from None
+    header = lines[start + 1:start + 1 + len(names)]
+    if header != names:
+        raise ValueError(f"{path}: the table holds {header}, not {names}")
+    rows = []
+    for line in lines[start + 1 + len(names):]:
+        if line.startswith("****"):
+            break
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            raise ValueError(f"{path}: unreadable line {line!r}")
+        rows.append((float(fields[0]), fields[1:]))
+    if not rows:
+        raise ValueError(f"{path}: no events")
+
+    reads = []
+    for (_, before), (time, after) in zip(rows, rows[1:]):
+        if not (before[0] == "0s" and after[0] == "1s"):
+            continue
+        level = dict(zip(BUS_RECORD, before))
+        if not all(level[name] == "1s" for name in ("psel", "penable")) or level["pwrite"] != "0s":
+            continue
+        bits = [level[name] for name in BUS_RECORD[4:]]
+        if any(bit not in ("0s", "1s") for bit in bits):
+            raise ValueError(f"{path}: a read at {time:.6e} s with unknown bits {bits}")
+        address = sum((bit == "1s") << index for index, bit in enumerate(bits[:4]))
+        data = sum((bit == "1s") << index for index, bit in enumerate(bits[4:]))
+        reads.append((time, address, data))
+    return reads
+
+
+def last_sweep(reads):
+    """The time of the last read and the data of addresses 0 to 8 from the last run of reads that
+    covers them in order."""
+    addresses = [address for _, address, _ in reads]
+    for first in range(len(reads) - REGISTERS, -1, -1):
+        if addresses[first:first + REGISTERS] == list(range(REGISTERS)):
+            return reads[first + REGISTERS - 1][0], [data for _, _, data in reads[first:first + REGISTERS]]
+    raise ValueError(f"no complete sweep of addresses 0 to {REGISTERS - 1} among {len(reads)} reads")
 
 
 def reference_lines(ref_delay):
@@ -240,11 +362,16 @@ def deck(kind, corner, temp, band, presets, ref_delay, stop, folder, step=STEP, 
         lines += edge_points(ref_delay)
         start = ""
 
-    lines += logic_lines(band)
+    # the settling run ends with register reads, from a sweep that runs until the deck stops
+    reference_edges = int((stop - ref_delay) / PERIOD) + 1
+    lines += logic_lines(band, (bus_cycles(band, reference_edges), ref_delay) if settle else None)
     gates = BAND_NODES[kind]
     lines.append(f".ic v(vctl)={presets['vctl']:.5f} v({core}xfilter.n1)={presets['vctl']:.5f} "
                  f"v({gates}nbb)={presets['nbb']:.5f} v({gates}pbb)={presets['pbb']:.5f} {start}")
-    running = until_settled(f"v({core}ref_in)", ref_delay, stop, 0.5 * VDD) if settle else ["run"]
+    running = ["run"]
+    if settle:
+        running = until_settled(f"v({core}ref_in)", ref_delay, stop, 0.5 * VDD)
+        running.append(f"eprint {' '.join('d_' + name for name in BUS_RECORD)} > bus.txt")
     lines += control_lines(stop, saved(kind), step, temp, running)
     return "\n".join(lines) + "\n.end\n"
 
@@ -487,6 +614,7 @@ def main():
     VDD = vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.run or spice.ROOT / f"build/runs/{args.corner}{temp:g}")
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / regs.RECORD).unlink(missing_ok=True)
     label = f"{args.corner}{temp:g}"
     if args.cold:
         raise SystemExit("make loop COLD=1: the transistor cold start is not built yet")
@@ -579,6 +707,7 @@ def main():
                                    step), settle_folder, "open")
         _, reference, divided = first_comparison(read_waves(settle_folder / "loop.dat"))
         delay = (divided + STEP_AFTER_DIV - reference) % PERIOD
+        (settle_folder / "bus.txt").unlink(missing_ok=True)
         log = simulate(lambda step: deck("settling", args.corner, temp, band, settling, delay,
                                          (cycles + 3) * PERIOD, settle_folder, step, settle=True),
                        settle_folder, "closed")
@@ -659,6 +788,15 @@ def main():
                                     np.interp(every, np.arange(len(model)), model) * 1e12]),
                    fmt="%.4f", header="cycle transistor_ps model_ps (divided edge minus reference edge)")
 
+    def registers():
+        read_at, values = last_sweep(bus_reads(folder / "settle" / "bus.txt"))
+        record = {"run": run, "registers": values, "fref_hz": FREF, "mon_step_ps": params["mon_step"] * 1e12,
+                  "read_us": read_at * 1e6, "written": {"CTRL": ctrl_value(), "BAND": band, "WINDOW": WINDOW_LOG}}
+        (folder / regs.RECORD).write_text(json.dumps(record, indent=1) + "\n")
+        print(f"# run {run}: registers read through the bus at {read_at * 1e6:.3f} us ({regs.RECORD})")
+        for line in regs.table(record, regs.state_names()):
+            print(f"# run {run}: {' '.join(line.split())}")
+
     for name, measurement in (("monitor", monitor), ("power", power), ("model agreement", agreement)):
         try:
             measurement()
@@ -667,6 +805,15 @@ def main():
             print(f"# {name} not measured, see not_measured.txt in the run folder")
             with open(folder / "not_measured.txt", "a") as record:
                 record.write(f"{name}: {failure}\n")
+
+    # The registers give no figure, so a failed read fails the bench instead.
+    try:
+        registers()
+    except (ValueError, OSError, regs.RegisterError) as failure:
+        print("# registers not read, see not_measured.txt in the run folder")
+        with open(folder / "not_measured.txt", "a") as record:
+            record.write(f"registers: {failure}\n")
+        sys.exit(1)
 
 
 if __name__ == "__main__":

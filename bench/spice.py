@@ -161,7 +161,7 @@ def spiceinit(folder):
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                     r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
-                    r"[Ff]ailed to load simulation binary", re.M)
+                    r"[Ff]ailed to load simulation binary|mismatched XSPICE/co-simulator", re.M)
 
 
 def errors(log):

@@ -280,13 +280,16 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
                      "track_en": "d_one" if track else "d_zero",
                      "manual_en": "d_manual" if handover else "d_one" if manual else "d_zero"}
         manual_bits = [("d_one" if (manual_band >> bit) & 1 else "d_zero") if manual else "d_zero" for bit in range(4)]
-        din = ([manual_bits[3], manual_bits[2], manual_bits[1], manual_bits[0], constants["manual_en"],
-                constants["track_en"], constants["auto_restart"], constants["enable"], "d_lead"]
+        # the register bus is idle
+        din = (["d_zero"] * 15
+               + [manual_bits[3], manual_bits[2], manual_bits[1], manual_bits[0], constants["manual_en"],
+                  constants["track_en"], constants["auto_restart"], constants["enable"], "d_lead"]
                + [f"d_q{tap}" for tap in reversed(range(8))]
                + ["d_lo", "d_hi", "d_div4", "d_rstn", "d_ref"])
-        dout = (["d_pc4", "d_pc3", "d_pc2", "d_pc1", "d_pc0", "d_st2", "d_st1", "d_st0", "d_oor", "d_lol",
-                 "d_lock", "d_en", "d_search", "d_b3", "d_b2", "d_b1", "d_b0"])
-        # vlnggen hands d_cosim the vectors most significant bit first.
+        dout = ([f"d_rd{bit}" for bit in reversed(range(8))]
+                + ["d_pc4", "d_pc3", "d_pc2", "d_pc1", "d_pc0", "d_st2", "d_st1", "d_st0", "d_oor", "d_lol",
+                   "d_lock", "d_en", "d_search", "d_b3", "d_b2", "d_b1", "d_b0"])
+        # vlnggen hands d_cosim the bus and then din, each most significant bit first.
         lines += ["* control logic",
                   f"Vrst rstn 0 {pwl([(0, 0), (release_at, 0), (release_at + edge, vdd)])}",
                   "Arst [rstn] [d_rstn] to_digital",

@@ -24,4 +24,12 @@ if [ ! -f gurnard_cosim.so ]; then
     echo "Error: vlnggen did not produce $out/gurnard_cosim.so" >&2
     exit 1
 fi
+
+# The decks list the bus ahead of din, which is the order of the ports in Verilator's header.
+ports=$(sed -n 's/^ *VL_\(IN\|OUT\)[0-9]*(&\([a-z_]*\),.*/\2/p' gurnard_cosim_obj_dir/Vlng.h | tr '\n' ' ')
+if [ "$ports" != "bus din dout " ]; then
+    echo "Error: the library takes its ports as '$ports', not 'bus din dout'" >&2
+    rm -f gurnard_cosim.so
+    exit 1
+fi
 echo "built $out/gurnard_cosim.so"

@@ -1,5 +1,7 @@
 """Known answers for the settling deck's own end, run in ngspice on source waveforms."""
 import importlib.util
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -203,3 +205,189 @@ def test_closed_decks_follow_the_cells_ports(kind, tmp_path, monkeypatch):
     gates = "xana." if kind == "transistor" else ""
     assert f"v({gates}nbb)=0.38300 v({gates}pbb)=0.26900" in text
     assert "nb_slew" not in text
+
+
+# register bus
+
+BAND = 11
+REGISTERS = [0x11, BAND, 0x0b, 0x00, 0x01, 0x06, 0xfd, 0x03, 0x00]
+
+
+def pwl_levels(text, name, times):
+    """Levels of one bus source at the given times, as 0 or 1."""
+    line = next(line for line in text.splitlines() if line.startswith(f"Vbus_{name} "))
+    if " dc " in line:
+        return np.full(len(times), int("{vdd}" in line))
+    fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = np.array([float(time) for time in fields[0::2]])
+    values = np.array([1.0 if value == "{vdd}" else float(value) for value in fields[1::2]])
+    return (np.interp(times, points, values) > 0.5).astype(int)
+
+
+def logic_vectors(text):
+    """Input and output nodes of the d_cosim instance, in the deck's order."""
+    match = re.search(r"^Alogic \[([^]]*)\] \[([^]]*)\] logic$", text, re.M)
+    return match[1].split(), match[2].split()
+
+
+def test_settling_run_drives_the_bus(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    presets = {"vctl": 0.36, "nbb": 0.383, "pbb": 0.269, "table": [(0.25, 3.5e9), (0.45, 4.5e9)]}
+    delay = 0.7321e-9
+    text = loop.deck("settling", "tt", 25, BAND, presets, delay, 123 * PERIOD, tmp_path, settle=True)
+    states = loop.bus_cycles(BAND, 123)
+
+    # every pin at every reference edge, from the sources in the deck
+    edges = delay + 15e-12 + np.arange(len(states)) * PERIOD
+    for name, levels in loop.bus_levels(states).items():
+        assert list(pwl_levels(text, name, edges)) == levels, name
+
+    # the writes, then reads of 0 to 8 from edge 10 on
+    assert states[4:10] == [(0, 1, 0, 1, 0x11), (0, 1, 1, 1, 0x11), (1, 1, 0, 1, BAND), (1, 1, 1, 1, BAND),
+                            (5, 1, 0, 1, 6), (5, 1, 1, 1, 6)]
+    assert states[:4] == [(0, 0, 0, 0, 0)] * 4
+    assert [state[0] for state in states[10:46:2]] == list(range(9)) * 2
+    assert all(state[1:] == (1, cycle % 2, 0, 0) for cycle, state in enumerate(states[10:], 10))
+
+    inputs, outputs = logic_vectors(text)
+    assert inputs[:15] == ["d_pwdata7", "d_pwdata6", "d_pwdata5", "d_pwdata4", "d_pwdata3", "d_pwdata2", "d_pwdata1",
+                           "d_pwdata0", "d_pwrite", "d_penable", "d_psel", "d_paddr3", "d_paddr2", "d_paddr1",
+                           "d_paddr0"]
+    assert inputs[15] == "d_manual_band3" and inputs[-1] == "d_clk_ref" and len(inputs) == 37
+    assert outputs[:8] == [f"d_prdata{bit}" for bit in reversed(range(8))] and outputs[-1] == "d_band0"
+    assert f"eprint {' '.join('d_' + name for name in loop.BUS_RECORD)} > bus.txt" in text
+
+
+@pytest.mark.parametrize("ref_delay", [0.6e-9, 0.58316437e-9])
+def test_bus_sources_add_no_time_points(ref_delay):
+    def times(bus):
+        lines = ["reference alone", ".param vdd=0.7"] + loop.reference_lines(ref_delay)
+        if bus:
+            lines += loop.bus_sources((loop.bus_cycles(BAND, 40), ref_delay))
+            lines += [f"R{name} {name} 0 1k" for name in loop.BUS_INPUTS]
+        lines += [f".tran 2.5p {40 * PERIOD:.6e} 0 2.5p", ".control", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", "run", "wrdata wave.dat v(ref)", ".endc", ".end"]
+        folder = FOLDER / f"bus_points{ref_delay * 1e15:.0f}_{int(bus)}"
+        spice.run("\n".join(lines) + "\n", folder, "deck")
+        return measure.read_wrdata(folder / "wave.dat")["time"]
+
+    plain, with_bus = times(False), times(True)
+    assert len(with_bus) == len(plain)
+    assert with_bus == pytest.approx(plain, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("kind, settle", [("transistor", False), ("settling", False)])
+def test_other_runs_leave_the_bus_idle(kind, settle, tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    presets = {"vctl": 0.36, "nbb": 0.383, "pbb": 0.269, "table": [(0.25, 3.5e9), (0.45, 4.5e9)]}
+    text = loop.deck(kind, "tt", 25, BAND, presets, 0.0, 46 * PERIOD, tmp_path, settle=settle)
+    assert "Vbus_" not in text and "eprint" not in text
+    inputs, outputs = logic_vectors(text)
+    assert inputs[:15] == ["d_bus_idle"] * 15 and len(inputs) == 37 and len(outputs) == 25
+    assert "Abus_idle [0] [d_bus_idle] to_logic" in text
+
+
+@pytest.fixture(scope="module")
+def cosim(tmp_path_factory):
+    # a private copy of the library, so the test never swaps out one that a running loop uses
+    folder = tmp_path_factory.mktemp("cosim")
+    done = subprocess.run(["sh", str(ROOT / "rtl/build_cosim.sh"), str(folder)], capture_output=True, text=True,
+                          timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "gurnard_cosim.so"
+
+
+def bus_deck(lead, cycles):
+    """The logic alone in manual mode on a div4 of exactly four times the reference, with three
+    monitor samples high, and the settling run's bus."""
+    lines = ["register reads through the bus", ".param vdd=0.7"] + loop.reference_lines(DELAY)
+    lines += [f"Vdiv4 div4 0 pulse(0 {{vdd}} {DELAY + 0.3e-9:.6e} 30p 30p {PERIOD / 8 - 30e-12:.6e} {PERIOD / 4:.6e})",
+              "Vwc_hi wc_hi 0 0", "Vwc_lo wc_lo 0 0", f"Vmon_lead mon_lead 0 {'{vdd}' if lead else 0}"]
+    lines += [f"Vmon_q{bit} mon_q{bit} 0 {'{vdd}' if bit < 3 else 0}" for bit in range(8)]
+    lines += loop.logic_lines(BAND, (loop.bus_cycles(BAND, cycles), DELAY))
+    lines += [f".tran 20p {DELAY + (cycles - 0.5) * PERIOD:.6e} 0 20p", ".control", "run",
+              f"eprint {' '.join('d_' + name for name in loop.BUS_RECORD)} > bus.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("lead, phase", [(0, 0xfd), (1, 0x03)])
+def test_bus_reads_through_the_logic(cosim, lead, phase, monkeypatch):
+    # Lock comes about 70 cycles in, and the 64-cycle window from the write at edge 9 ends at edge
+    # 73, so the last whole sweep of 130 edges (edges 100 to 117) reads a locked loop and 4 x 64.
+    monkeypatch.setattr(loop, "COSIM", cosim)
+    folder = FOLDER / f"bus{lead}"
+    spice.run(bus_deck(lead, 130), folder, "deck")
+    reads = loop.bus_reads(folder / "bus.txt")
+    assert [address for _, address, _ in reads[:9]] == list(range(9))
+    read_at, registers = loop.last_sweep(reads)
+    assert registers == REGISTERS[:6] + [phase] + REGISTERS[7:]
+    # the bridge sees the edge up to one 20 ps step late
+    assert read_at == pytest.approx(DELAY + 15e-12 + 117 * PERIOD, abs=25e-12)
+
+
+def record(rows, names=None):
+    names = names or ["d_" + name for name in loop.BUS_RECORD]
+    lines = ["", "**** Results Data ****", "", "Time or Step", *names, "", ""]
+    lines += [f"{time:.10e}    " + "    ".join(row) for time, row in rows]
+    return "\n".join(lines + ["", "**** Messages ****", ""]) + "\n"
+
+
+def transfer(time, address, data, pwrite="0s", penable="1s"):
+    """Rows around one rising clk_ref edge of an access cycle: levels before and at the edge."""
+    bits = [f"{address >> bit & 1}s" for bit in range(4)] + [f"{data >> bit & 1}s" for bit in range(8)]
+    before = ["0s", "1s", penable, pwrite] + bits
+    return [(time - 2e-9, before), (time, ["1s"] + before[1:])]
+
+
+def sweeps(values_list, start=10e-9):
+    rows, time = [], start
+    for values in values_list:
+        for address, data in enumerate(values):
+            rows += transfer(time, address, data)
+            time += 8e-9
+    return rows
+
+
+def test_bus_reads_take_the_levels_before_each_access_edge(tmp_path):
+    first, second = list(range(10, 19)), [0x11, 9, 0x0b, 0x00, 0x01, 0x06, 0xfe, 0x02, 0x00]
+    rows = sweeps([first, second])
+    # setup cycles, writes and an idle bus are not reads
+    rows += transfer(200e-9, 0, 0x55, penable="0s") + transfer(210e-9, 0, 0x66, pwrite="1s")
+    path = tmp_path / "bus.txt"
+    path.write_text(record(rows))
+    reads = loop.bus_reads(path)
+    assert [data for _, _, data in reads] == first + second
+    assert reads[0][0] == pytest.approx(10e-9)
+    assert loop.last_sweep(reads) == (pytest.approx(10e-9 + 17 * 8e-9), second)
+
+
+def test_last_sweep_skips_a_broken_one():
+    reads = [(n * 1e-9, address, address + 1) for n, address in enumerate(list(range(9)) + [0, 1, 2])]
+    assert loop.last_sweep(reads) == (8e-9, list(range(1, 10)))
+    with pytest.raises(ValueError, match="no complete sweep"):
+        loop.last_sweep(reads[1:])
+    with pytest.raises(ValueError, match="no complete sweep"):
+        loop.last_sweep([])
+
+
+def test_a_garbled_or_missing_record_fails(tmp_path):
+    path = tmp_path / "bus.txt"
+    with pytest.raises(OSError):
+        loop.bus_reads(path)
+    rows = sweeps([list(range(9))])
+    path.write_text(record(rows, names=["d_clk_ref", "d_psel"]))
+    with pytest.raises(ValueError, match="the table holds"):
+        loop.bus_reads(path)
+    path.write_text(record(rows).replace("    0s\n", "\n", 1))
+    with pytest.raises(ValueError, match="unreadable line"):
+        loop.bus_reads(path)
+    path.write_text("Circuit: loop\nno table\n")
+    with pytest.raises(ValueError, match="no eprint table"):
+        loop.bus_reads(path)
+    unknown = record(rows)
+    lines = unknown.splitlines()
+    index = next(n for n, line in enumerate(lines) if line.startswith("1.0000000000e-08"))
+    lines[index - 1] = lines[index - 1][:-2] + "Us"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="unknown bits"):
+        loop.bus_reads(path)

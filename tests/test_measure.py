@@ -373,3 +373,11 @@ def test_simulator_errors_catch_a_logic_library_that_does_not_load():
     log = "Circuit: loop\nd_cosim failed to load simulation binary /nowhere/logic.so\nDone\n"
     assert spice.errors(log) == ["d_cosim failed to load simulation binary /nowhere/logic.so"]
     assert spice.errors("Circuit: loop\nNo errors\n") == []
+
+
+def test_simulator_errors_catch_a_logic_library_of_another_width():
+    # d_cosim only warns, and then hands the bits over shifted
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+    import spice
+    line = "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 22/37."
+    assert spice.errors(f"Circuit: loop\n{line}\nDone\n") == [line]

@@ -15,6 +15,7 @@ RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 TESTBENCH = ROOT / "tests/rtl/tb_gurnard_ctrl.sv"
 REGS_TESTBENCH = ROOT / "tests/rtl/tb_regs.sv"
 BUS_TESTBENCH = ROOT / "tests/rtl/tb_ctrl_bus.sv"
+COSIM_TESTBENCH = ROOT / "tests/rtl/tb_cosim_bus.sv"
 
 CASES = ["search_down", "bottom_band", "fast_count", "manual_band", "manual_reset", "lock", "timeout",
          "auto_restart", "oor_high", "drift", "slip", "full_scale", "stopped_ring", "stopped_restart", "late_start",
@@ -22,6 +23,7 @@ CASES = ["search_down", "bottom_band", "fast_count", "manual_band", "manual_rese
 REGS_CASES = ["reset_values", "ctrl_write", "band_write", "read_only", "lol_clear", "freq", "freq_latch",
               "phase_max", "moves"]
 BUS_CASES = ["lol_clear", "restart", "moves", "park"]
+COSIM_CASES = ["map", "controls"]
 
 
 def tool(name):
@@ -56,6 +58,11 @@ def bus_simulation(tmp_path_factory):
     return compile_testbench(tmp_path_factory.mktemp("icarus_bus"), "tb_ctrl_bus", BUS_TESTBENCH)
 
 
+@pytest.fixture(scope="module")
+def cosim_simulation(tmp_path_factory):
+    return compile_testbench(tmp_path_factory.mktemp("icarus_cosim"), "tb_cosim_bus", COSIM_TESTBENCH)
+
+
 def run_case(image, case):
     """The case's printed figures; the case must have run and printed its failure count."""
     done = subprocess.run([tool("vvp"), "-n", str(image), f"+case={case}"],
@@ -86,6 +93,12 @@ def test_bus_case(bus_simulation, case):
     assert found["failures"] == 0, log
 
 
+@pytest.mark.parametrize("case", COSIM_CASES)
+def test_cosim_bus_case(cosim_simulation, case):
+    found, log = run_case(cosim_simulation, case)
+    assert found["failures"] == 0, log
+
+
 def test_reset_outputs_known(bus_simulation):
     found, log = run_case(bus_simulation, "reset")
     assert found["failures"] == 0 and found["unknown_outputs"] == 0, log
@@ -97,7 +110,7 @@ def test_reset_test_sees_an_unknown_input(bus_simulation):
     assert found["unknown_outputs"] > 0, log
 
 
-@pytest.mark.parametrize("image", ["simulation", "regs_simulation", "bus_simulation"])
+@pytest.mark.parametrize("image", ["simulation", "regs_simulation", "bus_simulation", "cosim_simulation"])
 def test_unknown_case_fails(image, request):
     done = subprocess.run([tool("vvp"), "-n", str(request.getfixturevalue(image)), "+case=no_such_case"],
                           capture_output=True, text=True, timeout=60)

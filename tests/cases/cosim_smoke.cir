@@ -13,12 +13,16 @@ vzero zero    0 0
 abridge_in [clk_ref rst_n div4 one zero] [d_clk d_rst d_div4 d_one d_zero] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* d_cosim takes each vector MSB first
+* d_cosim takes the bus and then din, each vector MSB first
+* bus: pwdata[7:0] pwrite penable psel paddr[3:0], idle
 * din: manual_band[3:0] manual_band_en track_en auto_restart enable mon_lead mon_q[7:0] wc_lo wc_hi div4 rst_n clk_ref
-acosim [d_zero d_zero d_zero d_zero d_zero d_one d_zero d_one
+acosim [d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++       d_zero d_zero d_zero d_zero d_zero d_zero d_zero
++       d_zero d_zero d_zero d_zero d_zero d_one d_zero d_one
 +       d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero
 +       d_zero d_zero d_div4 d_rst d_clk]
-+      [d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_st2 d_st1 d_st0 d_oor d_lol d_lock d_cp_en d_search
++      [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0
++       d_ph4 d_ph3 d_ph2 d_ph1 d_ph0 d_st2 d_st1 d_st0 d_oor d_lol d_lock d_cp_en d_search
 +       d_b3 d_b2 d_b1 d_b0] gurnard_logic
 .model gurnard_logic d_cosim simulation="build/cosim/gurnard_cosim.so"
 

@@ -199,6 +199,21 @@ Note that rst_n is not pulsed in this bench. In manual mode the logic drives the
 `search` low from the first instant, so the preset band gates and vctl are left alone, and the pump
 turns on once the reset synchroniser has let go.
 
+### Register reads
+
+The settling run also reads the registers as a user would. Its deck writes CTRL (0x11, the settings
+that the core's pins carry), BAND and WINDOW (6) through the bus at reference edges 4 to 9, and from
+edge 10 on it reads addresses 0 to 8 in turn until the deck stops. Each transfer is a setup and an
+access cycle with psel held high. The 64-cycle window lets FREQ hold a count within the run, and on
+frequency it reads 0x0100, four div4 edges a cycle. The bus pins are PWL sources into an
+adc_bridge that change on the reference's falling edge, where its own source already has corners.
+prdata is not bridged back, and the deck records it with the bus as events (`settle/bus.txt`). The
+bench takes the last complete sweep before the
+deck stopped, writes it to `registers.json` in the run folder with the reference frequency and the
+fitted monitor step, and prints a `# run settle_...` line for each register. A sweep that cannot be
+read makes the bench exit 1 after its figures. `make regs` prints the same table from the folder.
+The step run's bus is idle, so its logic sees the same inputs as before.
+
 ## Commands
 
 | command | what it does |
@@ -212,8 +227,7 @@ turns on once the reset synchroniser has let go.
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring, the eight divider taps and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 | `make wires2x` | every transistor bench at every corner with the wire load at 1x and 2x, and how each row's margin moves (below) |
-
-`make regs` is not built yet and says so.
+| `make regs RUN=ss125` | prints the registers that the loop bench read through the bus at the end of its settling run in `build/runs/ss125`, with address, name, raw value and meaning; `RUN` may also be a run folder such as `build/signoff/gurnard/spec/loop/ss` |
 
 Both main commands do their own set-up on a fresh machine of this kind. The Makefile makes a venv
 under `build/venv` with the pinned packages of `requirements.txt` (NumPy, SciPy, Matplotlib and

@@ -108,27 +108,32 @@ pair reads 0x0fff, where an unlatched read would give 0x10ff.
 
 In manual mode through the registers the band outputs carry the manual band from the write of CTRL on.
 While rst_n is held the register block is in reset, so manual mode through reset is only available
-on the core's pins, which is how the loop bench and `gurnard_cosim` use it.
+on the core's pins. `gurnard_cosim` keeps the core's settings on its pins for that reason and
+carries the register block beside the core for the bus.
 
 ## ngspice co-simulation
 
-`gurnard_cosim` wraps `gurnard_core` in one input vector and one output vector, because vlnggen
-reorders ports. It carries no bus, so `restart` and `lol_clear` are tied low.
+`gurnard_cosim` packs `gurnard_core` and `regs` into two input vectors and one output vector,
+because vlnggen reorders ports. The core's settings (enable, auto_restart, track_en and the manual
+band) come from `din` and not from the register block, so a deck can start in manual mode from
+preset codes. The register block is wired as in `gurnard_ctrl` otherwise. Its restart and lol_clear
+reach the core, and its other settings go nowhere, so a write of CTRL reads back but changes
+nothing else unless it sets restart.
 
-| din bit | signal | dout bit | signal |
-|---|---|---|---|
-| 0 | clk_ref | 3:0 | band |
-| 1 | rst_n | 4 | search |
-| 2 | div4 | 5 | cp_en |
-| 3 | wc_hi | 6 | lock |
-| 4 | wc_lo | 7 | lol |
-| 12:5 | mon_q[7:0] | 8 | oor |
-| 13 | mon_lead | 11:9 | state |
-| 14 | enable | 16:12 | phase code, two's complement |
-| 15 | auto_restart | | |
-| 16 | track_en | | |
-| 17 | manual_band_en | | |
-| 21:18 | manual_band | | |
+| din bit | signal | bus bit | signal | dout bit | signal |
+|---|---|---|---|---|---|
+| 0 | clk_ref | 3:0 | paddr | 3:0 | band |
+| 1 | rst_n | 4 | psel | 4 | search |
+| 2 | div4 | 5 | penable | 5 | cp_en |
+| 3 | wc_hi | 6 | pwrite | 6 | lock |
+| 4 | wc_lo | 14:7 | pwdata | 7 | lol |
+| 12:5 | mon_q[7:0] | | | 8 | oor |
+| 13 | mon_lead | | | 11:9 | state |
+| 14 | enable | | | 16:12 | phase code, two's complement |
+| 15 | auto_restart | | | 24:17 | prdata |
+| 16 | track_en | | | | |
+| 17 | manual_band_en | | | | |
+| 21:18 | manual_band | | | | |
 
 `bash rtl/build_cosim.sh build/cosim` builds `build/cosim/gurnard_cosim.so` with Verilator through
 `ngspice vlnggen`. The model line is
@@ -137,18 +142,25 @@ reorders ports. It carries no bus, so `restart` and `lol_clear` are tied low.
 .model gurnard_logic d_cosim simulation="build/cosim/gurnard_cosim.so"
 ```
 
-and the path is relative to the folder ngspice runs in. Note that d_cosim takes each vector most
-significant bit first, so the instance lists `din[21]` first and `dout[16]` first. Verilator is
-two-state, so rst_n must be held low for at least one clk_ref edge at the start. Load the library
-in one d_cosim instance per run only, because the vlnggen shim keeps its output history in a
-static array. The decks `tests/cases/cosim_smoke.cir` and `tests/cases/cosim_on_frequency.cir`
-show the whole hookup with adc_bridge and dac_bridge.
+and the path is relative to the folder ngspice runs in. d_cosim takes the ports in the order of
+Verilator's header, which puts the 16-bit bus ahead of the 32-bit din, and each vector most
+significant bit first. So the instance lists `bus[14]` first and `din[0]` last, then `dout[24]`
+first. `build_cosim.sh` fails if the header's order changes. The shim sets input bits with a 32-bit
+shift, so no vector may be wider than 32 bits (doc/notes/cosim-vector-width.md). An instance with
+the wrong number of bits only draws a warning from d_cosim, which `spice.errors` reads as an error.
+
+Verilator is two-state, so rst_n must be held low for at least one clk_ref edge at the start, or
+held high from the first instant as the loop bench does, where the first two clk_ref edges reset
+the register block. Load the library in one d_cosim instance per run only, because the vlnggen
+shim keeps its output history in a static array. The decks `tests/cases/cosim_smoke.cir` and
+`tests/cases/cosim_on_frequency.cir` show the whole hookup with adc_bridge and dac_bridge and an
+idle bus. The loop bench's settling deck drives the bus (README, "Loop bench").
 
 ## Checks
 
 `yosys -p "read_slang --top gurnard_ctrl rtl/*.sv; synth -top gurnard_ctrl"` synthesises the
 logic without latches. The `--top` is needed because read_slang otherwise elaborates the
-uninstantiated wrapper as the top and flattens gurnard_ctrl into it. `tests/test_rtl.py` runs three
+uninstantiated wrapper as the top and flattens gurnard_ctrl into it. `tests/test_rtl.py` runs four
 Icarus testbenches, the synthesis check and both decks:
 
 | testbench | what it covers |
@@ -156,6 +168,7 @@ Icarus testbenches, the synthesis check and both decks:
 | tests/rtl/tb_gurnard_ctrl.sv | gurnard_core: search, lock, time-out, restart, oor, drift, slip, full scale, manual band, a stopped ring with and without auto_restart, a ring that starts in the first park, counts of 14 and 18 either side of the stopped threshold |
 | tests/rtl/tb_regs.sv | regs alone: every address read and written, FREQ and its latch (0x0fff to 0x1000 and back), the lol clear pulse, PHASE_MAX and MOVES clear |
 | tests/rtl/tb_ctrl_bus.sv | gurnard_ctrl through the bus: the reset test, lol write-1-to-clear, restart, MOVES after a drift move, the park state and band 0 in STATUS and BAND |
+| tests/rtl/tb_cosim_bus.sv | gurnard_cosim with its vectors packed as in the tables above: every address after a manual lock against the map and the core's outputs, PHASE in both signs, CTRL kept off the core's pins, restart and lol clear through the bus |
 
 The reset test (`+case=reset`) drives every input, holds rst_n low for four cycles and then runs
 search, acquire, a time-out and a restart while the bus reads every address. It prints
