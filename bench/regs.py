@@ -115,7 +115,11 @@ def main(argv=None):
     except (RegisterError, OSError) as failure:
         print(f"regs: {failure}", file=sys.stderr)
         return 1
-    print(f"{record['run']}: read through the bus at {record['read_us']:.3f} us ({path})")
+    try:
+        shown = path.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = path
+    print(f"{record['run']}: read through the bus at {record['read_us']:.3f} us ({shown})")
     print(f"{'addr':>4}  {'name':<9}  raw   meaning")
     print("\n".join(lines))
     return 0

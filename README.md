@@ -205,14 +205,35 @@ The settling run also reads the registers as a user would. Its deck writes CTRL 
 that the core's pins carry), BAND and WINDOW (6) through the bus at reference edges 4 to 9, and from
 edge 10 on it reads addresses 0 to 8 in turn until the deck stops. Each transfer is a setup and an
 access cycle with psel held high. The 64-cycle window lets FREQ hold a count within the run, and on
-frequency it reads 0x0100, four div4 edges a cycle. The bus pins are PWL sources into an
-adc_bridge that change on the reference's falling edge, where its own source already has corners.
-prdata is not bridged back, and the deck records it with the bus as events (`settle/bus.txt`). The
-bench takes the last complete sweep before the
-deck stopped, writes it to `registers.json` in the run folder with the reference frequency and the
-fitted monitor step, and prints a `# run settle_...` line for each register. A sweep that cannot be
-read makes the bench exit 1 after its figures. `make regs` prints the same table from the folder.
-The step run's bus is idle, so its logic sees the same inputs as before.
+frequency it reads 0x0100, four div4 edges a cycle. The bus pins are PWL sources into an adc_bridge
+and change on the reference's falling edge, where its own source already has corners
+(doc/notes/bus-source-corners.md). prdata is not bridged back, and the deck records it with the bus
+as events (`settle/bus.txt`). The bench takes the last complete sweep before the deck stopped,
+writes it to `registers.json` in the run folder with the reference frequency and the fitted monitor
+step, and prints a `# run settle_...` line for each register. A sweep that cannot be read makes the
+bench exit 1 after its figures. `make regs` prints the same table from the folder. The step run's
+bus is idle, so its logic sees the same inputs as before.
+
+For example, `make regs RUN=tt25_full` printed this for a full-length loop run at tt 25 C on branch
+regs (build/runs/tt25_full, schematic with the ring and divider behavioural, 144.9 cycles):
+
+```
+settle_tt25: read through the bus at 0.541 us (build/runs/tt25_full/registers.json)
+addr  name       raw   meaning
+   0  CTRL       0x11  enable, manual_band_en
+   1  BAND       0x07  band 7 in use
+   2  STATUS     0x0b  locked (state 3), lock 1, lol 0, oor 0
+   3  FREQ low   0xff  low byte of FREQ 0x00ff
+   4  FREQ high  0x00  255 div4 edges in 64 cycles, ring at 3.9844 GHz
+   5  WINDOW     0x06  2^6, 64 reference cycles
+   6  PHASE      0x00  +0 steps, +0.0 ps
+   7  PHASE_MAX  0x08  8 steps, 81.1 ps
+   8  MOVES      0x00  0 band moves
+```
+
+FREQ was read from the window of edges 10 to 73, which holds most of the settling after the 100 ps
+step, and one count is 15.6 MHz of the ring at a 64-cycle window. PHASE_MAX holds the full-scale
+code of the step itself, since nothing clears it in the run.
 
 ## Commands
 

@@ -154,7 +154,7 @@ held high from the first instant as the loop bench does, where the first two clk
 the register block. Load the library in one d_cosim instance per run only, because the vlnggen
 shim keeps its output history in a static array. The decks `tests/cases/cosim_smoke.cir` and
 `tests/cases/cosim_on_frequency.cir` show the whole hookup with adc_bridge and dac_bridge and an
-idle bus. The loop bench's settling deck drives the bus (README, "Loop bench").
+idle bus. The loop bench's settling deck drives the bus (README.md, "Register reads").
 
 ## Checks
 
