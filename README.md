@@ -211,8 +211,12 @@ and change on the reference's falling edge, where its own source already has cor
 as events (`settle/bus.txt`). The bench takes the last complete sweep before the deck stopped,
 writes it to `registers.json` in the run folder with the reference frequency and the fitted monitor
 step, and prints a `# run settle_...` line for each register. A sweep that cannot be read makes the
-bench exit 1 after its figures. `make regs` prints the same table from the folder. The step run's
-bus is idle, so its logic sees the same inputs as before.
+bench exit 1 after its figures. `make regs` prints the same table from the folder.
+
+The step run's bus is idle. In a full tt 25 C run on branch regs beside one of commit a449ebb
+without the bus (build/runs/tt25_full, schematic), the step run's record came out identical, so
+`step_err_pct` stayed at 10.50 %. The settling run took 5 fewer time points and its errors moved by
+at most 0.04 ps, which left every figure unchanged except `phase_err_ps` (-5.62 against -5.63 ps).
 
 For example, `make regs RUN=tt25_full` printed this for a full-length loop run at tt 25 C on branch
 regs (build/runs/tt25_full, schematic with the ring and divider behavioural, 144.9 cycles):
