@@ -201,6 +201,46 @@ Note that rst_n is not pulsed in this bench. In manual mode the logic drives the
 `search` low from the first instant, so the preset band gates and vctl are left alone, and the pump
 turns on once the reset synchroniser has let go.
 
+### Register reads
+
+The settling run also reads the registers as a user would. Its deck writes CTRL (0x11, the settings
+that the core's pins carry), BAND and WINDOW (6) through the bus at reference edges 4 to 9, and from
+edge 10 on it reads addresses 0 to 8 in turn until the deck stops. Each transfer is a setup and an
+access cycle with psel held high. The 64-cycle window lets FREQ hold a count within the run, and on
+frequency it reads 0x0100, four div4 edges a cycle. The bus pins are PWL sources into an adc_bridge
+and change on the reference's falling edge, where its own source already has corners
+(doc/notes/bus-source-corners.md). prdata is not bridged back, and the deck records it with the bus
+as events (`settle/bus.txt`). The bench takes the last complete sweep before the deck stopped,
+writes it to `registers.json` in the run folder with the reference frequency and the fitted monitor
+step, and prints a `# run settle_...` line for each register. A sweep that cannot be read makes the
+bench exit 1 after its figures. `make regs` prints the same table from the folder.
+
+The step run's bus is idle. In a full tt 25 C run on branch regs beside one of commit a449ebb
+without the bus (build/runs/tt25_full, schematic), the step run's record came out identical, so
+`step_err_pct` stayed at 10.50 %. The settling run took 5 fewer time points and its errors moved by
+at most 0.04 ps, which left every figure unchanged except `phase_err_ps` (-5.62 against -5.63 ps).
+
+For example, `make regs RUN=tt25_full` printed this for a full-length loop run at tt 25 C on branch
+regs (build/runs/tt25_full, schematic with the ring and divider behavioural, 144.9 cycles):
+
+```
+settle_tt25: read through the bus at 0.541 us (build/runs/tt25_full/registers.json)
+addr  name       raw   meaning
+   0  CTRL       0x11  enable, manual_band_en
+   1  BAND       0x07  band 7 in use
+   2  STATUS     0x0b  locked (state 3), lock 1, lol 0, oor 0
+   3  FREQ low   0xff  low byte of FREQ 0x00ff
+   4  FREQ high  0x00  255 div4 edges in 64 cycles, ring at 3.9844 GHz
+   5  WINDOW     0x06  2^6, 64 reference cycles
+   6  PHASE      0x00  +0 steps, +0.0 ps
+   7  PHASE_MAX  0x08  8 steps, 81.1 ps
+   8  MOVES      0x00  0 band moves
+```
+
+FREQ was read from the window of edges 10 to 73, which holds most of the settling after the 100 ps
+step, and one count is 15.6 MHz of the ring at a 64-cycle window. PHASE_MAX holds the full-scale
+code of the step itself, since nothing clears it in the run.
+
 ## Commands
 
 | command | what it does |
@@ -215,8 +255,7 @@ turns on once the reset synchroniser has let go.
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, and the picture of the routed block (below) |
 | `make wires2x` | every transistor bench at every corner with the wire load at 1x and 2x, and how each row's margin moves (below) |
-
-`make regs` is not built yet and says so.
+| `make regs RUN=ss125` | prints the registers that the loop bench read through the bus at the end of its settling run in `build/runs/ss125`, with address, name, raw value and meaning; `RUN` may also be a run folder such as `build/signoff/gurnard/spec/loop/ss` |
 
 Both main commands do their own set-up on a fresh machine of this kind. The Makefile makes a venv
 under `build/venv` with the pinned packages of `requirements.txt` (NumPy, SciPy, Matplotlib and
