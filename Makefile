@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias pfdcp logic flow test pytest signoff pending budget phases wires2x regs clean
+.PHONY: all build loop model drift osc div bias pfdcp logic flow datasheet test pytest signoff pending budget phases wires2x regs clean
 
 all: build
 
@@ -81,6 +81,11 @@ wires2x: build
 # registers as read through the bus at the end of a loop run (RUN=ss125 or a run folder)
 regs: $(VENV)/.installed
 	$(PYTHON) bench/regs.py $(RUN)
+
+# results table of doc/datasheet.md from the last signoff run
+datasheet: $(VENV)/.installed
+	@test -n "$(NAME)" || { echo "make datasheet NAME=\"clean-clone CI run of ...\"" >&2; exit 1; }
+	$(PYTHON) bench/datasheet.py --run "$(NAME)" --write
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -252,6 +252,8 @@ code of the step itself, since nothing clears it in the run.
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
 | `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, the shared nodes nbb, pbb, nf and pf as frequency modulation through one gain-weighted sum, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md); run in the clean clone of c03e6aa at tt 25 C it gave 3.324 ps in 358 s |
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring, the eight divider taps and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
+| `make pfdcp` | the reference spur at `CORNER` and `TEMP`: pump currents, dead zone, the ripple of vctl into the loop filter at the lead where the pump's net charge is zero, the oscillator's gain at the lock point, and `ref_spur_dbc` from the ripple's fundamental as narrowband FM, at 187.5, 250 and 281.25 MHz (doc/notes/ref-spur-ripple.md) |
+| `make datasheet NAME="clean-clone CI run of ..."` | writes the results table of doc/datasheet.md from the last signoff run in `build/signoff/gurnard` |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, and the picture of the routed block (below) |
 | `make wires2x` | every transistor bench at every corner with the wire load at 1x and 2x, and how each row's margin moves (below) |
