@@ -208,11 +208,10 @@ def project_plan(benches=None, corners=None):
 def test_every_transistor_bench_is_run_and_logic_is_not():
     _, runs, skipped = project_plan()
     assert {bench for bench, _, _ in runs} == {"loop", "budget", "phases", "osc", "div", "monitor", "model", "start",
-                                              "drift", "bias"}
+                                              "drift", "bias", "pfdcp"}
     reasons = {row.name: reason for row, reason in skipped}
     assert "zero-delay logic" in reasons["logic_tests"]
-    assert reasons["flow_setup"] == "no [[bench]] flow in signoff/gurnard.toml"
-    assert reasons["ref_spur_stretch"] == "no [[bench]] pfdcp in signoff/gurnard.toml"
+    assert reasons["flow_setup"].startswith("bench flow is not run at corners: ")
 
 
 def test_rows_at_both_temperature_ends_and_at_the_corner():
