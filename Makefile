@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias logic flow test pytest signoff pending budget phases wires2x regs clean
+.PHONY: all build loop model drift osc div bias duty logic flow test pytest signoff pending budget phases wires2x regs clean
 
 all: build
 
@@ -50,6 +50,10 @@ osc: $(VENV)/.installed
 
 div bias: $(VENV)/.installed
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/$@.py
+
+# duty-cycle monitor on eight lanes at one corner, run kept under build/runs/duty/<corner><temp>
+duty: $(VENV)/.installed
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/duty.py
 
 logic: build
 	$(PYTHON) bench/logic.py
