@@ -31,9 +31,9 @@ devices.
 | vdd, vss | supply | the ladder and the taps must share vdd, since the reading is a ratio to it |
 
 Code c stands for a duty of 42.5 + c %. A read must start at least 60 ns after the phases do, and
-hold each code for at least 3 ns before q is taken. A phase
-that is above n of the sixteen thresholds reads 42 + n %, the middle of the step it falls in, so
-a phase at 46.2 % is above codes 0 to 3 and reads 46 %. Reads of 42 and 58 % are out of range.
+hold each code for at least 3 ns before q is taken. A phase that is above n of the sixteen
+thresholds reads 42 + n %, the middle of the step it falls in, so a phase at 46.2 % is above codes
+0 to 3 and reads 46 %. Reads of 42 and 58 % are out of range.
 
 ## Sizes
 
@@ -42,7 +42,7 @@ a phase at 46.2 % is above codes 0 to 3 and reads 46 %. Reads of 42 and 58 % are
 | tap inverter | 3 pmos and 2 nmos fins, 20 nm | trips within 13 mV of mid-rail at every corner and adds 5 fins to the lane net, against 24 of the lane's INVx4 |
 | averager | 125 kOhm and 10 fF, then 500 kOhm and 5 fF | poles at 1.25 and 2.5 ns, so the ripple is at most 0.65 mV peak to peak at 3 GHz (tt 25 C run), and the light second stage keeps the slow time constant near 4.4 ns (note "Duty monitor averager settling") |
 | comparator pair | pmos, 8 fins, 80 nm | 7.5 mV offset sigma for the pair, about 1.1 % of duty (see Limits) |
-| comparator tail and second stage | 2 fins, 80 nm, from a shared bias diode | about 4 uA a comparator, enough to resolve 1 mV within a 3 ns code |
+| comparator tail and second stage | 2 fins, 80 nm, from a shared bias diode | about 3.5 uA in each stage, enough to resolve 1 mV within a 3 ns code |
 | ladder | 42.5 kOhm, fifteen 1 kOhm steps, 42.5 kOhm | 1 % of VDD a step, 7 uA, about 25 kOhm behind the threshold |
 | threshold select | transmission gates of 1 fin a side | a DC level, with little junction on the threshold node |
 
