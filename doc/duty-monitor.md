@@ -89,9 +89,10 @@ Duty bench on the schematic, one run a row in `build/runs/duty_<corner><temp>`:
 | ff 125 C | 0.481 | 0.213 | 0.0545 | 17.50 | 66.80 |
 
 A reading is the middle of a 1 % step, so up to 0.5 % of the reading error comes from the ladder's
-step alone. The rest is the averager and the comparator. The averager's
-own error follows the tap's trip point. It reads up to 0.34 % low at ss 125 C, where the tap trips
-about 13 mV over mid-rail, and it is largest at 4.5 GHz. The tap adds 0.04 to 0.07 ps to a lane edge.
+step alone. The rest is the averager and the comparator. The averager's own error follows the tap's
+trip point. It reads up to 0.34 % low at ss 125 C, where the tap trips about 13 mV over mid-rail,
+and it is largest at 4.5 GHz. The tap adds 0.04 to 0.07 ps to a lane edge.
+
 With every wire load doubled at ss 125 C (the bench with WIRE_SCALE=2, run
 `build/runs/duty_ss125_wires2x`) the average error grows to 0.410 % and the reading error to
 0.643 %, and the other figures move little. The other corners were not run with doubled loads.
