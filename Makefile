@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias pfdcp logic flow datasheet test pytest signoff pending budget phases wires2x regs clean
+.PHONY: all build loop model drift osc div bias pfdcp duty logic flow datasheet test pytest signoff pending budget phases wires2x regs clean
 
 all: build
 
@@ -54,6 +54,10 @@ div bias: $(VENV)/.installed
 # reference spur from the detector, pump and filter at lock with the measured oscillator gain
 pfdcp: $(VENV)/.installed
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/pfdcp.py
+
+# duty-cycle monitor on eight lanes at one corner, run kept under build/runs/duty/<corner><temp>
+duty: $(VENV)/.installed
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/duty.py
 
 logic: build
 	$(PYTHON) bench/logic.py

@@ -41,11 +41,13 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 | wcomp | analog/wcomp.sp | window comparator on vctl |
 | outbuf | analog/outbuf.sp | two inverters into a lane input (20 fF route and a kit INVx4) |
 | mon_tap, mon_sampler, mon_gate, monitor | analog/mon_*.sp, analog/monitor.sp | eight-tap line started by the first of up/dn, sampled on the second |
+| duty_tap, duty_comp, duty_ref, duty_monitor | analog/duty_*.sp | duty-cycle monitor on the eight lane phases: tap inverter and RC averager, static comparator, 16-step threshold ladder; placed beside gurnard_analog, not in the loop |
 | gurnard_analog | analog/gurnard_analog.sp | analog top, logic inputs through kit buffers |
 | gurnard_ctrl | rtl/ | control core (sequencer, band search, lock detect, drift tracking, frequency counter, phase decode) and the register block |
 
 doc/oscillator.md describes the ring, buffers, band current, slew filter, bias and park path, and
 doc/design_review.rst holds the review findings with their fixes.
+doc/duty-monitor.md describes the duty-cycle monitor, its sizes, its bench and its results.
 The plan "Ring and bias rework: plan for review" (under doc/) split the ring's bias into filtered
 band devices and a quiet fine path and mixed the pump reference against temperature (review findings
 W1, W9 and W10). It was reviewed (findings P1 to P8 in doc/design_review.rst), revised and then built,
@@ -274,7 +276,7 @@ figure at 1x and at 2x, the margin at each and the change. A margin is in the ro
 positive when the row is met, and a row with two bounds takes the nearer one. The change is the 2x
 margin less the 1x margin. A negative change means the extra load has eaten into the margin.
 
-The benches are loop, budget, phases, osc, div, monitor, model, start, drift and bias. The model,
+The benches are loop, budget, phases, osc, div, monitor, model, start, drift, bias, pfdcp and duty. The model,
 start and drift benches are included because they fit their blocks from transistor decks at the
 corner. Only the logic bench is left out, since it is zero-delay logic. A bench is run at each
 temperature that one of its rows needs (both ends for rows with `at = {temp = [-40, 125]}`). Each
