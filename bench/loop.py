@@ -37,6 +37,10 @@ CHECK_CYCLES = 10          # count and sign of the correction, on transistors
 SETTLE_BAND = 5e-12        # settled: within this of the final error for 64 cycles
 STEP = 2.5e-12             # 1/100 of the period at 4 GHz
 RETRY_STEP = 2e-12
+# The whole deck's open and step runs take half the settling run's step. At 2.5 ps the band gates
+# drifted by integration error and the ff step ran away from the model (doc/notes/loop-model-agreement-ff.md).
+WHOLE_STEP = 1.25e-12
+WHOLE_RETRY_STEP = 1e-12
 COSIM = spice.ROOT / "build/cosim/gurnard_cosim.so"
 KIT = ["BUFx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 FIT_BANDS = (0, 3, 6, 9, 12, 15)
@@ -669,12 +673,12 @@ def main():
                 "shift": (div_edge + STEP_AFTER_DIV - ref_edge) % PERIOD}
 
     def retried(failure, name, step):
-        if "Timestep too small" not in str(failure) or step == RETRY_STEP:
+        if "Timestep too small" not in str(failure) or step == WHOLE_RETRY_STEP:
             raise failure
         with open(loop_folder / "retries.txt", "a") as record:
-            record.write(f"{name}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
+            record.write(f"{name}: {failure}; run again at {WHOLE_RETRY_STEP * 1e12:g} ps\n")
         print(f"# run {name} in {loop_folder}: stopped in ngspice at a {step * 1e12:g} ps step, open and step runs "
-              f"again at {RETRY_STEP * 1e12:g} ps (retries.txt)")
+              f"again at {WHOLE_RETRY_STEP * 1e12:g} ps (retries.txt)")
 
     # The settling deck's oscillator is the measured band itself, so its run starts beside the open
     # run. It ends itself once its figures are decided (until_settled), else after cycles.
@@ -685,10 +689,10 @@ def main():
     def transistor():
         began = time.time()
         try:
-            found = open_run(STEP)
+            found = open_run(WHOLE_STEP)
         except spice.SimulationError as failure:
-            retried(failure, "open", STEP)
-            found = open_run(RETRY_STEP)
+            retried(failure, "open", WHOLE_STEP)
+            found = open_run(WHOLE_RETRY_STEP)
         for _ in range(2):
             try:
                 log = spice.run(deck("transistor", args.corner, temp, band, dict(presets, vctl=found["vlock"]),
@@ -697,7 +701,7 @@ def main():
                 return read_waves(loop_folder / "loop.dat"), log, time.time() - began, found
             except spice.SimulationError as failure:
                 retried(failure, "step", found["step"])
-                found = open_run(RETRY_STEP)
+                found = open_run(WHOLE_RETRY_STEP)
         raise AssertionError("unreachable")
 
     def behavioural():

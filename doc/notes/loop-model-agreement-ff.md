@@ -33,8 +33,12 @@ reads 10.50 % and at ss 125 C 2.89 %, where the ring before the rework gave 2.23
   would not shrink with the step, so most of the drift looks like the integration error of the
   ring's large band devices on the high-impedance filter nodes, not something the chip would do.
 
-## Status
+## Fix
 
-The row is listed in signoff/pending with its figure. Running the step deck at 1.25 ps would about
-double its 18 minutes at ff, and it was not tried as a fix in this work. Candidates still to run are
-that smaller step over the whole step run, and the same probe at tt, where the row reads 10.50 %.
+The whole deck's open and step runs now take a 1.25 ps step (1 ps on a retry), and the settling run
+keeps 2.5 ps. With the bench at that step (build/runs/step125, schematic) the row reads 13.96 % at
+ff -40 C, and 5.25 % at tt 25 C and 1.57 % at ss 125 C, where it read 10.50 and 2.89 % at 2.5 ps,
+so the smaller step moved the transistor response toward the model at every corner. The step run
+takes about 1170 to 1210 s at each corner instead of 11 to 18 minutes, and the loop bench about
+23 minutes. Every other loop figure stayed within rounding of the 2.5 ps runs (locked 1, monitor
+error 0.55, 0.22 and 0.65 steps, power 1.590, 1.476 and 2.178 mW).
