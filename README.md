@@ -48,6 +48,8 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 doc/oscillator.md describes the ring, buffers, band current, slew filter, bias and park path, and
 doc/design_review.rst holds the review findings with their fixes.
 doc/duty-monitor.md describes the duty-cycle monitor, its sizes, its bench and its results.
+doc/datasheet.md is the datasheet: ports, registers, operating conditions and every row's figure at
+each corner from the last clean-clone CI run, with its source.
 The plan "Ring and bias rework: plan for review" (under doc/) split the ring's bias into filtered
 band devices and a quiet fine path and mixed the pump reference against temperature (review findings
 W1, W9 and W10). It was reviewed (findings P1 to P8 in doc/design_review.rst), revised and then built,
@@ -100,7 +102,19 @@ reasons.
 model bench runs at both temperature ends of each corner, the other benches without a temperature
 in the figure at the corner's own (25, 125 and -40 C).
 
-Closed loop on transistors (loop bench), CI c03e6aa (schematic; the settling run has the ring and
+The clean-clone CI run of 7c30cf9 repeated every row above with the same figures, and it added the
+rows of the flow, the spur and the duty monitor. doc/datasheet.md holds all of its rows.
+
+| figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
+|---|---|---|---|---|---|
+| reference spur, worst of 187.5, 250 and 281.25 MHz (dBc) | at most -35 (stretch) | -110.00 | -109.72 | -106.84 | pfdcp bench, CI 7c30cf9 (nominal devices) |
+| duty monitor reading error, -40 / 125 C (% of duty) | at most 1 (own) | 0.683 / 0.438 | 0.752 / 0.379 | 0.617 / 0.481 | duty bench, CI 7c30cf9 (nominal devices) |
+| delay the duty monitor adds to a lane edge, -40 / 125 C (ps) | at most 0.2 (own) | 0.047 / 0.061 | 0.053 / 0.070 | 0.043 / 0.055 | same |
+| duty monitor power, -40 / 125 C (uW) | at most 100 (own) | 40.5 / 47.5 | 28.8 / 34.3 | 58.2 / 66.8 | same |
+| logic setup / hold slack, worst of the slow and fast libraries with a 5 % derate (ns) | at least 0 | 0.0308 / 0.0099 | | | flow bench, CI 7c30cf9 (routed layout) |
+| logic routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | | | same |
+
+Closed loop on transistors (loop bench), CI 7c30cf9 (schematic; the settling run has the ring and
 divider behavioural, as described below):
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C |
@@ -108,14 +122,15 @@ divider behavioural, as described below):
 | `locked` (settled, lock flag held 64 cycles, count and sign right) | 1 | 1 | 1 | 1 |
 | settling run length, ended by the deck itself (reference cycles) | at most 240 | 144.9 | 143.9 | 143.9 |
 | settling time after the 100 ps step (us) | | 0.264 | 0.252 | 0.200 |
-| static phase error, last 16 cycles (ps) | | -5.63 | -2.98 | -4.96 |
+| static phase error, last 16 cycles (ps) | | -5.62 | -2.98 | -4.96 |
 | monitor reading error (steps) | at most 2 | 0.55 | 0.22 | 0.63 |
 | supply power at 4 GHz, lane loads included (mW) | at most 20 (tt) | 1.59 | 1.48 | 2.18 |
-| model against transistors on the step, 40 cycles (%) | at most 20 | 10.50 | 2.89 | **33.47** |
-| whole deck against the oscillator bench at the preset vctl (MHz) | | +15.2 | +94.2 | +2.4 |
+| model against transistors on the step, 40 cycles (%) | at most 20 | 5.25 | 1.57 | 13.96 |
+| whole deck at a 1.25 ps step against the oscillator bench at the preset vctl (MHz) | | +9.3 | +88.7 | -7.0 |
 
-The step at ff misses (doc/notes/loop-model-agreement-ff.md, listed in `signoff/pending`). The
-whole deck runs above the oscillator bench because the oscillator bench keeps search high, where
+At a 2.5 ps step the whole deck's band gates drifted by integration error and the ff step missed
+at 33.47 % (CI c03e6aa). The whole deck now runs at 1.25 ps (doc/notes/loop-model-agreement-ff.md).
+At tt and ss the whole deck runs above the oscillator bench because the oscillator bench keeps search high, where
 the followers' offset holds the band gates a few mV off their raw nodes (doc/notes/loop-follower-offset.md).
 
 The drift bench ramps the behavioural loop from -40 to 125 C in 200 us. The reworked ring drifts by
@@ -179,8 +194,10 @@ transistor run shows one divided edge a reference cycle and an error that falls 
 against it. The specification allows this pair of runs in place of one settling run on transistors
 where that would take over 30 minutes a corner, and at the measured cost of the whole deck a settling
 run of 170 cycles would take well over an hour. Both closed runs go side by side in two ngspice
-processes, with trap at a 2.5 ps step (1/100 of the period), for the reasons in
-doc/notes/loop-deck-timestep.md and doc/notes/loop-step.md.
+processes with trap, the settling run at a 2.5 ps step (1/100 of the period) and the whole deck at
+1.25 ps, for the reasons in doc/notes/loop-deck-timestep.md, doc/notes/loop-step.md and
+doc/notes/loop-model-agreement-ff.md. At 2.5 ps the whole deck's band gates drifted by integration
+error, and the ff step left the model after 18 cycles.
 
 The settling deck ends itself, so it runs no longer than its figures need. Three quarters of a cycle
 after each reference edge it pauses and takes that edge's error and lock flag with `meas`. One cycle
@@ -377,6 +394,9 @@ shared it):
 So setup_slack_ns is 0.0308, hold_slack_ns is 0.0099 and violations is 0. The worst setup path is
 the div4 counter's 8-bit increment at the slow corner, and the worst hold figure is the removal
 check of the released reset at a clk_ref flop of the counter at the fast corner. The routed block has 2901 cells (378.5 um2 of cells, 43.4 % of a 872.5 um2 core).
+The clean-clone CI run of 7c30cf9 gave the same figures and cell count, with the flow taking
+1175 s while the corners' benches shared the machine, and the planted fault flow_async_clocks
+(the SDC without the asynchronous clock groups) was caught by flow_setup.
 `flow/plot_layout.py` draws `doc/plots/flow_layout.png` from the final GDS (routing layers M2 to
 M7), and `make flow` runs it after the bench.
 
@@ -420,43 +440,52 @@ deck, and a settling run of 170 cycles on transistors alone would take about 85 
 The bench runs the settling deck for the settling run and 46 cycles of the whole deck beside it. A
 5 ps step, which would halve both, is out of reach (doc/notes/loop-step.md).
 
-The clean-clone `.ci/run` of c03e6aa took 1765 s (29 minutes): about 2 minutes for the set-up and
-the tests (454 passed), 1511 s for signoff's specification check and 167 s for the three planted
-faults. It ended SIGNOFF OPEN with every failing item listed in `signoff/pending`. The run before
+The clean-clone `.ci/run` of 7c30cf9 took 2482 s (41 minutes): about 2 minutes for the set-up and
+the tests (604 passed), 2009 s for signoff's specification check (41 of 41 items) and 378 s for the
+four planted faults (4 of 4 caught). It ended SIGNOFF PASS. The project's own open items stay in
+`signoff/pending`, which CI prints. The run is over the 30 minutes that the specification aims at
+and under the 60 that we keep to. Against c03e6aa (1765 s) it adds the flow (1200 s under CI load,
+about 340 s on a quiet machine), the pfdcp and duty benches, the flow's planted fault (about 6
+minutes) and the whole deck's step runs at 1.25 ps (1179 to 1198 s against 678 to 1091 s).
+
+The clean-clone `.ci/run` of c03e6aa took 1765 s (29 minutes) and ended SIGNOFF OPEN. The run before
 the ring and bias rework, 79272ec, took 2605 s. Every long run is shorter than in 79272ec (step runs 678 to 1091 s against
 1126 to 1647 s, settling runs about 890 s against about 1430 s), and we have not separated how much
 of that is the reworked ring and how much is less waiting for cores. The run is now within the 30
 minutes that the specification aims at.
 
 The loop's three runs start first at normal priority, while every other bench runs at `nice -n 10`
-on what is left. Wall time of each bench in CI c03e6aa (one ngspice thread a run; benches that start
+on what is left. Wall time of each bench in CI 7c30cf9 (one ngspice thread a run; benches that start
 two ngspice processes of their own share the cores with the rest, so the times of the
 lower-priority benches are partly waiting):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (fit, then the settling run beside the open and step runs) | 977 s | 963 s | 1182 s |
-| budget (fit, gains of the four shared nodes, ISF transients, .noise) | 1081 s | 1083 s | 849 s |
-| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 507 s | 504 s | 567 s |
-| osc, 16 bands, two jobs, -40 / 125 C | 396 / 344 s | 192 / 175 s | 209 / 162 s |
-| phases (fit, 31 transients) | 229 s | 217 s | 231 s |
-| start (fit, then three cold starts on the event oscillator) | 127 s | 144 s | 160 s |
-| model, -40 / 125 C | 113 / 84 s | 110 / 101 s | 108 / 83 s |
-| div, -40 / 125 C | 64 / 73 s | 61 / 64 s | 73 / 68 s |
-| monitor, own temperature and -40 / 125 C | 51 s, 63 / 58 s | 50 s, 56 / 55 s | 46 s, 56 / 55 s |
-| bias, -40 / 125 C | 25 / 24 s | 26 / 23 s | 25 / 23 s |
-| logic (no corners) | 59 s | | |
+| loop (fit, then the settling run beside the open and step runs) | 1252 s | 1265 s | 1289 s |
+| flow (no corners; ORFS on 2 threads, then four timing sessions) | 1200 s | | |
+| budget (fit, gains of the four shared nodes, ISF transients, .noise) | 1109 s | 850 s | 881 s |
+| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 489 s | 496 s | 551 s |
+| osc, 16 bands, two jobs, -40 / 125 C | 421 / 155 s | 157 / 150 s | 195 / 157 s |
+| pfdcp (band search, gain, pump, detector, ripple at three references) | 368 s | 330 s | 371 s |
+| phases (fit, 31 transients) | 245 s | 238 s | 262 s |
+| duty, -40 / 125 C | 186 / 177 s | 180 / 175 s | 186 / 175 s |
+| start (fit, then three cold starts on the event oscillator) | 128 s | 147 s | 149 s |
+| model, -40 / 125 C | 104 / 72 s | 104 / 99 s | 101 / 82 s |
+| div, -40 / 125 C | 65 / 69 s | 66 / 68 s | 67 / 72 s |
+| monitor, own temperature and -40 / 125 C | 62 s, 57 / 58 s | 57 s, 65 / 57 s | 51 s, 58 / 63 s |
+| bias, -40 / 125 C | 25 / 27 s | 26 / 25 s | 25 / 24 s |
+| logic (no corners) | 67 s | | |
 
 Parts of the loop bench in the same run:
 
 | part | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| block fit | 69 s | 80 s | 87 s |
-| open run of the whole deck | 77 s | 65 s | 94 s |
-| step run, 46 cycles of the whole deck (time points) | 837 s (86055) | 678 s (74190) | 1091 s (112015) |
-| settling deck's closed run | 906 s | 881 s | 880 s |
+| block fit | 71 s | 81 s | 89 s |
+| open run of the whole deck, 1.25 ps | 104 s | 105 s | 102 s |
+| step run, 46 cycles of the whole deck at 1.25 ps (time points) | 1179 s (147793) | 1183 s (147790) | 1198 s (147787) |
+| settling deck's closed run, 2.5 ps | 895 s | 872 s | 860 s |
 
-No run stopped with "Timestep too small", so none ran again at 2 ps.
+No run stopped with "Timestep too small", so none ran again at its retry step.
 
 Before the rework, four changes took the run from 98 to 43 minutes (doc/notes/ci-time.md). The locked rows now start
 the longest benches first. The oscillator's tuning decks take a 2 ps step instead of 1 ps, the

@@ -105,6 +105,8 @@ the open-loop run at 2.5 ps that set its reference delay, which is what the 89 p
 
 ## What the benches do
 
-The loop bench keeps its 2.5 ps step with the 2 ps retry. A larger step needs a simulator that
+The settling run keeps its 2.5 ps step with the 2 ps retry, and the whole deck's open and step runs
+now take 1.25 ps with a 1 ps retry, for the model comparison (doc/notes/loop-model-agreement-ff.md).
+A larger step needs a simulator that
 restarts a rejected time point from the last accepted solution, or device models with voltage
 limiting. Deck options cannot supply either.
