@@ -405,9 +405,12 @@ M7), and `make flow` runs it after the bench.
 The project needs the `signoff` command, which judges every row of the specification from the
 project's benches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in `signoff/pending` with its reason, and the design is not signed off.
+Rows of `signoff/pending` under the project's own keys (no colon) are open items that no signoff
+row covers, such as the duty monitor's mismatch or the passive crossings. signoff does not judge
+them, so SIGNOFF PASS can stand beside them, and CI prints the whole list before the check.
 `signoff/gurnard.limits.toml` is an equal copy of the locked limits, and `signoff/gurnard.toml`
 includes it, names the leaf blocks and holds the benches, the project's own rows (slew, park, pump
-reference and lane duty cycle) and four planted faults. The locked rows start the loop, drift, budget
+reference, lane duty cycle and the duty monitor) and four planted faults. The locked rows start the loop, drift, budget
 and oscillator benches first, and judge bandwidth and margin at both temperature ends of every
 corner. The loop bench holds the longest path, so every other bench runs under `nice -n 10` and
 takes the cores that the loop's runs leave. Their time-outs allow for that wait.
