@@ -35,7 +35,6 @@ CHARGE_LEADS = (-6.0, 6.0)
 
 # ripple run: fb edges from 1 ns on, and the record ends half a period after the last of them
 START = 1e-9
-EDGE = 30e-12
 CYCLES = 5
 # The amplitude at the reference moves by about 7 % for 0.013 ps of lead (ff -40 C), so a last cycle
 # whose charge exceeds 0.01 ps of pump current has its lead refined from that charge, twice at most.
@@ -226,15 +225,7 @@ def ripple_deck(temp, vctl, lead, period):
 Vdd vdd 0 {{vdd}}
 Vsearch search 0 0
 Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vdd 0 bias
-Vref sref 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {period / 2 - EDGE} {period})
-Rref sref ref 50
-Vfb sfb 0 pulse(0 {{vdd}} {START + lead * 1e-12:.6g} {EDGE} {EDGE} {period / 2 - EDGE} {period})
-Rfb sfb fb 50
-Ven en 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
-Xpfd ref fb en up upb dn dnb vdd 0 pfd
-Cup up 0 1f
-Cdn dn 0 1f
-Xcp up upb dn dnb pump vpark search nbias_cp pbias_cp vdd 0 cp
+{pump.detector_and_pump(lead, period, "vdd")}
 Vsense pump vctl 0
 Xfilter vctl 0 loop_filter
 .ic v(vctl)={vctl:.6f} v(xfilter.n1)={vctl:.6f}

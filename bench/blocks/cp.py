@@ -56,11 +56,24 @@ wrdata static.txt i(Vup) i(Vdn) i(Vdd)
 """
 
 
+def detector_and_pump(lead, period, supply):
+    """Detector on ref and fb, fb lagging by lead ps from 1 ns on, driving the pump into node pump."""
+    edge = 30e-12
+    return f"""Vref sref 0 pulse(0 {{vdd}} 1n {edge} {edge} {period / 2 - edge} {period})
+Rref sref ref 50
+Vfb sfb 0 pulse(0 {{vdd}} {1e-9 + lead * 1e-12:.6g} {edge} {edge} {period / 2 - edge} {period})
+Rfb sfb fb 50
+Ven en 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
+Xpfd ref fb en up upb dn dnb vdd 0 pfd
+Cup up 0 1f
+Cdn dn 0 1f
+Xcp up upb dn dnb pump vpark search nbias_cp pbias_cp {supply} 0 cp"""
+
+
 def cycle_deck(temp, centre, lead=0.0, period=PERIOD):
     # The detector starts in reset, as the logic holds it, since with en high and both clocks low its
     # set nodes are dynamic and the operating point has no unique solution. At -40 C the operating
     # point still needs more than the default 100 Newton iterations.
-    edge = 30e-12
     title = f"ref leading fb by {lead:g} ps" if lead else "zero phase error"
     return f"""* pump with the detector at {title}
 {spice.header(temp=temp)}
@@ -70,15 +83,7 @@ Vdd vdd 0 {{vdd}}
 Vpark vpark 0 0.3
 Vsearch search 0 0
 Vctl vctl 0 {centre:.6f}
-Vref sref 0 pulse(0 {{vdd}} 1n {edge} {edge} {period / 2 - edge} {period})
-Rref sref ref 50
-Vfb sfb 0 pulse(0 {{vdd}} {1e-9 + lead * 1e-12:.6g} {edge} {edge} {period / 2 - edge} {period})
-Rfb sfb fb 50
-Ven en 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
-Xpfd ref fb en up upb dn dnb vdd 0 pfd
-Cup up 0 1f
-Cdn dn 0 1f
-Xcp up upb dn dnb pump vpark search nbias_cp pbias_cp vcp 0 cp
+{detector_and_pump(lead, period, "vcp")}
 Vcp vcp 0 {{vdd}}
 Vsense pump vctl 0
 .options method=trap itl1=1000
