@@ -159,7 +159,8 @@ benches take the corner's supply, so they were not run at the supply crossing.
 
 At the passive crossings the band and fine currents go as 1/rfac while the ring's offset current
 does not (finding O2), so with short resistors at ss 125 C the bands crowd together above 3.7 GHz,
-and with long ones at ff -40 C band 0 runs too slow for the bench. These misses are listed in
+and with long ones at ff -40 C band 0 runs too slow for the bench
+(doc/notes/crossings-reworked-ring.md). These misses are listed in
 `signoff/pending` under `crossings`. The pump, detector and comparator were not run again at the
 crossings after the rework.
 

@@ -97,7 +97,7 @@ read 0. `make regs RUN=ss125` prints these registers from a loop bench run as a 
 The output frequency is FREQ x 4 x f_ref / 2^n. For example, locked at 4 GHz on a 250 MHz
 reference with the reset window (n = 10), FREQ reads 0x1000. The states are reset (0), search (1),
 acquire (2), locked (3), lost (4) and park (5). The phase in ps is the code times the monitor step,
-which is 8 to 14 ps over the corners.
+which is 8.0 to 13.8 ps over the corners (monitor bench, CI 7c30cf9, schematic).
 
 ## Results
 
@@ -231,12 +231,12 @@ project's own are still open, and each stands in `signoff/pending` with its reas
 
 | item | best figure or state |
 |---|---|
-| duty monitor under mismatch | no mismatch run. The comparator pair's estimated offset is about 1.1 % of duty, so an untrimmed reading can be off by more than one step |
+| duty monitor under mismatch | no mismatch run. The comparator pair's offset is about 1.1 % of duty sigma (estimate from sigvt), so an untrimmed reading can be off by more than one step |
 | duty monitor in the logic | the threshold select and the read-out are driven only by the duty bench |
-| pump current under mismatch | about 34 % sigma (linear estimate at tt 25 C), with no mismatch run of the loop |
+| pump current under mismatch | about 34 % sigma (linear estimate from one-device shifts of the schematic at tt 25 C), with no mismatch run of the loop |
 | passive crossings | at ss 125 C with resistors and capacitors at 0.8, band 0 starts at 3.73 GHz, so 3.0 to 3.73 GHz is not covered (schematic, build/runs/crossings2) |
-| doubled wire loads | the monitor step reaches 18.85 ps at ss 125 C (limit 15), and the whole loop deck's operating point fails at ss 125 C and ff -40 C |
-| ring and bias plan | band 15 reaches 6.29 GHz at ss 125 C (4.5 GHz holds down to an extraction factor of 0.715), and the search followers' offset moves the band current by up to 3.6 % at handover |
+| doubled wire loads | the monitor step reaches 18.85 ps at ss 125 C (limit 15), and the whole loop deck's operating point fails at ss 125 C and ff -40 C (make wires2x in the clean clone of c03e6aa, schematic) |
+| ring and bias plan | band 15 reaches 6.29 GHz at ss 125 C (osc bench, CI 7c30cf9, schematic), so 4.5 GHz holds down to an extraction factor of 0.715, and the search followers' offset moves the band current by up to 3.6 % at handover (bias bench runs, doc/notes/slew-followers.md, schematic) |
 | oscillator review | findings O2, O4, O5, O8, O9 and O11 are not built |
 | transistor cold start | `make loop COLD=1` is not built (about five hours of the whole deck) |
 | loop step | the whole deck needs 1.25 ps for the model comparison, against 5 ps planned |
