@@ -9,6 +9,9 @@ import sys
 import time
 from pathlib import Path
 
+# its clock prints the bench time at exit
+import spice  # noqa: F401
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 CONFIG = ROOT / "flow/config.mk"

@@ -1,7 +1,11 @@
 """Deck assembly and ngspice runs for the project's benches."""
+import atexit
 import os
 import re
+import resource
 import subprocess
+import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -194,3 +198,53 @@ def values(log):
         except ValueError:
             continue
     return found
+
+
+# bench time
+
+def process_age():
+    """Seconds since this process started, from the kernel's start time where /proc has it."""
+    try:
+        fields = Path("/proc/self/stat").read_text().rsplit(")", 1)[1].split()
+        return time.clock_gettime(time.CLOCK_BOOTTIME) - int(fields[19]) / os.sysconf("SC_CLK_TCK")
+    except (OSError, ValueError, IndexError, AttributeError):
+        return 0.0
+
+
+_STARTED = time.monotonic() - process_age()
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child process that it has waited for.
+
+    A child's own waited children are in its figure, so ngspice under a sub-bench counts too."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_time():
+    """The bench's closing comment line. It holds no '=', so nothing reads it as a figure."""
+    return f"# bench time: wall {time.monotonic() - _STARTED:.1f} s, cpu {cpu_seconds():.1f} s"
+
+
+def signoff_bench(path):
+    """Whether a script is one that a [[bench]] of the configuration runs."""
+    path = Path(path).resolve()
+    for bench in config().get("bench", []):
+        for word in bench.get("command", "").split():
+            if word.endswith(".py") and (ROOT / word).resolve() == path:
+                return True
+    return False
+
+
+def start_clock():
+    """Print bench_time() as the last line of output when the process exits, on an error too."""
+    atexit.register(lambda: print(bench_time(), flush=True))
+
+
+# Every bench imports this module, so its clock starts here. The atexit handler runs after an
+# uncaught exception and after sys.exit(), though not when the process is killed.
+_MAIN = getattr(sys.modules.get("__main__"), "__file__", None)
+if _MAIN and Path(_MAIN).resolve().parent.is_relative_to(ROOT / "bench") and signoff_bench(_MAIN):
+    start_clock()
