@@ -223,9 +223,34 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def bench_time():
-    """The bench's closing comment line. It holds no '=', so nothing reads it as a figure."""
-    return f"# bench time: wall {time.monotonic() - _STARTED:.1f} s, cpu {cpu_seconds():.1f} s"
+def bench_time(message=""):
+    """The bench's closing comment line, with a last message appended. It holds no '=', so
+    nothing reads it as a figure."""
+    line = f"# bench time: wall {time.monotonic() - _STARTED:.1f} s, cpu {cpu_seconds():.1f} s"
+    if message:
+        line += "; last message on stderr: " + re.sub(r"\s*=\s*", " is ", message.strip())
+    return line
+
+
+class _Tail:
+    """A stream that keeps its last line and notes which stream wrote last."""
+    latest = None
+
+    def __init__(self, stream):
+        self.stream, self.line, self.open = stream, "", ""
+
+    def write(self, text):
+        # a traceback's last line comes in several writes
+        joined = self.open + text
+        lines = [line for line in joined.splitlines() if line.strip()]
+        if lines:
+            self.line = lines[-1]
+            _Tail.latest = self
+        self.open = joined.rpartition("\n")[2]
+        return self.stream.write(text)
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
 
 
 def signoff_bench(path):
@@ -239,8 +264,17 @@ def signoff_bench(path):
 
 
 def start_clock():
-    """Print bench_time() as the last line of output when the process exits, on an error too."""
-    atexit.register(lambda: print(bench_time(), flush=True))
+    """Print bench_time() as the last line of output when the process exits, on an error too.
+
+    signoff quotes a failed bench's last line as the reason, so where the output ended on stderr
+    (a traceback or a bench's own failure message) the time line repeats that line."""
+    sys.stdout, sys.stderr = _Tail(sys.stdout), _Tail(sys.stderr)
+    errors = sys.stderr
+
+    def closing():
+        print(bench_time(errors.line if _Tail.latest is errors else ""), file=sys.__stdout__, flush=True)
+
+    atexit.register(closing)
 
 
 # Every bench imports this module, so its clock starts here. The atexit handler runs after an

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import spice  # noqa: E402
 
-LINE = re.compile(r"^# bench time: wall (\d+\.\d) s, cpu (\d+\.\d) s$")
+LINE = re.compile(r"^# bench time: wall (\d+\.\d) s, cpu (\d+\.\d) s(; last message on stderr: (.*))?$")
 
 # a child that burns a given CPU time, whatever the machine's load
 BURN = "import sys, time\nwhile time.process_time() < float(sys.argv[1]):\n    pass\n"
@@ -32,7 +32,7 @@ def run(path, *arguments):
     assert lines, f"no output; stderr: {done.stderr}"
     match = LINE.match(lines[-1])
     assert match, f"last line {lines[-1]!r}"
-    return done, float(match[1]), float(match[2])
+    return done, float(match[1]), float(match[2]), match[4]
 
 
 def test_cpu_of_waited_grandchildren_counts(tmp_path):
@@ -49,8 +49,8 @@ def test_cpu_of_waited_grandchildren_counts(tmp_path):
             list(pool.map(lambda _: subprocess.run(worker, check=True), range(2)))
         print("figure = 1")
     """)
-    done, wall, cpu = run(path)
-    assert done.returncode == 0
+    done, wall, cpu, message = run(path)
+    assert done.returncode == 0 and message is None
     assert "figure = 1" in done.stdout.splitlines()[-2]
     assert 2.0 <= cpu < 3.0
     assert 1.5 <= wall < 4.0
@@ -64,30 +64,50 @@ def test_wall_counts_from_the_process_start(tmp_path):
         import spice
         spice.start_clock()
     """)
-    _, wall, cpu = run(path)
+    _, wall, cpu, _ = run(path)
     assert 1.0 <= wall < 1.9
     assert cpu < 0.9
 
 
-@pytest.mark.parametrize("ending, code", [("raise RuntimeError('deck failed')", 1), ("sys.exit(3)", 3)])
-def test_printed_when_the_bench_fails(tmp_path, ending, code):
+@pytest.mark.parametrize("ending, code, expected", [
+    ("raise RuntimeError('deck failed')", 1, "RuntimeError: deck failed"),
+    ("print('x bench failed: WIRE_SCALE=0 must be positive', file=sys.stderr); sys.exit(3)", 3,
+     "x bench failed: WIRE_SCALE is 0 must be positive"),
+])
+def test_printed_when_the_bench_fails(tmp_path, ending, code, expected):
+    # the time line comes last and repeats the failure, which signoff quotes as the reason
     path = script(tmp_path, f"""
         import spice
         spice.start_clock()
         print("figure = 2")
+        print("# a note on stderr", file=sys.stderr)
         {ending}
     """)
-    done, _, _ = run(path)
+    done, _, _, message = run(path)
     assert done.returncode == code
     assert done.stdout.splitlines()[-2] == "figure = 2"
+    assert message == expected
+    assert "=" not in done.stdout.splitlines()[-1]
+
+
+def test_no_message_when_the_output_ends_on_stdout(tmp_path):
+    path = script(tmp_path, """
+        import spice
+        spice.start_clock()
+        print("# skew 0 ps, code 0", file=sys.stderr)
+        print("figure = 3")
+    """)
+    done, _, _, message = run(path)
+    assert done.returncode == 0 and message is None
 
 
 @pytest.mark.parametrize("bench, arguments", [("osc", ["--jobs", "two"]), ("flow", ["--help"]),
                                                ("monitor", ["--no-such-option"])])
 def test_real_benches_print_it_without_simulating(bench, arguments):
     # argparse ends these before any deck runs, with exit 0 or 2
-    done, wall, cpu = run(ROOT / "bench" / f"{bench}.py", *arguments)
+    done, wall, cpu, message = run(ROOT / "bench" / f"{bench}.py", *arguments)
     assert done.returncode in (0, 2)
+    assert (message is None) == (done.returncode == 0)
     assert wall < 30 and cpu < 30
 
 
