@@ -586,6 +586,13 @@ def code(waves, times):
     return np.where(value >= 16, value - 32, value)
 
 
+def monitor_error(codes, error, step):
+    """Mean code of the last 16 cycles, and its distance in steps from the phase error there."""
+    mean_code = float(np.mean(codes[-16:]))
+    # a lagging divided edge means the reference leads, which the monitor reads as a positive code
+    return mean_code, abs(mean_code - error / step)
+
+
 def model_step(params, band, vctl, step, cycles, folder):
     """Phase error of the model at each reference edge, from the same band, vctl and step."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -760,15 +767,14 @@ def main():
     # and left out, so its row fails as unmeasured.
     def monitor():
         codes = code(waves, ref + 0.5 * PERIOD)
-        mean_code = float(np.mean(codes[-16:]))
+        mean_code, reading_error = monitor_error(codes, final, params["mon_step"])
         sample = ref[-1] + 0.5 * PERIOD
         raw = [int(np.interp(sample, waves["time"], waves[f"v(mon_q{bit})"]) > 0.5 * vdd) for bit in range(8)]
         lead = int(np.interp(sample, waves["time"], waves["v(mon_lead)"]) > 0.5 * vdd)
         print(f"# run {run}: last monitor samples q7..q0 {''.join(map(str, raw[::-1]))}, lead {lead}, "
               f"decoded {int(codes[-1]):+d}")
         print(f"monitor_code = {mean_code:.2f}  # run {run}, last 16 cycles")
-        # a lagging divided edge means the reference leads, which the monitor reads as a positive code
-        print(f"monitor_err_steps = {abs(mean_code - final / params['mon_step']):.2f}  # run {run}")
+        print(f"monitor_err_steps = {reading_error:.2f}  # run {run}")
 
     def power():
         current = measure.supply_current(step_waves, "vdd")

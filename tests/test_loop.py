@@ -391,3 +391,85 @@ def test_a_garbled_or_missing_record_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="unknown bits"):
         loop.bus_reads(path)
+
+
+# phase code and monitor reading of the settling run
+
+CODE_PERIOD = 4e-9
+
+
+def code_record(path, codes, vdd=0.7, names=None):
+    """A loop.dat with the logic's five code pins holding codes[n] through reference period n."""
+    names = names or loop.saved("settling")
+    time = np.arange(0, len(codes) * CODE_PERIOD, 0.1e-9)
+    period = np.minimum((time // CODE_PERIOD).astype(int), len(codes) - 1)
+    value = np.asarray(codes)[period] & 31
+    columns = []
+    for name in names:
+        match = re.fullmatch(r"v\(code(\d)\)", name)
+        columns.append(vdd * (value >> int(match[1]) & 1) if match else np.full_like(time, 0.2))
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join(f"{number:.8e}" for number in row) for row in np.column_stack([time] + columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def middles(count):
+    return (np.arange(count) + 0.5) * CODE_PERIOD
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 2, 5, 15], [-1, -2, -5, -15, -16], [6, -6, 9, -9, 3]])
+def test_code_decodes_twos_complement(tmp_path, monkeypatch, codes):
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    waves = loop.read_waves(code_record(tmp_path / "loop.dat", codes))
+    assert loop.code(waves, middles(len(codes))).tolist() == codes
+
+
+def test_code_bit_weights(tmp_path, monkeypatch):
+    # one bit at a time: a swapped bit order or a sign bit read as +16 shows here
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    codes = [1, 2, 4, 8, -16]
+    waves = loop.read_waves(code_record(tmp_path / "loop.dat", codes))
+    assert loop.code(waves, middles(len(codes))).tolist() == codes
+
+
+def test_code_missing_pin_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "VDD", 0.7)
+    names = [name for name in loop.saved("settling") if name != "v(code4)"]
+    waves = loop.read_waves(code_record(tmp_path / "loop.dat", [3, -3], names=names))
+    with pytest.raises(KeyError):
+        loop.code(waves, middles(2))
+
+
+def test_loop_record_garbled_or_missing_fails(tmp_path):
+    path = code_record(tmp_path / "loop.dat", [1, 2, 3])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:20] + [lines[20][:35]] + lines[21:]) + "\n")
+    with pytest.raises(ValueError):
+        loop.read_waves(path)
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(ValueError):
+        loop.read_waves(path)
+    code_record(path, [1, 2, 3], names=[name for name in loop.saved("settling") if not name.endswith("ref_in)")])
+    with pytest.raises(ValueError, match="no detector reference"):
+        loop.read_waves(path)
+    with pytest.raises(OSError):
+        loop.read_waves(tmp_path / "none.dat")
+
+
+@pytest.mark.parametrize("codes, error, step, expected", [
+    ([2] * 16, 15e-12, 10e-12, (2.0, 0.5)),      # code above the error
+    ([1] * 16, 15e-12, 10e-12, (1.0, 0.5)),      # and below it
+    ([-2] * 16, -15e-12, 10e-12, (-2.0, 0.5)),   # a leading divided edge reads negative
+    ([-2] * 16, 15e-12, 10e-12, (-2.0, 3.5)),    # a flipped sign is far off
+    ([2] * 16, 15e-12, 5e-12, (2.0, 1.0)),       # half the step doubles the error's steps
+])
+def test_monitor_error_known_answer(codes, error, step, expected):
+    mean_code, reading_error = loop.monitor_error(np.array(codes), error, step)
+    assert (mean_code, reading_error) == pytest.approx(expected, abs=1e-9)
+
+
+def test_monitor_error_takes_the_last_16_cycles():
+    codes = np.array([9] * 10 + [1, 2] * 8)
+    assert loop.monitor_error(codes, 15e-12, 10e-12) == pytest.approx((1.5, 0.0), abs=1e-9)
+    assert loop.monitor_error(codes[::-1].copy(), 15e-12, 10e-12)[0] == pytest.approx((9 * 10 + 3 * (2 + 1)) / 16)
