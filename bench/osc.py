@@ -116,12 +116,16 @@ wrdata {saved}
 
 def frequencies(path, vdd, points=None):
     """Frequency and supply powers in each vctl segment, from the differential crossings of p0 and p4."""
-    data = np.loadtxt(path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 13 or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path}: garbled, {data.shape[1]} columns of 13 or a value not finite")
     times, p0, p4, ring, buffers, bias, low, high, taps, nb_raw, nb_band, pb_raw, pb_band = data.T
     hold = held(nb_raw, nb_band, pb_raw, pb_band)
+    # A sample exactly at zero counts as above, since np.sign gave it a side of its own and the
+    # crossing was then counted twice.
     difference = p0 - p4
-    crossing = np.where(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]
-    crossing = crossing[difference[crossing] != difference[crossing + 1]]
+    above = difference >= 0
+    crossing = np.flatnonzero(above[:-1] != above[1:])
     edges = times[crossing] - difference[crossing] * (times[crossing + 1] - times[crossing]) \
         / (difference[crossing + 1] - difference[crossing])
     rows = []
@@ -138,6 +142,26 @@ def frequencies(path, vdd, points=None):
                  for current in (ring, buffers, bias, taps)]
         rows.append((frequency, *power))
     return np.array(rows), low[-1], high[-1], hold
+
+
+def band_figures(table, width):
+    """Range, least overlap, steps and Kvco at the band nearest 4 GHz from the band table (GHz, a
+    row a band from 0 up, columns at TABLE_POINTS of a window width volts wide). The range is band 0
+    at VL and band 15 at VH, not the lowest and highest entries, so a reversed table reads as a
+    narrow range instead of a wide one."""
+    table = np.asarray(table, float)
+    if table.shape != (len(BANDS), len(TABLE_POINTS)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise spice.SimulationError(f"band table of shape {table.shape} is garbled")
+    at_low, at_centre, at_high = table.T
+    span = at_high - at_low
+    if np.any(span <= 0):
+        raise spice.SimulationError(f"bands {np.flatnonzero(span <= 0).tolist()} do not rise with vctl")
+    overlap = (at_high[:-1] - at_low[1:]) / span[:-1] * 100
+    step = (at_centre[1:] / at_centre[:-1] - 1) * 100
+    nearest = int(np.argmin(np.abs(at_centre - 4.0)))
+    return {"fmin_ghz": at_low[0], "fmax_ghz": at_high[-1], "overlap_min_pct": overlap.min(),
+            "step_max_pct": step.max(), "step_min_pct": step.min(),
+            "kvco_ghz_per_v": (at_high[nearest] - at_low[nearest]) / width, "kvco_band": nearest}
 
 
 def held(nb_raw, nb_band, pb_raw, pb_band):
@@ -341,12 +365,9 @@ def main():
         raise spice.SimulationError(f"ladder gives vl {ladder_low:.4f} V, vh {ladder_high:.4f} V")
 
     # figures
-    at_low, at_centre, at_high = table.T
-    span = at_high - at_low
-    overlap = (at_high[:-1] - at_low[1:]) / span[:-1] * 100
-    step = (at_centre[1:] / at_centre[:-1] - 1) * 100
-    nearest = int(np.argmin(np.abs(at_centre - 4.0)))
-    kvco = (at_high[nearest] - at_low[nearest]) / width
+    figures = band_figures(table, width)
+    at_centre = table[:, TABLE_POINTS.index(0.5)]
+    nearest = figures["kvco_band"]
     centre = band_points(nearest).index(0.5)
     power = results[nearest][1][centre, 1:] * 1e3
 
@@ -362,12 +383,12 @@ def main():
     duty_min, duty_max, duty_frequency = duty_run(duty_band, duty_vctl, vdd, temp, folder, search)
     duty_seconds = time.time() - began
 
-    print(f"fmin_ghz = {at_low[0]:.4f}")
-    print(f"fmax_ghz = {at_high[-1]:.4f}")
-    print(f"overlap_min_pct = {overlap.min():.2f}")
-    print(f"step_max_pct = {step.max():.2f}")
-    print(f"step_min_pct = {step.min():.2f}")
-    print(f"kvco_ghz_per_v = {kvco:.3f}")
+    print(f"fmin_ghz = {figures['fmin_ghz']:.4f}")
+    print(f"fmax_ghz = {figures['fmax_ghz']:.4f}")
+    print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
+    print(f"step_max_pct = {figures['step_max_pct']:.2f}")
+    print(f"step_min_pct = {figures['step_min_pct']:.2f}")
+    print(f"kvco_ghz_per_v = {figures['kvco_ghz_per_v']:.3f}")
     print(f"kvco_band = {nearest}")
     print(f"fmax_pump_ghz = {results[15][1][-1, 0] * 1e-9:.4f}")
     print(f"fmin_pump_ghz = {results[0][1][0, 0] * 1e-9:.4f}")

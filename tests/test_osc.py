@@ -177,3 +177,160 @@ def test_deck_follows_the_new_ports():
     taps = [line for line in text.splitlines() if line.endswith(" div_tap")]
     assert taps == [f"Xtap{k} p{k} tap{k} vtap 0 div_tap" for k in range(8)]
     assert "Cdivider tap0 0 1e-15" in text and "Cdivider p0" not in text
+
+
+# band frequencies and powers
+
+VDD = 0.7
+# supply currents drawn by ring, buffers, bias and taps (A), unequal so a swapped column shows
+CURRENTS = (1.0e-3, 2.0e-3, 0.5e-3, 0.25e-3)
+
+
+def band_record(path, frequencies, points=osc.WINDOW_POINTS, step=2e-12, columns=13):
+    """A tuning run's file: p0 and p4 in antiphase at frequencies[i] in vctl segment i, phase
+    continuous, constant supply currents that grow by a tenth a segment, and the ladder and band
+    bias nodes flat."""
+    stop = osc.START + osc.SEGMENT * (len(points) - 1)
+    times = np.arange(0.0, stop + step / 2, step)
+    segment = np.clip(np.floor((times - osc.START) / osc.SEGMENT).astype(int) + 1, 0, len(points) - 1)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.asarray(frequencies)[segment[:-1]] * np.diff(times))))
+    p0 = 0.5 * VDD * (1 + np.sin(phase))
+    currents = [-current * (1 + 0.1 * segment) for current in CURRENTS]
+    low, high, _ = osc.window(VDD)
+    flat = np.full_like(times, 0.38)
+    data = np.column_stack([times, p0, VDD - p0, *currents[:3], np.full_like(times, low), np.full_like(times, high),
+                            currents[3], flat, flat, flat - 0.1, flat - 0.1])
+    np.savetxt(path, data[:, :columns], fmt="%.10e")
+    return path
+
+
+@pytest.mark.parametrize("frequencies", [(3.1e9, 3.6e9, 4.3e9, 5.0e9), (8.2e9, 6.0e9, 4.1e9, 2.05e9)])
+def test_frequencies_known_answer(tmp_path, frequencies):
+    path = band_record(tmp_path / "band.txt", frequencies)
+    rows, low, high, hold = osc.frequencies(path, VDD, osc.WINDOW_POINTS)
+    assert rows[:, 0] == pytest.approx(frequencies, rel=2e-4)
+    for index in range(len(frequencies)):
+        grown = 1 + 0.1 * index
+        assert rows[index, 1:] == pytest.approx([current * grown * VDD for current in CURRENTS], rel=1e-6)
+    assert (low, high) == pytest.approx(osc.window(VDD)[:2])
+    assert hold == pytest.approx((0.0, 0.0))
+
+
+def test_frequencies_every_point_of_an_edge_band(tmp_path):
+    frequencies = np.linspace(6.0e9, 8.2e9, len(osc.POINTS))
+    path = band_record(tmp_path / "band15.txt", frequencies, osc.POINTS)
+    rows, *_ = osc.frequencies(path, VDD, osc.POINTS)
+    assert rows[:, 0] == pytest.approx(frequencies, rel=2e-4)
+
+
+def test_frequencies_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        osc.frequencies(tmp_path / "band3.txt", VDD, osc.WINDOW_POINTS)
+
+
+def test_frequencies_garbled_file_fails(tmp_path):
+    path = band_record(tmp_path / "band.txt", (3.1e9, 3.6e9, 4.3e9, 5.0e9))
+    lines = path.read_text().splitlines()
+
+    # a value ngspice could not compute, at a crossing of p0 and p4
+    data = np.loadtxt(path)
+    crossing = int(np.argmin(np.abs(data[:, 1] - data[:, 2]) + (data[:, 0] < 2e-9)))
+    garbled = lines.copy()
+    fields = garbled[crossing].split()
+    fields[1] = "nan"
+    garbled[crossing] = " ".join(fields)
+    path.write_text("\n".join(garbled) + "\n")
+    with pytest.raises(spice.SimulationError):
+        osc.frequencies(path, VDD, osc.WINDOW_POINTS)
+
+    # a cut last line, and text in the table
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    with pytest.raises(ValueError):
+        osc.frequencies(path, VDD, osc.WINDOW_POINTS)
+    path.write_text("\n".join(lines[:50] + ["Error: simulation aborted"] + lines[50:]) + "\n")
+    with pytest.raises(ValueError):
+        osc.frequencies(path, VDD, osc.WINDOW_POINTS)
+
+
+def test_frequencies_missing_column_fails(tmp_path):
+    path = band_record(tmp_path / "band.txt", (3.1e9, 3.6e9, 4.3e9, 5.0e9), columns=12)
+    with pytest.raises(spice.SimulationError, match="12 columns"):
+        osc.frequencies(path, VDD, osc.WINDOW_POINTS)
+
+
+def test_frequencies_short_run_fails(tmp_path):
+    # the run ended inside the third segment
+    path = band_record(tmp_path / "band.txt", (3.1e9, 3.6e9, 4.3e9, 5.0e9))
+    data = np.loadtxt(path)
+    np.savetxt(path, data[data[:, 0] < osc.START + 1.2 * osc.SEGMENT], fmt="%.10e")
+    with pytest.raises(spice.SimulationError, match="fewer than three edges"):
+        osc.frequencies(path, VDD, osc.WINDOW_POINTS)
+
+
+# band table
+
+def table(centre=None):
+    """An even ladder of 16 bands, 8 % apart at the window's centre, each spanning 30 % of its
+    centre frequency (GHz)."""
+    centre = np.asarray(centre if centre is not None else 2.5 * 1.08 ** np.arange(16), float)
+    return np.column_stack([0.85 * centre, centre, 1.15 * centre])
+
+
+def test_band_figures_known_answer():
+    _, _, width = osc.window(VDD)
+    found = osc.band_figures(table(), width)
+    centre = 2.5 * 1.08 ** np.arange(16)
+    assert found["fmin_ghz"] == pytest.approx(0.85 * 2.5, rel=1e-9)
+    assert found["fmax_ghz"] == pytest.approx(1.15 * centre[-1], rel=1e-9)
+    assert found["step_max_pct"] == pytest.approx(8.0, rel=1e-9)
+    assert found["step_min_pct"] == pytest.approx(8.0, rel=1e-9)
+    # overlap of band k with k + 1: (1.15 c - 0.85 x 1.08 c) / (0.30 c)
+    assert found["overlap_min_pct"] == pytest.approx((1.15 - 0.85 * 1.08) / 0.30 * 100, rel=1e-9)
+    nearest = int(np.argmin(np.abs(centre - 4.0)))
+    assert found["kvco_band"] == nearest == 6
+    assert found["kvco_ghz_per_v"] == pytest.approx(0.30 * centre[nearest] / width, rel=1e-9)
+
+
+@pytest.mark.parametrize("where", [(2, 11), (11, 2)])
+def test_band_figures_pick_the_worst_step_and_overlap_anywhere(where):
+    # one step of 9.5 % and one of 5 %; the table is rebuilt from the steps
+    steps = np.full(15, 1.08)
+    steps[where[0]], steps[where[1]] = 1.095, 1.05
+    centre = 2.5 * np.concatenate(([1.0], np.cumprod(steps)))
+    found = osc.band_figures(table(centre), 0.175)
+    assert found["step_max_pct"] == pytest.approx(9.5, rel=1e-9)
+    assert found["step_min_pct"] == pytest.approx(5.0, rel=1e-9)
+    assert found["overlap_min_pct"] == pytest.approx((1.15 - 0.85 * 1.095) / 0.30 * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("narrow", [3, 12])
+def test_band_figures_least_overlap_of_a_narrow_band(narrow):
+    rows = table()
+    rows[narrow, 2] = rows[narrow, 1] * 0.90
+    found = osc.band_figures(rows, 0.175)
+    expected = (rows[narrow, 2] - rows[narrow + 1, 0]) / (rows[narrow, 2] - rows[narrow, 0]) * 100
+    assert found["overlap_min_pct"] == pytest.approx(expected, rel=1e-9)
+    assert expected < 0
+
+
+def test_band_figures_reversed_table_narrows_the_range():
+    found = osc.band_figures(table()[::-1], 0.175)
+    centre = 2.5 * 1.08 ** np.arange(16)
+    assert found["fmin_ghz"] == pytest.approx(0.85 * centre[-1], rel=1e-9)
+    assert found["fmax_ghz"] == pytest.approx(1.15 * 2.5, rel=1e-9)
+    assert found["step_max_pct"] < 0
+
+
+def test_band_figures_garbled_table_fails():
+    rows = table()
+    with pytest.raises(spice.SimulationError):
+        osc.band_figures(rows[:15], 0.175)
+    with pytest.raises(spice.SimulationError):
+        osc.band_figures(rows[:, :2], 0.175)
+    rows[4, 1] = np.nan
+    with pytest.raises(spice.SimulationError):
+        osc.band_figures(rows, 0.175)
+    flat = table()
+    flat[7, 2] = flat[7, 0]
+    with pytest.raises(spice.SimulationError, match="do not rise"):
+        osc.band_figures(flat, 0.175)
