@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
 import spice
 
 SKEWS_PS = np.arange(-40, 41, 2)
@@ -25,6 +26,9 @@ REFERENCE = 250e6
 TAPS = 9
 SAMPLED = [f"q{index}" for index in range(8)]
 CELLS = ("mon_tap", "mon_sampler", "mon_gate")
+# the record's vectors, in the order that wrdata writes them after time
+COLUMNS = (["v(vdd)", "i(vmonitor)", "v(up)", "v(dn)"] + [f"v({name})" for name in SAMPLED + ["lead"]]
+           + [f"v(xmon.tap{index})" for index in range(TAPS)])
 
 
 def arguments(argv=None):
@@ -101,8 +105,6 @@ Nn y a vss vss nmos_lvt l=20n nfin={fins}
     # start from set latch states, since the operating point turns to NaN at ff and -40 C
     text += ".ic " + " ".join(f"v({name})=0" for name in SAMPLED + ["lead"]) + " v(xmon.first)={vdd}\n"
 
-    taps = " ".join(f"v(xmon.tap{index})" for index in range(TAPS))
-    outputs = " ".join(f"v({name})" for name in SAMPLED + ["lead"])
     text += f"""
 .options method=trap
 .tran 1p {stop:.4e} 0 1p uic
@@ -110,10 +112,42 @@ Nn y a vss vss nmos_lvt l=20n nfin={fins}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata monitor.txt v(vdd) i(vmonitor) v(up) v(dn) {outputs} {taps}
+wrdata monitor.txt {' '.join(COLUMNS)}
 .endc
 """
     return text
+
+
+def read_record(path):
+    """The deck's record by vector name. The header must name exactly COLUMNS in their order, so a
+    missing, extra or reordered vector fails instead of being read as another."""
+    waves = measure.read_wrdata(path)
+    names = list(waves)[1:]
+    if names != COLUMNS:
+        missing = [name for name in COLUMNS if name not in names]
+        raise spice.SimulationError(f"{path}: columns {names} are not the deck's"
+                                    + (f" (missing {', '.join(missing)})" if missing else " (order)"))
+    return waves
+
+
+def tap_steps(time, taps, level, after, before):
+    """Delays between the taps' first rising edges in a window, and their mean step."""
+    edges = np.array([first_rise(time, tap, level, after, before) for tap in taps])
+    delays = np.diff(edges)
+    if np.any(delays <= 0):
+        raise spice.SimulationError(f"tap edges out of order: {np.round(edges * 1e12, 2).tolist()} ps")
+    return delays, (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def reading_figures(skews, codes, errors):
+    """Worst reading error, mean reading offset (steps) and the code at zero skew, where the sweep
+    has one. skews holds the long first comparison, which has no code."""
+    errors = np.asarray(errors, float)
+    if not len(errors) or len(errors) != len(codes) or len(skews) != len(codes) + 1 \
+            or not np.all(np.isfinite(errors)):
+        raise spice.SimulationError("reading table is garbled")
+    zero = np.flatnonzero(np.asarray(skews[1:]) == 0)
+    return float(np.abs(errors).max()), float(errors.mean()), (int(codes[zero[0]]) if len(zero) else None)
 
 
 def crossings(time, wave, level, after, before):
@@ -159,20 +193,18 @@ def main():
     stop = last + PERIOD + (0 if short else HOLD)
     spice.run(deck(cycles, stop, corner, temp), work, "monitor")
 
-    table = np.loadtxt(work / "monitor.txt", skiprows=1)
-    time, columns = table[:, 0], table[:, 1:].T
-    supply, current = columns[0].mean(), -columns[1]
+    waves = read_record(work / "monitor.txt")
+    time = waves["time"]
+    supply, current = waves["v(vdd)"].mean(), measure.supply_current(waves, "vmonitor")
     half = supply / 2
-    up, dn = columns[2], columns[3]
-    samples = columns[4:13]
-    taps = columns[13:13 + TAPS]
+    samples = [waves[f"v({name})"] for name in SAMPLED + ["lead"]]
+    taps = [waves[f"v(xmon.tap{index})"] for index in range(TAPS)]
 
     # tap delays from the long first comparison
-    edges = np.array([first_rise(time, tap, half, START, START + PERIOD) for tap in taps])
-    delays = np.diff(edges)
-    step = (edges[-1] - edges[0]) / (TAPS - 1)
+    delays, step = tap_steps(time, taps, half, START, START + PERIOD)
 
-    codes, errors = readings(time, up, dn, samples, skews, cycles, stop, step, half)
+    codes, errors = readings(time, waves["v(up)"], waves["v(dn)"], samples, skews, cycles, stop, step, half)
+    worst, offset, zero_code = reading_figures(skews, codes, errors)
 
     print(f"step_max_ps = {delays.max() * 1e12:.3f}")
     print(f"step_min_ps = {delays.min() * 1e12:.3f}")
@@ -180,10 +212,10 @@ def main():
     if short:
         # a comment after the figure would hide it from spice.values
         print(f"# short sweep of {len(errors)} skews, {skews[1] * 1e12:g} to {skews[-1] * 1e12:g} ps")
-        print(f"read_offset_steps = {np.mean(errors):.3f}")
+        print(f"read_offset_steps = {offset:.3f}")
         return
-    print(f"read_err_steps = {np.abs(errors).max():.3f}")
-    print(f"read_offset_steps = {np.mean(errors):.3f}")
+    print(f"read_err_steps = {worst:.3f}")
+    print(f"read_offset_steps = {offset:.3f}")
 
     # supply power at the reference rate, from the sweep's charge and the hold's leakage
     sweep = (time >= START + PERIOD) & (time <= last + PERIOD)
@@ -192,7 +224,9 @@ def main():
     charge = np.trapezoid(current[sweep], time[sweep]) / (len(cycles) - 1) - leakage * PERIOD
     power = supply * (charge * REFERENCE + leakage)
 
-    print(f"zero_skew_code = {codes[np.flatnonzero(skews[1:] == 0)[0]]}")
+    if zero_code is None:
+        raise spice.SimulationError("the sweep has no comparison at zero skew")
+    print(f"zero_skew_code = {zero_code}")
     print(f"power_uw = {power * 1e6:.2f}")
 
 
