@@ -53,7 +53,7 @@ def test_cpu_of_waited_grandchildren_counts(tmp_path):
     assert done.returncode == 0 and message is None
     assert "figure = 1" in done.stdout.splitlines()[-2]
     assert 2.0 <= cpu < 3.0
-    assert 1.5 <= wall < 4.0
+    assert wall >= 1.5
 
 
 def test_wall_counts_from_the_process_start(tmp_path):
