@@ -27,6 +27,7 @@ a sub-bench with its own ngspice run.
 | run | bench lines, cpu | shell's time, user + system |
 |---|---|---|
 | `build/runs/benchtime_bias_tt`, bias at tt, -40 and 125 C | 25.0 + 21.8 = 46.8 s | 48.2 s |
+| `build/runs/tests_div_tt`, div at tt, -40 and 125 C | 41.5 + 42.4 = 83.9 s | 84.8 s |
 | `build/runs/tests_osc_tt`, osc at tt, -40 and 125 C, two ngspice jobs | 173.3 + 160.2 = 333.5 s | 334.9 s |
 | `build/runs/tests_monitor_tt`, monitor at tt, 25, -40 and 125 C | 41.0 + 41.6 + 40.4 = 123.0 s | 124.2 s |
 | `build/runs/tests_model_tt125`, model at tt 125 C, two fit workers | 84.8 s | 86.0 s |
