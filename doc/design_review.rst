@@ -380,8 +380,12 @@ chain.
      - The oscillator bench's frequency arithmetic, the monitor bench's arithmetic and the loop
        bench's code decode have no known-answer tests.
      - wrong pass
-     - Short tests on synthetic waves with known answers, both orders and a garbled file.
-     - Not yet built.
+     - Short tests on synthetic waves with known answers, both orders and a garbled file. They
+       showed that the oscillator bench counted a sample exactly at zero as two crossings and lost
+       the edge next to a NaN without a word. Both are fixed, and the tt figures are unchanged
+       (doc/notes/osc-crossing-count.md). The monitor bench reads its record by column name.
+     - tests/test_osc.py, tests/test_monitor.py, tests/test_loop.py, and tests/test_faults.py for
+       the values that freq_unlatched's header names (0x10FF and 0x0F00).
    * - W7
      - The comparator bench drives vl and vh from ideal sources, while the design takes them from
        ladder taps that also bias the comparators.
