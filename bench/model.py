@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import corner_fit  # noqa: E402
+import osc  # noqa: E402
 import spice  # noqa: E402
 
 # bench/ has its own loop.py, so the model's equations are loaded by path
@@ -23,23 +24,28 @@ def reference_label(fref):
     return f"{fref / 1e6:g}".replace(".", "p")
 
 
-def loop_figures(pump, filter_values, measured, band, fref):
-    """Gain, crossover, margin and bandwidth of one reference at its band's lock point."""
-    target = corner_fit.DIVIDE * fref
-    vlock, kvco = corner_fit.lock_point(measured[band], target)
-    currents = corner_fit.pump_at(pump, vlock)
+def loop_figures(pump, filter_values, measured, band, fref, vctl=None):
+    """Gain, crossover, margin and bandwidth of one reference on its band, locked at vctl, or where
+    the band meets the reference if vctl is not given. Kvco and the pump are taken at that point."""
+    table = measured[band]
+    if vctl is None:
+        vctl = corner_fit.lock_point(table, corner_fit.DIVIDE * fref)[0]
+    kvco = corner_fit.slope_at(table, vctl)
+    if kvco <= 0:
+        raise ValueError(f"band {band} has no positive gain at {vctl:.4f} V")
+    currents = corner_fit.pump_at(pump, vctl)
     values = {"icp": 0.5 * (currents["icp_up"] + currents["icp_dn"]), "kvco": kvco, "n": corner_fit.DIVIDE,
               "delay": 0.5 / fref, **filter_values}
-    return {"band": band, "vlock": vlock, "kvco": kvco, "icp": values["icp"], "fc": equations.crossover(values),
+    return {"band": band, "vlock": vctl, "kvco": kvco, "icp": values["icp"], "fc": equations.crossover(values),
             "pm": equations.phase_margin(values), "bw": equations.bandwidth(values)}
 
 
 def worst(rows):
-    """Least and largest bandwidth and least margin over the references."""
+    """The rows that hold the least and the largest bandwidth and the least margin."""
     if not rows:
         raise ValueError("no reference measured")
-    return {"bw_min": min(row["bw"] for row in rows), "bw_max": max(row["bw"] for row in rows),
-            "pm_min": min(row["pm"] for row in rows)}
+    return {"bw_min": min(rows, key=lambda row: row["bw"]), "bw_max": max(rows, key=lambda row: row["bw"]),
+            "pm_min": min(rows, key=lambda row: row["pm"])}
 
 
 def main():
@@ -61,7 +67,7 @@ def main():
         filter_values = fit.filter()
         targets = [corner_fit.DIVIDE * fref for fref in corner_fit.REFERENCES]
         bands = fit.search(targets, park["vpark"])
-        measured = fit.tune(sorted(set(bands.values())))
+        measured = fit.tune(sorted(set(bands.values())), points=corner_fit.EDGE_POINTS)
     finally:
         fit.close()
     print(f"# run fit_{label}: band, pump, park and filter decks at {label} (schematic), "
@@ -72,23 +78,37 @@ def main():
     print(f"filter_c1_pf = {filter_values['c1'] * 1e12:.3f}  # run fit_{label}")
     print(f"filter_c2_pf = {filter_values['c2'] * 1e12:.4f}  # run fit_{label}")
 
+    # Tracking can hold a band anywhere in the window, so each band in use is also taken at VL and VH.
+    low, high, _ = osc.window(fit.vdd)
     rows = []
     for fref in corner_fit.REFERENCES:
-        row = loop_figures(pump, filter_values, measured, bands[corner_fit.DIVIDE * fref], fref)
-        rows.append(row)
+        band = bands[corner_fit.DIVIDE * fref]
         tag = reference_label(fref)
-        print(f"band_{tag} = {row['band']}  # model, {fref / 1e6:g} MHz reference")
+        row = dict(loop_figures(pump, filter_values, measured, band, fref), where=f"{fref / 1e6:g} MHz lock point")
+        rows.append(row)
+        print(f"band_{tag} = {row['band']}  # model, {fref / 1e6:g} MHz reference, band that search leaves")
         print(f"vlock_{tag}_v = {row['vlock']:.4f}")
         print(f"kvco_{tag}_ghz_per_v = {row['kvco'] / 1e9:.3f}")
         print(f"icp_{tag}_ua = {row['icp'] * 1e6:.3f}")
         print(f"fc_{tag}_mhz = {row['fc'] / 1e6:.3f}")
         print(f"bw_{tag}_mhz = {row['bw'] / 1e6:.3f}")
         print(f"pm_{tag}_deg = {row['pm']:.2f}")
+        for edge, vctl in (("vl", low), ("vh", high)):
+            row = dict(loop_figures(pump, filter_values, measured, band, fref, vctl),
+                       where=f"{fref / 1e6:g} MHz at {edge.upper()}")
+            rows.append(row)
+            print(f"kvco_{tag}_{edge}_ghz_per_v = {row['kvco'] / 1e9:.3f}  # model, band {band} locked at "
+                  f"{edge.upper()} ({vctl:.4f} V)")
+            print(f"icp_{tag}_{edge}_ua = {row['icp'] * 1e6:.3f}")
+            print(f"bw_{tag}_{edge}_mhz = {row['bw'] / 1e6:.3f}")
+            print(f"pm_{tag}_{edge}_deg = {row['pm']:.2f}")
 
     found = worst(rows)
-    print(f"bw_min_mhz = {found['bw_min'] / 1e6:.3f}  # model, loop equations with fitted blocks")
-    print(f"bw_max_mhz = {found['bw_max'] / 1e6:.3f}  # model")
-    print(f"pm_min_deg = {found['pm_min']:.2f}  # model")
+    where = {name: f"band {row['band']} at {row['vlock']:.4f} V, {row['where']}" for name, row in found.items()}
+    print(f"bw_min_mhz = {found['bw_min']['bw'] / 1e6:.3f}  # model, loop equations with fitted blocks, least of "
+          f"{len(rows)} lock points ({where['bw_min']})")
+    print(f"bw_max_mhz = {found['bw_max']['bw'] / 1e6:.3f}  # model ({where['bw_max']})")
+    print(f"pm_min_deg = {found['pm_min']['pm']:.2f}  # model ({where['pm_min']})")
     return 0
 
 

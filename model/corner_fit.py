@@ -28,6 +28,9 @@ DIVIDE = 16
 # comes first because the first segment also carries the start-up and reads about 1 % high; the
 # pump's top is not fitted.
 POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0)
+# Bands in use take a point a tenth of the window either side of VL and VH as well, so that the
+# gain at the window's ends is a tangent and not the secant of a quarter of the window.
+EDGE_POINTS = (-0.4, -0.1, 0.0, 0.1, 0.25, 0.5, 0.75, 0.9, 1.0, 1.1)
 
 LEAVES = ("band_dac", "slew_rc", "bias", "cp")
 RETRY_STEP = 1e-12
@@ -75,7 +78,7 @@ class Fit:
         points = tuple(points)
         missing = [band for band in dict.fromkeys(bands) if 0 <= band <= 15 and not self.measured(temp, band, points)]
         # one folder a run, since every run rewrites the .spiceinit in its folder
-        name = "band{}" if points == POINTS else "band{}_search"
+        name = {POINTS: "band{}", EDGE_POINTS: "band{}_edges"}.get(points, "band{}_search")
         futures = [self.submit("osc", tuning, band, self.vdd, temp,
                                self.folder / f"osc{temp:g}" / name.format(band), points) for band in missing]
         low, _, width = osc.window(self.vdd)
@@ -371,6 +374,21 @@ def lock_point(table, target):
     gain = (freq[segment + 1] - freq[segment]) / (vctl[segment + 1] - vctl[segment])
     point = vctl[segment] + (target - freq[segment]) / gain
     return float(point), float(gain)
+
+
+def slope_at(table, vctl):
+    """Gain of one band at vctl: the slope there of the parabola through the three measured points
+    nearest to it."""
+    if table is None:
+        raise ValueError("the band in use does not oscillate over the whole window")
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 3 or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError("band table needs three or more rows of rising vctl")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("band table holds a missing value")
+    nearest = np.sort(np.argsort(np.abs(table[:, 0] - vctl), kind="stable")[:3])
+    offsets, freq = table[nearest, 0] - vctl, table[nearest, 1]
+    return float(np.polyfit(offsets, freq, 2)[1])
 
 
 def local_ladder(measured, bands, vl):

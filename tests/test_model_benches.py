@@ -102,9 +102,19 @@ def test_sampling_delay_costs_margin():
 def test_worst_over_references_in_both_orders():
     rows = [{"bw": 5e6, "pm": 60.0}, {"bw": 9e6, "pm": 56.0}, {"bw": 7e6, "pm": 58.0}]
     for ordered in (rows, rows[::-1]):
-        assert model_bench.worst(ordered) == {"bw_min": 5e6, "bw_max": 9e6, "pm_min": 56.0}
+        assert model_bench.worst(ordered) == {"bw_min": rows[0], "bw_max": rows[1], "pm_min": rows[1]}
     with pytest.raises(ValueError):
         model_bench.worst([])
+
+
+def test_worst_takes_a_window_end_over_the_lock_points():
+    # the lock points that search leaves are all inside the limits, and the band at VL is not
+    search = [{"bw": 7e6, "pm": 61.0, "where": "lock point"}, {"bw": 8e6, "pm": 60.0, "where": "lock point"}]
+    low = {"bw": 3.7e6, "pm": 62.0, "where": "VL"}
+    high = {"bw": 12.5e6, "pm": 54.0, "where": "VH"}
+    for ordered in (search + [low, high], [high, low] + search):
+        found = model_bench.worst(ordered)
+        assert found["bw_min"] is low and found["bw_max"] is high and found["pm_min"] is high
 
 
 def test_bench_figures_use_the_gain_and_pump_at_the_lock_point():
@@ -120,6 +130,56 @@ def test_bench_figures_use_the_gain_and_pump_at_the_lock_point():
     assert row["fc"] == pytest.approx(CROSS / (2 * math.pi), rel=0.01)
     peak = math.degrees(math.atan((SPREAD - 1) / (2 * math.sqrt(SPREAD))))
     assert row["pm"] == pytest.approx(peak - 360 * row["fc"] * 2e-9, rel=0.01)
+
+
+def curved_band(vl=0.28, width=0.175, points=corner_fit.EDGE_POINTS):
+    """A band whose gain rises along the window: f = 3.6 GHz + 3 GHz/V x + 8 GHz/V^2 x^2, x = vctl - vl."""
+    vctl = np.array([vl + share * width for share in points])
+    return np.column_stack([vctl, 3.6e9 + 3e9 * (vctl - vl) + 8e9 * (vctl - vl) ** 2])
+
+
+def test_window_ends_take_the_tangent_gain_and_pump_there():
+    band = curved_band()
+    # the pump's mean current falls along vctl, so a pump read anywhere else shows
+    pump = {"vctl": np.array([0.2, 0.5]), "icp_up": np.array([16e-6, 10e-6]), "icp_dn": np.array([12e-6, 15e-6])}
+    filters = {"r": R, "c1": C1, "c2": C2}
+    low = model_bench.loop_figures(pump, filters, {3: band}, 3, 250e6, 0.28)
+    high = model_bench.loop_figures(pump, filters, {3: band}, 3, 250e6, 0.455)
+    assert low["kvco"] == pytest.approx(3e9, rel=1e-6)
+    assert high["kvco"] == pytest.approx(3e9 + 16e9 * 0.175, rel=1e-6)
+    assert low["icp"] == pytest.approx(0.5 * (14.4e-6 + 12.8e-6), rel=1e-6)
+    assert high["icp"] == pytest.approx(0.5 * (10.9e-6 + 14.55e-6), rel=1e-6)
+    values = {"icp": low["icp"], "kvco": 3e9, "n": N, "delay": 2e-9, **filters}
+    assert low["bw"] == pytest.approx(equations.bandwidth(values), rel=1e-9)
+    assert high["bw"] / low["bw"] > 1.5
+    # where search leaves it, the lock point is where the band meets the reference
+    centre = model_bench.loop_figures(pump, filters, {3: band}, 3, 3.9e9 / 16)
+    assert 3.6e9 + 3e9 * (centre["vlock"] - 0.28) + 8e9 * (centre["vlock"] - 0.28) ** 2 == pytest.approx(3.9e9, rel=2e-3)
+
+
+def test_slope_at_known_answer_and_bad_tables():
+    band = curved_band()
+    for share in (0.0, 0.1, 0.37, 1.0):
+        vctl = 0.28 + share * 0.175
+        assert corner_fit.slope_at(band, vctl) == pytest.approx(3e9 + 16e9 * (vctl - 0.28), rel=1e-6)
+    # a straight band gives its own slope, and a band that falls gives a negative one
+    assert corner_fit.slope_at(band_table(3.8e9, 4e9), 0.3) == pytest.approx(4e9, rel=1e-9)
+    assert corner_fit.slope_at(band_table(3.8e9, -4e9), 0.3) == pytest.approx(-4e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(None, 0.3)
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(band[::-1], 0.3)
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(band[:2], 0.3)
+    garbled = band.copy()
+    garbled[3, 1] = np.nan
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(garbled, 0.3)
+    falling = band_table(3.8e9, -4e9)
+    with pytest.raises(ValueError):
+        model_bench.loop_figures({"vctl": np.array([0.2, 0.5]), "icp_up": np.array([ICP, ICP]),
+                                  "icp_dn": np.array([ICP, ICP])}, {"r": R, "c1": C1, "c2": C2}, {0: falling}, 0,
+                                 250e6, 0.3)
 
 
 # filter, band and pump measurements
