@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 sys.path.insert(0, str(HERE / "blocks"))
 
+import corner_fit  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import osc  # noqa: E402
@@ -468,12 +469,21 @@ def fit_blocks(corner, temp, vdd, folder):
         "pfd": lambda: reset_delay(temp, vdd, folder / "pfd"),
         "wcomp": lambda: block_bench("blocks/wcomp.py", corner, folder / "wcomp"),
         "monitor": lambda: block_bench("monitor.py", corner, folder / "monitor", "--fit"),
+        "filter": lambda: corner_fit.loop_filter(folder / "filter", corner, temp),
     }
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         found = {name: future.result() for name, future in futures.items()}
+    params = model_parameters(corner, temp, found)
+    (folder / "params.json").write_text(json.dumps(params, indent=1, default=float))
+    return params, found["tuning"]
 
-    vl, vh, _ = fit.window(vdd)
+
+def model_parameters(corner, temp, found):
+    """The model's parameters from the block figures, with the filter fitted from the netlist as the
+    model bench fits it, and supply and passives from the corner's own values."""
+    values = spice.corner_values(corner, temp)
+    vl, vh, _ = fit.window(values["vdd"])
     measured = {
         "oscillator": found["tuning"],
         "pump": (found["cp"]["icp_up_ua"] * 1e-6, found["cp"]["icp_dn_ua"] * 1e-6),
@@ -484,11 +494,12 @@ def fit_blocks(corner, temp, vdd, folder):
             (found["wcomp"]["lo_rise_mv"], vl), (found["wcomp"]["lo_fall_mv"], vl))),
         "linear_range": (vl, vh),
     }
-    params = fit.parameters(corner, measured, temp=temp, vdd=vdd)
+    params = fit.parameters(corner, measured, temp=values["temp"], vdd=values["vdd"], rfac=values["rfac"],
+                            cfac=values["cfac"])
+    params.update(found["filter"])
     params["mon_step"] = found["monitor"]["step_mean_ps"] * 1e-12
     params["mon_offset"] = found["monitor"]["read_offset_steps"] * params["mon_step"]
-    (folder / "params.json").write_text(json.dumps(params, indent=1, default=float))
-    return params, found["tuning"]
+    return params
 
 
 def local_gain(voltages, frequencies, vctl):
@@ -615,7 +626,7 @@ def main():
 
     entry = spice.corner(args.corner)
     temp = args.temp if args.temp is not None else entry["temp"]
-    VDD = vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
+    VDD = vdd = spice.corner_values(args.corner)["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.run or spice.ROOT / f"build/runs/{args.corner}{temp:g}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / regs.RECORD).unlink(missing_ok=True)

@@ -35,6 +35,26 @@ def corner(name=None):
     raise KeyError(f"no corner {name} in the limits")
 
 
+def corner_values(name=None, temp=None):
+    """Corner name, supply, temperature and passive spread of a run. Where signoff runs this corner
+    they are signoff's own (SIGNOFF_VDD, SIGNOFF_RFAC, ...), which follow its --at overrides as the
+    header does; elsewhere they are the limits' entry."""
+    entry = corner(name)
+    own = os.environ.get("SIGNOFF_CORNER") == entry["name"]
+    passives = entry.get("params", {})
+
+    def chosen(key, default):
+        text = os.environ.get(f"SIGNOFF_{key.upper()}", "").strip() if own else ""
+        try:
+            return float(text or default)
+        except ValueError:
+            raise SimulationError(f"SIGNOFF_{key.upper()}={text!r} is not a number") from None
+
+    return {"corner": entry["name"], "vdd": chosen("vdd", entry["vdd"]),
+            "temp": float(entry["temp"] if temp is None else temp),
+            "rfac": chosen("rfac", passives.get("rfac", 1.0)), "cfac": chosen("cfac", passives.get("cfac", 1.0))}
+
+
 def bench_point(bench, name=None, temp=None):
     """Corner entry, temperature, label and run folder of one bench run. A corner or temperature
     given by hand goes into the environment, as signoff passes its own, so that the decks see it."""

@@ -42,13 +42,9 @@ class Fit:
     the rest of this bench run."""
 
     def __init__(self, folder, corner=None, temp=None):
-        entry = spice.corner(corner)
-        self.corner = entry["name"]
-        self.temp = float(entry["temp"] if temp is None else temp)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
-        passives = entry.get("params", {})
-        self.rfac = float(os.environ.get("SIGNOFF_RFAC", passives.get("rfac", 1.0)))
-        self.cfac = float(os.environ.get("SIGNOFF_CFAC", passives.get("cfac", 1.0)))
+        values = spice.corner_values(corner, temp)
+        self.corner, self.temp, self.vdd = values["corner"], values["temp"], values["vdd"]
+        self.rfac, self.cfac = values["rfac"], values["cfac"]
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.pool = ThreadPoolExecutor(WORKERS)
@@ -168,24 +164,7 @@ wrdata pump.txt i(Vpark_meter) i(Vup_meter) i(Vdn_meter)
         return {"vctl": vctl, "park": park, "icp_up": -up, "icp_dn": down}
 
     def filter(self):
-        """R, C1 and C2 of the loop filter, from its admittance."""
-        folder = self.folder / "filter"
-        deck = f"""* loop filter admittance
-{spice.header(self.corner, self.temp)}{cells(("loop_filter",))}
-Vtest vctl 0 dc 0 ac 1
-Xfilter vctl 0 loop_filter
-.control
-ac dec 10 1k 100g
-let yr = real(-i(Vtest))
-let yi = imag(-i(Vtest))
-set wr_singlescale
-wrdata filter.txt yr yi
-.endc
-.end
-"""
-        self.submit("filter", spice.run, deck, folder, "filter").result()
-        freq, real, imag = read_columns(folder / "filter.txt", 3)
-        return fit_filter(freq, real + 1j * imag)
+        return self.submit("filter", loop_filter, self.folder / "filter", self.corner, self.temp).result()
 
     # detector, comparator and monitor
 
@@ -257,6 +236,27 @@ def tuning(band, vdd, temp, folder, points):
         with open(Path(folder) / "retries.txt", "a") as record:
             record.write(f"band {band}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
     return osc.simulate(band, vdd, temp, Path(folder) / "retry", points, step=RETRY_STEP)[1]
+
+
+def loop_filter(folder, corner=None, temp=None):
+    """R, C1 and C2 of the netlist's loop filter at the corner, from its admittance."""
+    folder = Path(folder)
+    deck = f"""* loop filter admittance
+{spice.header(corner, temp)}{cells(("loop_filter",))}
+Vtest vctl 0 dc 0 ac 1
+Xfilter vctl 0 loop_filter
+.control
+ac dec 10 1k 100g
+let yr = real(-i(Vtest))
+let yi = imag(-i(Vtest))
+set wr_singlescale
+wrdata filter.txt yr yi
+.endc
+.end
+"""
+    spice.run(deck, folder, "filter")
+    freq, real, imag = read_columns(folder / "filter.txt", 3)
+    return fit_filter(freq, real + 1j * imag)
 
 
 def cells(names):

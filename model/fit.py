@@ -1,15 +1,17 @@
 """Parameters of the behavioural loop, from the design point or from block-bench measurements."""
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-CORNERS = {
-    "tt": {"vdd": 0.70, "temp": 25.0, "rfac": 1.0, "cfac": 1.0},
-    "ss": {"vdd": 0.665, "temp": 125.0, "rfac": 1.2, "cfac": 1.2},
-    "ff": {"vdd": 0.735, "temp": -40.0, "rfac": 0.8, "cfac": 0.8},
-}
+# appended, so that model/loop.py is not hidden behind the loop bench
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+if str(BENCH) not in sys.path:
+    sys.path.append(str(BENCH))
+
+import spice  # noqa: E402
 
 
 def window(vdd):
@@ -19,16 +21,17 @@ def window(vdd):
 
 
 def defaults(corner="tt", temp=None, vdd=None, rfac=None, cfac=None):
-    """The architecture's design point, scaled to the corner's supply and passives."""
-    base = CORNERS[corner]
+    """The architecture's design point, scaled to the corner's supply and passives as the benches'
+    decks see them (spice.corner_values)."""
+    base = spice.corner_values(corner, temp)
     vdd = base["vdd"] if vdd is None else vdd
     rfac = base["rfac"] if rfac is None else rfac
     cfac = base["cfac"] if cfac is None else cfac
     vl, vh, vpark = window(vdd)
     span = vh - vl
     return {
-        "corner": corner,
-        "temp": base["temp"] if temp is None else temp,
+        "corner": base["corner"],
+        "temp": base["temp"],
         "vdd": vdd,
         "rfac": rfac,
         "cfac": cfac,
@@ -39,7 +42,7 @@ def defaults(corner="tt", temp=None, vdd=None, rfac=None, cfac=None):
         "kvco": 4.0e9,
         "kratio": 1.0,
         "tc": -1.0e-3,
-        "tnom": base["temp"] if temp is None else temp,
+        "tnom": base["temp"],
         "vfine_low": vl - 0.4 * span,
         "vfine_high": vh + 0.2 * span,
 
