@@ -79,6 +79,14 @@ def oscillator(fit, vpark):
     return first, {band: cold[band] for band in both}, {band: hot[band] for band in both}
 
 
+def model_slope(params, band):
+    """Relative frequency change a kelvin of the model's band at the window's centre, from -40 C to
+    125 C."""
+    centre = 0.5 * (params["vl"] + params["vh"])
+    change = model_fit.frequency(params, band, centre, HOT) / model_fit.frequency(params, band, centre, COLD) - 1
+    return float(change / (HOT - COLD))
+
+
 def temperature_slope(cold, hot):
     """Relative frequency change a kelvin against -40 C, averaged over every band and point measured
     at both ends."""
@@ -111,20 +119,38 @@ def main():
     fit = corner_fit.Fit(folder / "fit", entry["name"])
     try:
         params, pump, (first, cold, hot) = corner_fit.loop_blocks(fit, oscillator)
+        pumps = {temp: pump if temp == fit.temp else fit.pump_and_park(temp=temp) for temp in (COLD, HOT)}
     finally:
         fit.close()
-    params.update(model_fit.fit_oscillator([(band, vctl, freq) for band, table in cold.items() for vctl, freq in table],
-                                           params["vl"]))
-    params.update({"tc": temperature_slope(cold, hot), "tnom": COLD, "temp": COLD})
-    vlock, fref, travel = placement(params, first, params["tc"])
+
+    # Oscillator and pump follow their own measurements at both ends, interpolated over the ramp.
+    ladders = {}
+    for temp, tables in ((COLD, cold), (HOT, hot)):
+        ladders[temp] = model_fit.fit_oscillator([(band, vctl, freq) for band, table in tables.items()
+                                                  for vctl, freq in table], params["vl"])
+    params.update(ladders[COLD])
+    params.update({f"{key}_hot": value for key, value in ladders[HOT].items()})
+    params.update({"thot": HOT, "tc": 0.0, "tnom": COLD, "temp": COLD})
+    params["pump_tables"] = corner_fit.pump_tables(pumps)
+    slope = model_slope(params, first)
+    vlock, fref, travel = placement(params, first, slope)
     params.update({"fref": fref, "n": corner_fit.DIVIDE, "oscillator": "event"})
-    params.update(corner_fit.pump_at(pump, min(max(vlock, pump["vctl"][0]), pump["vctl"][-1])))
+    params.update(corner_fit.pump_at(pumps[COLD], min(max(vlock, pump["vctl"][0]), pump["vctl"][-1])))
     corner_fit.save(params, folder / "params.json")
     low, high = spread(cold, hot)
-    print(f"# run fit_{name}: oscillator at {COLD:g} and {HOT:g} C, every other block at {fit.temp:g} C "
+    print(f"# run fit_{name}: oscillator and pump at {COLD:g} and {HOT:g} C, every other block at {fit.temp:g} C "
           f"(schematic), {time.monotonic() - began:.0f} s ({fit.cost()}); bands {sorted(cold)}")
-    print(f"tc_ppm_per_k = {params['tc'] * 1e6:.1f}  # run fit_{name}, from {low * 1e6:.0f} to "
+    print(f"tc_ppm_per_k = {temperature_slope(cold, hot) * 1e6:.1f}  # run fit_{name}, from {low * 1e6:.0f} to "
           f"{high * 1e6:.0f} over the bands and points")
+    print(f"band_tc_ppm_per_k = {slope * 1e6:.1f}  # model, band {first} at the window's centre, which places "
+          f"the lock point")
+    for temp in (COLD, HOT):
+        gain = model_fit.kvco_at(params, first, temp)
+        currents = corner_fit.pump_at(pumps[temp], vlock)
+        tag = f"{temp:g}".replace("-", "m")
+        print(f"kvco_{tag}_ghz_per_v = {gain / 1e9:.3f}  # run fit_{name}, band {first} of the model at {temp:g} C")
+        print(f"icp_{tag}_ua = {0.5 * (currents['icp_up'] + currents['icp_dn']) * 1e6:.3f}  # run fit_{name}, "
+              f"at {temp:g} C and {vlock:.4f} V")
     print(f"cold_band = {first}  # run fit_{name}, band search leaves at {COLD:g} C on the oscillator bench")
     print(f"fref_mhz = {fref / 1e6:.3f}  # the reference of the ramp run, lock point {vlock:.4f} V "
           f"(window {params['vl']:.4f} to {params['vh']:.4f} V, expected travel {travel * 1e3:.1f} mV)")

@@ -125,13 +125,14 @@ class Fit:
 
     # pump, park path and filter
 
-    def pump_and_park(self, band=15):
-        """Pump currents and the park path's current against vctl, from one DC sweep of three pumps on
-        the bias block's own references and vpark."""
-        folder = self.folder / "dc"
+    def pump_and_park(self, band=15, temp=None):
+        """Pump currents and the park path's current against vctl at temp (the fit's own unless
+        given), from one DC sweep of three pumps on the bias block's own references and vpark."""
+        temp = self.temp if temp is None else float(temp)
+        folder = self.folder / ("dc" if temp == self.temp else f"dc{temp:g}")
         bits = "".join(f"Vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}\n" for bit in range(4))
         deck = f"""* park path and pump currents
-{spice.header(self.corner, self.temp)}{cells(LEAVES)}
+{spice.header(self.corner, temp)}{cells(LEAVES)}
 Vdd vdd 0 {{vdd}}
 Vsearch search 0 {{vdd}}
 Vidle idle 0 0
@@ -455,6 +456,24 @@ def thin(vctl, current, step=0.025):
 def pump_at(pump, vctl):
     return {"icp_up": float(np.interp(vctl, pump["vctl"], pump["icp_up"])),
             "icp_dn": float(np.interp(vctl, pump["vctl"], pump["icp_dn"]))}
+
+
+def pump_tables(pumps):
+    """Up and dn currents against vctl at two temperatures, for the model's pump_tables.
+
+    pumps maps each temperature to a sweep of pump_and_park."""
+    temps = sorted(pumps)
+    if len(temps) != 2:
+        raise ValueError(f"pump tables need two temperatures, not {len(temps)}")
+    tables = {"temps": temps}
+    for side in ("up", "dn"):
+        tables[side] = []
+        for temp in temps:
+            vctl, current = np.asarray(pumps[temp]["vctl"], float), np.asarray(pumps[temp][f"icp_{side}"], float)
+            if vctl.shape != current.shape or len(vctl) < 2 or not np.all(np.isfinite(current)):
+                raise ValueError(f"pump sweep of {side} at {temp:g} C is missing or garbled")
+            tables[side].append(thin(vctl, current))
+    return tables
 
 
 def save(params, path):

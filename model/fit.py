@@ -76,18 +76,37 @@ def defaults(corner="tt", temp=None, vdd=None, rfac=None, cfac=None):
     }
 
 
+HOT_LADDER = ("f0_hot", "ratio_hot", "kvco_hot", "kratio_hot", "thot")
+
+
+def ladder_share(params, temp):
+    """Weight of the hot ladder at temp: 0 at tnom and 1 at thot, or 0 where there is none."""
+    if not params.get("f0_hot"):
+        return 0.0
+    return (temp - params["tnom"]) / (params["thot"] - params["tnom"])
+
+
 def frequency(params, band, vctl, temp=None):
     """The oscillator's formula, as model/vco.va computes it inside the linear range."""
     temp = params["tnom"] if temp is None else temp
     fine = np.clip(vctl, params["vfine_low"], params["vfine_high"])
-    coarse = params["f0"] * params["ratio"] ** np.asarray(band, float)
-    gain = params["kvco"] * params["kratio"] ** np.asarray(band, float)
-    return (coarse + gain * (fine - params["vl"])) * (1 + params["tc"] * (temp - params["tnom"]))
+    band = np.asarray(band, float)
+    freq = params["f0"] * params["ratio"] ** band + params["kvco"] * params["kratio"] ** band * (fine - params["vl"])
+    share = ladder_share(params, temp)
+    if share:
+        hot = (params["f0_hot"] * params["ratio_hot"] ** band
+               + params["kvco_hot"] * params["kratio_hot"] ** band * (fine - params["vl"]))
+        freq = freq + share * (hot - freq)
+    return freq * (1 + params["tc"] * (temp - params["tnom"]))
 
 
 def kvco_at(params, band, temp=None):
     temp = params["tnom"] if temp is None else temp
-    return params["kvco"] * params["kratio"] ** band * (1 + params["tc"] * (temp - params["tnom"]))
+    gain = params["kvco"] * params["kratio"] ** band
+    share = ladder_share(params, temp)
+    if share:
+        gain = gain + share * (params["kvco_hot"] * params["kratio_hot"] ** band - gain)
+    return gain * (1 + params["tc"] * (temp - params["tnom"]))
 
 
 def fit_oscillator(table, vl, linear_range=None):

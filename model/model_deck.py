@@ -2,7 +2,7 @@
 import math
 from pathlib import Path
 
-from fit import frequency
+from fit import HOT_LADDER, frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build/cosim/gurnard_cosim.so"
@@ -31,9 +31,7 @@ def fmt(value):
 
 
 def fmax(params, temps):
-    top = params["f0"] * params["ratio"] ** 15 + params["kvco"] * params["kratio"] ** 15 * (
-        params["vfine_high"] - params["vl"])
-    return top * max(1 + params["tc"] * (temp - params["tnom"]) for temp in temps)
+    return max(float(frequency(params, 15, params["vfine_high"], temp)) for temp in temps)
 
 
 def oscillator(params):
@@ -46,6 +44,8 @@ def oscillator(params):
 
 def vco_model(params, phase0):
     names = ["f0", "ratio", "kvco", "kratio", "vl", "vfine_low", "vfine_high", "tc", "tnom", "vdd"]
+    if params.get("f0_hot"):
+        names += list(HOT_LADDER)
     fields = " ".join(f"{name}={fmt(params[name])}" for name in names)
     if oscillator(params) == "event":
         fields += f" divide={QUARTER} land={fmt(LANDING)}"
@@ -119,6 +119,29 @@ def park(params):
         return [f"Bpark vctl 0 I=v(search)*pwl(v(vctl), {points})"]
     return [f"Vpark vpark 0 {fmt(params['vpark'])}",
             f"Bpark vctl vpark I=v(search)*(v(vctl) - v(vpark))/{fmt(params['park_ron'])}"]
+
+
+def pump_current(params, side):
+    """Expression of the up or dn current against vctl.
+
+    Where params holds pump_tables (the currents measured against vctl at two temperatures) the
+    two tables are interpolated linearly in v(temp); they carry the pump's own fall near the rails.
+    Otherwise the current is icp_up or icp_dn, fading to zero within pump_headroom of the rail."""
+    tables = params.get("pump_tables")
+    if not tables:
+        headroom = fmt(params["pump_headroom"])
+        room = f"({fmt(params['vdd'])} - v(vctl))" if side == "up" else "v(vctl)"
+        return f"{fmt(params['icp_' + side])}*min(1, max(0, {room}/{headroom}))"
+    cold, hot = tables["temps"]
+    if not hot > cold:
+        raise ValueError(f"pump tables at {cold:g} and {hot:g} C are not in order")
+    curves = []
+    for table in tables[side]:
+        if len(table) < 2:
+            raise ValueError(f"pump table of {side} has fewer than two points")
+        curves.append("pwl(v(vctl), " + ", ".join(f"{fmt(vctl)}, {fmt(current)}" for vctl, current in table) + ")")
+    share = f"(v(temp) - {fmt(cold)})/{fmt(hot - cold)}"
+    return f"({curves[0]} + {share}*({curves[1]} - {curves[0]}))"
 
 
 def detector(params):
@@ -235,7 +258,6 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
     edge = 2e-12
     delay = fmt(DIGITAL_DELAY)
     hysteresis = params["wc_hysteresis"] / 2
-    headroom = params["pump_headroom"]
 
     lines = [f"gurnard-rx behavioural loop ({params['corner']}, {params['temp']:g} C, {mode})", ""]
 
@@ -252,8 +274,7 @@ def deck(params, stop, mode="cold", band=15, vctl=None, tref0=None, phase0=-0.25
 
     lines += ["* pump, park and filter",
               "Apump [d_up d_dn d_search] [up dn search] to_analog",
-              f"Bpump 0 vctl I=(1 - v(search))*({fmt(params['icp_up'])}*v(up)*min(1, max(0, ({fmt(vdd)} - v(vctl))/{fmt(headroom)}))"
-              f" - {fmt(params['icp_dn'])}*v(dn)*min(1, max(0, v(vctl)/{fmt(headroom)})))",
+              f"Bpump 0 vctl I=(1 - v(search))*({pump_current(params, 'up')}*v(up) - {pump_current(params, 'dn')}*v(dn))",
               *park(params),
               f"Rzero vctl vzero {fmt(params['r'])}",
               f"C1 vzero 0 {fmt(params['c1'])}",

@@ -22,6 +22,15 @@ module gurnard_vco(vctl, band, temp, out, cycles, vss);
     parameter real tc = -1.0e-3;
     parameter real tnom = 25;
 
+    // A second ladder measured at thot, used where f0_hot is set. The ladder at tnom and this one
+    // are interpolated linearly in temperature, so band steps and gain each follow their own
+    // measurements.
+    parameter real f0_hot = 0 from [0:inf);
+    parameter real ratio_hot = 1.063 from (0:inf);
+    parameter real kvco_hot = 4.0e9;
+    parameter real kratio_hot = 1.0 from (0:inf);
+    parameter real thot = 125;
+
     // output
     parameter real vdd = 0.70;
     parameter real sharpness = 4 from (0:inf);
@@ -34,7 +43,7 @@ module gurnard_vco(vctl, band, temp, out, cycles, vss);
     // lateness of a step that ends on an edge of out, or 0 for no edge steps
     parameter real land = 0 from [0:inf);
 
-    real code, fine, lift, cut, freq, half, left;
+    real code, fine, lift, cut, freq, hot, share, half, left;
 
     analog function real softplus;
         input x, width;
@@ -55,7 +64,13 @@ module gurnard_vco(vctl, band, temp, out, cycles, vss);
         cut = softplus(V(vctl, vss) - vfine_high, soft);
         fine = vfine_low + lift - cut;
 
-        freq = (f0 * pow(ratio, code) + kvco * pow(kratio, code) * (fine - vl)) * (1 + tc * (V(temp, vss) - tnom));
+        freq = f0 * pow(ratio, code) + kvco * pow(kratio, code) * (fine - vl);
+        if (f0_hot > 0) begin
+            hot = f0_hot * pow(ratio_hot, code) + kvco_hot * pow(kratio_hot, code) * (fine - vl);
+            share = (V(temp, vss) - tnom) / (thot - tnom);
+            freq = freq + share * (hot - freq);
+        end
+        freq = freq * (1 + tc * (V(temp, vss) - tnom));
         freq = fmin + softplus(freq - fmin, 1e-3 * fmin);
 
         // The start phase is added outside idt, since OpenVAF applies idt's initial value at the

@@ -38,6 +38,22 @@ VCO_POINTS = [(0, 0.28, 25), (9, 0.3268, 25), (15, 0.455, 25), (5, 0.40, 85), (1
 
 
 def test_vco_frequency_matches_formula(params):
+    vco_matches_formula(params, "vco")
+
+
+def test_vco_with_a_hot_ladder_matches_formula(params):
+    # gain and band step differ between the two ends, and tc is off as in the drift bench
+    chosen = dict(params, tnom=-40.0, tc=0.0, f0=2.3e9, ratio=1.06, kvco=4.6e9, kratio=1.01,
+                  f0_hot=2.0e9, ratio_hot=1.07, kvco_hot=3.9e9, kratio_hot=0.99, thot=125.0)
+    assert fit.frequency(chosen, 9, 0.3268, 125.0) == pytest.approx(2.0e9 * 1.07 ** 9 + 3.9e9 * 0.99 ** 9 * 0.0468)
+    assert fit.kvco_at(chosen, 9, -40.0) == pytest.approx(4.6e9 * 1.01 ** 9)
+    middle = fit.kvco_at(chosen, 9, 42.5)
+    assert middle == pytest.approx(0.5 * (4.6e9 * 1.01 ** 9 + 3.9e9 * 0.99 ** 9))
+    assert "f0_hot=2e+09" in model_deck.vco_model(chosen, -0.25)
+    vco_matches_formula(chosen, "vco_hot")
+
+
+def vco_matches_formula(params, name):
     lines = ["vco frequency check", model_deck.vco_model(params, -0.25)]
     for index, (band, vctl, temp) in enumerate(VCO_POINTS):
         lines += [f"Vc{index} c{index} 0 {vctl}", f"Vb{index} b{index} 0 {band}", f"Vt{index} t{index} 0 {temp}",
@@ -50,7 +66,7 @@ def test_vco_frequency_matches_formula(params):
                   f"echo crossing{index} = \"$&first{index}\" \"$&last{index}\"",
                   f"print phase{index}"]
     lines += [".endc"]
-    log = spice.run("\n".join(lines), FOLDER, "vco")
+    log = spice.run("\n".join(lines), FOLDER, name)
     found = spice.values(log)
     for index, (band, vctl, temp) in enumerate(VCO_POINTS):
         expected = fit.frequency(params, band, vctl, temp)

@@ -509,6 +509,59 @@ def test_start_figures_from_a_known_waveform():
     assert "moves" not in start_bench.figures(waves, {"fref": 1 / tref})
 
 
+def pump_sweep(up, dn):
+    vctl = np.arange(0, 0.7001, 0.005)
+    return {"vctl": vctl, "icp_up": up(vctl), "icp_dn": dn(vctl)}
+
+
+def test_pump_tables_in_the_deck_follow_vctl_and_temperature():
+    # up falls with vctl and rises with heat, dn the other way round
+    cold = pump_sweep(lambda v: 16e-6 - 10e-6 * v, lambda v: 12e-6 + 10e-6 * v)
+    hot = pump_sweep(lambda v: 18e-6 - 10e-6 * v, lambda v: 11e-6 + 10e-6 * v)
+    tables = corner_fit.pump_tables({125.0: hot, -40.0: cold})
+    assert tables["temps"] == [-40.0, 125.0]
+    params = dict(fit.parameters("tt"), pump_tables=tables)
+    points = [(0.30, -40.0), (0.30, 125.0), (0.40, 42.5), (0.25, 0.0)]
+    lines = ["pump tables"]
+    for index, (vctl, temp) in enumerate(points):
+        lines += [f"Vc{index} c{index} 0 {vctl}", f"Vt{index} t{index} 0 {temp}"]
+        for side in ("up", "dn"):
+            expression = model_deck.pump_current(params, side).replace("v(vctl)", f"v(c{index})")
+            lines += [f"B{side}{index} 0 {side}{index} I={expression.replace('v(temp)', f'v(t{index})')}",
+                      f"R{side}{index} {side}{index} 0 1e6"]
+    lines += [".control", "op"] + [f"let current_{side}{index} = v({side}{index})\nprint current_{side}{index}"
+                                   for index in range(len(points)) for side in ("up", "dn")]
+    lines += [".endc", ".end"]
+    found = spice.values(spice.run("\n".join(lines), ROOT / "build/model/tests", "pump_tables"))
+    for index, (vctl, temp) in enumerate(points):
+        share = (temp + 40) / 165
+        up = (1 - share) * (16e-6 - 10e-6 * vctl) + share * (18e-6 - 10e-6 * vctl)
+        dn = (1 - share) * (12e-6 + 10e-6 * vctl) + share * (11e-6 + 10e-6 * vctl)
+        assert found[f"current_up{index}"] == pytest.approx(up * 1e6, rel=1e-6)
+        assert found[f"current_dn{index}"] == pytest.approx(dn * 1e6, rel=1e-6)
+
+
+def test_pump_tables_refuse_a_missing_or_garbled_sweep():
+    cold = pump_sweep(lambda v: 16e-6 + 0 * v, lambda v: 12e-6 + 0 * v)
+    with pytest.raises(ValueError):
+        corner_fit.pump_tables({-40.0: cold})
+    garbled = pump_sweep(lambda v: 16e-6 + 0 * v, lambda v: 12e-6 + 0 * v)
+    garbled["icp_dn"][5] = np.nan
+    with pytest.raises(ValueError):
+        corner_fit.pump_tables({-40.0: cold, 125.0: garbled})
+    params = dict(fit.parameters("tt"), pump_tables=dict(corner_fit.pump_tables({-40.0: cold, 125.0: cold}),
+                                                         temps=[125.0, -40.0]))
+    with pytest.raises(ValueError):
+        model_deck.pump_current(params, "up")
+
+
+def test_pump_without_tables_keeps_the_fixed_currents():
+    params = dict(fit.parameters("tt"), icp_up=14e-6, icp_dn=15e-6)
+    text = model_deck.deck(params, 1e-6, logic=False, mode="preset", vctl=0.3)
+    assert "Bpump 0 vctl I=(1 - v(search))*(1.4e-05*min(1, max(0, (0.7 - v(vctl))/0.1))*v(up) - " \
+           "1.5e-05*min(1, max(0, v(vctl)/0.1))*v(dn))" in text
+
+
 def drift_params(kvco=4e9):
     params = fit.parameters("tt")
     params.update({"f0": 3.6e9, "ratio": 1.07, "kvco": kvco, "kratio": 1.0, "tc": 0.0, "tnom": -40.0})
@@ -528,6 +581,19 @@ def test_drift_placement_sits_inside_the_edge_the_drift_drives_toward(slope):
     else:
         assert vlock == pytest.approx(params["vl"] + inset, abs=1e-9)
     assert fref * 16 == pytest.approx(fit.frequency(params, 0, vlock, -40.0), rel=1e-12)
+
+
+def test_drift_slope_comes_from_the_model_ladders():
+    params = drift_params()
+    assert drift_bench.model_slope(params, 0) == 0.0
+    # the hot ladder runs 2 % slower at the window's centre
+    centre = fit.frequency(params, 0, 0.5 * (params["vl"] + params["vh"]), -40.0)
+    params.update({"f0_hot": 0.98 * 3.6e9, "ratio_hot": 1.07, "kvco_hot": 0.98 * 4e9, "kratio_hot": 1.0,
+                   "thot": 125.0})
+    assert fit.frequency(params, 0, 0.5 * (params["vl"] + params["vh"]), 125.0) == pytest.approx(0.98 * centre)
+    assert drift_bench.model_slope(params, 0) == pytest.approx(-0.02 / 165, rel=1e-9)
+    vlock, _, _ = drift_bench.placement(params, 0, drift_bench.model_slope(params, 0))
+    assert vlock > 0.5 * (params["vl"] + params["vh"])
 
 
 def test_drift_placement_keeps_clear_of_the_hysteresis_and_the_range():

@@ -16,7 +16,7 @@ dict, and `model/run.py` runs it.
 | slew filter | band code as a voltage (1 V a band) through `slew_r` and `slew_c`, bypassed by a 100 Ohm switch while `search` | `slew_r`, `slew_c` |
 | divider | `adc_bridge` on the oscillator output, two `d_fdiv` by 4 (div4, then div), or one behind the event oscillator | |
 | detector | two `d_dff` with a `d_and` reset after `reset_delay`, held in reset while `cp_en` is low | `reset_delay` |
-| pump | B-source of `icp_up` and `icp_dn` into vctl, fading to zero within `pump_headroom` of either rail, off while `search` | `icp_up`, `icp_dn`, `pump_headroom` |
+| pump | B-source of `icp_up` and `icp_dn` into vctl, fading to zero within `pump_headroom` of either rail, off while `search`; or, where `pump_tables` is given, the up and dn currents measured against vctl at two temperatures and interpolated in temperature | `icp_up`, `icp_dn`, `pump_headroom`, `pump_tables` |
 | park | measured current of the park switch and vpark against vctl while `search`, or an ideal vpark behind `park_ron` where no table is given | `park_table`, `vpark`, `park_ron` |
 | filter | R in series with C1, C2 across, scaled by rfac and cfac | `r`, `c1`, `c2` |
 | window comparator | `adc_bridge` on vctl - VH and VL - vctl with a dead band of `wc_hysteresis` | `vl`, `vh`, `wc_hysteresis` |
@@ -29,7 +29,11 @@ The oscillator runs at
     f = (f0 ratio^band + kvco kratio^band (v - vl)) (1 + tc (T - tnom))
 
 where v is vctl clipped smoothly to `vfine_low`..`vfine_high` and T is the voltage on the `temp`
-pin in degrees, so a temperature ramp is a PWL source. Its phase in cycles is the `cycles` pin,
+pin in degrees, so a temperature ramp is a PWL source. Where `f0_hot` is set, the oscillator has a
+second ladder (`f0_hot`, `ratio_hot`, `kvco_hot`, `kratio_hot`) measured at `thot`, and the first
+bracket becomes the two ladders' frequencies interpolated linearly between `tnom` and `thot`. The
+drift bench uses this with `tc` at zero, so the band steps and the gain at each temperature come
+from the oscillator bench's decks at -40 and 125 C rather than from one coefficient. Its phase in cycles is the `cycles` pin,
 and the output is `vdd/2 (1 + tanh(4 sin(2 pi cycles / divide)))`. The start phase is added
 outside `idt`, because OpenVAF applies an `idt` initial value at the operating point only. A
 start phase of -0.25 puts the first rising edge of the output, and so the first edges of div4 and
@@ -77,7 +81,11 @@ The thermometer code is the number of whole steps in the skew, and `lead` is hig
 
 Until the block benches deliver measurements, `fit.defaults()` gives the architecture's design
 point at each corner's supply, with Icp divided by rfac (it is set by the same resistor type as the
-filter). The fits are `fit_oscillator` (rows of band, vctl and frequency, for instance from the
+filter). The corner's supply, temperature, rfac and cfac come from `spice.corner_values()`, which
+reads them from the limits' corner entry, or from signoff's `SIGNOFF_VDD`, `SIGNOFF_TEMP`,
+`SIGNOFF_RFAC` and `SIGNOFF_CFAC` where signoff runs that corner. These are the values in the
+header that every block deck includes, so a `--at rfac=0.8` run moves the model's passives with
+the decks'. The fits are `fit_oscillator` (rows of band, vctl and frequency, for instance from the
 oscillator bench's `tuning.csv` through `read_tuning`), `fit_temperature`, `fit_pump`,
 `fit_detector`, `fit_comparator` and `fit_monitor`, and `parameters(corner, measured)` applies
 every fit it has data for. A JSON file of fitted values can be handed to `run.py --params`.
@@ -166,13 +174,22 @@ results, and each prints the wall time of its fit and of every model run.
 
 | bench | fit | model run | figures |
 |---|---|---|---|
-| `bench/model.py` | bands near 3.0, 4.0 and 4.5 GHz, pump and park sweep, filter | none, loop equations of `model/loop.py` | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, and each reference's band, lock point, Kvco, Icp, crossover, bandwidth and margin |
+| `bench/model.py` | bands near 3.0, 4.0 and 4.5 GHz, pump and park sweep, filter | none, loop equations of `model/loop.py` | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, each reference's band, lock point, Kvco, Icp, crossover, bandwidth and margin, and Kvco, Icp, bandwidth and margin at VL and VH |
 | `bench/start.py` | as above, plus detector, comparator and monitor | one cold start a reference, 25.5 us | `lock_time_us`, `moves_after_lock`, and each reference's lock time, moves and phase error |
-| `bench/drift.py` | bands from the one search picks at -40 C to the one expected at 125 C, at both ends, plus the other blocks | one run of 207 us at 250 MHz | `band_changes`, `phase_err_ps`, `lock_drops`, `tc_ppm_per_k` |
+| `bench/drift.py` | bands from the one search picks at -40 C to the one expected at 125 C, and the pump sweep, at both ends, plus the other blocks | one run of 207 us near 250 MHz | `band_changes`, `phase_err_ps`, `lock_drops`, `tc_ppm_per_k`, Kvco and Icp at both ends |
 
 The model bench takes Kvco as the slope of the measured band at the point where it meets the
 target (the lock point), not the slope over the whole window, and the pump current at that same
-vctl. The detector's sampling shows as a delay of half a reference period.
+vctl. The detector's sampling shows as a delay of half a reference period. After lock, tracking
+can leave a band locked anywhere in the window, and the ring's gain at VL and VH differs from the
+centre by up to about 20 %. So each band in use is also taken with its lock point at VL and at VH,
+with Kvco and the pump current read there, and `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the
+worst of these nine lock points (three references, each at the point search leaves and at both
+window ends). Each figure names the lock point that set it. The bands in use are measured on
+ten control points (`EDGE_POINTS` in `model/corner_fit.py`), with points a tenth of the window
+either side of VL and VH. Kvco at any lock point is the slope of the parabola through the three
+measured points nearest to it, so at VL and VH it is a tangent and not the secant of the window's
+outer quarter.
 
 Each cold start begins in reset at band 15 with vctl at 0 V. Lock time is counted from time zero,
 which includes the four reference cycles of reset. A band move is any change of the band code in
@@ -188,12 +205,24 @@ band's span over the ramp (doc/notes/drift-band-change.md). The fit first measur
 search leaves at -40 C and the one above it at both
 temperatures. Their mean relative slope tells which way the ramp will move the band and by how
 many bands, and those bands (with one spare) are measured at both ends as well. The oscillator's
-ladder is then fitted at -40 C through every measured band, and `tc` is the mean relative slope
-over all of them. The pump, detector, comparator
-and monitor stay at their values at the corner's own temperature. `phase_err_ps` is the largest
+ladder is then fitted through every measured band at -40 C and again at 125 C, and the model
+interpolates between the two ladders over the ramp (section Oscillator). The pump's up and dn
+currents are swept against vctl at -40 and 125 C and interpolated the same way. Before this the
+model scaled the cold ladder by one coefficient and kept the pump of the corner's own temperature,
+while the measured Kvco falls as the ring warms. The lock point is placed from the model's own
+drift of the band in use at the window's centre (`band_tc_ppm_per_k`), and `tc_ppm_per_k` is still
+printed as the mean over the measured bands and points. The detector, comparator, monitor and park
+path stay at their values at the corner's own temperature. `phase_err_ps` is the largest
 magnitude at a reference edge after the first lock, `band_changes` counts the band moves during
 the ramp, and `lock_drops` counts falls of the lock flag after the first lock. Only the phase,
 band and lock are saved, on a grid of one point a reference cycle, which keeps the file near 7 MB.
+
+The loop bench (`bench/loop.py`) fits its own model for the step comparison from its block benches,
+and it takes the filter and the corner's values from the same place as the three benches above:
+`corner_fit.loop_filter()` fits R, C1 and C2 from the netlist's `loop_filter` at the corner, and
+`fit.parameters()` takes supply, rfac and cfac from `spice.corner_values()`. An edited filter in the
+netlist or a passive crossing therefore moves the model and the transistors together
+(`tests/test_loop_model.py`).
 
 The start and drift benches run the event oscillator (section Oscillator). `run.py` still runs
 the ring oscillator, with the whole run held to the step of band 15 at the top of the fine path.
