@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -30,6 +32,11 @@ def loop_figures(pump, filter_values, measured, band, fref, vctl=None):
     table = measured[band]
     if vctl is None:
         vctl = corner_fit.lock_point(table, corner_fit.DIVIDE * fref)[0]
+    # a lock point past the measured points lies beyond the fine path, where the band can't hold it
+    low, high = np.asarray(table, float)[[0, -1], 0]
+    if not low <= vctl <= high:
+        raise ValueError(f"{fref / 1e6:g} MHz needs band {band} at {vctl:.4f} V, outside its measured "
+                         f"{low:.4f} to {high:.4f} V")
     kvco = corner_fit.slope_at(table, vctl)
     if kvco <= 0:
         raise ValueError(f"band {band} has no positive gain at {vctl:.4f} V")
@@ -79,12 +86,18 @@ def main():
     print(f"filter_c2_pf = {filter_values['c2'] * 1e12:.4f}  # run fit_{label}")
 
     # Tracking can hold a band anywhere in the window, so each band in use is also taken at VL and VH.
+    # A reference that no band can hold is reported and fails the bench after the others are printed.
     low, high, _ = osc.window(fit.vdd)
-    rows = []
+    rows, missing = [], []
     for fref in corner_fit.REFERENCES:
         band = bands[corner_fit.DIVIDE * fref]
         tag = reference_label(fref)
-        row = dict(loop_figures(pump, filter_values, measured, band, fref), where=f"{fref / 1e6:g} MHz lock point")
+        try:
+            row = dict(loop_figures(pump, filter_values, measured, band, fref), where=f"{fref / 1e6:g} MHz lock point")
+        except ValueError as failure:
+            print(f"# {fref / 1e6:g} MHz reference: no lock point ({failure})")
+            missing.append(fref)
+            continue
         rows.append(row)
         print(f"band_{tag} = {row['band']}  # model, {fref / 1e6:g} MHz reference, band that search leaves")
         print(f"vlock_{tag}_v = {row['vlock']:.4f}")
@@ -102,6 +115,8 @@ def main():
             print(f"icp_{tag}_{edge}_ua = {row['icp'] * 1e6:.3f}")
             print(f"bw_{tag}_{edge}_mhz = {row['bw'] / 1e6:.3f}")
             print(f"pm_{tag}_{edge}_deg = {row['pm']:.2f}")
+    if missing:
+        raise ValueError(f"no lock point for {', '.join(f'{fref / 1e6:g}' for fref in missing)} MHz")
 
     found = worst(rows)
     where = {name: f"band {row['band']} at {row['vlock']:.4f} V, {row['where']}" for name, row in found.items()}

@@ -157,6 +157,18 @@ def test_window_ends_take_the_tangent_gain_and_pump_there():
     assert 3.6e9 + 3e9 * (centre["vlock"] - 0.28) + 8e9 * (centre["vlock"] - 0.28) ** 2 == pytest.approx(3.9e9, rel=2e-3)
 
 
+def test_a_lock_point_outside_the_measured_band_is_refused():
+    band = curved_band()
+    pump = {"vctl": np.array([0.0, 0.7]), "icp_up": np.array([ICP, ICP]), "icp_dn": np.array([ICP, ICP])}
+    filters = {"r": R, "c1": C1, "c2": C2}
+    # 3.0 GHz lies far below the band's lowest measured point, as band 0 at a passive crossing
+    with pytest.raises(ValueError, match="outside its measured"):
+        model_bench.loop_figures(pump, filters, {0: band}, 0, 187.5e6)
+    with pytest.raises(ValueError, match="outside its measured"):
+        model_bench.loop_figures(pump, filters, {0: band}, 0, 250e6, 0.28 + 1.2 * 0.175)
+    assert model_bench.loop_figures(pump, filters, {0: band}, 0, 250e6, 0.28 + 1.1 * 0.175)["kvco"] > 0
+
+
 def test_slope_at_known_answer_and_bad_tables():
     band = curved_band()
     for share in (0.0, 0.1, 0.37, 1.0):
