@@ -135,7 +135,7 @@ def main():
     slope = model_slope(params, first)
     vlock, fref, travel = placement(params, first, slope)
     params.update({"fref": fref, "n": corner_fit.DIVIDE, "oscillator": "event"})
-    params.update(corner_fit.pump_at(pumps[COLD], min(max(vlock, pump["vctl"][0]), pump["vctl"][-1])))
+    params.update(corner_fit.pump_at(pumps[COLD], min(max(vlock, pumps[COLD]["vctl"][0]), pumps[COLD]["vctl"][-1])))
     corner_fit.save(params, folder / "params.json")
     low, high = spread(cold, hot)
     print(f"# run fit_{name}: oscillator and pump at {COLD:g} and {HOT:g} C, every other block at {fit.temp:g} C "

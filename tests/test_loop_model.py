@@ -108,11 +108,11 @@ def test_model_defaults_take_the_corner_from_the_limits_and_signoff(monkeypatch)
     # signoff's own values count for the corner it runs, and for no other
     monkeypatch.setenv("SIGNOFF_CORNER", "ff")
     monkeypatch.setenv("SIGNOFF_RFAC", "1.2")
-    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    monkeypatch.setenv("SIGNOFF_TEMP", "0")
     assert fit.defaults("ff")["r"] == pytest.approx(8e3 * 1.2)
-    assert fit.defaults("ff")["temp"] == 125.0
+    assert fit.defaults("ff")["temp"] == 0.0
     assert fit.defaults("ss")["r"] == pytest.approx(8e3 * 1.2) and fit.defaults("ss")["temp"] == 125.0
-    assert fit.defaults("tt")["r"] == pytest.approx(8e3)
+    assert fit.defaults("tt")["r"] == pytest.approx(8e3) and fit.defaults("tt")["temp"] == 25.0
     assert spice.corner_values("ff")["cfac"] == 0.8
 
 
