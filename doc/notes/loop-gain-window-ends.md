@@ -32,7 +32,7 @@ Model bench, schematic blocks, runs under `build/runs/gain/model_<corner><temp>`
 
 Every row is met with the window's ends included. The widest spread is at -40 C, where the ring's
 gain at VH is 1.4 to 1.6 times its gain at VL, while the pump moves by 3 to 4 % over the window.
-Each run took 81 to 109 s of wall time and 139 to 177 s of CPU (two fit workers).
+Each run took 79 to 103 s of wall time and 137 to 175 s of CPU (two fit workers).
 
 The drift bench with the ladder and pump from both ends (model, runs `build/runs/gain/drift_<corner>`):
 
