@@ -181,8 +181,8 @@ results, and each prints the wall time of its fit and of every model run.
 The model bench takes Kvco as the slope of the measured band at the point where it meets the
 target (the lock point), not the slope over the whole window, and the pump current at that same
 vctl. The detector's sampling shows as a delay of half a reference period. After lock, tracking
-can leave a band locked anywhere in the window, and the ring's gain at VL and VH differs from the
-centre by up to about 20 %. So each band in use is also taken with its lock point at VL and at VH,
+can leave a band locked anywhere in the window, and at -40 C the ring's gain at VH is 1.4 to 1.6
+times its gain at VL. So each band in use is also taken with its lock point at VL and at VH,
 with Kvco and the pump current read there, and `bw_min_mhz`, `bw_max_mhz` and `pm_min_deg` are the
 worst of these nine lock points (three references, each at the point search leaves and at both
 window ends). Each figure names the lock point that set it. The bands in use are measured on

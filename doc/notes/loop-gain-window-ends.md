@@ -1,9 +1,9 @@
 # Loop gain at the window's ends
 
 The model bench used to give bandwidth and margin only at the lock point that search leaves for
-each reference. Drift tracking can hold a band anywhere between VL and VH, and the ring's gain at the
-window's ends differs from the centre by up to about 20 %, so the bench now also takes each band in
-use with its lock point at VL and at VH. Kvco and the pump current are read at each of these points,
+each reference. Drift tracking can hold a band anywhere between VL and VH, and at -40 C the ring's
+gain at VH is 1.4 to 1.6 times its gain at VL, so the bench now also takes each band in use with its
+lock point at VL and at VH. Kvco and the pump current are read at each of these points,
 and the row figures are the worst of all nine (doc/model.md, section Benches). This closes the test
 that review finding W1 asked for. The drift model now takes the oscillator ladder and the pump
 current measured at both ends of the ramp instead of one temperature coefficient.
