@@ -72,4 +72,7 @@ The loop bench was not run after its model took the netlist's filter (finding W5
 takes about 20 minutes and two cores a corner. Its block fit alone ran at tt 25 C
 (`build/runs/gain/loopfit_tt25`, one job at a time, 111 s wall and CPU) and gave R 8.000 kOhm,
 C1 18.000 pF and C2 0.800 pF from the netlist. No design change was made, since every row was met,
-so the oscillator, bias, jitter and phase benches were not run again.
+so the oscillator, bias, jitter and phase benches were not run again. After the oscillator model
+and the deck's pump changed, the start bench ran at tt (`build/runs/gain/start_tt`, 3.68 us to
+lock, no band move, 81 s wall and 134 s CPU) and the logic bench ran once (`build/runs/gain/logic`,
+no failure and no unknown output, 58 s wall and 54 s CPU), both as in CI 7c30cf9.
