@@ -61,10 +61,10 @@ Runs: `build/runs/gain/model_ss125_p08`, `model_ff-40_p12`, `model_ff125_v0665`,
 bands crowd above 3.7 GHz (the known crossing miss of the oscillator), so the 187.5 MHz lock point
 lies far outside the band's measured points. The bench first read a negative slope there and failed
 with that. It now names the voltage the reference would need and fails without a row figure,
-after printing the other references. The pump there carries 1/rfac, so it runs at 20.8 uA, and its
-up source runs out of room at the top of the fine range (-13.95 % mismatch at VH + 0.2 W), outside
-the window. With long passives at ff -40 C the least bandwidth falls to 4.05 MHz, 1 % above the
-limit, because Kvco at VL is 2.55 GHz/V there while Icp R stays within 4 % of its own corner's.
+after printing the other references. The pump there carries 1/rfac, so it runs at 20.8 uA
+against 12.7 uA at its own corner, and its up source runs out of room at the top of the fine range
+(-13.95 % mismatch at VH + 0.2 W), outside the window. With long passives at ff -40 C the least bandwidth falls to 4.05 MHz, 1 % above the
+limit, because Kvco at VL is 2.55 GHz/V there and Icp R is about 5 % below its own corner's.
 
 ## Not run
 
