@@ -28,6 +28,9 @@ DIVIDE = 16
 # comes first because the first segment also carries the start-up and reads about 1 % high; the
 # pump's top is not fitted.
 POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0)
+# Bands in use take a point a tenth of the window either side of VL and VH as well, so that the
+# gain at the window's ends is a tangent and not the secant of a quarter of the window.
+EDGE_POINTS = (-0.4, -0.1, 0.0, 0.1, 0.25, 0.5, 0.75, 0.9, 1.0, 1.1)
 
 LEAVES = ("band_dac", "slew_rc", "bias", "cp")
 RETRY_STEP = 1e-12
@@ -39,13 +42,9 @@ class Fit:
     the rest of this bench run."""
 
     def __init__(self, folder, corner=None, temp=None):
-        entry = spice.corner(corner)
-        self.corner = entry["name"]
-        self.temp = float(entry["temp"] if temp is None else temp)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
-        passives = entry.get("params", {})
-        self.rfac = float(os.environ.get("SIGNOFF_RFAC", passives.get("rfac", 1.0)))
-        self.cfac = float(os.environ.get("SIGNOFF_CFAC", passives.get("cfac", 1.0)))
+        values = spice.corner_values(corner, temp)
+        self.corner, self.temp, self.vdd = values["corner"], values["temp"], values["vdd"]
+        self.rfac, self.cfac = values["rfac"], values["cfac"]
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.pool = ThreadPoolExecutor(WORKERS)
@@ -75,7 +74,7 @@ class Fit:
         points = tuple(points)
         missing = [band for band in dict.fromkeys(bands) if 0 <= band <= 15 and not self.measured(temp, band, points)]
         # one folder a run, since every run rewrites the .spiceinit in its folder
-        name = "band{}" if points == POINTS else "band{}_search"
+        name = {POINTS: "band{}", EDGE_POINTS: "band{}_edges"}.get(points, "band{}_search")
         futures = [self.submit("osc", tuning, band, self.vdd, temp,
                                self.folder / f"osc{temp:g}" / name.format(band), points) for band in missing]
         low, _, width = osc.window(self.vdd)
@@ -126,13 +125,14 @@ class Fit:
 
     # pump, park path and filter
 
-    def pump_and_park(self, band=15):
-        """Pump currents and the park path's current against vctl, from one DC sweep of three pumps on
-        the bias block's own references and vpark."""
-        folder = self.folder / "dc"
+    def pump_and_park(self, band=15, temp=None):
+        """Pump currents and the park path's current against vctl at temp (the fit's own unless
+        given), from one DC sweep of three pumps on the bias block's own references and vpark."""
+        temp = self.temp if temp is None else float(temp)
+        folder = self.folder / ("dc" if temp == self.temp else f"dc{temp:g}")
         bits = "".join(f"Vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}\n" for bit in range(4))
         deck = f"""* park path and pump currents
-{spice.header(self.corner, self.temp)}{cells(LEAVES)}
+{spice.header(self.corner, temp)}{cells(LEAVES)}
 Vdd vdd 0 {{vdd}}
 Vsearch search 0 {{vdd}}
 Vidle idle 0 0
@@ -165,24 +165,7 @@ wrdata pump.txt i(Vpark_meter) i(Vup_meter) i(Vdn_meter)
         return {"vctl": vctl, "park": park, "icp_up": -up, "icp_dn": down}
 
     def filter(self):
-        """R, C1 and C2 of the loop filter, from its admittance."""
-        folder = self.folder / "filter"
-        deck = f"""* loop filter admittance
-{spice.header(self.corner, self.temp)}{cells(("loop_filter",))}
-Vtest vctl 0 dc 0 ac 1
-Xfilter vctl 0 loop_filter
-.control
-ac dec 10 1k 100g
-let yr = real(-i(Vtest))
-let yi = imag(-i(Vtest))
-set wr_singlescale
-wrdata filter.txt yr yi
-.endc
-.end
-"""
-        self.submit("filter", spice.run, deck, folder, "filter").result()
-        freq, real, imag = read_columns(folder / "filter.txt", 3)
-        return fit_filter(freq, real + 1j * imag)
+        return self.submit("filter", loop_filter, self.folder / "filter", self.corner, self.temp).result()
 
     # detector, comparator and monitor
 
@@ -254,6 +237,27 @@ def tuning(band, vdd, temp, folder, points):
         with open(Path(folder) / "retries.txt", "a") as record:
             record.write(f"band {band}: {failure}; run again at {RETRY_STEP * 1e12:g} ps\n")
     return osc.simulate(band, vdd, temp, Path(folder) / "retry", points, step=RETRY_STEP)[1]
+
+
+def loop_filter(folder, corner=None, temp=None):
+    """R, C1 and C2 of the netlist's loop filter at the corner, from its admittance."""
+    folder = Path(folder)
+    deck = f"""* loop filter admittance
+{spice.header(corner, temp)}{cells(("loop_filter",))}
+Vtest vctl 0 dc 0 ac 1
+Xfilter vctl 0 loop_filter
+.control
+ac dec 10 1k 100g
+let yr = real(-i(Vtest))
+let yi = imag(-i(Vtest))
+set wr_singlescale
+wrdata filter.txt yr yi
+.endc
+.end
+"""
+    spice.run(deck, folder, "filter")
+    freq, real, imag = read_columns(folder / "filter.txt", 3)
+    return fit_filter(freq, real + 1j * imag)
 
 
 def cells(names):
@@ -373,6 +377,21 @@ def lock_point(table, target):
     return float(point), float(gain)
 
 
+def slope_at(table, vctl):
+    """Gain of one band at vctl: the slope there of the parabola through the three measured points
+    nearest to it."""
+    if table is None:
+        raise ValueError("the band in use does not oscillate over the whole window")
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 3 or np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError("band table needs three or more rows of rising vctl")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("band table holds a missing value")
+    nearest = np.sort(np.argsort(np.abs(table[:, 0] - vctl), kind="stable")[:3])
+    offsets, freq = table[nearest, 0] - vctl, table[nearest, 1]
+    return float(np.polyfit(offsets, freq, 2)[1])
+
+
 def local_ladder(measured, bands, vl):
     """f0, ratio, kvco and kratio through the given bands' straight lines, so that the model's
     oscillator matches those bands exactly and extrapolates geometrically beyond them."""
@@ -437,6 +456,24 @@ def thin(vctl, current, step=0.025):
 def pump_at(pump, vctl):
     return {"icp_up": float(np.interp(vctl, pump["vctl"], pump["icp_up"])),
             "icp_dn": float(np.interp(vctl, pump["vctl"], pump["icp_dn"]))}
+
+
+def pump_tables(pumps):
+    """Up and dn currents against vctl at two temperatures, for the model's pump_tables.
+
+    pumps maps each temperature to a sweep of pump_and_park."""
+    temps = sorted(pumps)
+    if len(temps) != 2:
+        raise ValueError(f"pump tables need two temperatures, not {len(temps)}")
+    tables = {"temps": temps}
+    for side in ("up", "dn"):
+        tables[side] = []
+        for temp in temps:
+            vctl, current = np.asarray(pumps[temp]["vctl"], float), np.asarray(pumps[temp][f"icp_{side}"], float)
+            if vctl.shape != current.shape or len(vctl) < 2 or not np.all(np.isfinite(current)):
+                raise ValueError(f"pump sweep of {side} at {temp:g} C is missing or garbled")
+            tables[side].append(thin(vctl, current))
+    return tables
 
 
 def save(params, path):

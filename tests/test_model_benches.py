@@ -102,9 +102,19 @@ def test_sampling_delay_costs_margin():
 def test_worst_over_references_in_both_orders():
     rows = [{"bw": 5e6, "pm": 60.0}, {"bw": 9e6, "pm": 56.0}, {"bw": 7e6, "pm": 58.0}]
     for ordered in (rows, rows[::-1]):
-        assert model_bench.worst(ordered) == {"bw_min": 5e6, "bw_max": 9e6, "pm_min": 56.0}
+        assert model_bench.worst(ordered) == {"bw_min": rows[0], "bw_max": rows[1], "pm_min": rows[1]}
     with pytest.raises(ValueError):
         model_bench.worst([])
+
+
+def test_worst_takes_a_window_end_over_the_lock_points():
+    # the lock points that search leaves are all inside the limits, and the band at VL is not
+    search = [{"bw": 7e6, "pm": 61.0, "where": "lock point"}, {"bw": 8e6, "pm": 60.0, "where": "lock point"}]
+    low = {"bw": 3.7e6, "pm": 62.0, "where": "VL"}
+    high = {"bw": 12.5e6, "pm": 54.0, "where": "VH"}
+    for ordered in (search + [low, high], [high, low] + search):
+        found = model_bench.worst(ordered)
+        assert found["bw_min"] is low and found["bw_max"] is high and found["pm_min"] is high
 
 
 def test_bench_figures_use_the_gain_and_pump_at_the_lock_point():
@@ -120,6 +130,68 @@ def test_bench_figures_use_the_gain_and_pump_at_the_lock_point():
     assert row["fc"] == pytest.approx(CROSS / (2 * math.pi), rel=0.01)
     peak = math.degrees(math.atan((SPREAD - 1) / (2 * math.sqrt(SPREAD))))
     assert row["pm"] == pytest.approx(peak - 360 * row["fc"] * 2e-9, rel=0.01)
+
+
+def curved_band(vl=0.28, width=0.175, points=corner_fit.EDGE_POINTS):
+    """A band whose gain rises along the window: f = 3.6 GHz + 3 GHz/V x + 8 GHz/V^2 x^2, x = vctl - vl."""
+    vctl = np.array([vl + share * width for share in points])
+    return np.column_stack([vctl, 3.6e9 + 3e9 * (vctl - vl) + 8e9 * (vctl - vl) ** 2])
+
+
+def test_window_ends_take_the_tangent_gain_and_pump_there():
+    band = curved_band()
+    # the pump's mean current falls along vctl, so a pump read anywhere else shows
+    pump = {"vctl": np.array([0.2, 0.5]), "icp_up": np.array([16e-6, 10e-6]), "icp_dn": np.array([12e-6, 15e-6])}
+    filters = {"r": R, "c1": C1, "c2": C2}
+    low = model_bench.loop_figures(pump, filters, {3: band}, 3, 250e6, 0.28)
+    high = model_bench.loop_figures(pump, filters, {3: band}, 3, 250e6, 0.455)
+    assert low["kvco"] == pytest.approx(3e9, rel=1e-6)
+    assert high["kvco"] == pytest.approx(3e9 + 16e9 * 0.175, rel=1e-6)
+    assert low["icp"] == pytest.approx(0.5 * (14.4e-6 + 12.8e-6), rel=1e-6)
+    assert high["icp"] == pytest.approx(0.5 * (10.9e-6 + 14.55e-6), rel=1e-6)
+    values = {"icp": low["icp"], "kvco": 3e9, "n": N, "delay": 2e-9, **filters}
+    assert low["bw"] == pytest.approx(equations.bandwidth(values), rel=1e-9)
+    assert high["bw"] / low["bw"] > 1.5
+    # where search leaves it, the lock point is where the band meets the reference
+    centre = model_bench.loop_figures(pump, filters, {3: band}, 3, 3.9e9 / 16)
+    assert 3.6e9 + 3e9 * (centre["vlock"] - 0.28) + 8e9 * (centre["vlock"] - 0.28) ** 2 == pytest.approx(3.9e9, rel=2e-3)
+
+
+def test_a_lock_point_outside_the_measured_band_is_refused():
+    band = curved_band()
+    pump = {"vctl": np.array([0.0, 0.7]), "icp_up": np.array([ICP, ICP]), "icp_dn": np.array([ICP, ICP])}
+    filters = {"r": R, "c1": C1, "c2": C2}
+    # 3.0 GHz lies far below the band's lowest measured point, as band 0 at a passive crossing
+    with pytest.raises(ValueError, match="outside its measured"):
+        model_bench.loop_figures(pump, filters, {0: band}, 0, 187.5e6)
+    with pytest.raises(ValueError, match="outside its measured"):
+        model_bench.loop_figures(pump, filters, {0: band}, 0, 250e6, 0.28 + 1.2 * 0.175)
+    assert model_bench.loop_figures(pump, filters, {0: band}, 0, 250e6, 0.28 + 1.1 * 0.175)["kvco"] > 0
+
+
+def test_slope_at_known_answer_and_bad_tables():
+    band = curved_band()
+    for share in (0.0, 0.1, 0.37, 1.0):
+        vctl = 0.28 + share * 0.175
+        assert corner_fit.slope_at(band, vctl) == pytest.approx(3e9 + 16e9 * (vctl - 0.28), rel=1e-6)
+    # a straight band gives its own slope, and a band that falls gives a negative one
+    assert corner_fit.slope_at(band_table(3.8e9, 4e9), 0.3) == pytest.approx(4e9, rel=1e-9)
+    assert corner_fit.slope_at(band_table(3.8e9, -4e9), 0.3) == pytest.approx(-4e9, rel=1e-9)
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(None, 0.3)
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(band[::-1], 0.3)
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(band[:2], 0.3)
+    garbled = band.copy()
+    garbled[3, 1] = np.nan
+    with pytest.raises(ValueError):
+        corner_fit.slope_at(garbled, 0.3)
+    falling = band_table(3.8e9, -4e9)
+    with pytest.raises(ValueError):
+        model_bench.loop_figures({"vctl": np.array([0.2, 0.5]), "icp_up": np.array([ICP, ICP]),
+                                  "icp_dn": np.array([ICP, ICP])}, {"r": R, "c1": C1, "c2": C2}, {0: falling}, 0,
+                                 250e6, 0.3)
 
 
 # filter, band and pump measurements
@@ -449,6 +521,59 @@ def test_start_figures_from_a_known_waveform():
     assert "moves" not in start_bench.figures(waves, {"fref": 1 / tref})
 
 
+def pump_sweep(up, dn):
+    vctl = np.arange(0, 0.7001, 0.005)
+    return {"vctl": vctl, "icp_up": up(vctl), "icp_dn": dn(vctl)}
+
+
+def test_pump_tables_in_the_deck_follow_vctl_and_temperature():
+    # up falls with vctl and rises with heat, dn the other way round
+    cold = pump_sweep(lambda v: 16e-6 - 10e-6 * v, lambda v: 12e-6 + 10e-6 * v)
+    hot = pump_sweep(lambda v: 18e-6 - 10e-6 * v, lambda v: 11e-6 + 10e-6 * v)
+    tables = corner_fit.pump_tables({125.0: hot, -40.0: cold})
+    assert tables["temps"] == [-40.0, 125.0]
+    params = dict(fit.parameters("tt"), pump_tables=tables)
+    points = [(0.30, -40.0), (0.30, 125.0), (0.40, 42.5), (0.25, 0.0)]
+    lines = ["pump tables"]
+    for index, (vctl, temp) in enumerate(points):
+        lines += [f"Vc{index} c{index} 0 {vctl}", f"Vt{index} t{index} 0 {temp}"]
+        for side in ("up", "dn"):
+            expression = model_deck.pump_current(params, side).replace("v(vctl)", f"v(c{index})")
+            lines += [f"B{side}{index} 0 {side}{index} I={expression.replace('v(temp)', f'v(t{index})')}",
+                      f"R{side}{index} {side}{index} 0 1e6"]
+    lines += [".control", "op"] + [f"let current_{side}{index} = v({side}{index})\nprint current_{side}{index}"
+                                   for index in range(len(points)) for side in ("up", "dn")]
+    lines += [".endc", ".end"]
+    found = spice.values(spice.run("\n".join(lines), ROOT / "build/model/tests", "pump_tables"))
+    for index, (vctl, temp) in enumerate(points):
+        share = (temp + 40) / 165
+        up = (1 - share) * (16e-6 - 10e-6 * vctl) + share * (18e-6 - 10e-6 * vctl)
+        dn = (1 - share) * (12e-6 + 10e-6 * vctl) + share * (11e-6 + 10e-6 * vctl)
+        assert found[f"current_up{index}"] == pytest.approx(up * 1e6, rel=1e-6)
+        assert found[f"current_dn{index}"] == pytest.approx(dn * 1e6, rel=1e-6)
+
+
+def test_pump_tables_refuse_a_missing_or_garbled_sweep():
+    cold = pump_sweep(lambda v: 16e-6 + 0 * v, lambda v: 12e-6 + 0 * v)
+    with pytest.raises(ValueError):
+        corner_fit.pump_tables({-40.0: cold})
+    garbled = pump_sweep(lambda v: 16e-6 + 0 * v, lambda v: 12e-6 + 0 * v)
+    garbled["icp_dn"][5] = np.nan
+    with pytest.raises(ValueError):
+        corner_fit.pump_tables({-40.0: cold, 125.0: garbled})
+    params = dict(fit.parameters("tt"), pump_tables=dict(corner_fit.pump_tables({-40.0: cold, 125.0: cold}),
+                                                         temps=[125.0, -40.0]))
+    with pytest.raises(ValueError):
+        model_deck.pump_current(params, "up")
+
+
+def test_pump_without_tables_keeps_the_fixed_currents():
+    params = dict(fit.parameters("tt"), icp_up=14e-6, icp_dn=15e-6)
+    text = model_deck.deck(params, 1e-6, logic=False, mode="preset", vctl=0.3)
+    assert "Bpump 0 vctl I=(1 - v(search))*(1.4e-05*min(1, max(0, (0.7 - v(vctl))/0.1))*v(up) - " \
+           "1.5e-05*min(1, max(0, v(vctl)/0.1))*v(dn))" in text
+
+
 def drift_params(kvco=4e9):
     params = fit.parameters("tt")
     params.update({"f0": 3.6e9, "ratio": 1.07, "kvco": kvco, "kratio": 1.0, "tc": 0.0, "tnom": -40.0})
@@ -468,6 +593,19 @@ def test_drift_placement_sits_inside_the_edge_the_drift_drives_toward(slope):
     else:
         assert vlock == pytest.approx(params["vl"] + inset, abs=1e-9)
     assert fref * 16 == pytest.approx(fit.frequency(params, 0, vlock, -40.0), rel=1e-12)
+
+
+def test_drift_slope_comes_from_the_model_ladders():
+    params = drift_params()
+    assert drift_bench.model_slope(params, 0) == 0.0
+    # the hot ladder runs 2 % slower at the window's centre
+    centre = fit.frequency(params, 0, 0.5 * (params["vl"] + params["vh"]), -40.0)
+    params.update({"f0_hot": 0.98 * 3.6e9, "ratio_hot": 1.07, "kvco_hot": 0.98 * 4e9, "kratio_hot": 1.0,
+                   "thot": 125.0})
+    assert fit.frequency(params, 0, 0.5 * (params["vl"] + params["vh"]), 125.0) == pytest.approx(0.98 * centre)
+    assert drift_bench.model_slope(params, 0) == pytest.approx(-0.02 / 165, rel=1e-9)
+    vlock, _, _ = drift_bench.placement(params, 0, drift_bench.model_slope(params, 0))
+    assert vlock > 0.5 * (params["vl"] + params["vh"])
 
 
 def test_drift_placement_keeps_clear_of_the_hysteresis_and_the_range():
