@@ -346,10 +346,13 @@ chain.
      - The pump reference is now a third beta multiplier and two thirds a Vgs/R loop of its own in
        the bias block, so the pump rises 1.7 to 2.3 % from -40 to 125 C
        (doc/notes/pump-reference-temperature.md). Together with the reworked ring's flatter Kvco the
-       model bench gives 6.24 to 9.17 MHz and at least 59.45 deg at both ends of every corner. The
-       drift model with pump and Kvco from both ends of the ramp is not built.
-     - Model bench at both temperature ends of every corner (bandwidth_low, bandwidth_high,
-       phase_margin). The lock point at VL and VH of each band in use is not yet in the bench.
+       model bench also takes each band in use locked at VL and at VH, with the tangent Kvco and
+       the pump read there, and gives 5.27 to 9.87 MHz and at least 58.02 deg at both ends of every
+       corner. The drift model takes the band ladder and the pump measured at both ends of the ramp
+       and interpolates them (doc/notes/loop-gain-window-ends.md).
+     - Model bench at both temperature ends of every corner, worst of the lock points that search
+       leaves and of VL and VH of each band in use (bandwidth_low, bandwidth_high, phase_margin).
+       Drift bench rows.
    * - W2
      - The precharge buffer's offset (8.1 mV sigma at ss 125 C) moves the band current by about
        one band rms when search falls, and waiting for the slew filter cannot cure it.
@@ -374,8 +377,10 @@ chain.
      - The loop bench builds its model from the design's own filter values and a corner table of
        its own, not from the model bench's netlist fit.
      - wrong figure
-     - One filter fit and one source of corner parameters.
-     - Not yet built.
+     - One filter fit and one source of corner parameters. The loop bench fits R, C1 and C2 from
+       the netlist as the model bench does and takes supply and passives from the corner that
+       signoff names. model/fit.py has no corner table.
+     - tests/test_loop_model.py (R changed in a copy of the filter netlist).
    * - W6
      - The oscillator bench's frequency arithmetic, the monitor bench's arithmetic and the loop
        bench's code decode have no known-answer tests.
