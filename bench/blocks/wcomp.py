@@ -9,16 +9,20 @@ from common import cells, folder, report, spice
 RAMP = 200e-9
 
 
-def deck(temp, vl, vh):
-    low, high = vl - 0.06, vh + 0.06
+def deck(temp, vdd):
+    # vl and vh come from the bias block's own ladder, on a supply of its own so that the power
+    # figure is the comparator's alone; the ladder's taps keep their real source resistance
+    low, high = 0.40 * vdd - 0.06, 0.65 * vdd + 0.06
     return f"""* window comparator ramp
 {spice.header(temp=temp)}
-{cells("wcomp")}
+{cells("wcomp", "bias")}
 Vdd vdd 0 {{vdd}}
-Vl vl 0 {vl}
-Vh vh 0 {vh}
-Vctl vctl 0 pwl(0 {low} {RAMP} {high} {2 * RAMP} {low})
+Vbias_supply vbias 0 {{vdd}}
+Vctl vctl 0 pwl(0 {low:.6f} {RAMP} {high:.6f} {2 * RAMP} {low:.6f})
+Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias
 Xwcomp vctl vl vh hi lo vdd 0 wcomp
+Cvl vl 0 {{cwire}}
+Cvh vh 0 {{cwire}}
 Chi hi 0 1f
 Clo lo 0 1f
 .options method=trap
@@ -26,7 +30,7 @@ Clo lo 0 1f
 .control
 set wr_singlescale
 run
-wrdata wave.txt v(vctl) v(hi) v(lo)
+wrdata wave.txt v(vctl) v(hi) v(lo) v(vl) v(vh)
 meas tran supply avg i(Vdd) from=0 to={2 * RAMP}
 .endc
 .end
@@ -44,13 +48,15 @@ def trip(vctl, wave, level, rising):
 def main():
     entry = spice.corner()
     temp, vdd = entry["temp"], entry["vdd"]
-    vl, vh = 0.40 * vdd, 0.65 * vdd
     run_folder = folder("wcomp")
-    log = spice.run(deck(temp, vl, vh), run_folder, "wcomp")
+    log = spice.run(deck(temp, vdd), run_folder, "wcomp")
     data = np.loadtxt(run_folder / "wave.txt")
     time, vctl, hi, lo = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     up, down = time <= RAMP, time >= RAMP
 
+    # The trips are given against the design's levels, 0.40 and 0.65 of VDD, which the model's
+    # fit adds back; the ladder's own taps are printed beside them.
+    vl, vh = 0.40 * vdd, 0.65 * vdd
     hi_rise = trip(vctl[up], hi[up], vdd / 2, True)
     hi_fall = trip(vctl[down], hi[down], vdd / 2, False)
     lo_fall = trip(vctl[up], lo[up], vdd / 2, False)
@@ -65,6 +71,8 @@ def main():
         "hi_hyst_mv": (hi_rise - hi_fall) * 1e3,
         "lo_hyst_mv": (lo_fall - lo_rise) * 1e3,
         "power_uw": -supply * vdd * 1e6,
+        "tap_vl_mv": (np.mean(data[:, 4]) - vl) * 1e3,
+        "tap_vh_mv": (np.mean(data[:, 5]) - vh) * 1e3,
     })
     return 0
 
