@@ -201,14 +201,15 @@ def band_step(vctl, measures, centre):
 
 def oscillator_step(vctl, lower, upper, centre):
     """Rise of vctl that the lower band needs to reach the upper band's frequency at the centre,
-    from frequencies measured at the control points vctl."""
+    from frequencies measured at the control points vctl. Past the last point the end segment is
+    carried on, since at ff -40 C band 14 stays below band 15's centre even at VH + 0.2 W."""
     vctl, lower, upper = (np.asarray(values, float) for values in (vctl, lower, upper))
-    if np.any(np.diff(lower) <= 0) or np.any(np.diff(vctl) <= 0):
+    if len(vctl) < 2 or np.any(np.diff(lower) <= 0) or np.any(np.diff(vctl) <= 0):
         raise ValueError("the lower band's frequency does not rise with vctl")
     target = np.interp(centre, vctl, upper)
-    if not lower[0] <= target <= lower[-1]:
-        raise ValueError("the lower band does not reach the upper band within the measured points")
-    return float(np.interp(target, lower, vctl)) - centre
+    segment = min(max(int(np.searchsorted(lower, target)) - 1, 0), len(vctl) - 2)
+    slope = (lower[segment + 1] - lower[segment]) / (vctl[segment + 1] - vctl[segment])
+    return float(vctl[segment] + (target - lower[segment]) / slope) - centre
 
 
 # runs

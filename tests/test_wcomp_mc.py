@@ -218,10 +218,15 @@ def test_oscillator_step_known_answer():
     assert wcomp_mc.oscillator_step(vctl, lower, upper, 0.35) == pytest.approx(0.025)
 
 
-def test_oscillator_step_out_of_range_or_falling_fails():
+def test_oscillator_step_past_the_points_carries_the_end_segment_on():
     vctl = np.array([0.30, 0.35, 0.40, 0.45])
     lower = 4.0e9 + 4e9 * (vctl - 0.30)
-    with pytest.raises(ValueError):
-        wcomp_mc.oscillator_step(vctl, lower, lower + 1e9, 0.35)
+    # 1 GHz above at 4 GHz/V: 250 mV, beyond the last point
+    assert wcomp_mc.oscillator_step(vctl, lower, lower + 1e9, 0.35) == pytest.approx(0.25)
+
+
+def test_oscillator_step_of_a_falling_band_fails():
+    vctl = np.array([0.30, 0.35, 0.40, 0.45])
+    lower = 4.0e9 + 4e9 * (vctl - 0.30)
     with pytest.raises(ValueError):
         wcomp_mc.oscillator_step(vctl, lower[::-1], lower + 1e8, 0.35)
