@@ -44,7 +44,7 @@ PARK_CYCLES = 288
 STOPPED_SEARCH_CYCLES = 41
 
 # A comparator trip moved this far into the window: three times the largest trip sigma of the
-# comparator's mismatch bench (about 3.2 mV at tt 25 C), or 12 mV where that is larger.
+# comparator's mismatch bench (2.0 to 2.1 mV at tt, ss and ff), or 12 mV where that is larger.
 TRIP_INWARD = 12e-3
 
 STATE_RESET, STATE_SEARCH, STATE_ACQUIRE, STATE_LOCKED, STATE_LOST, STATE_PARK = 0, 1, 2, 3, 4, 5

@@ -1,0 +1,100 @@
+# Window comparator under mismatch
+
+The first window comparator had 2-fin 20 nm pairs. Over 30 seeds at ss 125 C its trips moved 32 to
+39 mV rms, which left as little as 41.5 mV of a 139 mV window and lost the hysteresis in 6 seeds
+(review findings W3 and W7). The comparator is now sized for an offset sigma well under 4 mV, and
+the bench `wcomp_mc` checks it over 30 fixed seeds at every corner.
+
+## Design
+
+Each side is a mirror-loaded pair followed by a common-source stage and an inverter.
+
+| part | devices | why |
+|---|---|---|
+| pairs | 64 fins, 160 nm | 1.3 mV threshold sigma a device, weak inversion |
+| loads | 32 fins, 320 nm | 1.3 mV sigma, gm a little under the pair's |
+| common-source stage | 16 fins, 320 nm, a quarter of the tail current | the load's density, so it switches with the pair's output at the load diode's level |
+| keeper | 12 fins, 320 nm mirror of the load (3/8 of a branch) and a 2-fin switch | hysteresis of 10 to 15 mV |
+| tails | twice a resistor-fed diode (300 kOhm into 4 fins at 200 nm, 1 to 2 uA) | current that holds from ss 125 C 0.665 V to ff -40 C 0.735 V |
+
+The tails no longer hang on the ladder's taps, so vl and vh only see the pairs' gates. The pairs'
+gate charge still kicked the taps (about 240 kOhm) by 25 mV as an output switched, more than the
+hysteresis. The window ladder in the bias block now has 1 pF on vl and on vh, which takes the kick
+under 1 mV and lets the taps follow VDD within a microsecond.
+
+## Failure: trips inside the window at ss 125 C
+
+With an inverter straight after the pair, the first sizing held 3.2 mV of sigma at tt 25 C but
+8.0 mV at ss 125 C, with the trips 12 to 19 mV inside the taps and the hysteresis lost in some
+seeds (least -3.8 mV, 7 toggles; the ss run was in build/runs/wcomp_mc/ss125, since overwritten by
+the final design's run). The inverter
+switches near VDD/2, about 50 mV above the tail, so the output pair device was in triode at the
+trip. The common-source stage now switches where the output equals the load diode's voltage, so
+both pair devices see the same drain voltage, and the asserting trips sit within 4 mV of the taps at
+every corner.
+
+## Bench
+
+`bench/wcomp_mc.sp` is a plain deck (`ngspice -b bench/wcomp_mc.sp` runs it at tt 25 C) with the
+comparator and the bias block on supplies of their own. vctl starts at the window's centre, rises
+through VH, falls through VH and VL and rises back, at 0.2 mV/ns within 25 mV of each tap and
+1 mV/ns elsewhere. A trip is where hi or lo crosses VDD/2, about 1.5 mV late against a DC sweep.
+`bench/wcomp_mc.py` runs the deck once with nominal devices and once for each of seeds 0 to 29,
+with `delvtrand` on all 27 comparator devices. The seeds run on the bias block's ladder alone, and
+the bias block's devices are not varied (doc/notes/wcomp-bench-convergence.md gives the reasons).
+
+The band step in vctl is measured by the bench at the corner in two steps. A DC deck
+(`bench/wcomp_mc_step.sp`) holds the outputs of one ring stage and reads its head and tail
+current (band plus fine) for every code against vctl. Taking the stage's period as
+C V (1/Ihead + 1/Itail), each band step is the rise in vctl that band b needs to match band b + 1
+at the window's centre. The two largest pairs are then run on the oscillator bench's tuning deck
+with search low, and the larger of their two measured steps is the figure. The DC estimate came out
+18 % high for bands 14 and 15 and 2 % high for bands 7 and 8 at tt 25 C (101.2 and 78.0 mV measured,
+119.9 and 79.5 mV from DC), since the band devices give less frequency for their current than the
+fine devices at the top of the ladder. That is why the ring runs are kept.
+
+| figure | meaning |
+|---|---|
+| window_min_mv, window_min_seed | least distance from lo asserting to hi asserting, and its seed |
+| offset_sigma_mv | largest of the four trips' sigmas (each printed as well) |
+| hysteresis_min_mv, hysteresis_min_seed | least hysteresis of either comparator, and its seed |
+| toggles_max | most crossings of VDD/2 by one output on one pass of its trip |
+| band_step_mv, band_step_band | largest band step in vctl from the ring runs, and the lower band of the pair |
+| window_step_ratio | window_min_mv over band_step_mv |
+| ladder_only_error_mv | largest trip difference of the nominal devices between the ladder alone and the whole bias block; over 0.5 mV the bench fails |
+
+## Results
+
+30 seeds at each corner's own temperature, schematic, the final design (runs under
+build/runs/wcomp_mc).
+
+| figure | tt 25 C | ss 125 C | ff -40 C | limit |
+|---|---|---|---|---|
+| offset sigma, largest trip (mV) | 2.00 | 2.12 | 1.98 | at most 4 (own row) |
+| least window (mV, seed) | 173.8 (19) | 162.7 (19) | 183.8 (19) | |
+| nominal window (mV) | 179.9 | 168.8 | 189.9 | |
+| hi asserting / released against VH (mV) | +2.2 / -9.7 | +1.1 / -12.6 | +2.6 / -7.9 | |
+| lo asserting / released against VL (mV) | -2.7 / +10.3 | -1.4 / +13.5 | -3.6 / +8.3 | |
+| least hysteresis (mV, seed) | 10.8 (9) | 12.3 (9) | 9.4 (9) | about 10 |
+| most toggles on one crossing | 1 | 1 | 1 | at most 1 (own row) |
+| largest band step in vctl (mV, pair) | 101.2 (14-15) | 78.1 (7-8) | 131.2 (14-15) | |
+| the same from DC (mV) | 119.9 | 90.0 | 146.1 | |
+| least window over band step | 1.72 | 2.08 | 1.40 | at least 1 (own row) |
+| comparator power (uW) | 6.6 | 5.2 | 9.1 | at most 100 |
+| wall / CPU time (s) | 293 / 575 | 298 / 590 | 331 / 654 | |
+
+The bench runs two ngspice processes, each at a 20 ps step. At about 10 CPU-minutes a run, the rows
+are judged at each corner's own temperature only, and the two temperature ends were not run.
+
+The largest steps belong to the top bands, which never carry a lock point between 3.0 and 4.5 GHz,
+so the ratio is a lower bound for the bands in use.
+
+## Park point
+
+Search leaves the lock point between about one count below vpark (0.78 %, about 7 to 8 mV) and one
+band step above it. With the trips 3 sigma inward, park_ref at VL + 0.15 W left 12 mV to lo at
+ss 125 C and 16 mV at tt 25 C, while the room above was 44 to 58 mV. It is now VL + 0.2 W, which
+gives 20 and 25 mV below and 50 and 35 mV above at ss and tt with the largest steps above. At
+VL + 0.3 W a lock point a top band's step above vpark would sit 18 mV below hi at tt 25 C and 6 mV
+beyond it at ff -40 C. From VL + 0.25 W on, the design point's targets at 187.5, 250 and 281.25 MHz
+also fall within one count of a band edge, which the logic bench's drift case refuses.
