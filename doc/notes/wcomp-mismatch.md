@@ -98,3 +98,22 @@ gives 20 and 25 mV below and 50 and 35 mV above at ss and tt with the largest st
 VL + 0.3 W a lock point a top band's step above vpark would sit 18 mV below hi at tt 25 C and 6 mV
 beyond it at ff -40 C. From VL + 0.25 W on, the design point's targets at 187.5, 250 and 281.25 MHz
 also fall within one count of a band edge, which the logic bench's drift case refuses.
+
+## Checks after the change
+
+Each bench was run once at ss 125 C with the final comparator and the park at VL + 0.2 W
+(schematic for the blocks, model for the loop).
+
+| bench | run | figures | wall / CPU (s) |
+|---|---|---|---|
+| comparator block bench, nominal, whole bias block | build/runs/blocks/wcomp | hi +1.08 / -12.63 mV, lo -1.43 / +13.49 mV, hysteresis 13.7 and 14.9 mV, one toggle, 5.18 uW | 36 / 36 |
+| bias | build/runs/bias/ss125 | park_err_mv 2.98 (limit 5), vpark 0.2997 V | 23 / 23 |
+| model | build/runs/model/ss125 | bandwidth 6.851 to 7.152 MHz, margin at least 62.30 deg, the same as before the change (model) | 55 / 96 |
+| start | build/runs/start/ss125 | lock_time_us 3.744 (limit 5), moves_after_lock 0 (model) | 100 / 180 |
+| logic, every case | build/runs/logic/bench | 16 cases, 0 failures, 0 unknown outputs; lo_trip_inward and hi_trip_inward pass | 64 / 64 |
+| wcomp_mc under `signoff sim --corner ss` | build/signoff/gurnard.sim.wcomp_mc/spec | the same figures as the run above; wcomp_window, wcomp_toggles and wcomp_offset met | 302 / 594 |
+
+Search leaves the same bands as before at ss 125 C (3, 7 and 9), so the lock points and the loop's
+gain do not move. Note that the logic bench's model has a band step of about 63 mV at its design
+point, against 78 to 131 mV for the largest steps on transistors, so its two trip cases cover the
+logic's response and not the worst lock point of a chip.
