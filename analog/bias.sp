@@ -88,13 +88,13 @@ Nnf nf nf vss vss nmos_lvt l=80n nfin=256 $ 80 nm: the fine tails' length
 
 * window ladder
 * park_ref sits at VL + 0.2 W. Search leaves the lock point between about one count below vpark and
-* one band step above it, and the largest steps (80 to 100 mV at the top bands) need the room above.
+* one band step above it, and the largest steps (78 to 131 mV over corners) need the room above.
 Rladder1 vdd vh {350k*rfac}
 Rladder2 vh park_ref {200k*rfac}
 Rladder3 park_ref vl {50k*rfac}
 Rladder4 vl vss {400k*rfac}
 * The comparator pairs' gate charge kicked the taps by 25 mV as an output switched, more than the
-* hysteresis; 1 pF takes the kick under 1 mV and still lets vl and vh follow VDD within a microsecond.
+* hysteresis. With 1 pF the kick is under 0.4 mV, and vl and vh still follow VDD within a microsecond.
 Cvl vl vss {1p*cfac}
 Cvh vh vss {1p*cfac}
 

@@ -2,8 +2,8 @@
 .subckt wcomp vctl vl vh hi lo vdd vss
 
 * tail reference
-* A resistor into a diode keeps the tails at 1 to 2 uA from ss 125 C to ff -40 C. Gates on the
-* ladder's taps left the tails in weak inversion and moved their current tenfold over corners.
+* A resistor into a diode sets every current here, so vl and vh carry only the pairs' gates. The
+* reference runs at about 1.1 uA at ss 125 C and 1.8 uA at ff -40 C, and each tail at twice that.
 Rbias vdd nbias {300k*rfac}
 Nbias nbias nbias vss vss nmos_lvt l=200n nfin=4
 Npmir pbias nbias vss vss nmos_lvt l=200n nfin=4
@@ -18,7 +18,7 @@ Npbias pbias pbias vdd vdd pmos_lvt l=200n nfin=8
 Nht htail nbias vss vss nmos_lvt l=200n nfin=8 $ twice the reference
 Nh1 hmir vctl htail vss nmos_lvt l=160n nfin=64 $ 1.3 mV sigma a device, weak inversion
 Nh2 hout vh htail vss nmos_lvt l=160n nfin=64
-Nhl1 hmir hmir vdd vdd pmos_lvt l=320n nfin=32 $ 1.3 mV sigma, gm a little under the pair's
+Nhl1 hmir hmir vdd vdd pmos_lvt l=320n nfin=32 $ 1.3 mV sigma a device
 Nhl2 hout hmir vdd vdd pmos_lvt l=320n nfin=32
 Nhcs hstage hout vdd vdd pmos_lvt l=320n nfin=16
 Nhsink hstage nbias vss vss nmos_lvt l=200n nfin=2

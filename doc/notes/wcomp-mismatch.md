@@ -12,15 +12,17 @@ Each side is a mirror-loaded pair followed by a common-source stage and an inver
 | part | devices | why |
 |---|---|---|
 | pairs | 64 fins, 160 nm | 1.3 mV threshold sigma a device, weak inversion |
-| loads | 32 fins, 320 nm | 1.3 mV sigma, gm a little under the pair's |
+| loads | 32 fins, 320 nm | 1.3 mV sigma |
 | common-source stage | 16 fins, 320 nm, a quarter of the tail current | the load's density, so it switches with the pair's output at the load diode's level |
 | keeper | 12 fins, 320 nm mirror of the load (3/8 of a branch) and a 2-fin switch | hysteresis of 10 to 15 mV |
-| tails | twice a resistor-fed diode (300 kOhm into 4 fins at 200 nm, 1 to 2 uA) | current that holds from ss 125 C 0.665 V to ff -40 C 0.735 V |
+| tails | twice a resistor-fed diode (300 kOhm into 4 fins at 200 nm, about 1.1 uA at ss 125 C and 1.8 uA at ff -40 C) | no current from the taps, and a current that holds from ss 125 C 0.665 V to ff -40 C 0.735 V |
 
 The tails no longer hang on the ladder's taps, so vl and vh only see the pairs' gates. The pairs'
 gate charge still kicked the taps (about 240 kOhm) by 25 mV as an output switched, more than the
-hysteresis. The window ladder in the bias block now has 1 pF on vl and on vh, which takes the kick
-under 1 mV and lets the taps follow VDD within a microsecond.
+hysteresis (first sizing, tt 25 C, ladder of plain resistors). The window ladder in the bias block
+now has 1 pF on vl and on vh, and the kick is at most 0.36 mV in the nominal runs at tt, ss and ff.
+The taps still move by up to 4.1 mV over the ramp at ff -40 C (2.3 mV at tt, 1.4 mV at ss), as the
+pairs' gate charge follows vctl through the 240 kOhm, which is part of what the trips carry.
 
 ## Failure: trips inside the window at ss 125 C
 
