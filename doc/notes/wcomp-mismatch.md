@@ -86,7 +86,22 @@ build/runs/wcomp_mc).
 | wall / CPU time (s) | 293 / 575 | 298 / 590 | 331 / 654 | |
 
 The bench runs two ngspice processes, each at a 20 ps step. At about 10 CPU-minutes a run, the rows
-are judged at each corner's own temperature only, and the two temperature ends were not run.
+are judged at each corner's own temperature only. The other temperature ends were run once by hand
+with the same bench (runs build/runs/wcomp_mc/tt-40, tt125, ss-40 and ff125, schematic):
+
+| figure | tt -40 C | tt 125 C | ss -40 C | ff 125 C |
+|---|---|---|---|---|
+| offset sigma, largest trip (mV) | 1.99 | 2.11 | 2.00 | 2.10 |
+| least window (mV, seed) | 174.4 (19) | 171.7 (19) | 165.2 (19) | 181.0 (19) |
+| least hysteresis (mV, seed) | 9.1 (9) | 12.4 (9) | 8.9 (28) | 12.7 (9) |
+| most toggles on one crossing | 1 | 1 | 1 | 1 |
+| largest band step in vctl (mV, pair) | 114.2 (14-15) | 95.8 (11-12) | 91.0 (14-15) | 109.4 (11-12) |
+| least window over band step | 1.53 | 1.79 | 1.81 | 1.65 |
+| comparator power (uW) | 6.2 | 7.3 | 4.4 | 10.4 |
+| wall / CPU time (s) | 315 / 620 | 303 / 597 | 289 / 569 | 299 / 586 |
+
+The hysteresis follows absolute temperature, as the pairs run in weak inversion, so it is least
+at -40 C (8.9 mV at ss).
 
 The largest steps belong to the top bands, which never carry a lock point between 3.0 and 4.5 GHz,
 so the ratio is a lower bound for the bands in use.
