@@ -48,6 +48,11 @@ NODES = {"tail": ("nb_band", "nb_raw", "i(vtails)", -1),
 # a one-code step moves the band current by about a tenth; less than this was not a step
 STEP_SEEN = 0.02
 
+# A settling figure counts only after a jump of more than four quarter-steps. The 15 to 14 step sets
+# the quarter-step itself, so it is four by construction and three of them must be seen.
+STEP_SEEN_TOLERANCES = 4.0
+ONE_CODE_SEEN_TOLERANCES = 3.0
+
 
 def cells():
     """Signoff's netlist where signoff runs us, else only this bench's own leaf cells."""
@@ -58,12 +63,13 @@ def cells():
 
 # measurements
 
-def settling_time(times, values, start, final, tolerance, step=True):
+def settling_time(times, values, start, final, tolerance, jump=STEP_SEEN_TOLERANCES):
     """Time from start until values stay within tolerance of final for the rest of the record.
 
     Raises when the record ends outside the band, or ends less than one settling time after the
-    entry, since then the wave has not been seen to stay. With step set, a wave that never leaves
-    the band after start also raises, because then the step it should follow was not seen."""
+    entry, since then the wave has not been seen to stay. The wave must also be seen more than jump
+    tolerances away from final after start, else the step it should follow did not happen; a jump
+    of zero allows a level that is already settled and gives 0."""
     times, values = np.asarray(times, float), np.asarray(values, float)
     if tolerance <= 0:
         raise ValueError("tolerance must be positive")
@@ -71,12 +77,14 @@ def settling_time(times, values, start, final, tolerance, step=True):
     if after.sum() < 2:
         raise ValueError("no samples after the start")
     times, values = times[after], values[after]
-    outside = np.abs(values - final) > tolerance
+    distance = np.abs(values - final)
+    if jump > 0 and not distance.max() > jump * tolerance:
+        raise ValueError(f"step not seen: the wave moves at most {distance.max() / tolerance:.3g} tolerances "
+                         f"from the final value after the start, under {jump:g}")
+    outside = distance > tolerance
     if outside[-1]:
         raise ValueError(f"not settled: ends {values[-1] - final:+.4g} from the final value")
     if not outside.any():
-        if step:
-            raise ValueError("step not seen: the wave never leaves the band after the start")
         return 0.0
     last = np.nonzero(outside)[0][-1]
 
@@ -227,7 +235,7 @@ def settle(vdd, temp, folder):
         figures[f"settle_0_{node}_ns"] = settling_time(times[early], current[early], STEP_TO_0, at_0,
                                                        quarter) * 1e9
         figures[f"settle_14_{node}_ns"] = settling_time(times[late], current[late], STEP_TO_14, at_14,
-                                                        quarter) * 1e9
+                                                        quarter, jump=ONE_CODE_SEEN_TOLERANCES) * 1e9
         figures[f"overshoot_0_{node}"] = overshoot(times[early], current[early], STEP_TO_0, at_15,
                                                    at_0) / quarter
         figures[f"overshoot_14_{node}"] = overshoot(times[late], current[late], STEP_TO_14, at_15,
@@ -471,7 +479,7 @@ def reference(vdd, temp, folder):
         # the ramp must end at the operating point, so the start-up has worked
         wave = measure.read_wrdata(folder / f"{name}.txt")
         starts.append(settling_time(wave["time"], wave["v(nbias_cp)"], ramp, found["nominal_gate"],
-                                    START_TOLERANCE, step=False) * 1e9)
+                                    START_TOLERANCE, jump=0) * 1e9)
     figures = {"iref_ua": found["nominal_n"] * 1e6,
                "iref_p_ua": found["nominal_p"] * 1e6,
                "iref_supply_pct": supply_change(found["low_n"], found["nominal_n"], found["high_n"]),

@@ -40,7 +40,22 @@ def test_a_step_that_never_leaves_the_band_is_not_seen():
 
 def test_a_level_already_inside_without_a_step_is_zero():
     t = np.linspace(0, 1e-6, 101)
-    assert bias.settling_time(t, np.full_like(t, 0.5), 0.0, 0.5, 0.01, step=False) == 0.0
+    assert bias.settling_time(t, np.full_like(t, 0.5), 0.0, 0.5, 0.01, jump=0) == 0.0
+
+
+@pytest.mark.parametrize("initial, final", [(1.0, 0.2), (0.2, 1.0)])
+def test_a_step_under_four_tolerances_is_not_seen(initial, final):
+    tolerance = abs(final - initial) / 3.5
+    t, y = exponential(20e-9, initial, final, 10e-9, 300e-9)
+    with pytest.raises(ValueError, match="step not seen"):
+        bias.settling_time(t, y, 20e-9, final, tolerance)
+    expected = 10e-9 * np.log(3.5)
+    assert bias.settling_time(t, y, 20e-9, final, tolerance, jump=3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_step_over_four_tolerances_is_seen():
+    t, y = exponential(20e-9, 1.0, 0.0, 10e-9, 300e-9)
+    assert bias.settling_time(t, y, 20e-9, 0.0, 1 / 4.5) == pytest.approx(10e-9 * np.log(4.5), rel=1e-3)
 
 
 def test_ringing_that_never_settles_raises():
@@ -221,6 +236,42 @@ def flat_band_wave(folder, name):
 def test_settling_without_a_code_step_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: flat_band_wave(folder, name))
     with pytest.raises(ValueError, match="not seen"):
+        bias.settle(0.7, 25, tmp_path)
+
+
+def settle_wave(folder, name, span_to_0):
+    """A settle record of exponential steps: one code is a 10 % step of each band current, and code 0
+    lies span_to_0 quarter-steps below code 15."""
+    t = np.linspace(0, bias.SETTLE_STOP, 40001)
+    tau = 2e-9
+    names, columns = ["time"], [t]
+    for slewed, raw, current, sign in bias.NODES.values():
+        top = 3e-3 if sign < 0 else 2.4e-3
+        levels = {15: top, 14: 0.9 * top, 0: top - span_to_0 * 0.1 * top / 4}
+        value = np.full_like(t, top)
+        for start, (old, new) in ((bias.STEP_TO_0, (15, 0)), (bias.STEP_TO_15, (0, 15)),
+                                  (bias.STEP_TO_14, (15, 14))):
+            after = t >= start
+            value[after] = levels[new] + (levels[old] - levels[new]) * np.exp(-(t[after] - start) / tau)
+        names += [current, f"v({slewed})", f"v({raw})"]
+        columns += [sign * value, np.full_like(t, 0.4), np.full_like(t, 0.4)]
+    text = " " + " ".join(names) + "\n"
+    text += "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in zip(*columns))
+    (Path(folder) / f"{name}.txt").write_text(text)
+    return ""
+
+
+def test_settle_times_of_exponential_steps(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: settle_wave(folder, name, 20))
+    figures = bias.settle(0.7, 25, tmp_path)
+    assert figures["settle_0_ns"] == pytest.approx(2 * np.log(20), rel=2e-2)
+    assert figures["settle_14_ns"] == pytest.approx(2 * np.log(4), rel=2e-2)
+    assert figures["step_14_tail_pct"] == pytest.approx(100 / 9, rel=1e-3)
+
+
+def test_settle_with_a_short_step_to_code_0_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: settle_wave(folder, name, 3))
+    with pytest.raises(ValueError, match="step not seen: the wave moves at most 3 tolerances"):
         bias.settle(0.7, 25, tmp_path)
 
 
