@@ -297,6 +297,8 @@ def levels_deck(vdd, temp):
     body = "\n".join(steps)
     return f"""* follower levels
 {spice.header(temp=temp)}{cells()}
+* Without a shunt on every node the default tolerances left nb_band 0.3 mV off at tt -40 C.
+.options rshunt=1e11
 Vdd vdd 0 {vdd}
 Vsearch search 0 {vdd}
 {bits}Xdac b0 b1 b2 b3 nb_dac vdd 0 band_dac
