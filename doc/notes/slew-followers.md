@@ -111,6 +111,19 @@ heads. Figures are in band steps.
 The row handover_jump takes the larger of the 3-sigma and worst-seed figures, at most 0.25, at
 both temperature ends of every corner.
 
+Other benches run on this design (schematic unless marked model):
+
+| bench | point | figures | run |
+|---|---|---|---|
+| osc | ff -40 C | 2.02 to 9.23 GHz, overlap 26.88 %, largest step 9.79 %, duty 50.06 % | build/runs/osc/ff-40 |
+| osc | ss 125 C | 2.37 to 6.35 GHz, overlap 52.42 %, largest step 7.48 %, duty 49.1 % | build/runs/osc/ss125 |
+| budget | ss 125 C | jitter 3.718 ps, of which the followers 0.019 ps | build/runs/budget/ss125 |
+| start (model) | ss 125 C | worst lock 3.755 us over the three references, no band move after lock | build/runs/start/ss125 |
+
+They match the clean-clone CI run of c03e6aa within 0.05 GHz, 0.1 point of overlap and step,
+0.01 ps of jitter and 0.03 us of lock time. The followers' noise reaches the ring through the
+filters and adds almost nothing.
+
 ## Results
 
 Schematic, `bench/bias.py`, run folders `build/runs/bias/<corner><temp>`, printed in
