@@ -120,7 +120,7 @@ Other benches run on this design (schematic unless marked model):
 | budget | ss 125 C | jitter 3.718 ps, of which the followers 0.019 ps | build/runs/budget/ss125 |
 | start (model) | ss 125 C | worst lock 3.755 us over the three references, no band move after lock | build/runs/start/ss125 |
 
-They match the clean-clone CI run of c03e6aa within 0.05 GHz, 0.1 point of overlap and step,
+They match the clean-clone CI run of c03e6aa within 0.06 GHz, 0.6 point of overlap, 0.02 point of step,
 0.01 ps of jitter and 0.03 us of lock time. The followers' noise reaches the ring through the
 filters and adds almost nothing.
 
