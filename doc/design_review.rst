@@ -360,8 +360,12 @@ chain.
      - Auto-zero the buffer in the first settling cycles, or grow it about a hundredfold. The
        reworked ring runs on the slew capacitors during search, and their followers have 0.4 to
        0.5 mV of offset sigma, but a systematic offset of up to 4.7 mV that moves the band current
-       by up to 3.6 % when search falls (doc/notes/slew-followers.md), so the case stays open.
-     - Not yet built. A fixed-seed mismatch run of the bias bench at handover.
+       by up to 3.6 % when search falls. The followers now stay on and the slew resistors hang on
+       their outputs, so whatever offset a follower has, it has in and out of search. Over 30 seeds
+       of band_dac and slew_rc the jump is at most 0.084 band steps at 3 sigma, against 1.51 before,
+       and the followers draw 1.46 to 1.63 mW at tt 25 C (doc/notes/slew-followers.md,
+       doc/notes/handover-bench.md).
+     - Handover bench at both temperature ends of every corner (row handover_jump).
    * - W3
      - The window comparators' trips move 32 to 39 mV rms with mismatch, leaving as little as
        41.5 mV of window and losing the hysteresis in 6 of 30 seeds.
@@ -377,8 +381,9 @@ chain.
    * - W4
      - The bias bench reads a code step that never happened as settled in 0 ns.
      - wrong pass
-     - The step must be seen, else the figure fails.
-     - Not yet built.
+     - The step must be seen, else the figure fails. The record must move more than four
+       quarter-steps for code 15 to 0 and three for the one-code step, whose size sets the quarter.
+     - tests/test_bias.py (a record without its step fails).
    * - W5
      - The loop bench builds its model from the design's own filter values and a corner table of
        its own, not from the model bench's netlist fit.
