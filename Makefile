@@ -14,7 +14,7 @@ OSDI := build/osdi/vco.osdi
 COSIM := build/cosim/gurnard_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build loop model drift osc div bias pfdcp duty logic flow datasheet test pytest signoff pending budget phases wcomp_mc wires2x regs clean
+.PHONY: all build loop model drift osc div bias pfdcp duty logic flow datasheet test pytest signoff pending budget phases wcomp_mc handover wires2x regs clean
 
 all: build
 
@@ -79,6 +79,10 @@ phases: $(VENV)/.installed
 # window comparator over 30 fixed mismatch seeds at one corner, run kept under build/runs/wcomp_mc/<corner><temp>
 wcomp_mc: $(VENV)/.installed
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/wcomp_mc.py
+
+# band current's jump when search falls over 30 fixed mismatch seeds, run kept under build/runs/handover/<corner><temp>
+handover: $(VENV)/.installed
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) $(PYTHON) bench/handover_mc.py
 
 # every transistor bench at every corner with cwire at 1x and 2x, outside CI
 JOBS ?= 4
