@@ -32,13 +32,13 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 | ring | analog/ring.sp | four stages, eight phases |
 | div_tap | analog/div_tap.sp | 2-fin inverter on every phase, the one on p0 clocks the divider |
 | band_dac | analog/band_dac.sp | threshold-referenced current with start-up, a floor current and a four-stage switched mirror ladder |
-| slew_rc | analog/slew_rc.sp | 160 kOhm and 50 pF slew filters for the band tails (nb_band) and, through a shared head replica, the band heads (pb_band); followers drive both capacitors during `search` |
-| bias | analog/bias.sp | fine V-to-I into the diodes pf and nf, pump reference from a beta multiplier and a Vgs/R loop, window ladder and park buffer |
+| slew_rc | analog/slew_rc.sp | 160 kOhm and 50 pF slew filters for the band tails (nb_band) and, through a shared head replica, the band heads (pb_band); followers that stay on drive both filters, and during `search` they drive the capacitors directly |
+| bias | analog/bias.sp | fine V-to-I into the diodes pf and nf, pump reference from a beta multiplier and a Vgs/R loop, window ladder (1 pF on each tap, park reference at VL + 0.2 W) and park buffer |
 | tspc_div2, divider | analog/tspc_div2.sp, analog/divider.sp | four TSPC divide-by-two stages, div4 tap after the second |
 | pfd | analog/pfd.sp | tristate detector with its own flops and a delayed reset |
 | cp | analog/cp.sp | 15 uA current-steering pump, up source servoed to a replica at vctl, transmission-gate park switch |
 | loop_filter | analog/loop_filter.sp | R 8 kOhm, C1 18 pF, C2 0.8 pF |
-| wcomp | analog/wcomp.sp | window comparator on vctl |
+| wcomp | analog/wcomp.sp | window comparator on vctl: mirror-loaded 64-fin 160 nm pairs, each followed by a common-source stage at the load's density, keeper hysteresis, tails from a resistor-fed diode |
 | outbuf | analog/outbuf.sp | two inverters into a lane input (20 fF route and a kit INVx4) |
 | mon_tap, mon_sampler, mon_gate, monitor | analog/mon_*.sp, analog/monitor.sp | eight-tap line started by the first of up/dn, sampled on the second |
 | duty_tap, duty_comp, duty_ref, duty_monitor | analog/duty_*.sp | duty-cycle monitor on the eight lane phases: tap inverter and RC averager, static comparator, 16-step threshold ladder; placed beside gurnard_analog, not in the loop |
@@ -140,7 +140,9 @@ would ride out the ramp without a band change. Tracking leaves a lock point anyw
 so the ramp starts from one near the edge that the drift drives vctl toward: the loop locks at
 -40 C in manual mode on the band that search leaves for 250 MHz, with the reference set so the lock
 point sits 0.3 of the expected vctl travel inside that edge, and is handed to tracking at 3 us
-(doc/notes/drift-band-change.md).
+(doc/notes/drift-band-change.md). The drift model takes the band ladder and the pump's up and down
+currents measured at -40 and at 125 C and interpolates them over the ramp, so the loop gain
+changes with temperature as the blocks' own does (doc/model.md).
 
 ## Crossings
 
@@ -161,8 +163,23 @@ At the passive crossings the band and fine currents go as 1/rfac while the ring'
 does not (finding O2), so with short resistors at ss 125 C the bands crowd together above 3.7 GHz,
 and with long ones at ff -40 C band 0 runs too slow for the bench
 (doc/notes/crossings-reworked-ring.md). These misses are listed in
-`signoff/pending` under `crossings`. The pump, detector and comparator were not run again at the
+`signoff/pending` under `crossings`. The detector and comparator were not run again at the
 crossings after the rework.
+
+The model bench (with the lock points at VL and VH) and the pump bench were run once at the
+crossings after the loop-gain work, schematic blocks, runs under `build/runs/gain/`
+(doc/notes/loop-gain-window-ends.md). Bandwidth and margin are model figures.
+
+| point | model bench | pump at the window's centre, up / down (uA) | pump mismatch at VL - 0.4 W / VH + 0.2 W (%) |
+|---|---|---|---|
+| ss 125 C, passives 0.8 | no figure at 187.5 MHz, where band 0 would need vctl at 0.069 V; 9.46 to 11.18 MHz and at least 61.32 deg at 250 and 281.25 MHz | 20.81 / 20.98 | -0.50 / -13.95 |
+| ff -40 C, passives 1.2 | 4.05 to 5.90 MHz, at least 63.01 deg (least bandwidth at band 9 at VL) | 11.52 / 11.52 | +0.14 / -0.06 |
+| ff 125 C, 0.665 V | 7.83 to 9.25 MHz, at least 59.24 deg | | |
+
+With short passives at ss 125 C the bands crowd above 3.7 GHz, as the oscillator bench showed, and
+the pump carries 1/rfac, so it runs at 20.8 uA and its up source runs out of room at the top of
+the fine range, outside the window. With long passives at ff -40 C the least bandwidth is 1 % above
+its limit, because Kvco at VL falls to 2.55 GHz/V there.
 
 ## Loop bench
 
@@ -172,7 +189,9 @@ the pump currents, the PFD's reset pulse, the window comparator's trip points an
 step. The model is fitted to these, and the band that search would pick at 250 MHz (the highest
 whose frequency at the park voltage is at or below 4 GHz) is preset with its lock voltage. The
 model's band in use is the tangent of the measured band at the lock point
-(doc/notes/model-agreement-tt.md).
+(doc/notes/model-agreement-tt.md). Like the model bench, it fits R, C1 and C2 from the filter's
+netlist and takes the supply and the passives' spread from the corner that signoff names, so an
+edited filter moves the model and the transistors alike (finding W5).
 
 The settling run starts at once, with the measured band as its oscillator's table. Beside it, one
 open-loop run of the whole transistor deck, four reference cycles until the pump turns on, gives
@@ -267,12 +286,14 @@ code of the step itself, since nothing clears it in the run.
 |---|---|
 | `make loop` | builds the OpenVAF model and the Verilator library, then runs the loop bench at `CORNER=tt TEMP=25` (or `CORNER=ss TEMP=125`), printing lock, phase error and the monitor's codes; the run is kept under `build/runs/<corner><temp>/` |
 | `make test` | builds everything from source, runs the project's own tests, prints `signoff/pending` and runs `signoff run signoff/gurnard.toml` whole |
-| `make model` | the behavioural loop fitted from block benches at `CORNER`: bandwidth and margin at the three references, then the cold start with the logic through d_cosim |
+| `make model` | the behavioural loop fitted from block benches at `CORNER`: bandwidth and margin at the three references, each at the lock point that search leaves and with its band locked at VL and at VH, then the cold start with the logic through d_cosim |
 | `make drift` | the behavioural loop through the -40 to 125 C ramp at `CORNER` |
 | `make osc`, `make div`, `make bias` | the oscillator, divider, and band current and park benches at one corner and temperature |
 | `make budget` | the noise budget at `CORNER` and `TEMP`: the ring's impulse sensitivity from charge kicks, device noise from `.noise` over the cycle, the shared nodes nbb, pbb, nf and pf as frequency modulation through one gain-weighted sum, and pump, filter resistor and reference through the loop fitted at the corner; prints `jitter_ps` and each source's share, keeps the run under `build/runs/budget/<corner><temp>/` and writes `doc/plots/budget_<corner><temp>.png` (doc/notes/noise-budget.md); run in the clean clone of c03e6aa at tt 25 C it gave 3.324 ps in 358 s |
 | `make phases` | the lanes' phase spacing at `CORNER` and `TEMP`: 30 fixed mismatch seeds of the ring, the eight divider taps and the eight buffers at 4 GHz, each lane's rising edge against the seed's best-fit grid; prints `spacing_err_ps` and `seeds`, keeps the run under `build/runs/phases/<corner><temp>/` (doc/notes/phase-spacing-bench.md) |
 | `make pfdcp` | the reference spur at `CORNER` and `TEMP`: pump currents, dead zone, the ripple of vctl into the loop filter at the lead where the pump's net charge is zero, the oscillator's gain at the lock point, and `ref_spur_dbc` from the ripple's fundamental as narrowband FM, at 187.5, 250 and 281.25 MHz (doc/notes/ref-spur-ripple.md) |
+| `make wcomp_mc` | the window comparator over 30 fixed mismatch seeds at `CORNER` and `TEMP`: trips on a slow vctl ramp from the bias block's ladder, each trip's offset sigma, the least window and hysteresis with their seeds, toggles on one crossing, and the largest band step in vctl (doc/notes/wcomp-mismatch.md) |
+| `make handover` | the band current's jump when `search` falls over 30 fixed mismatch seeds of band_dac and slew_rc at `CORNER` and `TEMP`, as a share of one band step (doc/notes/handover-bench.md) |
 | `make datasheet NAME="clean-clone CI run of ..."` | writes the results table of doc/datasheet.md from the last signoff run in `build/signoff/gurnard` |
 | `make logic` | the logic's self-checking bench around the behavioural loop and its Icarus tests |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, and the picture of the routed block (below) |
@@ -294,7 +315,8 @@ figure at 1x and at 2x, the margin at each and the change. A margin is in the ro
 positive when the row is met, and a row with two bounds takes the nearer one. The change is the 2x
 margin less the 1x margin. A negative change means the extra load has eaten into the margin.
 
-The benches are loop, budget, phases, osc, div, monitor, model, start, drift, bias, pfdcp and duty. The model,
+The benches are loop, budget, phases, osc, div, monitor, model, start, drift, bias, handover, pfdcp, duty and
+wcomp_mc. The model,
 start and drift benches are included because they fit their blocks from transistor decks at the
 corner. Only the logic bench is left out, since it is zero-delay logic. A bench is run at each
 temperature that one of its rows needs (both ends for rows with `at = {temp = [-40, 125]}`). Each
