@@ -360,12 +360,14 @@ chain.
      - Auto-zero the buffer in the first settling cycles, or grow it about a hundredfold. The
        reworked ring runs on the slew capacitors during search, and their followers have 0.4 to
        0.5 mV of offset sigma, but a systematic offset of up to 4.7 mV that moves the band current
-       by up to 3.6 % when search falls. The followers now stay on and the slew resistors hang on
-       their outputs, so whatever offset a follower has, it has in and out of search. Over 30 seeds
-       of band_dac and slew_rc the jump is at most 0.084 band steps at 3 sigma, against 1.51 before,
-       and the followers draw 1.46 to 1.63 mW at tt 25 C (doc/notes/slew-followers.md,
-       doc/notes/handover-bench.md).
-     - Handover bench at both temperature ends of every corner (row handover_jump).
+       by up to 3.6 % when search falls. The handover bench puts the jump at 0.49 to 1.51 band
+       steps at 3 sigma over 30 seeds of band_dac and slew_rc, most of it from the DAC's own
+       mismatch. Followers left on, with the slew resistors on their outputs, brought it to 0.084
+       steps at worst, but the oscillator bench then found no operating point at ss -40 C and the
+       budget bench's kick check failed at tt, so that change was withdrawn and the case stays open
+       (doc/notes/slew-followers.md, doc/notes/handover-bench.md).
+     - Handover bench at both temperature ends of every corner (row handover_jump, missed and
+       listed in signoff/pending).
    * - W3
      - The window comparators' trips move 32 to 39 mV rms with mismatch, leaving as little as
        41.5 mV of window and losing the hysteresis in 6 of 30 seeds.

@@ -47,6 +47,8 @@ bench's levels deck has the same shunt.
 
 ## Cost
 
-One corner and temperature takes 31 ngspice runs of 33 operating points each, 70 to 162 s of CPU
-on one process (71 to 163 s of wall time, runs `build/runs/handover/a5_handover_mc_*`). The row runs at both temperature ends
-of the three corners, so CI spends about 12 minutes of CPU on it (708 s in these runs).
+One corner and temperature takes 31 ngspice runs of 33 operating points each, 99 to 188 s of CPU
+on one process on the design with the followers off in lock (runs
+`build/runs/handover/base_handover_mc_*`), and 70 to 162 s with the withdrawn followers-on change
+(doc/notes/slew-followers.md). The row runs at both temperature ends of the three corners, so CI
+spends 12 to 15 minutes of CPU on it.

@@ -3,33 +3,23 @@
 In the reworked band path the ring runs on the slew capacitors while search counts, so slew_rc
 drives each 50 pF capacitor from its raw node during `search`. nb_band is driven by an nmos-pair
 OTA with pmos loads, and pb_band by a pmos-pair OTA with nmos loads. Each is a single-stage 5T
-follower whose only slow pole is its capacitor in search. Both followers stay on all the time, and
-each filter's 160 kOhm hangs on its follower's output rather than on the raw node. In search a
-transmission gate of 96 fins a side bypasses the resistor and the follower senses the capacitor.
-Outside search the follower senses its own output and drives the resistor. No DC current flows
-through the bypass or the resistor in either state, so the follower works at the same point on both
-sides of the handover and its offset, systematic and random, does not move the band current when
-search falls (section Handover below). The worst settling is band 15 to 0 on the heads at ss 125 C.
-It settles linearly over most of the step, so gm (and not slew) sets the tail currents.
+follower whose only slow pole is its capacitor. A transmission gate of 96 fins a side connects it,
+and outside search its output is parked on the raw node. The worst settling is band 15 to 0 on the
+heads at ss 125 C. It settles linearly over most of the step, so gm (and not slew) sets the tail
+currents.
 
 | follower | pair | loads | tail at ss 125 C | offset sigma |
 |---|---|---|---|---|
-| nb_band | nmos, 2880 fins, 100 nm | pmos, 2048 fins, 200 nm | 0.70 to 0.78 mA | 0.40 mV |
-| pb_band | pmos, 3840 fins, 100 nm | nmos, 4096 fins, 100 nm | 0.94 to 1.05 mA | 0.48 mV |
+| nb_band | nmos, 2880 fins, 100 nm | pmos, 2048 fins, 200 nm | 0.71 to 0.80 mA | 0.40 mV |
+| pb_band | pmos, 3840 fins, 100 nm | nmos, 4096 fins, 100 nm | 0.96 to 1.07 mA | 0.48 mV |
 
 The sigma uses sigvt = 30 mV / sqrt(nfin L / 20 nm) for each device of the pair and of the mirror,
 with the mirror referred to the input by gm_load/gm_in (0.62 and 1.26 at ss 125 C, operating point).
-The tail range is band 0 to band 15. Both followers and their reference draw 1.67 to 1.86 mA at ss
-125 C, 2.08 to 2.33 mA at tt 25 C (1.46 to 1.63 mW) and 2.76 to 3.41 mA at ff, in search and out of
-it (operating points, search low, `build/runs/handover/explore/cur_*`). In lock at tt 25 C this adds
-about 1.5 mW to the 1.59 mW that the loop bench measured with the followers off (estimate, the loop
-bench was not run again), far inside the 20 mW row.
+Both followers together draw 1.7 to 1.8 mA at ss 125 C and 2.9 to 3.5 mA at ff, only in search.
 
 ## Failures on the way
 
 Each of these was found with the bias bench or its levels deck (schematic) and fixed as described.
-Items 4 and 5 belong to the earlier build, which switched the followers off outside search. Its
-parking switches and headers went with the change described under Handover.
 
 1. The first cut's pmos pair on nb_band had 27 mV across its tail at band 15 at ss 125 C, because
    nb_band reaches 0.44 V on a 0.665 V supply. The tail starved and nb_band sat 5 mV under nb_raw.
@@ -40,64 +30,48 @@ parking switches and headers went with the change described under Handover.
 3. With 16-fin output switches the drop across the switch held pb_band's slew to about 5 mV/ns, and
    band 15 to 0 took 40 ns at ss 125 C. The switches are now 96 fins.
 4. Outside search the open switches leaked through Rslew (192 kOhm at ss), which put nb_band 10 mV
-   above nb_raw with 16 fins and 41 mV with 96 fins. The OTA outputs were then parked on the raw
-   nodes, so the open switch had almost no voltage across it.
+   above nb_raw with 16 fins and 41 mV with 96 fins. The OTA outputs are now parked on the raw nodes,
+   so the open switch has almost no voltage across it.
 5. Parking moved the followers' off-state leakage into the DAC's output diode: 1.9 uA at ss 125 C
    and 3.5 uA at ff 125 C, which raised the band current by 12 to 16 % once search fell. Drain
-   pull-ups on the load diodes added another 1.3 uA at ff 125 C. The pull-ups went, and a 384-fin
-   40 nm header (tail follower) and footer (head follower) on the loads left 0.6 to 0.8 uA, for
-   33 mV of the loads' room at band 15.
-6. With the enable device gone from the reference branch, the tails rose to 0.90 and 1.20 mA at
-   band 15 at ss 125 C, 15 to 20 % over the design. Rpre went from 14 to 17 kOhm, which gives 0.78
-   and 1.05 mA again.
-7. The feedback select was first drawn with 4-fin gates. The 3840-fin gate of the head pair then
-   sat behind a few kOhm inside the loop, and band 15 to 0 overshot by 0.40 of the settling
-   tolerance at ff -40 C (`build/runs/handover/a1_bias_ff-40`). With 16-fin gates it overshoots by
-   0.075.
+   pull-ups on the load diodes added another 1.3 uA at ff 125 C. The pull-ups are gone, and a
+   384-fin 40 nm header (tail follower) and footer (head follower) on the loads leave 0.6 to 0.8 uA.
+   They cost 33 mV of the loads' room at band 15.
 
-## Handover
+## Open: systematic offset at handover
 
-A 5T follower's output sits at the band's level, while its load diode sits at a level set by the
-OTA's own current. In these models the offset follows about 0.04 times that difference, up to
-5.3 mV in search (ff 125 C). In the earlier build the follower turned off when search fell and the
-filter relaxed to the raw node, so the band current moved by that offset, and the followers'
-off-state leakage into the DAC's diode (0.6 uA at ss 125 C) added to it. The handover bench
-(doc/notes/handover-bench.md) puts the jump at 0.19 to 0.78 band steps with nominal devices and at
-0.49 to 1.51 steps at 3 sigma, against the quarter step that the matching budget allows. Most of
-the spread over seeds comes from the DAC's own mismatch, which moves the level at which the
-followers work, and not from the followers' pairs.
+A 5T follower's output sits at the band's level, while its load diode sits at a fixed level set by
+the OTA's own current. In these models the offset follows about 0.04 times that difference, and a
+longer pair or load did not change the slope. Over the band range this gives up to 4.7 mV in search
+(ff 125 C), and the band current moves by up to 3.6 % when search falls and the filter relaxes to the
+raw node (`release_pct`, ss 125 C, band 15). The random part meets the W2 target of about 1 mV, but
+the systematic part does not, so W2 stays open.
 
-We made three attempts at this offset. The first two were exploration decks
-(`build/runs/slew-explore`) and were not kept.
+Two cures were tried in exploration decks (`build/runs/slew-explore`) and not kept.
 
-1. A two-stage follower whose output device matches the first stage's load density. With 2 pF of
-   Miller capacitance it rang at about 25 MHz and did not settle. Stable compensation needs roughly
-   Cc = gm1 C_L / (0.4 gm2), which is 15 to 30 pF with loads large enough for the random offset
-   (estimate).
-2. Loads of the ring's own device type at the ring's density, with the tail current mirrored from
-   the band and level-shifted inputs. At band 0 the offsets fell to 0.1 to 3 mV, but at band 15 the
-   mirrored tail current compressed and the tail follower reached -25 mV at ss 125 C.
-3. The followers stay on, and each filter's resistor is driven from its follower's output (kept).
-   The offset is then present both in search and after it, so it no longer moves the band current
-   at handover. It only shifts the band current by a fixed few mV, which the band search sees and
-   takes into account. The offset does not have to be cancelled, and no timing signal is needed,
-   which an auto-zero would have added to the logic, the analog top and every deck that places it.
-   The cost is the followers' current in lock.
+- A two-stage follower whose output device matches the first stage's load density. With 2 pF of
+  Miller capacitance it rang at about 25 MHz and did not settle. Stable compensation needs roughly
+  Cc = gm1 C_L / (0.4 gm2), which is 15 to 30 pF with loads large enough for the random offset
+  (estimate).
+- Loads of the ring's own device type at the ring's density, with the tail current mirrored from
+  the band and level-shifted inputs. At band 0 the offsets fell to 0.1 to 3 mV, but at band 15 the
+  mirrored tail current compressed and the tail follower reached -25 mV at ss 125 C.
 
-In search the follower must sense the capacitor, so that the bypass switch's drop stays inside the
-loop. Outside search it must sense its own output, because sensing the capacitor through Rslew
-would speed the slew up by the loop gain (about 25). A transmission gate of 16 fins a side selects
-the feedback. Neither gate carries current, so the offset is the same in both states.
+The handover bench (doc/notes/handover-bench.md) measures the jump over 30 seeds of every band_dac
+and slew_rc device. On this design it is 0.19 to 0.78 band steps with nominal devices and 0.49 to
+1.51 steps at 3 sigma, against the quarter step that the matching budget allows, so the row
+handover_jump is missed and listed in `signoff/pending`. Most of the spread over seeds comes from
+the DAC's own mismatch, which moves the level at which the followers work.
 
-What is left is the ring's band devices' gate current through Rslew outside search, which the
-bypass shorts in search. At band 15 it lifts pb_band 0.50 mV above the head follower's output at ss
-125 C and 0.14 mV at ss -40 C (operating points, `build/runs/handover/explore/leak_*`), which gives
-the heads' jump of 0.05 to 0.07 steps at 125 C. The tails' jump stays under 0.01 steps.
+## Third attempt: followers left on (built, then withdrawn)
 
-Handover bench, 30 seeds, every band_dac and slew_rc device shifted, schematic. Before is the
-earlier build (commit 61a08dc with this bench, `build/runs/handover/base_handover_mc_<point>`),
-after is this design (`build/runs/handover/a5_handover_mc_<point>`). Every worst figure is on the
-heads. Figures are in band steps.
+The followers stayed on, and each filter's 160 kOhm hung on its follower's output instead of the
+raw node. In search a 96-fin gate bypassed the resistor and the follower sensed the capacitor, and
+outside search a 16-fin gate made it sense its own output. Neither gate carries DC current, so the
+follower's offset was the same on both sides of the handover and no longer moved the band current.
+The handover bench gave these jumps in band steps (schematic, 30 seeds; before is this design,
+`build/runs/handover/base_handover_mc_<point>`, after is the third attempt,
+`build/runs/handover/a5_handover_mc_<point>`):
 
 | point | before: nominal | sigma | 3 sigma | worst (seed) | after: nominal | sigma | 3 sigma | worst (seed) |
 |---|---|---|---|---|---|---|---|---|
@@ -108,39 +82,40 @@ heads. Figures are in band steps.
 | ff -40 C | 0.226 | 0.205 | 0.829 | 0.589 (29) | 0.016 | 0.003 | 0.026 | 0.032 (5) |
 | ff 125 C | 0.188 | 0.131 | 0.490 | 0.365 (8) | 0.045 | 0.003 | 0.049 | 0.052 (18) |
 
-The row handover_jump takes the larger of the 3-sigma and worst-seed figures, at most 0.25, at
-both temperature ends of every corner.
+The followers drew 1.46 to 1.63 mW at tt 25 C in lock, and the slew at ff fell to 11.18 us against
+the 11 us row. The bias bench met every own row at the six points.
 
-Other benches run on this design (schematic unless marked model):
+The clean-clone CI run of 5a15aec then failed on two other benches, so the change was taken out
+again and the row stays pending.
 
-| bench | point | figures | run |
-|---|---|---|---|
-| osc | ff -40 C | 2.02 to 9.23 GHz, overlap 26.88 %, largest step 9.79 %, duty 50.06 % | build/runs/osc/ff-40 |
-| osc | ss 125 C | 2.37 to 6.35 GHz, overlap 52.42 %, largest step 7.48 %, duty 49.1 % | build/runs/osc/ss125 |
-| budget | ss 125 C | jitter 3.718 ps, of which the followers 0.019 ps | build/runs/budget/ss125 |
-| start (model) | ss 125 C | worst lock 3.755 us over the three references, no band move after lock | build/runs/start/ss125 |
+- The oscillator bench at ss -40 C found no operating point for band 5 ("Transient op failed"). The
+  CI run's deck, run again by hand with the earlier slew_rc in place, solves and runs, so the
+  follower's self-feedback outside search is what the solver could not start. The handover bench
+  had needed a 100 GOhm node shunt at -40 C for the same reason.
+- The budget bench at tt 25 C stopped on its own check: double kicks gave 0.880 times the single
+  ISF, where the earlier CI runs read within 6 %. The cause was not found in the time left.
 
-They match the clean-clone CI run of c03e6aa within 0.06 GHz, 0.6 point of overlap, 0.02 point of step,
-0.01 ps of jitter and 0.03 us of lock time. The followers' noise reaches the ring through the
-filters and adds almost nothing.
+A next attempt must give the followers a defined start (for instance a start-up path that pulls the
+output to the raw node until the loop has settled) and run the oscillator bench at every corner and
+temperature end and the budget bench at tt before it lands. An auto-zero in the first settling
+cycles, as W2 proposes, is the other way.
 
 ## Results
 
-Schematic, `bench/bias.py`, run folders `build/runs/bias/<corner><temp>`, printed in
-`build/runs/handover/a5_bias_<corner><temp>.out`, all run on this design. The settling rows allow
-32 ns. Eight cycles of the fastest reference (281.25 MHz) are 28.4 ns, and every figure meets that
-too. Slew is the faster of the two filters. The offset in search is the largest over both nodes at
-bands 0 and 15, and it now stays after search falls.
+Schematic, `bench/bias.py`, run folders `build/runs/bias/<corner><temp>`, all run on this design. The
+settling rows allow 32 ns. Eight cycles of the fastest reference (281.25 MHz) are 28.4 ns, and every
+figure meets that too. Slew is the faster of the two filters, and release is the largest move of band
+current over both nodes at bands 0 and 15.
 
-| point | band 15 to 14 (ns) | band 15 to 0 (ns) | slew 10-90 (us) | park (mV) | reference supply (%) | offset in search (mV) | overshoot (tolerance) | pb_band at band 15 (V) |
+| point | band 15 to 14 (ns) | band 15 to 0 (ns) | slew 10-90 (us) | park (mV) | reference supply (%) | offset in search (mV) | release (%) | pb_band at band 15 (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 C | 4.03 | 9.72 | 17.45 | 2.19 | 0.132 | 1.25 | 0.005 | 0.204 |
-| tt 125 C | 5.79 | 14.26 | 17.44 | 2.62 | 0.145 | 4.47 | 0.001 | 0.206 |
-| ss -40 C | 6.45 | 16.10 | 25.12 | 2.71 | 0.206 | 2.18 | 0.000 | 0.170 |
-| ss 125 C | 9.27 | 23.55 | 25.05 | 3.04 | 0.216 | 3.28 | 0.000 | 0.177 |
-| ff -40 C | 2.40 | 5.41 | 11.18 | 1.84 | 0.094 | 1.18 | 0.075 | 0.238 |
-| ff 125 C | 3.46 | 8.07 | 11.18 | 2.30 | 0.118 | 5.33 | 0.019 | 0.238 |
+| tt 25 C | 4.72 | 11.43 | 17.71 | 2.31 | 0.011 | 2.04 | 1.41 | 0.203 |
+| ss 125 C | 9.58 | 24.70 | 25.49 | 3.04 | 0.064 | 4.43 | 3.64 | 0.180 |
+| ff -40 C | 2.34 | 5.24 | 11.33 | 1.84 | 0.004 | 0.99 | 1.31 | 0.239 |
+| ss -40 C | 6.34 | 15.82 | 25.46 | 2.70 | 0.007 | 2.81 | 2.38 | 0.171 |
+| tt -40 C | 3.93 | 9.45 | 17.68 | 2.19 | 0.005 | 1.79 | 1.50 | 0.205 |
+| tt 125 C | 5.85 | 14.35 | 17.74 | 2.61 | 0.034 | 3.85 | 2.04 | 0.209 |
+| ff 125 C | 3.47 | 8.09 | 11.38 | 2.28 | 0.023 | 4.71 | 0.99 | 0.241 |
 
-The slew at ff is 11.18 us against the 11 us row, 0.15 us less than in the earlier build, because
-the filter is now driven from the follower's low output resistance instead of the DAC's diode.
-The design this note replaces is described in slew-precharge.md.
+No step overshoots its final value by more than 0.05 of the settling tolerance. The design this note
+replaces is described in slew-precharge.md.
