@@ -87,11 +87,9 @@ Npcopy nf pf vdd vdd pmos_lvt l=80n nfin=256
 Nnf nf nf vss vss nmos_lvt l=80n nfin=256 $ 80 nm: the fine tails' length
 
 * window ladder
-* park_ref sits at VL + 0.2 W. Search leaves the lock point between about one count below vpark and
-* one band step above it, and the largest steps (78 to 131 mV over corners) need the room above.
 Rladder1 vdd vh {350k*rfac}
-Rladder2 vh park_ref {200k*rfac}
-Rladder3 park_ref vl {50k*rfac}
+Rladder2 vh park_ref {212.5k*rfac}
+Rladder3 park_ref vl {37.5k*rfac} $ park at VL + 0.15 W
 Rladder4 vl vss {400k*rfac}
 * The comparator pairs' gate charge kicked the taps by 25 mV as an output switched, more than the
 * hysteresis. With 1 pF the kick is under 0.4 mV, and vl and vh still follow VDD within a microsecond.

@@ -374,9 +374,9 @@ chain.
      - lock failure
      - Pairs of 64 fins at 160 nm, loads of 32 fins at 320 nm and a common-source stage at the
        load's density, which puts the trips within 4 mV of the taps. Over 30 seeds the largest trip
-       sigma is 1.98 to 2.12 mV and the least hysteresis 8.9 to 12.7 mV. The park point moved to
-       VL + 0.2 W, since at 0.3 W the top bands' lock points crowd the hi trip
-       (doc/notes/wcomp-mismatch.md).
+       sigma is 1.98 to 2.12 mV and the least hysteresis 8.9 to 12.7 mV. The park point stays at
+       VL + 0.15 W. At 0.3 W the top bands' lock points crowd the hi trip, and at 0.2 W the noise
+       budget's kick check failed at tt (doc/notes/wcomp-mismatch.md).
      - wcomp_mc bench at each corner's own temperature (rows wcomp_offset, wcomp_window,
        wcomp_toggles), run once by hand at the other temperature ends. Logic cases lo_trip_inward
        and hi_trip_inward.

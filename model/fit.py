@@ -17,7 +17,7 @@ import spice  # noqa: E402
 def window(vdd):
     vl = 0.40 * vdd
     vh = 0.65 * vdd
-    return vl, vh, vl + 0.2 * (vh - vl)
+    return vl, vh, vl + 0.15 * (vh - vl)
 
 
 def defaults(corner="tt", temp=None, vdd=None, rfac=None, cfac=None):

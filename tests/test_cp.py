@@ -23,7 +23,7 @@ def write_sweep(folder, rows):
 def test_window_at_nominal_supply():
     low, centre, high = cp.window(0.70)
     assert (low, centre, high) == (near(0.21), near(0.3675), near(0.49))
-    assert cp.park_voltage(0.70) == near(0.315)
+    assert cp.park_voltage(0.70) == near(0.30625)
 
 
 def test_window_follows_supply():

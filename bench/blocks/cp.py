@@ -21,7 +21,7 @@ def window(vdd):
 
 
 def park_voltage(vdd):
-    return 0.40 * vdd + 0.2 * 0.25 * vdd
+    return 0.40 * vdd + 0.15 * 0.25 * vdd
 
 
 def references():

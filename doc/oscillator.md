@@ -75,7 +75,7 @@ falls. Each has an amplifier that holds its two drains equal, so neither moves w
 start-up kick. The pump then rises 1.7 to 2.3 % from -40 to 125 C at every corner, where the beta
 multiplier alone rose 65 to 67 % and took the bandwidth to 14 MHz at ff 125 C (review finding W1,
 doc/notes/pump-reference-temperature.md). The window
-ladder (1 MOhm) sets VL = 0.40 VDD and VH = 0.65 VDD and a park reference at VL + 0.2 W; a two-stage
+ladder (1 MOhm) sets VL = 0.40 VDD and VH = 0.65 VDD and a park reference at VL + 0.15 W; a two-stage
 buffer (20 uA first stage, 120 uA output, Miller 0.3 pF with 1 kOhm) drives vpark, so the park switch
 never loads the ladder.
 

@@ -110,16 +110,23 @@ so the ratio is a lower bound for the bands in use.
 
 Search leaves the lock point between about one count below vpark (0.78 %, about 7 to 8 mV) and one
 band step above it. With the trips 3 sigma inward, park_ref at VL + 0.15 W left 12 mV to lo at
-ss 125 C and 16 mV at tt 25 C, while the room above was 44 to 58 mV. It is now VL + 0.2 W, which
-gives 20 and 25 mV below and 50 and 35 mV above at ss and tt with the largest steps above. At
+ss 125 C and 16 mV at tt 25 C, while the room above was 44 to 58 mV. VL + 0.2 W would give 20 and
+25 mV below and 50 and 35 mV above at ss and tt with the largest steps above. At
 VL + 0.3 W a lock point a top band's step above vpark would sit 18 mV below hi at tt 25 C and 6 mV
 beyond it at ff -40 C. From VL + 0.25 W on, the design point's targets at 187.5, 250 and 281.25 MHz
 also fall within one count of a band edge, which the logic bench's drift case refuses.
 
+The park was moved to VL + 0.2 W and then back to VL + 0.15 W. With it at 0.2 W search left band 6
+at 0.380 V for 4 GHz at tt 25 C instead of band 7 at 0.341 V, and the noise budget's own check
+failed there: its double kicks gave 0.880 and 0.891 times the single ISF (the clean-clone CI run of
+5a15aec and build/runs/check/budget_tt), where it allows 10 %. The lock points keep 12 mV to a trip
+3 sigma inward at ss 125 C, which the logic bench's inward-trip cases cover. Moving the park up
+waits for a budget bench whose kick check holds at the higher lock point.
+
 ## Checks after the change
 
 Each bench was run once at ss 125 C with the final comparator and the park at VL + 0.2 W
-(schematic for the blocks, model for the loop).
+(schematic for the blocks, model for the loop), before the park went back to VL + 0.15 W.
 
 | bench | run | figures | wall / CPU (s) |
 |---|---|---|---|
