@@ -85,19 +85,20 @@ The handover bench gave these jumps in band steps (schematic, 30 seeds; before i
 The followers drew 1.46 to 1.63 mW at tt 25 C in lock, and the slew at ff fell to 11.18 us against
 the 11 us row. The bias bench met every own row at the six points.
 
-The clean-clone CI run of 5a15aec then failed on two other benches, so the change was taken out
-again and the row stays pending.
+The clean-clone CI run of 5a15aec then failed on two other benches. The change was taken out again
+and the row stays pending.
 
 - The oscillator bench at ss -40 C found no operating point for band 5 ("Transient op failed"). The
   CI run's deck, run again by hand with the earlier slew_rc in place, solves and runs, so the
   follower's self-feedback outside search is what the solver could not start. The handover bench
   had needed a 100 GOhm node shunt at -40 C for the same reason.
-- The budget bench at tt 25 C stopped on its own check: double kicks gave 0.880 times the single
-  ISF, where the earlier CI runs read within 6 %. The cause was not found in the time left.
+- The budget bench at tt 25 C stopped on its own check (double kicks gave 0.880 times the single
+  ISF). That one was not the followers' doing. It failed the same way with the followers off, and
+  came from the park point, which the same run had moved to VL + 0.2 W (doc/notes/wcomp-mismatch.md).
 
 A next attempt must give the followers a defined start (for instance a start-up path that pulls the
 output to the raw node until the loop has settled) and run the oscillator bench at every corner and
-temperature end and the budget bench at tt before it lands. An auto-zero in the first settling
+temperature end before it lands. An auto-zero in the first settling
 cycles, as W2 proposes, is the other way.
 
 ## Results
