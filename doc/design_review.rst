@@ -418,8 +418,9 @@ chain.
      - Longest benches first, fits that run only what their bench needs (tuning runs at 2 ps,
        a short monitor sweep), a settling deck that ends itself, time points around the
        reference edges that cure the ff stop, and every other bench at a lower priority than the
-       loop (doc/notes/ci-time.md).
-     - The clean-clone CI run's wall time in the README.
+       loop (doc/notes/ci-time.md, doc/notes/loop-ff-stop.md). Every bench ends its output with
+       its wall and CPU time, its simulations included (doc/notes/bench-time.md).
+     - The clean-clone CI run's wall and CPU time in the README, with each bench's at each corner.
    * - W9
      - Every stage's tails and head bias hang on the shared nb, whose gain (about 48.7 GHz/V at tt)
        turns the thermal noise of four small bias devices into about 18 ps of jitter.
