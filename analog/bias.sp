@@ -89,12 +89,8 @@ Nnf nf nf vss vss nmos_lvt l=80n nfin=256 $ 80 nm: the fine tails' length
 * window ladder
 Rladder1 vdd vh {350k*rfac}
 Rladder2 vh park_ref {212.5k*rfac}
-Rladder3 park_ref vl {37.5k*rfac} $ park at VL + 0.15 W
+Rladder3 park_ref vl {37.5k*rfac}
 Rladder4 vl vss {400k*rfac}
-* The comparator pairs' gate charge kicked the taps by 25 mV as an output switched, more than the
-* hysteresis. With 1 pF the kick is under 0.4 mV, and vl and vh still follow VDD within a microsecond.
-Cvl vl vss {1p*cfac}
-Cvh vh vss {1p*cfac}
 
 * park buffer, first stage
 * The park switch puts the whole loop filter on vpark, so vpark comes from a two-stage buffer and the

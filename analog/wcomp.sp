@@ -9,6 +9,14 @@ Nbias nbias nbias vss vss nmos_lvt l=200n nfin=4
 Npmir pbias nbias vss vss nmos_lvt l=200n nfin=4
 Npbias pbias pbias vdd vdd pmos_lvt l=200n nfin=8
 
+* tap decoupling
+* The pairs' gate charge kicked the ladder's taps by 25 mV as an output switched, more than the
+* hysteresis. 1 pF at each input takes the kick under 0.4 mV, and vl and vh still follow VDD within
+* a microsecond. They sit here and not in the bias block, because on the bias block they stopped the
+* oscillator bench's operating point at ss -40 C.
+Cvl vl vss {1p*cfac}
+Cvh vh vss {1p*cfac}
+
 * Each side is a mirror-loaded pair and a common-source stage at the load's density and a quarter
 * of the tail current. That stage switches with the pair's output at the load diode's level, so
 * both pair devices see the same drain voltage at the trip. With an inverter there instead, the

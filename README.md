@@ -33,7 +33,7 @@ under `analog/`, the control logic is SystemVerilog under `rtl/`, and the behavi
 | div_tap | analog/div_tap.sp | 2-fin inverter on every phase, the one on p0 clocks the divider |
 | band_dac | analog/band_dac.sp | threshold-referenced current with start-up, a floor current and a four-stage switched mirror ladder |
 | slew_rc | analog/slew_rc.sp | 160 kOhm and 50 pF slew filters for the band tails (nb_band) and, through a shared head replica, the band heads (pb_band); followers drive both capacitors during `search` |
-| bias | analog/bias.sp | fine V-to-I into the diodes pf and nf, pump reference from a beta multiplier and a Vgs/R loop, window ladder (1 pF on each tap, park reference at VL + 0.15 W) and park buffer |
+| bias | analog/bias.sp | fine V-to-I into the diodes pf and nf, pump reference from a beta multiplier and a Vgs/R loop, window ladder (park reference at VL + 0.15 W) and park buffer |
 | tspc_div2, divider | analog/tspc_div2.sp, analog/divider.sp | four TSPC divide-by-two stages, div4 tap after the second |
 | pfd | analog/pfd.sp | tristate detector with its own flops and a delayed reset |
 | cp | analog/cp.sp | 15 uA current-steering pump, up source servoed to a replica at vctl, transmission-gate park switch |
