@@ -19,8 +19,8 @@ Each side is a mirror-loaded pair followed by a common-source stage and an inver
 
 The tails no longer hang on the ladder's taps, so vl and vh only see the pairs' gates. The pairs'
 gate charge still kicked the taps (about 240 kOhm) by 25 mV as an output switched, more than the
-hysteresis (first sizing, tt 25 C, ladder of plain resistors). The window ladder in the bias block
-now has 1 pF at its own vl and vh inputs, and the kick is at most 0.36 mV in the nominal runs at tt, ss and ff.
+hysteresis (first sizing, tt 25 C, ladder of plain resistors). The comparator now has 1 pF at its
+vl and vh inputs, and the kick is at most 0.36 mV in the nominal runs at tt, ss and ff.
 The taps still move by up to 4.1 mV over the ramp at ff -40 C (2.3 mV at tt, 1.4 mV at ss), as the
 pairs' gate charge follows vctl through the 240 kOhm, which is part of what the trips carry.
 
