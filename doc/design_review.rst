@@ -363,8 +363,9 @@ chain.
        by up to 3.6 % when search falls. The handover bench puts the jump at 0.49 to 1.51 band
        steps at 3 sigma over 30 seeds of band_dac and slew_rc, most of it from the DAC's own
        mismatch. Followers left on, with the slew resistors on their outputs, brought it to 0.084
-       steps at worst, but the oscillator bench then found no operating point at ss -40 C, so that
-       change was withdrawn and the case stays open
+       steps at worst. It was withdrawn after a CI run in which the oscillator bench found no
+       operating point at ss -40 C, a failure that later came back with the followers off, so it can
+       return once that bench solves with it at every point. The case stays open
        (doc/notes/slew-followers.md, doc/notes/handover-bench.md).
      - Handover bench at both temperature ends of every corner (row handover_jump, missed and
        listed in signoff/pending).
