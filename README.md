@@ -446,6 +446,9 @@ layout's constraints, leaves the asynchronous clock groups of clk_ref and div4 o
 flow then times the crossings as paths between a 3555 ps and a 420 ps clock, and in a run of the
 flow bench on a patched copy (build/runs/flow/fault, not yet in CI) setup_slack_ns fell to -0.1889
 and hold_slack_ns to -0.0470, so row flow_setup fails.
+The measurement code of the oscillator, monitor and loop benches has known-answer tests on
+synthetic waves and records, with the worst case taken in both orders and garbled files that must
+fail (finding W6), and the monitor bench reads its record by column name.
 Kit cells (the logic's input buffers and the lane inputs) come from the kit's schematic netlist
 `asap7sc7p5t_28_L.cdl` rather than the extracted `.sp`, since this is a pre-layout design and the
 extracted cells carry eight times the nodes.
