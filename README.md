@@ -85,9 +85,9 @@ reasons.
 | Kvco at the 250 MHz lock point, search low (GHz/V) | | 4.658 | 3.903 | 4.975 | same |
 | monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.98 / 9.21 | monitor bench, CI c03e6aa |
 | monitor reading error over -40 to 40 ps skew (steps) | at most 2 | 1.18 | 1.06 | 1.32 | same, at the corner's own temperature |
-| bandwidth, least over the three references, -40 / 125 C (MHz, model) | at least 4 | 6.97 / 7.19 | 6.24 / 6.85 | 8.44 / 8.36 | model bench, CI c03e6aa |
-| bandwidth, greatest over the three references, -40 / 125 C (MHz, model) | at most 12 | 7.95 / 7.49 | 7.63 / 7.15 | 9.17 / 8.55 | same |
-| phase margin, least over the three references, -40 / 125 C (deg, model) | at least 55 | 61.87 / 62.01 | 61.75 / 62.30 | 59.45 / 59.50 | same |
+| bandwidth, least over the three references at the lock point search leaves and at VL and VH of each band in use, -40 / 125 C (MHz, model) | at least 4 | 5.95 / 6.74 | 5.27 / 6.11 | 6.70 / 7.54 | model bench, CI d4609fb |
+| bandwidth, greatest over the same lock points, -40 / 125 C (MHz, model) | at most 12 | 9.33 / 8.08 | 8.92 / 7.56 | 9.87 / 8.88 | same |
+| phase margin, least over the same lock points, -40 / 125 C (deg, model) | at least 55 | 61.24 / 61.83 | 60.38 / 61.82 | 58.02 / 58.91 | same |
 | cold start to lock flag, worst of three references (us, model) | at most 5 | 3.68 | 3.78 | 3.48 | start bench, CI c03e6aa |
 | band moves in the 20 us after lock (model) | 0 | 0 | 0 | 0 | same |
 | band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI c03e6aa |
@@ -97,6 +97,10 @@ reasons.
 | largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 1.77 | 2.05 | 2.16 | phases bench, CI c03e6aa |
 | mismatch seeds that ran in the phases bench | 30 | 30 | 30 | 30 | same |
 | register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI c03e6aa (no corners) |
+| band current's jump when search falls, larger of 3 sigma and the worst of 30 seeds, -40 / 125 C (band steps) | at most 0.25 (own) | **0.647 / 0.787** | **0.762 / 1.506** | **0.829 / 0.490** | handover bench, build/runs/handover/base_handover_mc_* and build/runs/check/handover_ss |
+| comparator trip offset sigma, largest of four trips, 30 seeds (mV) | at most 4 (own) | 2.00 | 2.12 | 1.98 | wcomp_mc bench, build/runs/wcomp_mc/{tt25,ss125,ff-40} |
+| least window between lo and hi asserting over the largest band step in vctl, 30 seeds | above 1 (own) | 1.72 | 2.08 | 1.40 | same |
+| most toggles of hi or lo on one crossing, 30 seeds | at most 1 (own) | 1 | 1 | 1 | same |
 
 "CI c03e6aa" is the clean-clone CI run of commit c03e6aa. Figures in bold miss their limit. The
 model bench runs at both temperature ends of each corner, the other benches without a temperature
@@ -468,6 +472,36 @@ So a reference cycle costs 30 to 40 s on the whole transistor deck and 12 to 16 
 deck, and a settling run of 170 cycles on transistors alone would take about 85 minutes a corner.
 The bench runs the settling deck for the settling run and 46 cycles of the whole deck beside it. A
 5 ps step, which would halve both, is out of reach (doc/notes/loop-step.md).
+
+Every bench ends its output with a line such as `# bench time: wall 72.0 s, cpu 123.8 s`. The CPU
+time is the bench's own and that of every child process it waited for, so its ngspice runs and the
+block fits' workers are in it (doc/notes/bench-time.md). In the clean-clone CI run of d4609fb
+(8 cores) the benches' lines give the following. Wall time of a bench at `nice -n 10` is partly
+waiting for cores, so CPU is the figure to size a machine by. The wcomp_mc runs took 293 to 331 s of
+wall and 575 to 654 s of CPU each when run by hand (build/runs/wcomp_mc).
+
+| bench | runs, wall / CPU (s) | CPU, all runs (s) |
+|---|---|---|
+| loop | ff 1837 / 3095, ss 1748 / 3021, tt 1761 / 3017 | 9133 |
+| budget | ff 1052 / 765, ss 1044 / 728, tt 1463 / 781 | 2274 |
+| pfdcp | ff 389 / 497, ss 344 / 413, tt 361 / 454 | 1363 |
+| osc | ff -40 258 / 238, ff 125 184 / 179, ss -40 210 / 209, ss 125 196 / 188, tt -40 453 / 245, tt 125 196 / 197 | 1256 |
+| duty | ff -40 245 / 211, ff 125 222 / 197, ss -40 221 / 198, ss 125 230 / 202, tt -40 224 / 210, tt 125 211 / 198 | 1217 |
+| model | ff -40 198 / 201, ff 125 143 / 150, ss -40 191 / 187, ss 125 171 / 176, tt -40 198 / 174, tt 125 160 / 162 | 1050 |
+| drift | ff 904 / 346, ss 754 / 275, tt 794 / 312 | 933 |
+| handover | ff -40 177 / 175, ff 125 102 / 100, ss -40 191 / 187, ss 125 105 / 102, tt -40 202 / 196, tt 125 123 / 118 | 878 |
+| phases | ff 253 / 301, ss 231 / 260, tt 246 / 272 | 833 |
+| flow | tt 1563 / 751 | 751 |
+| start | ff 208 / 218, ss 201 / 194, tt 181 / 177 | 589 |
+| monitor | ff 57 / 43, ff -40 59 / 41, ff 125 54 / 40, ss 52 / 41, ss -40 62 / 42, ss 125 51 / 41, tt 64 / 41, tt -40 52 / 40, tt 125 56 / 40 | 368 |
+| div | ff -40 63 / 47, ff 125 63 / 46, ss -40 68 / 38, ss 125 67 / 38, tt -40 73 / 42, tt 125 66 / 41 | 252 |
+| bias | ff -40 27 / 24, ff 125 26 / 24, ss -40 28 / 25, ss 125 26 / 23, tt -40 29 / 24, tt 125 28 / 24 | 144 |
+| logic | tt 78 / 64 | 64 |
+| wcomp_mc | ff no time line, ss no time line, tt no time line | 0 |
+| all benches | | 21105 (5.86 h) |
+
+The whole run is over the 3 CPU-hours that a two-core machine can give CI in its 120 minutes, and
+the loop bench alone takes 2.5 of them.
 
 The clean-clone `.ci/run` of 7c30cf9 took 2482 s (41 minutes): about 2 minutes for the set-up and
 the tests (604 passed), 2009 s for signoff's specification check (41 of 41 items) and 378 s for the
