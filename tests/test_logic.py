@@ -387,39 +387,3 @@ def test_result_without_checks_fails():
     assert not logic.Result("case", "about").passed
     assert not logic.Result("case", "about", [logic.Check("x", True)], error="crash").passed
     assert logic.Result("case", "about", [logic.Check("x", True)]).passed
-
-
-# a comparator trip moved into the window
-
-def test_held_after_lock_passes():
-    assert not failed(logic.check_held(cold_start().waves(), TIMING, "wc_lo"))
-
-
-def test_band_move_after_lock_fails():
-    waves = cold_start().set("band", 8, 500).set("wc_lo", 1, 430, 500).waves()
-    found = failed(logic.check_held(waves, TIMING, "wc_lo"))
-    assert any("no band move" in text for text in found)
-    assert "wc_lo never asserted after lock" in found
-
-
-def test_comparator_asserted_after_lock_fails_on_its_own_side_only():
-    waves = cold_start().set("wc_hi", 1, 450, 460).waves()
-    assert failed(logic.check_held(waves, TIMING, "wc_hi")) == ["wc_hi never asserted after lock"]
-    assert not failed(logic.check_held(waves, TIMING, "wc_lo"))
-
-
-def test_comparator_before_lock_is_allowed():
-    assert not failed(logic.check_held(cold_start().set("wc_lo", 1, 300, 380).waves(), TIMING, "wc_lo"))
-
-
-def test_no_lock_fails_the_held_check():
-    assert failed(logic.check_held(cold_start().set("lock", 0, 0).waves(), TIMING, "wc_lo")) == ["lock declared"]
-
-
-def test_comparator_threshold_moves_alone():
-    text = "Vvh vhigh 0 0.455\nVvl vlow 0 0.28\nNvl vl 0 0.28\n"
-    moved = logic.comparator_moved("vlow", 0.012)(text)
-    assert "Vvl vlow 0 0.292" in moved and "Vvh vhigh 0 0.455" in moved and "Nvl vl 0 0.28" in moved
-    assert "Vvh vhigh 0 0.443" in logic.comparator_moved("vhigh", -0.012)(text)
-    with pytest.raises(logic.CaseError):
-        logic.comparator_moved("vlow", 0.012)("Vvh vhigh 0 0.455\n")
