@@ -54,14 +54,6 @@ def devices(sigvt):
             for device, sigma in osc.mismatch_devices(spice.subcircuit(cell), sigvt)]
 
 
-def alters(table, seed):
-    if seed is None:
-        return ""
-    shifts = np.random.default_rng(seed).standard_normal(len(table))
-    return "".join(f"alter @n.{instance}.{device}[delvtrand]={sigma * shift:.6e}\n"
-                   for (instance, device, sigma), shift in zip(table, shifts))
-
-
 # measurements
 
 def currents(found):
@@ -140,7 +132,7 @@ def summary(nominal, seeded):
 
 def run(text, header, table, seed, folder):
     name = "nominal" if seed is None else f"seed{seed}"
-    log = spice.run(deck(text, header, alters(table, seed)), folder, name)
+    log = spice.run(deck(text, header, osc.mismatch_alters(table, seed)), folder, name)
     found = spice.values(log)
     offsets = [found.get(f"held_{node}_offset_{code}") for node in NODES for code in CODES]
     if any(value is None for value in offsets):

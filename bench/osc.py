@@ -275,6 +275,14 @@ def mismatch_devices(text, sigvt):
     return found
 
 
+def mismatch_alters(table, seed):
+    """alter lines giving each (instance, device, sigma) of the table a delvtrand drawn from the seed."""
+    if seed is None:
+        return ""
+    shifts = np.random.default_rng(seed).standard_normal(len(table))
+    return "".join(f"alter @n.{instance}.{device}[delvtrand]={sigma * shift:.6e}\n"
+                   for (instance, device, sigma), shift in zip(table, shifts))
+
 def mismatch_run(band, vctl, vdd, temp, folder, instance=None, device=None, shift=0.0, search=True):
     """Stage 1 delays (p7 to p0, p3 to p4) and buffer 0 delays (p0 to lane0), rising and falling."""
     name = f"mismatch_{instance or 'nominal'}_{device or ''}".replace(".", "_")

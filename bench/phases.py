@@ -112,20 +112,12 @@ def devices(sigvt):
     return found
 
 
-def alters(table, seed):
-    if seed is None:
-        return ""
-    shifts = np.random.default_rng(seed).standard_normal(len(table))
-    return "".join(f"alter @n.{instance}.{device}[delvtrand]={sigma * shift:.6e}\n"
-                   for (instance, device, sigma), shift in zip(table, shifts))
-
-
 # runs
 
 def seed_run(band, vctl, vdd, temp, step, folder, table, seed):
     name = "nominal" if seed is None else f"seed{seed}"
     sub = folder / name
-    text = osc.deck(band, vdd, temp, vctl, alters(table, seed), step)
+    text = osc.deck(band, vdd, temp, vctl, osc.mismatch_alters(table, seed), step)
     text = text.replace("{kit}", spice.kit_cells(KIT, sub)).replace("duty.txt", f"{name}.txt")
     spice.run(text, sub, name)
     data = corner_fit.read_columns(sub / f"{name}.txt", 13)

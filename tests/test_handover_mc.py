@@ -151,12 +151,12 @@ def test_a_deck_without_its_marks_fails(tmp_path, monkeypatch):
 
 def test_seed_shifts_scale_with_each_devices_sigma():
     table = [("xslew", "nin1n", 0.002), ("xdac", "nout", 0.004)]
-    lines = handover_mc.alters(table, 7).splitlines()
+    lines = handover_mc.osc.mismatch_alters(table, 7).splitlines()
     draws = np.random.default_rng(7).standard_normal(2)
     values = [float(line.split("=")[1]) for line in lines]
     assert values == pytest.approx([0.002 * draws[0], 0.004 * draws[1]], rel=1e-5)
     assert lines[0].startswith("alter @n.xslew.nin1n[delvtrand]=")
-    assert handover_mc.alters(table, None) == ""
+    assert handover_mc.osc.mismatch_alters(table, None) == ""
 
 
 def test_every_device_of_both_cells_is_shifted():

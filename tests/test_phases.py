@@ -126,9 +126,9 @@ def test_worst_garbled_fails():
 
 def test_mismatch_draws_fixed_and_sized():
     table = [("xring.xstage1", "nrep", 0.01), ("xbuf0", "np1", 0.002)] * 500
-    first, again = phases.alters(table, 3), phases.alters(table, 3)
-    assert first == again and first != phases.alters(table, 4)
-    assert phases.alters(table, None) == ""
+    first, again = phases.osc.mismatch_alters(table, 3), phases.osc.mismatch_alters(table, 3)
+    assert first == again and first != phases.osc.mismatch_alters(table, 4)
+    assert phases.osc.mismatch_alters(table, None) == ""
     shifts = np.array([float(line.split("=")[1]) for line in first.splitlines()])
     assert np.std(shifts[0::2]) == pytest.approx(0.01, rel=0.1)
     assert np.std(shifts[1::2]) == pytest.approx(0.002, rel=0.1)
