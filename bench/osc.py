@@ -17,14 +17,25 @@ BANDS = range(16)
 # vctl points as fractions of the window, from the fine path's bottom to its top
 POINTS = (-0.4, 0.0, 0.25, 0.5, 0.75, 1.0, 1.2)
 # The bench's rows need the window's ends and centre. The fine path's bottom comes first, since the
-# first segment also carries the start-up and reads about 1 % high. Band 0 and band 15 take every
-# point, as the fastest band at the pump's top sets the divider's load.
+# first segment also carries the start-up and reads about 1 % high.
 WINDOW_POINTS = (-0.4, 0.0, 0.5, 1.0)
 TABLE_POINTS = (0.0, 0.5, 1.0)
 EDGE_BANDS = (0, 15)
 START = 1.5e-9
 SEGMENT = 1.1e-9
 SETTLE = 0.25e-9
+STARTUP = 0.7e-9
+# The bench's own tuning decks start at the window's bottom and step sooner. On the CI records of
+# every corner the ring settled within 0.3 ns of start-up or of a vctl step, and the windows still
+# hold three crossings of band 1 at the window's bottom (2.2 GHz at ff -40 C). Band 0 keeps the
+# shared deck, since fmin_pump_ghz reads its first segment.
+TUNING_START = 1.15e-9
+TUNING_STARTUP = 0.4e-9
+TUNING_SEGMENT = 0.95e-9
+TUNING_EDGE_POINTS = (0.0, 0.5, 1.0, 1.2)
+# the lanes' duty cycle settles within 0.3 ns of start-up
+DUTY_START = 0.5e-9
+DUTY_WINDOW = 1.0e-9
 # Tuning runs take 2 ps, about 60 steps a cycle at 8.2 GHz. At 2.5 ps every band at ff -40 C stopped
 # with "Timestep too small" at start-up, and the fastest bands moved by over 0.1 % against 1 ps.
 STEP = 2e-12
@@ -48,8 +59,28 @@ def cells():
     return "".join(f'.include "{spice.ROOT}/analog/{cell}.sp"\n' for cell in OWN_CELLS)
 
 
-def band_points(band):
-    return POINTS if band in EDGE_BANDS else WINDOW_POINTS
+def tuning_run(band):
+    """Points and deck timing of a band in this bench's own tuning runs."""
+    if band == EDGE_BANDS[0]:
+        return {"points": WINDOW_POINTS}
+    points = TUNING_EDGE_POINTS if band in EDGE_BANDS else TABLE_POINTS
+    return {"points": points, "start": TUNING_START, "segment": TUNING_SEGMENT, "startup": TUNING_STARTUP}
+
+
+def windows(count, start=None, segment=SEGMENT, startup=STARTUP):
+    """Measuring window of each vctl segment, from settling to the next step. Without a start the
+    first segment holds until START, as in the shared deck."""
+    found = []
+    for index in range(count):
+        if start is None:
+            begin = START + SEGMENT * (index - 1) if index else 0.0
+            end = START + SEGMENT * index if index else START
+            found.append((max(begin + SETTLE, startup), end))
+        elif index:
+            found.append((start + segment * (index - 1) + SETTLE, start + segment * index))
+        else:
+            found.append((startup, start))
+    return found
 
 
 def window(vdd):
@@ -57,24 +88,29 @@ def window(vdd):
     return low, high, high - low
 
 
-def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None, search=True):
+def deck(band, vdd, temp, vctl=None, alters="", step=STEP, points=None, search=True, start=None,
+         segment=SEGMENT, span=DUTY_SPAN):
     """The tuning deck, stepping vctl over points (POINTS unless given); with vctl given, a short run
-    at that level. With search low the followers are off and the ring runs as after handover."""
+    at that level. With search low the followers are off and the ring runs as after handover. A given
+    start holds the first level until then, where the shared deck ramps to the second level from
+    SEGMENT to START."""
     low, _, width = window(vdd)
+    first = START if start is None else start
     if vctl is None:
         levels = [low + share * width for share in (points or POINTS)]
         pwl, now = [], 0.0
         for level in levels:
-            pwl += [f"{now:.4g} {level:.5f}", f"{now + SEGMENT - 20e-12:.4g} {level:.5f}"]
-            now += SEGMENT if now else START
+            hold = (segment if now else (SEGMENT if start is None else start)) - 20e-12
+            pwl += [f"{now:.4g} {level:.5f}", f"{now + hold:.4g} {level:.5f}"]
+            now += segment if now else first
         # Stop half a step past the last segment. An even stop left a last step of a rounding
         # residue at 2 ps, and ngspice gave up there with "Timestep too small".
-        stop = START + SEGMENT * (len(levels) - 1) + step / 2
+        stop = first + segment * (len(levels) - 1) + step / 2
         source = f"pwl({' '.join(pwl)})"
         saved = (f"band{band}.txt v(p0) v(p4) i(vring) i(vbuf) i(vbias) v(vl) v(vh) i(vtap) "
                  "v(nb_raw) v(nb_band) v(xslew.pb_raw) v(pb_band)")
     else:
-        stop = START + DUTY_SPAN
+        stop = first + span
         source = f"{vctl:.5f}"
         saved = "duty.txt v(p0) v(p4) " + " ".join(f"v(lane{k})" for k in range(8)) + " v(p3) v(p7)"
     bits = "".join(f"vb{k} b{k} 0 {vdd if band >> k & 1 else 0}\n" for k in range(4))
@@ -114,7 +150,7 @@ wrdata {saved}
 """
 
 
-def frequencies(path, vdd, points=None):
+def frequencies(path, vdd, points=None, start=None, segment=SEGMENT, startup=STARTUP):
     """Frequency and supply powers in each vctl segment, from the differential crossings of p0 and p4."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 13 or len(data) < 2 or not np.all(np.isfinite(data)):
@@ -129,10 +165,7 @@ def frequencies(path, vdd, points=None):
     edges = times[crossing] - difference[crossing] * (times[crossing + 1] - times[crossing]) \
         / (difference[crossing + 1] - difference[crossing])
     rows = []
-    for index in range(len(points or POINTS)):
-        begin = START + SEGMENT * (index - 1) if index else 0.0
-        end = START + SEGMENT * index if index else START
-        begin = max(begin + SETTLE, 0.7e-9)
+    for index, (begin, end) in enumerate(windows(len(points or POINTS), start, segment, startup)):
         inside = edges[(edges > begin) & (edges < end)]
         if len(inside) < 3:
             raise spice.SimulationError(f"{path}: fewer than three edges in vctl segment {index}")
@@ -233,12 +266,12 @@ def duty_point(table, vdd):
     return best[0], low + best[1] * width
 
 
-def duty_run(band, vctl, vdd, temp, folder, search=True):
-    text = deck(band, vdd, temp, vctl, step=DUTY_STEP, search=search)
+def duty_run(band, vctl, vdd, temp, folder, search=True, start=START, span=DUTY_SPAN):
+    text = deck(band, vdd, temp, vctl, step=DUTY_STEP, search=search, start=start, span=span)
     text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     spice.run(text, folder, "duty")
     data = np.loadtxt(folder / "duty.txt")
-    inside = data[:, 0] >= START
+    inside = data[:, 0] >= start
     return duty_figures(data[inside, 0], data[inside, 3:11].T, vdd / 2)
 
 
@@ -321,14 +354,15 @@ def mismatch(band, vctl, vdd, temp, folder, jobs, sigvt, search=True):
     return stage_sigma, tap_sigma, buffer_sigma, table[0]
 
 
-def simulate(band, vdd, temp, folder, points=None, search=True, step=STEP):
-    text = deck(band, vdd, temp, points=points, search=search, step=step)
+def simulate(band, vdd, temp, folder, points=None, search=True, step=STEP, start=None, segment=SEGMENT,
+             startup=STARTUP):
+    text = deck(band, vdd, temp, points=points, search=search, step=step, start=start, segment=segment)
     text = text.replace("{kit}", spice.kit_cells(["INVx4_ASAP7_75t_L"], folder))
     began = time.time()
     spice.run(text, folder, f"band{band}")
     seconds = time.time() - began
     samples = sum(1 for _ in open(folder / f"band{band}.txt"))
-    rows, low, high, hold = frequencies(folder / f"band{band}.txt", vdd, points)
+    rows, low, high, hold = frequencies(folder / f"band{band}.txt", vdd, points, start, segment, startup)
     return band, rows, low, high, seconds, samples, hold
 
 
@@ -360,10 +394,10 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         # a folder a band, since every run writes its folder's .spiceinit
         order = list(EDGE_BANDS) + [band for band in BANDS if band not in EDGE_BANDS]
-        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}", band_points(band), search),
-                         order)
+        found = pool.map(lambda band: simulate(band, vdd, temp, folder / f"band{band}", search=search,
+                                               **tuning_run(band)), order)
         results = sorted(found, key=lambda result: result[0])
-    table = np.array([[rows[band_points(band).index(share), 0] for share in TABLE_POINTS]
+    table = np.array([[rows[tuning_run(band)["points"].index(share), 0] for share in TABLE_POINTS]
                       for band, rows, *_ in results]) * 1e-9
     low, high, width = window(vdd)
 
@@ -376,7 +410,7 @@ def main():
     figures = band_figures(table, width)
     at_centre = table[:, TABLE_POINTS.index(0.5)]
     nearest = figures["kvco_band"]
-    centre = band_points(nearest).index(0.5)
+    centre = tuning_run(nearest)["points"].index(0.5)
     power = results[nearest][1][centre, 1:] * 1e3
 
     with open(folder / "tuning.csv", "w") as handle:
@@ -388,7 +422,8 @@ def main():
     # duty cycle at the lanes near 4.5 GHz
     duty_band, duty_vctl = duty_point(table * 1e9, vdd)
     began = time.time()
-    duty_min, duty_max, duty_frequency = duty_run(duty_band, duty_vctl, vdd, temp, folder, search)
+    duty_min, duty_max, duty_frequency = duty_run(duty_band, duty_vctl, vdd, temp, folder, search, DUTY_START,
+                                                  DUTY_WINDOW)
     duty_seconds = time.time() - began
 
     print(f"fmin_ghz = {figures['fmin_ghz']:.4f}")

@@ -186,13 +186,14 @@ VDD = 0.7
 CURRENTS = (1.0e-3, 2.0e-3, 0.5e-3, 0.25e-3)
 
 
-def band_record(path, frequencies, points=osc.WINDOW_POINTS, step=2e-12, columns=13):
+def band_record(path, frequencies, points=osc.WINDOW_POINTS, step=2e-12, columns=13, start=osc.START,
+                length=osc.SEGMENT):
     """A tuning run's file: p0 and p4 in antiphase at frequencies[i] in vctl segment i, phase
     continuous, constant supply currents that grow by a tenth a segment, and the ladder and band
     bias nodes flat."""
-    stop = osc.START + osc.SEGMENT * (len(points) - 1)
+    stop = start + length * (len(points) - 1)
     times = np.arange(0.0, stop + step / 2, step)
-    segment = np.clip(np.floor((times - osc.START) / osc.SEGMENT).astype(int) + 1, 0, len(points) - 1)
+    segment = np.clip(np.floor((times - start) / length).astype(int) + 1, 0, len(points) - 1)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(np.asarray(frequencies)[segment[:-1]] * np.diff(times))))
     p0 = 0.5 * VDD * (1 + np.sin(phase))
     currents = [-current * (1 + 0.1 * segment) for current in CURRENTS]
@@ -221,6 +222,41 @@ def test_frequencies_every_point_of_an_edge_band(tmp_path):
     path = band_record(tmp_path / "band15.txt", frequencies, osc.POINTS)
     rows, *_ = osc.frequencies(path, VDD, osc.POINTS)
     assert rows[:, 0] == pytest.approx(frequencies, rel=2e-4)
+
+
+SHORT = {"start": osc.TUNING_START, "segment": osc.TUNING_SEGMENT, "startup": osc.TUNING_STARTUP}
+
+
+@pytest.mark.parametrize("frequencies", [(2.2e9, 2.4e9, 2.7e9, 3.0e9), (8.4e9, 6.0e9, 4.1e9, 2.2e9)])
+def test_frequencies_of_the_short_segments(tmp_path, frequencies):
+    path = band_record(tmp_path / "band15.txt", frequencies, osc.TUNING_EDGE_POINTS, start=osc.TUNING_START,
+                       length=osc.TUNING_SEGMENT)
+    rows, *_ = osc.frequencies(path, VDD, osc.TUNING_EDGE_POINTS, **SHORT)
+    assert rows[:, 0] == pytest.approx(frequencies, rel=2e-4)
+    assert rows[:, 1] == pytest.approx([CURRENTS[0] * (1 + 0.1 * index) * VDD for index in range(4)], rel=1e-6)
+
+
+def test_short_segments_too_slow_a_ring_fails(tmp_path):
+    # a ring under 2 GHz leaves fewer than three crossings in a short window
+    path = band_record(tmp_path / "band3.txt", (3.0e9, 1.5e9, 3.5e9), osc.TABLE_POINTS, start=osc.TUNING_START,
+                       length=osc.TUNING_SEGMENT)
+    with pytest.raises(spice.SimulationError, match="fewer than three edges in vctl segment 1"):
+        osc.frequencies(path, VDD, osc.TABLE_POINTS, **SHORT)
+
+
+def test_windows_of_the_shared_deck():
+    shared = np.array([(0.7, 1.5), (1.75, 2.6), (2.85, 3.7)]) * 1e-9
+    short = np.array([(0.4, 1.15), (1.4, 2.1), (2.35, 3.05)]) * 1e-9
+    assert np.array(osc.windows(3)) == pytest.approx(shared, rel=1e-9)
+    assert np.array(osc.windows(3, **SHORT)) == pytest.approx(short, rel=1e-9)
+
+
+def test_tuning_runs_cover_the_table():
+    for band in osc.BANDS:
+        points = osc.tuning_run(band)["points"]
+        assert all(share in points for share in osc.TABLE_POINTS)
+    assert osc.tuning_run(0)["points"][0] == -0.4 and "start" not in osc.tuning_run(0)
+    assert osc.tuning_run(15)["points"][-1] == 1.2
 
 
 def test_frequencies_missing_file_fails(tmp_path):
