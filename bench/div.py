@@ -17,14 +17,17 @@ CYCLES = 64
 SETTLE = 16
 POINTS_PER_CYCLE = 80
 EDGE = 12e-12
-GRID = 4e9
+# The grid runs from the power clock in 8 GHz steps, so every bracket's midpoint is a point of the
+# former 4 GHz grid and the halving visits the same frequencies from there.
+FIRST = 4e9
+GRID = 8e9
 RESOLUTION = 0.25e9
 TOP = 40e9
 POWER_CLOCK = 4e9
 TOLERANCE = 0.05
 RING_BAND = 15
-# the window top, then the pump's top (0.2 of the window above it), where the ring is fastest
-RING_POINTS = (1.0, 1.2)
+# the pump's top, 0.2 of the window above it, where the ring is fastest
+RING_POINTS = (1.2,)
 
 
 def cells():
@@ -101,16 +104,16 @@ def check(path, frequency, vdd):
     return all(divided(times[keep], wave[keep], 1 / frequency, ratio, vdd) for wave, ratio in ((div4, 4), (div, 16)))
 
 
-def search(passes, grid=GRID, resolution=RESOLUTION, top=TOP):
+def search(passes, first=FIRST, grid=GRID, resolution=RESOLUTION, top=TOP):
     """Highest passing frequency: a grid upward to the first failure, then halving below it."""
     good, bad = 0.0, None
-    frequency = grid
-    while frequency <= top:
+    frequency = first
+    while good < top:
         if not passes(frequency):
             bad = frequency
             break
         good = frequency
-        frequency += grid
+        frequency = min(frequency + grid, top)
     if bad is None:
         return good
     while bad - good > resolution:
@@ -167,9 +170,10 @@ def main():
     figures = {}
 
     # ring at band 15, vctl 0.2 W over the pump's top
-    _, rows, *_ = osc.simulate(RING_BAND, vdd, temp, folder / "ring", RING_POINTS)
+    timing = {"start": osc.TUNING_START, "segment": osc.TUNING_SEGMENT, "startup": osc.TUNING_STARTUP}
+    _, rows, *_ = osc.simulate(RING_BAND, vdd, temp, folder / "ring", RING_POINTS, **timing)
     ring_fmax = rows[-1, 0]
-    last = osc.START + osc.SEGMENT * (len(RING_POINTS) - 2) + osc.SETTLE
+    last = osc.windows(len(RING_POINTS), **timing)[-1][0]
     ring_rise = ring_rise_share(folder / "ring" / f"band{RING_BAND}.txt", vdd, last)
 
     # divider search

@@ -95,6 +95,19 @@ def test_search_stops_at_the_first_failure():
     assert 11.5e9 - div.RESOLUTION < found <= 11.5e9
 
 
+@pytest.mark.parametrize("limit", [2.1e9, 4.0e9, 7.9e9, 13.3e9, 15.8e9, 19.3e9, 24.8e9, 31.9e9, 40e9])
+def test_search_matches_the_fine_grid(limit):
+    visited = []
+
+    def passes(frequency):
+        visited.append(frequency)
+        return frequency <= limit
+
+    found = div.search(passes)
+    assert found == div.search(lambda frequency: frequency <= limit, first=4e9, grid=4e9)
+    assert visited[0] == div.POWER_CLOCK and len(visited) <= 10
+
+
 def test_search_below_the_first_grid_point():
     found = div.search(lambda frequency: frequency <= 2.1e9)
     assert 2.1e9 - div.RESOLUTION < found <= 2.1e9
