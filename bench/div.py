@@ -15,7 +15,9 @@ import spice  # noqa: E402
 
 CYCLES = 64
 SETTLE = 16
-POINTS_PER_CYCLE = 80
+# 40 points a cycle gave the same verdict as 80 at every frequency of the search at all six points,
+# the last bracket included
+POINTS_PER_CYCLE = 40
 EDGE = 12e-12
 # The grid runs from the power clock in 8 GHz steps, so every bracket's midpoint is a point of the
 # former 4 GHz grid and the halving visits the same frequencies from there.
