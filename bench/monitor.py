@@ -16,12 +16,17 @@ SKEWS_PS = np.arange(-40, 41, 2)
 # keeps the skews spread over the phase of a step from 8 to 14 ps, where every fifth would alias
 # with a 10 ps step.
 FIT_SKEWS_PS = SKEWS_PS[::3]
-PERIOD = 400e-12
+# Comparisons 340 ps apart. On the CI records of the 400 ps schedule every recorded node was within
+# 0.1 % of the supply 316 ps after a comparison began (ss 125 C), and at 340 ps every code of the
+# nine points and of the tap_length fault at ss stayed the same.
+PERIOD = 340e-12
 WIDTH = float(os.environ.get("MONITOR_WIDTH", "40e-12"))
 EDGE = 30e-12
 START = 300e-12
 LONG_SKEW = 150e-12
-HOLD = 4e-9
+# The hold after the sweep gives the leakage for power_uw from its second half. On the CI records
+# of every corner 1 ns read under 0.4 % more power than 4 ns and the same last code.
+HOLD = 1e-9
 REFERENCE = 250e6
 TAPS = 9
 SAMPLED = [f"q{index}" for index in range(8)]

@@ -69,6 +69,13 @@ def test_arguments(monkeypatch):
     assert monitor.arguments([]) == ("ff", None, False)
 
 
+def test_pulses_end_before_the_next_comparison():
+    # the long first comparison and the widest skews leave at least 100 ps before the next one
+    _, cycles = monitor.schedule(monitor.SKEWS_PS)
+    for (_, _, end), (up, dn, _) in zip(cycles[:-1], cycles[1:]):
+        assert min(up, dn) - (end + monitor.EDGE) >= 100e-12
+
+
 def test_short_sweep_is_every_third_skew():
     assert set(monitor.FIT_SKEWS_PS) <= set(monitor.SKEWS_PS)
     assert monitor.FIT_SKEWS_PS.tolist() == list(range(-40, 39, 6))
