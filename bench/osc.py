@@ -73,8 +73,8 @@ def windows(count, start=None, segment=SEGMENT, startup=STARTUP):
     found = []
     for index in range(count):
         if start is None:
-            begin = START + SEGMENT * (index - 1) if index else 0.0
-            end = START + SEGMENT * index if index else START
+            begin = START + segment * (index - 1) if index else 0.0
+            end = START + segment * index if index else START
             found.append((max(begin + SETTLE, startup), end))
         elif index:
             found.append((start + segment * (index - 1) + SETTLE, start + segment * index))
