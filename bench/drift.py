@@ -18,6 +18,7 @@ import run as model_run  # noqa: E402
 import spice  # noqa: E402
 
 FREF = 250e6         # where the band search for the reference starts
+START_BANDS = (7, 8)  # 250 MHz bands at -40 C so far
 REFERENCES = (187.5e6, 281.25e6)
 LEAD = 0.3           # share of the ramp's vctl travel between the lock point and the window edge
 MIN_INSET = 0.04     # of the window, between the lock point and the asserting trip
@@ -61,7 +62,7 @@ def oscillator(fit, vpark):
     """Bands from the one that search leaves at -40 C up to the one the ramp should end in, at both
     temperature ends, the temperature coefficient between them, and the reference of the run."""
     target = corner_fit.DIVIDE * FREF
-    first = fit.search([target], vpark, temp=COLD)[target]
+    first = fit.search([target], vpark, temp=COLD, start=START_BANDS, points=corner_fit.POINTS)[target]
     pair = [first, first + 1] if first < 15 else [14, 15]
     cold = fit.tune(pair, COLD)
     hot = fit.tune(pair, HOT)

@@ -73,7 +73,10 @@ def main():
         park = corner_fit.park_source(pump)
         filter_values = fit.filter()
         targets = [corner_fit.DIVIDE * fref for fref in corner_fit.REFERENCES]
-        bands = fit.search(targets, park["vpark"])
+        # search reads only vpark, and the bands in use run again on the edge points below
+        low, _, width = osc.window(fit.vdd)
+        bands = fit.search(targets, park["vpark"], start=corner_fit.START_BANDS,
+                           points=corner_fit.search_points(low, width, park["vpark"]))
         measured = fit.tune(sorted(set(bands.values())), points=corner_fit.EDGE_POINTS)
     finally:
         fit.close()

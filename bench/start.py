@@ -29,7 +29,8 @@ def label(fref):
 
 def oscillator(fit, vpark):
     """The band search leaves for each reference, and the pair of bands the model's ladder goes through."""
-    bands = fit.search([corner_fit.DIVIDE * fref for fref in corner_fit.REFERENCES], vpark)
+    bands = fit.search([corner_fit.DIVIDE * fref for fref in corner_fit.REFERENCES], vpark,
+                       start=corner_fit.START_BANDS, points=corner_fit.POINTS)
     pairs = {other for band in bands.values() for other in ((band, band + 1) if band < 15 else (14, 15))}
     return bands, fit.tune(sorted(pairs))
 

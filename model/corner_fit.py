@@ -1,6 +1,7 @@
 """Block measurements at one corner for the model, start and drift benches."""
 import json
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -20,9 +21,13 @@ import fit  # noqa: E402
 import osc  # noqa: E402
 import pfd as detector_bench  # noqa: E402
 import spice  # noqa: E402
+import wcomp_mc  # noqa: E402
 
 REFERENCES = (187.5e6, 250e6, 281.25e6)
 DIVIDE = 16
+# Search for the three references starts on bands they have locked in at every corner so far, so the
+# first guess mostly brackets them. Other start bands cost only more runs, never another answer.
+START_BANDS = (3, 8)
 
 # Control points as shares of the window, on the oscillator bench's deck. The fine path's bottom
 # comes first because the first segment also carries the start-up and reads about 1 % high; the
@@ -99,13 +104,22 @@ class Fit:
             return False
         return self.bands[(temp, band)] is None or set(points) <= set(self.shares[(temp, band)])
 
-    def search(self, targets, vpark, temp=None, start=(0, 15)):
+    def search(self, targets, vpark, temp=None, start=(0, 15), points=None):
         """Band that search leaves for each target: the highest whose measured frequency at vpark is
         at or below it. Bands are measured around a ladder guess until the pair b, b + 1 brackets
-        every target. The start bands serve only the guess unless a target falls next to them, so
-        they run on the points up to vpark alone; any later call for them in full runs them again."""
+        every target.
+
+        Without points, the start bands run on the points up to vpark alone, as they serve only the
+        guess unless a target falls next to them, and every later band on POINTS. With points, every
+        band runs on them: POINTS where the caller uses both bands of each pair, or search_points
+        where it runs the bands in use again on points of its own. Any later call for a band on
+        more points runs it again."""
         low, _, width = osc.window(self.vdd)
-        measured = self.tune(start, temp, search_points(low, width, vpark))
+        short = search_points(low, width, vpark)
+        # other points would read vpark off another segment, and so could leave another band
+        if points is not None and not (len(points) >= len(short) and tuple(points) == POINTS[:len(points)]):
+            raise ValueError(f"search points {points} are not the first of POINTS up to vpark")
+        measured = self.tune(start, temp, short if points is None else points)
         chosen = {}
         for _ in range(8):
             guesses = {}
@@ -120,7 +134,7 @@ class Fit:
             wanted = [band for guess in guesses.values() for band in (guess, guess + 1)]
             if all(band in measured or not 0 <= band <= 15 for band in wanted):
                 wanted = neighbours(measured, guesses.values())
-            measured.update(self.tune(wanted, temp))
+            measured.update(self.tune(wanted, temp, POINTS if points is None else points))
         raise spice.SimulationError(f"no band brackets {sorted(set(targets) - set(chosen))} at {vpark:.4f} V")
 
     # pump, park path and filter
@@ -173,7 +187,7 @@ wrdata pump.txt i(Vpark_meter) i(Vup_meter) i(Vdn_meter)
         """Width of the lagging pulse with ref ahead by lead ps. We take it at a lead rather than at
         zero, where a detector with a dead zone gives no pulse at all."""
         folder = self.folder / "pfd"
-        self.submit("pfd", spice.run, detector_bench.deck(lead, self.temp), folder, "pfd").result()
+        self.submit("pfd", spice.run, short_detector_deck(lead, self.temp), folder, "pfd").result()
         data = np.loadtxt(folder / "wave.txt")
         widths = [detector_bench.widths(data[:, 0], data[:, column], self.vdd / 2) for column in (3, 4)]
         if not np.all(np.isfinite(widths)) or min(widths) <= 0:
@@ -197,15 +211,25 @@ wrdata pump.txt i(Vpark_meter) i(Vup_meter) i(Vdn_meter)
 
         return self.submit(Path(script).stem, job)
 
-    def comparator(self, figures):
-        vl, vh, _ = fit.window(self.vdd)
-        try:
-            trips = [figures[name] * 1e-3 + level for name, level in (
-                ("hi_rise_mv", vh), ("hi_fall_mv", vh), ("lo_rise_mv", vl), ("lo_fall_mv", vl))]
-        except KeyError as missing:
-            raise spice.SimulationError(f"comparator bench printed no {missing}") from None
-        # the bench names trip points by the output's edge, the fit by where lo is asserted and released
-        return fit.fit_comparator(*trips)
+    def comparator_run(self):
+        """Trips of the comparator on the whole bias block, from the mismatch bench's ramp deck with
+        nominal devices as in the comparator block bench, but on the quick ramp."""
+        text = wcomp_mc.DECK.read_text()
+        text = wcomp_mc.section(text, "* corner", "* end corner", spice.header(self.corner, self.temp))
+        text = wcomp_mc.section(text, "* cells", "* end cells", cells(("wcomp", "bias")))
+        text = re.sub(r"^pre_osdi .*\n", "", text, flags=re.M)
+        text = quick_ramp(text)
+
+        def job():
+            found = wcomp_mc.seed_run(text, self.folder / "wcomp", [], None, self.vdd)
+            if found["toggles"] != 1:
+                raise spice.SimulationError(f"comparator output toggled {found['toggles']} times on one pass")
+            return found
+
+        return self.submit("wcomp", job)
+
+    def comparator(self, found):
+        return fit.fit_comparator(found["hi_assert"], found["hi_release"], found["lo_assert"], found["lo_release"])
 
     def monitor(self, figures):
         try:
@@ -258,6 +282,29 @@ wrdata filter.txt yr yi
     spice.run(deck, folder, "filter")
     freq, real, imag = read_columns(folder / "filter.txt", 3)
     return fit_filter(freq, real + 1j * imag)
+
+
+def quick_ramp(text):
+    """The comparator deck with its legs away from the taps at 5 mV/ns instead of 1, turning 35 mV past
+    a tap instead of 60, which cuts the run by a quarter. Every trip lies within 14 mV of its tap, on
+    the 0.2 mV/ns legs within 25 mV of it, which are kept. The bias block's taps still lag the
+    quicker legs a little: against the block bench's ramp the trips moved by up to 0.15 mV at tt
+    25 C and 0.31 mV at ff -40 C (lo, both trips alike), and the hysteresis by under 0.06 mV."""
+    for old, new in ((" far=0.06 ", " far=0.035 "), (" fast=1e6 ", " fast=5e6 ")):
+        if text.count(old) != 1:
+            raise spice.SimulationError(f"comparator deck has no single{old}parameter")
+        text = text.replace(old, new)
+    return text
+
+
+def short_detector_deck(lead, temp, cycles=2):
+    """The detector bench's deck cut to cycles reference cycles. From the second cycle on, the pulse
+    widths of the four-cycle runs agreed within 0.01 ps at tt, ss and ff."""
+    text = detector_bench.deck(lead, temp)
+    stop = f".tran 0.5p {detector_bench.CYCLES * detector_bench.PERIOD + 2e-9} "
+    if text.count(stop) != 1:
+        raise spice.SimulationError("detector deck has no single .tran line to cut")
+    return text.replace(stop, f".tran 0.5p {cycles * detector_bench.PERIOD + 2e-9} ")
 
 
 def cells(names):
@@ -485,9 +532,10 @@ def loop_blocks(fit, oscillator=None):
 
     The monitor and comparator benches start first, and oscillator(fit, vpark) runs meanwhile on
     the other worker; its result is returned beside the parameters. The monitor runs its short
-    sweep, since the model takes only the mean step and the mean reading offset."""
+    sweep, since the model takes only the mean step and the mean reading offset, and the comparator
+    its quick ramp."""
     monitor = fit.block_bench("monitor.py", "--fit")
-    comparator = fit.block_bench("blocks/wcomp.py")
+    comparator = fit.comparator_run()
     pump = fit.pump_and_park()
     park = park_source(pump)
     params = fit.base()

@@ -487,6 +487,54 @@ def test_search_runs_the_start_bands_up_to_vpark_only():
     assert len(fitting.runs) == count
 
 
+@pytest.mark.parametrize("points", [corner_fit.POINTS, (-0.4, 0.0, 0.25)])
+def test_search_on_given_points_runs_every_band_on_them(points):
+    fitting = CurvedFit()
+    vpark = 0.28 + 0.15 * 0.175
+    targets = [3.0e9, 4.0e9, 4.5e9]
+    found = fitting.search(targets, vpark, start=corner_fit.START_BANDS, points=points)
+    whole = {band: np.column_stack([[0.28 + share * 0.175 for share in corner_fit.POINTS],
+                                    [CurvedFit.frequency(band, 0.28 + share * 0.175) for share in corner_fit.POINTS]])
+             for band in range(16)}
+    for target in targets:
+        assert found[target] == corner_fit.bracket(whole, target, vpark)
+    assert all(used == tuple(points) for _, used in fitting.runs)
+    assert fitting.runs[:2] == [(band, tuple(points)) for band in corner_fit.START_BANDS]
+    assert len(fitting.runs) == len({band for band, _ in fitting.runs})
+
+
+def test_search_refuses_points_that_miss_vpark():
+    vpark = 0.28 + 0.15 * 0.175
+    with pytest.raises(ValueError):
+        CurvedFit().search([4.0e9], vpark, points=corner_fit.EDGE_POINTS)
+    with pytest.raises(ValueError):
+        CurvedFit().search([4.0e9], vpark, points=(-0.4, 0.0))
+
+
+def test_quick_ramp_keeps_the_legs_near_the_taps():
+    deck = corner_fit.wcomp_mc.DECK.read_text()
+    quick = corner_fit.quick_ramp(deck)
+    assert " far=0.035 near=0.025 fast=5e6 slow=2e5" in quick
+    assert quick.replace(" far=0.035 ", " far=0.06 ").replace(" fast=5e6 ", " fast=1e6 ") == deck
+    with pytest.raises(spice.SimulationError):
+        corner_fit.quick_ramp(deck.replace(" fast=1e6 ", " fast=2e6 "))
+    with pytest.raises(spice.SimulationError):
+        corner_fit.quick_ramp(deck + deck)
+
+
+def test_short_detector_deck_stops_after_two_cycles():
+    deck = corner_fit.short_detector_deck(20, 25.0)
+    assert ".tran 0.5p 1e-08 0 0.5p" in deck
+    assert deck.replace(".tran 0.5p 1e-08 ", ".tran 0.5p 1.8000000000000002e-08 ") == \
+        corner_fit.detector_bench.deck(20, 25.0)
+
+
+def test_short_detector_deck_refuses_a_deck_it_cannot_cut(monkeypatch):
+    monkeypatch.setattr(corner_fit.detector_bench, "deck", lambda lead, temp: "* pfd\n.tran 1p 18n\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        corner_fit.short_detector_deck(20, 25.0)
+
+
 def test_search_at_the_ends_of_the_range():
     slow = {band: band_table(2.0e9, 4e9) for band in range(16)}
     assert LadderFit(slow).search([4.0e9], 0.30625) == {4.0e9: 15}

@@ -100,17 +100,37 @@ benches need:
 | temperature coefficient | the same bands at -40 and 125 C (drift only) | `tc`, `tnom` |
 | pump currents and park path | one DC sweep of vctl with three pumps on the bias block's own references and vpark | `icp_up`, `icp_dn` at the lock point, `park_table`, `vpark`, `park_ron` |
 | loop filter | AC admittance of `loop_filter` | `r`, `c1`, `c2` |
-| reset delay | detector bench deck with ref 20 ps ahead, width of the lagging pulse | `reset_delay` |
-| window | comparator bench | `vl`, `vh`, `wc_hysteresis` |
+| reset delay | detector bench deck with ref 20 ps ahead, cut to two reference cycles, width of the lagging pulse | `reset_delay` |
+| window | comparator bench deck on a quicker ramp away from the taps | `vl`, `vh`, `wc_hysteresis` |
 | monitor | monitor bench's short sweep (`--fit`, every third skew, note "Short monitor sweep for the block fits") | `mon_step`, `mon_offset` |
 
-The band search in the fit mimics the logic's. It measures bands 0 and 15 first, guesses each
+The band search in the fit mimics the logic's. It measures two start bands first, guesses each
 target's band on a geometric ladder between the closest measured bands, and measures pairs until
-band b is at or below the target at vpark and band b + 1 is above it. At each corner run so far it
-measured eight to ten of the sixteen bands for the three targets. Bands 0 and 15 serve only the
-first guess unless a target falls next to them, so they run on the control points up to vpark alone
-(3.7 ns of transient instead of 7 ns), which give the same reading at vpark. A bench that then needs
-one of them in full runs it again on every point.
+band b is at or below the target at vpark and band b + 1 is above it. The answer does not depend on
+the start bands, only the number of runs does. By default the start bands are 0 and 15, which serve
+only the first guess, so they run on the control points up to vpark alone (3.7 ns of transient
+instead of 7 ns), which give the same reading at vpark, and every later band runs on all points.
+A caller can ask for every band on its own points instead:
+
+| bench | start bands | points of every search run | why |
+|---|---|---|---|
+| model | 3 and 8 | up to vpark | the bands in use run again on the edge points |
+| start | 3 and 8 | all six | the model's ladder takes both bands of each pair in full |
+| drift | 7 and 8 | all six | both bands of the pair and the bands around it are fitted in full |
+| budget | 0 and 15 | default | one band in use, run again in full if it was a start band |
+| phases | 7 and 8 | default | as the budget bench |
+
+Bands 3 and 8 and bands 7 and 8 are the bands that the three references and 4 GHz at -40 C used at
+every corner so far, so the first guess mostly brackets every target.
+
+The comparator deck for the window is the mismatch bench's, with nominal devices and the whole bias
+block as in the comparator block bench, but its legs more than 25 mV from a tap run at 5 mV/ns
+instead of 1 mV/ns and turn 35 mV past the tap instead of 60. The 0.2 mV/ns legs that carry the
+trips are kept, and the run is about a quarter shorter. The bias block's taps still lag the quicker
+legs a little, so the trips moved by up to 0.15 mV at tt 25 C and ss 125 C and by 0.31 mV at ff
+-40 C (both lo trips alike), while the hysteresis (12 to 15 mV) moved by under 0.06 mV. The detector deck stops after two reference cycles instead
+of four, since from the second cycle on the pulse widths of the four-cycle CI runs agree within
+0.01 ps.
 
 The filter is fitted from its admittance because Z = (1 + a s) / (b s + c s^2), with a = R C1,
 b = C1 + C2 and c = R C1 C2, is linear in a, b and c. The fit gives R, C1 and C2 to 1e-4 over
