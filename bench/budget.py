@@ -30,8 +30,12 @@ WORKERS = 2
 
 # kicks
 KICKS = 32
-SPACING = 3
-LEAD = 1.5e-9
+# Kicks 1.5 periods apart, each read from the edges a period or more after it, so that neighbouring
+# kicks land half a cycle apart. Kicks 3 periods apart walked straight along the cycle and their ISF
+# at ff moved by 5 % when the whole train moved by a period (doc/notes/ci-time-budget.md).
+SPACING = 1.5
+SETTLE = 1.0
+LEAD = 1.0e-9
 CHARGE = 10e-18      # 20 aC left the linear range on the outp ISF flank at tt, band 6 (doc/notes/noise-budget.md)
 LINEARITY = 0.1
 
@@ -194,7 +198,7 @@ def isf(reference, kicked, kicks, sizes, period, stop):
     _, kicked_edges = edges(kicked)
     reference_edges = reference_edges[reference_edges < stop - period / 2]
     kicked_edges = kicked_edges[:len(reference_edges)]
-    shifts = model.kick_shifts(kicked_edges, reference_edges, kicks, period)
+    shifts = model.kick_shifts(kicked_edges, reference_edges, kicks, period, SETTLE)
     return shifts / sizes, model.kick_phases(kicks, rises, period)
 
 

@@ -385,3 +385,27 @@ def test_tuning_deck_on_the_rebuilt_ports():
     assert "Xbias vctl nf pf pbias_cp nbias_cp vl vh vpark vbias 0 bias\n" in text
     assert sum(f"Xtap{k} p{k} " in text for k in range(8)) == 8
     assert "nb_slew" not in text and "nb_band" not in text
+
+
+def test_kick_shifts_at_the_bench_spacing():
+    # an edge inside the settling period carries a ringing offset that must not count
+    kicks = bench.kick_times(PERIOD, 6, bench.SPACING + 1 / bench.KICKS)
+    shifts = np.array([0.2e-12, -0.3e-12, 0.1e-12, 0.4e-12, -0.05e-12, 0.25e-12])
+    kicked, reference = synthetic_edges(kicks, shifts)
+    ringing = (reference > kicks[2]) & (reference < kicks[2] + bench.SETTLE * PERIOD)
+    kicked[ringing] += 1e-12
+    found = budget.kick_shifts(kicked, reference, kicks, PERIOD, bench.SETTLE)
+    assert found == pytest.approx(shifts, abs=1e-18)
+
+
+def test_kick_shifts_need_an_edge_after_settling():
+    kicks = 2e-9 + np.arange(4) * 1.2 * PERIOD
+    kicked, reference = synthetic_edges(kicks, np.full(4, 1e-13))
+    with pytest.raises(ValueError):
+        budget.kick_shifts(kicked, reference, kicks, PERIOD, settle=1.5)
+
+
+def test_kicks_walk_once_across_the_cycle():
+    kicks = bench.kick_times(PERIOD, bench.KICKS, bench.SPACING + 1 / bench.KICKS)
+    phases = np.sort(np.mod((kicks - kicks[0]) / PERIOD, 1.0))
+    assert np.diff(phases) == pytest.approx(np.full(bench.KICKS - 1, 1 / bench.KICKS))

@@ -31,10 +31,12 @@ output buffers and their lane loads) held at the lock point, with a step of 1/20
 run it once unkicked and once for every node of the first stage that a drain or source touches
 (outp, outn, headp, headn, tailp, tailn). The node list and devices are read from the ring and
 ring_stage netlists, so the band and fine heads and tails of the rebuilt stage are all covered. Each
-kicked run puts 32 charge kicks of 10 aC into its node, 3 + 1/32 periods apart, so that the kicks walk
-once across the cycle. A kick's delay is the mean shift of the differential crossings of p0 and p4
-from 1.5 periods after it up to the next kick, taken against the unkicked run, less the shift before
-it. The ISF is that delay over the charge (s/C), with its phase counted from the rising crossing of
+kicked run puts 32 charge kicks of 10 aC into its node, 1.5 + 1/32 periods apart from 1 ns on, so
+that the kicks walk once across the cycle and neighbouring kicks land half a cycle apart. A kick's
+delay is the mean shift of the differential crossings of p0 and p4 from one period after it up to
+the next kick, taken against the unkicked run, less the shift before it. Until the CI time cut the
+kicks sat 3 + 1/32 periods apart from 1.5 ns on and were read from 1.5 periods after each
+(doc/notes/ci-time-budget.md). The ISF is that delay over the charge (s/C), with its phase counted from the rising crossing of
 p0 over p4.
 
 Note that the unkicked run carries the same kick source into a dummy resistor. Without it the
@@ -55,8 +57,10 @@ is no longer small: the double kick reads 0.879 of twice the single one. The rat
 falls fast with the charge, so the kicks are now 10 aC. At ff the kick on the rising flank at phase
 0.424 reads 1.092 with 10 aC and 1.078 with 14 aC. That is 0.8 % inside the check's 10 %, so the
 check has little room left at ff, and we have not found what sets that kick's ratio (it does not
-follow the charge as the tt flank does). A finer ISF step is the next thing to try, at about twice
-the ISF runs' CPU. Runs, schematic, budget bench
+follow the charge as the tt flank does). With that kick train moved one period later the same ff
+point read 14.19 % and failed the check, so the ratio was mostly the train's own scatter. The
+present train of kicks 1.5 periods apart reads 1.02 % at ff, and 1.13 % when moved by a period
+(doc/notes/ci-time-budget.md). Runs of the older train, schematic, budget bench
 under `signoff sim`: build/runs/follow/budget_<corner> (10 aC) and budget14_<corner> (14 aC) on the
 followers-on design, where the 20 aC run at tt was overwritten by the 10 aC one and its figure is
 from its log as read before that, and build/runs/charge/budget_tt on the design before it:
