@@ -57,7 +57,8 @@ the bench's own functions and the CI run's `.noise` tables, since the bench stop
 
 At tt the new train moved by a period (build/runs/cut/budget_repeat15_tt, 482.2 s CPU on a busier
 machine) read 3.254 ps against 3.255 ps, every ISF within 0.25 % and a linearity error of 2.26 %
-against 1.92 %.
+against 1.92 %. At ss (build/runs/cut/budget_repeat15_ss, 395.5 s CPU) it read 3.709 ps against
+3.708 ps, every ISF within 0.05 % and the same 0.29 %.
 
 So at ff the CI figures of the older train carry a scatter of about 5 % in the ISFs and several
 points in the linearity error, and the ff linearity figure of 9.23 % can't be held to a tolerance.
@@ -168,5 +169,5 @@ charge, the same quarter-of-peak selection and the same 10 % limit.
 ## Not run
 
 The budget rows have no temperature ends, so tt, ss and ff are every point of the bench, and each
-was run once with the new train. The older train was run once more at ff only, and the start-moved
-new train at tt and ff only. The planted faults do not run the budget bench.
+was run once with the new train and once more with its start moved by a period. The older train
+was run once more at ff only. The planted faults do not run the budget bench.
