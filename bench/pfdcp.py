@@ -188,30 +188,40 @@ def oscillator(band, vdd, temp, folder, points):
 
 
 def choose_bands(pool, targets, vdd, temp, folder):
-    centres, retries = {}, []
+    """Band nearest each target, every centre measured, and the gain runs made on the way.
 
-    def run(bands):
-        jobs = {band: pool.submit(oscillator, band, vdd, temp, folder / f"centre{band}", CENTRE_POINTS)
+    Bands after the ladder's ends run at GAIN_POINTS, since the chosen bands are among them and their
+    gain then needs no run of its own."""
+    centres, gains, retries = {}, {}, []
+
+    def run(bands, points):
+        jobs = {band: pool.submit(oscillator, band, vdd, temp, folder / f"centre{band}", points)
                 for band in bands if band not in centres}
         for band, job in jobs.items():
             frequencies, retry = job.result()
-            centres[band] = frequencies[-1]
+            centres[band] = frequencies[points.index(0.5, 1)]
+            if points == GAIN_POINTS:
+                gains[band] = frequencies, retry, f"centre{band}"
             if retry:
                 retries.append(f"centre{band}")
 
-    run(FIRST_BANDS)
+    run(FIRST_BANDS, CENTRE_POINTS)
     for _ in range(SEARCH_ROUNDS):
         found = {target: nearest_band(centres, target) for target in targets}
         wanted = sorted({band for _, missing in found.values() for band in missing})
         if not wanted:
-            return {target: band for target, (band, _) in found.items()}, centres, retries
-        run(wanted)
+            return {target: band for target, (band, _) in found.items()}, centres, gains, retries
+        run(wanted, GAIN_POINTS)
     raise spice.SimulationError(f"no band found for every target after {SEARCH_ROUNDS} rounds")
 
 
-def charge(vctl, lead, period, temp, folder):
-    log = spice.run(pump.cycle_deck(temp, vctl, lead, period), folder, "cycle")
-    return pump.measured(log, "charge")
+def charges(vctl, period, temp, folder):
+    """Charge of one cycle at each of CHARGE_LEADS, from one run that takes them in turn after a
+    first cycle at the first lead."""
+    # A cycle's charge depends on the cycle before it by about 0.01 aC, 0.001 ps of lead, at tt, while
+    # the first cycle after the enable is 0.2 aC off, so it is not read.
+    log = spice.run(pump.steps_deck(temp, vctl, (CHARGE_LEADS[0], *CHARGE_LEADS), period), folder, "cycle")
+    return [pump.measured(log, f"charge{cycle}") for cycle in range(2, len(CHARGE_LEADS) + 2)]
 
 
 def ripple_deck(temp, vctl, lead, period):
@@ -257,23 +267,25 @@ def ripple(vctl, lead, period, temp, folder):
     return last_charge, drift, float(flat.max() - flat.min()), fundamental(cycle_times, flat, 1 / period)
 
 
-def reference_run(pool, reference, band, static, vdd, temp, folder):
-    """Lock point, gain, zero-charge lead and ripple at one reference."""
+def reference_run(pool, reference, band, gain, static, vdd, temp, folder):
+    """Lock point, gain, zero-charge lead and ripple at one reference. gain holds the band's run at
+    GAIN_POINTS from the band search, or None where it still has to run."""
     target = DIVIDE * reference
     period = 1 / reference
     name = tag(reference)
     low, _, width = osc.window(vdd)
     points = [low + share * width for share in GAIN_POINTS]
-    frequencies, retry = pool.submit(oscillator, band, vdd, temp, folder / f"gain_{name}", GAIN_POINTS).result()
+    if gain is None:
+        gain_folder = f"gain_{name}"
+        gain = *pool.submit(oscillator, band, vdd, temp, folder / gain_folder, GAIN_POINTS).result(), gain_folder
+    frequencies, retry, gain_run = gain
     vctl, kvco = lock_point(points[1:], frequencies[1:], target)
 
     sweep_vctl, up, dn = static
     up_lock, dn_lock = pump.value_at(sweep_vctl, up, vctl), pump.value_at(sweep_vctl, dn, vctl)
 
-    jobs = [pool.submit(charge, vctl, lead, period, temp, folder / f"charge_{name}_{lead:+g}")
-            for lead in CHARGE_LEADS]
-    charges = [job.result() for job in jobs]
-    lead, slope = zero_charge_lead(CHARGE_LEADS, charges)
+    measured = pool.submit(charges, vctl, period, temp, folder / f"charge_{name}").result()
+    lead, slope = zero_charge_lead(CHARGE_LEADS, measured)
 
     run = f"ripple_{name}"
     last_charge, drift, ripple_pp, amplitude = pool.submit(ripple, vctl, lead, period, temp, folder / run).result()
@@ -289,8 +301,8 @@ def reference_run(pool, reference, band, static, vdd, temp, folder):
                                                                folder / run).result()
     check_drift(drift, amplitude)
     return {
-        "band": band, "vctl": vctl, "kvco": kvco, "frequencies": frequencies, "retry": retry,
-        "icp_up": up_lock, "icp_dn": dn_lock, "charges": charges, "lead": lead, "slope": slope,
+        "band": band, "vctl": vctl, "kvco": kvco, "frequencies": frequencies, "retry": retry, "gain_run": gain_run,
+        "icp_up": up_lock, "icp_dn": dn_lock, "charges": measured, "lead": lead, "slope": slope,
         "refined": refined, "run": run, "residual": last_charge / (up_lock * 1e-6), "drift": drift,
         "ripple_pp": ripple_pp, "amplitude": amplitude, "spur": spur_dbc(kvco, amplitude, reference),
     }
@@ -313,11 +325,12 @@ def main():
     try:
         static = pool.submit(static_sweep, vdd, temp, folder / "static")
         targets = [DIVIDE * reference for reference in REFERENCES]
-        chosen, centres, retries = choose_bands(pool, targets, vdd, temp, folder)
-        jobs = {reference: chains.submit(reference_run, pool, reference, chosen[DIVIDE * reference], static.result(),
-                                         vdd, temp, folder)
+        chosen, centres, gains, retries = choose_bands(pool, targets, vdd, temp, folder)
+        jobs = {reference: chains.submit(reference_run, pool, reference, chosen[DIVIDE * reference],
+                                         gains.get(chosen[DIVIDE * reference]), static.result(), vdd, temp, folder)
                 for reference in REFERENCES}
-        detector_jobs = {lead: pool.submit(detector.measure, lead, temp, vdd, base=folder / "pfd")
+        detector_jobs = {lead: pool.submit(detector.measure, lead, temp, vdd, base=folder / "pfd",
+                                           stop=detector.SHORT_STOP)
                          for lead in detector.LEADS_PS}
         widths = {lead: job.result() for lead, job in detector_jobs.items()}
         found = {reference: job.result() for reference, job in jobs.items()}
@@ -341,38 +354,38 @@ def main():
     print(f"icp_mismatch_pct = {pump.mismatch_pct(design['icp_up'], design['icp_dn']):.3f}  # run static, up over dn")
     print(f"deadzone_ps = {detector.deadzone(widths):g}  # runs pfd/lead*, detector alone ({source})")
     print(f"reset_ps = {min(widths[0]):.2f}  # run pfd/lead0, shorter of up and dn at zero lead")
-    print(f"kvco_ghz_per_v = {design['kvco'] / 1e9:.4f}  # run gain_{design_name}, band {design['band']} "
+    print(f"kvco_ghz_per_v = {design['kvco'] / 1e9:.4f}  # run {design['gain_run']}, band {design['band']} "
           f"at {design['vctl']:.4f} V, search low ({source})")
-    print(f"offset_ps = {design['lead']:.4f}  # runs charge_{design_name}_* and {design['run']}, ref over fb "
+    print(f"offset_ps = {design['lead']:.4f}  # runs charge_{design_name} and {design['run']}, ref over fb "
           "at zero charge")
     print(f"drift_uv_per_cycle = {design['drift'] * 1e6:.4f}  # run {design['run']}, vctl over the last two cycles")
     print(f"ripple_pp_mv = {design['ripple_pp'] * 1e3:.5f}  # run {design['run']}, last cycle, drift removed")
     print(f"ripple_ref_uv = {design['amplitude'] * 1e6:.4f}  # run {design['run']}, amplitude at the reference")
-    print(f"ref_spur_dbc = {worst:.2f}  # runs gain_* and ripple_*, worst of {len(REFERENCES)} references, "
+    print(f"ref_spur_dbc = {worst:.2f}  # runs of the chosen bands and ripple_*, worst of {len(REFERENCES)} references, "
           f"at {worst_reference / 1e6:g} MHz ({source})")
     print(f"ref_spur_worst_mhz = {worst_reference / 1e6:g}")
     for reference, result in found.items():
         name = tag(reference)
         run = result["run"]
-        print(f"# run gain_{name}: band {result['band']}, "
+        print(f"# run {result['gain_run']}: band {result['band']}, "
               + ", ".join(f"{value / 1e9:.4f}" for value in result["frequencies"][1:])
               + f" GHz at {', '.join(f'{share:g}' for share in GAIN_POINTS[1:])} of the window"
               + (f", retried at {RETRY_STEP * 1e12:g} ps ({result['retry']})" if result["retry"] else ""))
-        print(f"# run charge_{name}_*: "
+        print(f"# run charge_{name}: "
               + ", ".join(f"{q * 1e15:+.4f} fC at {lead:+g} ps" for lead, q in zip(CHARGE_LEADS, result["charges"]))
               + f", slope {result['slope'] * 1e18:.3f} uA")
         print(f"band_{name} = {result['band']}  # run centre*")
-        print(f"lock_vctl_{name}_v = {result['vctl']:.4f}  # run gain_{name}")
-        print(f"kvco_{name}_ghz_per_v = {result['kvco'] / 1e9:.4f}  # run gain_{name}")
+        print(f"lock_vctl_{name}_v = {result['vctl']:.4f}  # run {result['gain_run']}")
+        print(f"kvco_{name}_ghz_per_v = {result['kvco'] / 1e9:.4f}  # run {result['gain_run']}")
         print(f"icp_up_{name}_ua = {result['icp_up']:.3f}  # run static")
         print(f"icp_dn_{name}_ua = {result['icp_dn']:.3f}  # run static")
         refined = {0: "", 1: ", refined once", 2: ", refined twice"}[result["refined"]]
-        print(f"offset_{name}_ps = {result['lead']:.4f}  # runs charge_{name}_*{refined}")
+        print(f"offset_{name}_ps = {result['lead']:.4f}  # run charge_{name}{refined}")
         print(f"residual_{name}_ps = {result['residual'] * 1e12:.4f}  # run {run}, last cycle's charge over Icp")
         print(f"drift_{name}_uv_per_cycle = {result['drift'] * 1e6:.4f}  # run {run}")
         print(f"ripple_pp_{name}_mv = {result['ripple_pp'] * 1e3:.5f}  # run {run}")
         print(f"ripple_ref_{name}_uv = {result['amplitude'] * 1e6:.4f}  # run {run}")
-        print(f"spur_{name}_dbc = {result['spur']:.2f}  # runs gain_{name} and {run}")
+        print(f"spur_{name}_dbc = {result['spur']:.2f}  # runs {result['gain_run']} and {run}")
     print(f"bench_seconds = {time.time() - began:.0f}")
     return 0
 

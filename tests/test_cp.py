@@ -114,3 +114,28 @@ def test_injected_step_sign_and_size():
     assert cp.injected_step(time, 0.6 - wave, 30e-9) == near(0.002)
     with pytest.raises(ValueError):
         cp.injected_step(time[time < 30.5e-9], wave[time < 30.5e-9], 30e-9)
+
+
+
+def test_lead_steps_place_each_edge():
+    period = 16 / 3 * 1e-9
+    source = cp.lead_steps((-6.0, -6.0, 6.0), period)
+    values = source.split("pwl(")[1].rstrip(")").split()
+    times = [float(value) for value in values[0::2]]
+    rises = times[1::4]
+    expected = [1e-9 + cycle * period + lead * 1e-12 for cycle, lead in enumerate((-6.0, -6.0, 6.0))]
+    assert rises == pytest.approx(expected, rel=0, abs=1e-18)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_steps_deck_reads_each_cycle():
+    period = 4e-9
+    lines = cp.steps_deck(25, 0.35, (-6.0, -6.0, 6.0), period).splitlines()
+    stop = float(next(line for line in lines if line.startswith(".tran")).split()[2])
+    windows = {line.split()[2]: (float(line.split("from=")[1].split()[0]), float(line.split("to=")[1].split()[0]))
+               for line in lines if line.startswith("meas tran charge")}
+    assert sorted(windows) == ["charge1", "charge2", "charge3"]
+    # each window holds one ref edge, half a nanosecond after its start
+    assert windows["charge2"] == pytest.approx((4.5e-9, 8.5e-9))
+    assert windows["charge3"] == pytest.approx((8.5e-9, 12.5e-9))
+    assert stop == windows["charge3"][1]

@@ -281,3 +281,79 @@ def test_large_drift_of_either_sign_fails():
         pfdcp.check_drift(-0.3e-6, 0.4e-6)
     with pytest.raises(spice.SimulationError):
         pfdcp.check_drift(float("nan"), 0.4e-6)
+
+
+# short detector run
+
+def pulse_train(times, starts, widths_ps, level=0.7):
+    wave = np.zeros_like(times)
+    for start, width in zip(starts, widths_ps):
+        wave[(times >= start) & (times < start + width * 1e-12)] = level
+    return wave
+
+
+def test_short_run_reads_the_second_pulse():
+    times = np.arange(0, pfd.SHORT_STOP, 0.5e-12)
+    # a first pulse unlike the steady ones, as after the enable
+    wave = pulse_train(times, (1.0e-9, 1.0e-9 + pfd.PERIOD), (60.0, 38.0))
+    assert pfd.widths(times, wave, 0.35) * 1e12 == pytest.approx(38.0, abs=1)
+
+
+def test_short_run_with_a_second_pulse_cut_off_fails():
+    times = np.arange(0, pfd.SHORT_STOP, 0.5e-12)
+    wave = pulse_train(times, (1.0e-9, 1.0e-9 + pfd.PERIOD), (38.0, 3000.0))
+    assert np.isnan(pfd.widths(times, wave, 0.35))
+
+
+def test_short_deck_stops_after_the_second_cycle():
+    text = pfd.transient(5, 25, True, pfd.SHORT_STOP)
+    stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(7e-9)
+    assert "1.8000000000000002e-08" in pfd.deck(5, 25)
+
+
+# band search with the gain runs on the way
+
+def test_band_search_runs_the_chosen_bands_at_the_gain_points(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    calls = []
+
+    def oscillator(band, vdd, temp, folder, points):
+        calls.append((band, points))
+        # a band's frequency rises by 5 % over its window around its centre
+        return np.array([ladder([band])[band] * (1 + 0.1 * (share - 0.5)) for share in points]), None
+
+    monkeypatch.setattr(pfdcp, "oscillator", oscillator)
+    targets = [2.5e9 * 1.07 ** 2.3, 2.5e9 * 1.07 ** 6.7]
+    with ThreadPoolExecutor(2) as pool:
+        chosen, centres, gains, retries = pfdcp.choose_bands(pool, targets, 0.7, 25, tmp_path)
+    assert chosen == {targets[0]: 2, targets[1]: 7}
+    assert centres == pytest.approx(ladder(centres))
+    assert sorted(band for band, points in calls if points == pfdcp.CENTRE_POINTS) == [0, 15]
+    assert sorted(band for band, points in calls if points == pfdcp.GAIN_POINTS) == [2, 3, 6, 7]
+    assert set(gains) == {2, 3, 6, 7} and not retries
+    frequencies, retry, run = gains[7]
+    assert run == "centre7" and frequencies[2] == pytest.approx(centres[7])
+
+
+# charge against lead from one run
+
+def test_charges_skip_the_first_cycle_and_keep_the_order(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name="run", timeout=None):
+        decks.append(deck)
+        return ("charge1             =  -9.0e-17 from=  6e-10 to=  4.5e-09\n"
+                "charge2             =  -5.2e-17 from=  4.5e-09 to=  8.5e-09\n"
+                "charge3             =  1.37e-16 from=  8.5e-09 to=  1.25e-08\n")
+
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    assert pfdcp.charges(0.38, PERIOD, 25, tmp_path) == pytest.approx([-5.2e-17, 1.37e-16])
+    assert "ref leading fb by -6, -6, 6 ps in turn" in decks[0]
+
+
+def test_charges_without_a_cycle_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfdcp.spice, "run", lambda *arguments, **options:
+                        "charge1 = -9.0e-17\ncharge2 = -5.2e-17\n")
+    with pytest.raises(spice.SimulationError):
+        pfdcp.charges(0.38, PERIOD, 25, tmp_path)

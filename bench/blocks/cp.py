@@ -56,12 +56,17 @@ wrdata static.txt i(Vup) i(Vdn) i(Vdd)
 """
 
 
-def detector_and_pump(lead, period, supply):
-    """Detector on ref and fb, fb lagging by lead ps from 1 ns on, driving the pump into node pump."""
-    edge = 30e-12
+EDGE = 30e-12
+
+
+def detector_and_pump(lead, period, supply, fb=None):
+    """Detector on ref and fb, fb lagging by lead ps from 1 ns on (or the given fb source), driving the
+    pump into node pump."""
+    edge = EDGE
+    fb = fb or f"Vfb sfb 0 pulse(0 {{vdd}} {1e-9 + lead * 1e-12:.6g} {edge} {edge} {period / 2 - edge} {period})"
     return f"""Vref sref 0 pulse(0 {{vdd}} 1n {edge} {edge} {period / 2 - edge} {period})
 Rref sref ref 50
-Vfb sfb 0 pulse(0 {{vdd}} {1e-9 + lead * 1e-12:.6g} {edge} {edge} {period / 2 - edge} {period})
+{fb}
 Rfb sfb fb 50
 Ven en 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
 Xpfd ref fb en up upb dn dnb vdd 0 pfd
@@ -94,6 +99,44 @@ run
 meas tran charge integ i(Vsense) from={1e-9 + 2 * period - 0.5e-9} to={1e-9 + 3 * period - 0.5e-9}
 meas tran supply avg i(Vcp) from={1e-9 + 2 * period - 0.5e-9} to={1e-9 + 3 * period - 0.5e-9}
 .endc
+.end
+"""
+
+
+def lead_steps(leads, period):
+    """fb source whose edge in cycle k lags ref's by leads[k] ps, ref's edges at 1 ns and a period apart."""
+    points = ["0 0"]
+    for cycle, lead in enumerate(leads):
+        rise = 1e-9 + cycle * period + lead * 1e-12
+        # twelve digits, since six move an edge by up to 0.005 ps at 187.5 MHz
+        points += [f"{rise:.12g} 0", f"{rise + EDGE:.12g} {{vdd}}", f"{rise + period / 2:.12g} {{vdd}}",
+                   f"{rise + period / 2 + EDGE:.12g} 0"]
+    return f"Vfb sfb 0 pwl({' '.join(points)})"
+
+
+def steps_deck(temp, centre, leads, period):
+    """The cycle deck with a lead of its own in each cycle, and the charge of cycle k as charge<k>."""
+    windows = [(1e-9 + cycle * period - 0.5e-9, 1e-9 + (cycle + 1) * period - 0.5e-9) for cycle in range(len(leads))]
+    windows[0] = (0.6e-9, windows[0][1])
+    measures = "".join(f"meas tran charge{cycle + 1} integ i(Vsense) from={begin:.12g} to={end:.12g}\n"
+                       for cycle, (begin, end) in enumerate(windows))
+    return f"""* pump with the detector, ref leading fb by {", ".join(f"{lead:g}" for lead in leads)} ps in turn
+{spice.header(temp=temp)}
+{cells("pfd", "cp", "bias")}
+{references()}
+Vdd vdd 0 {{vdd}}
+Vpark vpark 0 0.3
+Vsearch search 0 0
+Vctl vctl 0 {centre:.6f}
+{detector_and_pump(leads[0], period, "vcp", lead_steps(leads, period))}
+Vcp vcp 0 {{vdd}}
+Vsense pump vctl 0
+.options method=trap itl1=1000
+.tran 0.5p {windows[-1][1]:.12g} 0 0.5p
+.control
+set wr_singlescale
+run
+{measures}.endc
 .end
 """
 

@@ -11,9 +11,17 @@ from common import cells, folder, report, spice
 PERIOD = 4e-9
 CYCLES = 4
 LEADS_PS = (-100, -20, -5, -2, 0, 2, 5, 20, 100)
+# The second pulse pair already matches the fourth within 0.001 ps at tt, ss and ff, so a short run
+# ends 2 ns after it. widths() then picks that pair, as it takes pulses from 1.5 ns before the last
+# period on.
+SHORT_STOP = 1e-9 + PERIOD + 2e-9
 
 
 def deck(lead, temp, enable=True):
+    return transient(lead, temp, enable, CYCLES * PERIOD + 2e-9)
+
+
+def transient(lead, temp, enable, stop):
     # en rises after the operating point, since the set nodes are dynamic while it is high. At -40 C
     # the operating point still needs more than the default 100 Newton iterations.
     edge = 30e-12
@@ -34,7 +42,7 @@ Cdn dn 0 2f
 Cupb upb 0 1f
 Cdnb dnb 0 1f
 .options method=trap itl1=1000
-.tran 0.5p {CYCLES * PERIOD + 2e-9} 0 0.5p
+.tran 0.5p {stop} 0 0.5p
 .control
 set wr_singlescale
 run
@@ -56,10 +64,10 @@ def widths(time, wave, level):
     return found[0] if found else 0.0
 
 
-def measure(lead, temp, vdd, enable=True, base=None):
+def measure(lead, temp, vdd, enable=True, base=None, stop=None):
     name = f"lead{lead}" if enable else "disabled"
     run_folder = Path(base or folder("pfd")) / name
-    spice.run(deck(lead, temp, enable), run_folder, "pfd")
+    spice.run(transient(lead, temp, enable, stop or CYCLES * PERIOD + 2e-9), run_folder, "pfd")
     data = np.loadtxt(run_folder / "wave.txt")
     time = data[:, 0]
     return widths(time, data[:, 3], vdd / 2) * 1e12, widths(time, data[:, 4], vdd / 2) * 1e12
