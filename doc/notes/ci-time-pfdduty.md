@@ -41,9 +41,10 @@ PWL times are written with twelve digits, since six would move an edge by up to 
 
 **The gain comes from the band search.** After bands 0 and 15, the search's bands run at the gain
 points (0.2, 0.2, 0.5, 0.8) instead of only the centre, and the chosen band's gain is read from that
-run. The centre from that deck agreed with the centre-only deck to the fourth digit in every CI run,
-so the band choice is the same. This adds 2.2 ns to each searched band and removes the three gain
-runs of 4.8 ns.
+run. The centre from that deck agreed with the centre-only deck within 0.0002 GHz in every CI run,
+while every target lies at least 0.6 % from the midpoint of its two band centres, so the band
+choice is the same. This adds 2.2 ns to each searched band and removes the three gain runs of
+4.8 ns.
 
 Each of these cuts simulated time. No figure is read from another bench's run, and every deck
 keeps its step and options.
