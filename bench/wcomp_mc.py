@@ -20,11 +20,14 @@ SEEDS = range(30)
 WORKERS = 2
 INSTANCE = "xwcomp"
 TRIPS = ("hi_assert", "hi_release", "lo_assert", "lo_release")
-RAMP_LINE = ".tran 0.1n {tend} 0 20p"
+RAMP_LINE = ".tran 0.1n {tend} 0 30p"
 # largest distance of the nominal trips on the ladder alone from those on the whole bias block
 LADDER_TOLERANCE = 0.5e-3
 # control points of the ring runs, as shares of the window from VL
 RING_POINTS = (0.25, 0.5, 0.75, 1.0, 1.2)
+# An upper band of a pair is read at the centre only. Its first segment still runs, since the first
+# segment carries the start-up and reads about 1 % high.
+UPPER_POINTS = RING_POINTS[:2]
 
 
 # deck text
@@ -199,14 +202,18 @@ def band_step(vctl, measures, centre):
     return steps[largest], largest
 
 
-def oscillator_step(vctl, lower, upper, centre):
+def oscillator_step(vctl, lower, upper, centre, upper_vctl=None):
     """Rise of vctl that the lower band needs to reach the upper band's frequency at the centre,
-    from frequencies measured at the control points vctl. Past the last point the end segment is
-    carried on, since at ff -40 C band 14 stays below band 15's centre even at VH + 0.2 W."""
+    from frequencies measured at the control points vctl (the upper band's at upper_vctl where
+    given). Past the last point the end segment is carried on, since at ff -40 C band 14 stays below
+    band 15's centre even at VH + 0.2 W."""
     vctl, lower, upper = (np.asarray(values, float) for values in (vctl, lower, upper))
+    upper_vctl = vctl if upper_vctl is None else np.asarray(upper_vctl, float)
+    if len(upper_vctl) != len(upper) or not upper_vctl[0] <= centre <= upper_vctl[-1]:
+        raise ValueError("the upper band's points do not span the centre")
     if len(vctl) < 2 or np.any(np.diff(lower) <= 0) or np.any(np.diff(vctl) <= 0):
         raise ValueError("the lower band's frequency does not rise with vctl")
-    target = np.interp(centre, vctl, upper)
+    target = np.interp(centre, upper_vctl, upper)
     segment = min(max(int(np.searchsorted(lower, target)) - 1, 0), len(vctl) - 2)
     slope = (lower[segment + 1] - lower[segment]) / (vctl[segment + 1] - vctl[segment])
     return float(vctl[segment] + (target - lower[segment]) / slope) - centre
@@ -215,7 +222,7 @@ def oscillator_step(vctl, lower, upper, centre):
 # runs
 
 def seed_run(text, folder, devices, seed, vdd):
-    """Trips, toggles and standing power of one run; a stop at the 20 ps step runs again at 10 ps."""
+    """Trips, toggles and standing power of one run; a stop at the 30 ps step runs again at 20 ps."""
     name = "nominal" if seed is None else f"seed{seed}"
     sub = folder / name
     deck = seed_deck(text, alters(devices, seed))
@@ -227,7 +234,7 @@ def seed_run(text, folder, devices, seed, vdd):
         if RAMP_LINE not in deck:
             raise
         sub = sub / "retry"
-        spice.run(deck.replace(RAMP_LINE, RAMP_LINE.replace(" 20p", " 10p")), sub, name)
+        spice.run(deck.replace(RAMP_LINE, RAMP_LINE.replace(" 30p", " 20p")), sub, name)
     table = read_table(sub / "ramp.txt", ["time", "v(vctl)", "v(hi)", "v(lo)", "i(Vdd)"])
     found = ramp_trips(table, vdd / 2)
     # standing current with both outputs released, within 10 mV of the window's centre
@@ -253,14 +260,14 @@ def step_run(temp, folder, vdd):
     return sorted(((step, band) for band, step in enumerate(steps)), reverse=True)
 
 
-def ring_run(band, temp, folder, vdd):
-    """Frequencies of one band on the oscillator bench's tuning deck with search low, at RING_POINTS."""
+def ring_run(band, temp, folder, vdd, shares=RING_POINTS):
+    """Frequencies of one band on the oscillator bench's tuning deck with search low, at shares of the window."""
     try:
-        return osc.simulate(band, vdd, temp, folder / f"band{band}", RING_POINTS, search=False)[1][:, 0]
+        return osc.simulate(band, vdd, temp, folder / f"band{band}", shares, search=False)[1][:, 0]
     except spice.SimulationError as failure:
         if "Timestep too small" not in str(failure):
             raise
-    return osc.simulate(band, vdd, temp, folder / f"band{band}" / "retry", RING_POINTS, search=False,
+    return osc.simulate(band, vdd, temp, folder / f"band{band}" / "retry", shares, search=False,
                         step=0.5 * osc.STEP)[1][:, 0]
 
 
@@ -273,8 +280,8 @@ def main():
     text = at_corner(DECK.read_text(), temp, ("wcomp", "bias"))
 
     # The seeds run with the bias block's ladder alone: with the whole block each run took about
-    # three times as long at the 20 ps step. The nominal devices run both ways, and the two must
-    # agree (ladder_only_error_mv).
+    # three times as long. The nominal devices run both ways, and the two must agree
+    # (ladder_only_error_mv).
     alone = ladder_only(text, spice.subcircuit("bias"))
 
     # The DC deck ranks the band steps, and the oscillator bench's deck measures the two largest
@@ -282,6 +289,7 @@ def main():
     low, width = 0.40 * vdd, 0.25 * vdd
     centre = low + 0.5 * width
     points = [low + share * width for share in RING_POINTS]
+    upper_points = [low + share * width for share in UPPER_POINTS]
 
     with ThreadPoolExecutor(WORKERS) as pool:
         step = pool.submit(step_run, temp, folder, vdd)
@@ -290,12 +298,14 @@ def main():
         seeds = {seed: pool.submit(seed_run, alone, folder, devices, seed, vdd) for seed in SEEDS}
         ranked = step.result()
         pairs = [band for _, band in ranked[:2]]
-        rings = {band: pool.submit(ring_run, band, temp, folder / "ring", vdd)
+        rings = {band: pool.submit(ring_run, band, temp, folder / "ring", vdd,
+                                   RING_POINTS if band in pairs else UPPER_POINTS)
                  for band in sorted({band + offset for band in pairs for offset in (0, 1)})}
         results = {seed: future.result() for seed, future in seeds.items()}
         nominal, nominal_alone = nominal.result(), nominal_alone.result()
         frequencies = {band: future.result() for band, future in rings.items()}
-    measured = {band: oscillator_step(points, frequencies[band], frequencies[band + 1], centre) for band in pairs}
+    measured = {band: oscillator_step(points, frequencies[band], frequencies[band + 1], centre,
+                                      points if band + 1 in pairs else upper_points) for band in pairs}
     step_band = max(measured, key=measured.get)
     step_v = measured[step_band]
     figures = summarize(results)

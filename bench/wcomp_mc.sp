@@ -40,9 +40,9 @@ Chi hi 0 1f
 Clo lo 0 1f
 
 .options method=trap
-* A 20 ps bound on the step: at 50 ps and more the kit devices failed to converge where an
-* output switched.
-.tran 0.1n {tend} 0 20p
+* A 30 ps bound on the step. At 40 ps 12 of the 30 seeds at ff -40 C stopped with "Timestep too
+* small" where lo was released, and at 30 ps the trips moved by under 2 uV against 20 ps.
+.tran 0.1n {tend} 0 30p
 
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi

@@ -230,3 +230,13 @@ def test_oscillator_step_of_a_falling_band_fails():
     lower = 4.0e9 + 4e9 * (vctl - 0.30)
     with pytest.raises(ValueError):
         wcomp_mc.oscillator_step(vctl, lower[::-1], lower + 1e8, 0.35)
+
+
+def test_oscillator_step_with_the_upper_band_on_its_own_points():
+    vctl = np.array([0.30, 0.35, 0.40, 0.45])
+    lower = 4.0e9 + 4e9 * (vctl - 0.30)
+    # upper band read at 0.30 and 0.35 only, 100 MHz above the lower band at the centre
+    upper = np.array([4.0e9, 4.3e9])
+    assert wcomp_mc.oscillator_step(vctl, lower, upper, 0.35, vctl[:2]) == pytest.approx(0.025)
+    with pytest.raises(ValueError):
+        wcomp_mc.oscillator_step(vctl, lower, upper, 0.40, vctl[:2])
