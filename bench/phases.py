@@ -24,6 +24,11 @@ SEEDS = 30
 LANES = 8
 CYCLES = 5
 STEPS_PER_CYCLE = 200
+# Edges are read from 0.5 ns, two periods after the ring starts from its initial condition. On the
+# CI af45bcf seeds the spacing figures read from there agreed within 0.003 ps with those from 1.5 ns.
+BEGIN = 0.5e-9
+# two periods of room for lane 0's first edge and the last lane's delay
+STOP = BEGIN + (CYCLES + 2) / TARGET
 # The search starts from the bands that bracket 4 GHz at tt, so at most corners the fit takes two
 # short band runs and one full one.
 START_BANDS = (7, 8)
@@ -114,15 +119,23 @@ def devices(sigvt):
 
 # runs
 
+def shortened(text):
+    """The deck stopped at STOP in place of the oscillator bench's longer run."""
+    text, count = re.subn(r"^\.tran (\S+) \S+ 0 (\S+)$", rf".tran \1 {STOP:.4g} 0 \2", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("deck has no single .tran line to stop at STOP")
+    return text
+
+
 def seed_run(band, vctl, vdd, temp, step, folder, table, seed):
     name = "nominal" if seed is None else f"seed{seed}"
     sub = folder / name
-    text = osc.deck(band, vdd, temp, vctl, osc.mismatch_alters(table, seed), step)
+    text = shortened(osc.deck(band, vdd, temp, vctl, osc.mismatch_alters(table, seed), step))
     text = text.replace("{kit}", spice.kit_cells(KIT, sub)).replace("duty.txt", f"{name}.txt")
     spice.run(text, sub, name)
     data = corner_fit.read_columns(sub / f"{name}.txt", 13)
     times, lanes = data[0], data[3:3 + LANES]
-    edges = lane_edges(times, lanes, vdd / 2, osc.START)
+    edges = lane_edges(times, lanes, vdd / 2, BEGIN)
     period = period_of(edges)
     return grid_error(edges, period), period
 

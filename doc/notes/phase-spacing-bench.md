@@ -19,8 +19,10 @@ The fit's DC sweep (`corner_fit.Fit.pump_and_park`) still names the landed slew_
 Until the model's fit is ported, the bench runs it through a subclass that rewrites those two
 instance lines to the new ports before the deck is run, and leaves any other deck alone.
 
-Every seed then runs 3 ns at 1.25 ps (200 steps a cycle). Its first 1.5 ns carry the ring's start-up
-and are skipped, and five cycles after lane 0's first rising edge are measured. Seeds run two at a
+Every seed then runs 2.25 ns at 1.25 ps (200 steps a cycle). Its first 0.5 ns carry the ring's
+start-up and are skipped, and five cycles after lane 0's first rising edge are measured. The runs
+used to skip 1.5 ns of a 3 ns run, and on those waveforms the figures read from 0.5 ns agree within
+0.003 ps (note "CI time of the mismatch benches"). Seeds run two at a
 time, and a nominal run without mismatch goes with them.
 
 ## Mismatch

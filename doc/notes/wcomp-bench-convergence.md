@@ -11,8 +11,10 @@ Euler, KLU, a tighter trtol or reltol, more iterations (itl4=100) and a larger g
 where it stopped. A ladder of plain resistors in place of the bias block stopped too, so it is the
 comparator's own regenerative edge and not the bias block. As in the loop decks (the note on the
 loop step), once Newton fails at the edge the retries start from the failed iterate of the kit
-devices and never recover. At 20 ps every run so far went through. The deck takes 20 ps, and a run
-that still stops is repeated once at 10 ps in a `retry` folder.
+devices and never recover. At 20 ps every run so far went through. The deck now takes 30 ps to
+save CPU time (note "CI time of the mismatch benches"), and a run that still stops is repeated once
+at 20 ps in a `retry` folder. At 40 ps 12 of the 30 seeds at ff -40 C stopped where lo was
+released, and at 80 ps the runs stopped too.
 
 ## DC sweeps through the folds
 

@@ -50,7 +50,8 @@ The band step in vctl is measured by the bench at the corner in two steps. A DC 
 current (band plus fine) for every code against vctl. Taking the stage's period as
 C V (1/Ihead + 1/Itail), each band step is the rise in vctl that band b needs to match band b + 1
 at the window's centre. The two largest pairs are then run on the oscillator bench's tuning deck
-with search low, and the larger of their two measured steps is the figure. The DC estimate came out
+with search low, and the larger of their two measured steps is the figure. The upper band of a pair
+is needed only at the centre, so its run stops after the centre point. The DC estimate came out
 18 % high for bands 14 and 15 and 2 % high for bands 7 and 8 at tt 25 C (101.2 and 78.0 mV measured,
 119.9 and 79.5 mV from DC), since the band devices give less frequency for their current than the
 fine devices at the top of the ladder. That is why the ring runs are kept.
@@ -85,7 +86,7 @@ build/runs/wcomp_mc).
 | comparator power (uW) | 6.6 | 5.2 | 9.1 | at most 100 |
 | wall / CPU time (s) | 293 / 575 | 298 / 590 | 331 / 654 | |
 
-The bench runs two ngspice processes, each at a 20 ps step. At about 10 CPU-minutes a run, the rows
+The bench runs two ngspice processes (at a 20 ps step in these runs, 30 ps now). At about 10 CPU-minutes a run, the rows
 are judged at each corner's own temperature only. The other temperature ends were run once by hand
 with the same bench (runs build/runs/wcomp_mc/tt-40, tt125, ss-40 and ff125, schematic):
 
