@@ -54,8 +54,8 @@ Cpbb pb_band 0 {cwire}
 .control
 * seed shifts
 
-op
-let level = v(vdd)
+* supply read from its source, with no operating point
+let level = @vdd[dc]
 set supply = $&level
 
 * every code, held by the followers and then free on the filters

@@ -47,7 +47,8 @@ bench's levels deck has the same shunt.
 
 ## Cost
 
-One corner and temperature takes 31 ngspice runs of 33 operating points each, 70 to 162 s of CPU
+One corner and temperature takes 31 ngspice runs of 32 operating points each (33 in these runs, with
+one more only to read the supply, which the deck now takes from its source), 70 to 162 s of CPU
 on one process (71 to 163 s of wall time, runs `build/runs/handover/a5_handover_mc_*`). The row runs at both temperature ends
 of the three corners, so CI spends about 12 minutes of CPU on it (708 s in these runs).
 
