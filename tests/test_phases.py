@@ -212,7 +212,7 @@ def test_devices_from_signoff_netlist(tmp_path, monkeypatch):
 
 def test_seed_deck_stops_at_stop():
     text = "* deck\n.tran 1.25e-12 3e-09 0 1.25e-12\n.control\nrun\n.endc\n"
-    assert ".tran 1.25e-12 2.25e-09 0 1.25e-12\n" in phases.shortened(text)
-    assert phases.STOP == pytest.approx(2.25e-9)
+    assert ".tran 1.25e-12 1.75e-09 0 1.25e-12\n" in phases.shortened(text)
+    assert phases.STOP == pytest.approx(1.75e-9)
     with pytest.raises(spice.SimulationError):
         phases.shortened("* deck\n.control\nrun\n.endc\n")

@@ -19,10 +19,10 @@ The fit's DC sweep (`corner_fit.Fit.pump_and_park`) still names the landed slew_
 Until the model's fit is ported, the bench runs it through a subclass that rewrites those two
 instance lines to the new ports before the deck is run, and leaves any other deck alone.
 
-Every seed then runs 2.25 ns at 1.25 ps (200 steps a cycle). Its first 0.5 ns carry the ring's
-start-up and are skipped, and five cycles after lane 0's first rising edge are measured. The runs
-used to skip 1.5 ns of a 3 ns run, and on those waveforms the figures read from 0.5 ns agree within
-0.003 ps (note "CI time of the mismatch benches"). Seeds run two at a
+Every seed then runs 1.75 ns at 1.25 ps (200 steps a cycle). Its first 0.5 ns carry the ring's
+start-up and are skipped, and three cycles after lane 0's first rising edge are measured. The runs
+used to skip 1.5 ns of a 3 ns run and read five cycles, and on those waveforms three cycles from
+0.5 ns give every figure within 0.01 ps (note "CI time of the mismatch benches"). Seeds run two at a
 time, and a nominal run without mismatch goes with them.
 
 ## Mismatch
@@ -37,14 +37,14 @@ order. The band DAC, the slew filters with their head replica, and the bias stay
 
 ## Grid fit
 
-For each lane the five rising edges at vdd/2 are taken from lane 0's first edge on. The period is the
-seed's own, the mean over the lanes of the span from first to last edge divided by four. Lane k's
+For each lane the three rising edges at vdd/2 are taken from lane 0's first edge on. The period is the
+seed's own, the mean over the lanes of the span from first to last edge divided by two. Lane k's
 edges are compared with a grid through lane 0's first edge at k/8 of the period, each edge folded to
-its own cycle, and averaged over the five cycles. The grid's time offset is then fitted by least
+its own cycle, and averaged over the three cycles. The grid's time offset is then fitted by least
 squares, which removes the mean of the eight offsets. A seed's error is the largest remaining
 distance, and `spacing_err_ps` is the largest over the seeds.
 
-The measurement stops the bench instead of giving a number when a lane has fewer than five edges,
+The measurement stops the bench instead of giving a number when a lane has fewer than three edges,
 when edges are missing, doubled or unsorted (a gap more than 20 % off the period), or when a lane
 lands nearer another lane's slot (phases out of order). A seed that fails in ngspice or whose ring
 does not start is counted out of `seeds`, and the bench then prints no `spacing_err_ps` and exits
