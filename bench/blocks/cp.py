@@ -75,19 +75,23 @@ Cdn dn 0 1f
 Xcp up upb dn dnb pump vpark search nbias_cp pbias_cp {supply} 0 cp"""
 
 
+def pump_setup(temp, centre):
+    return f"""{spice.header(temp=temp)}
+{cells("pfd", "cp", "bias")}
+{references()}
+Vdd vdd 0 {{vdd}}
+Vpark vpark 0 0.3
+Vsearch search 0 0
+Vctl vctl 0 {centre:.6f}"""
+
+
 def cycle_deck(temp, centre, lead=0.0, period=PERIOD):
     # The detector starts in reset, as the logic holds it, since with en high and both clocks low its
     # set nodes are dynamic and the operating point has no unique solution. At -40 C the operating
     # point still needs more than the default 100 Newton iterations.
     title = f"ref leading fb by {lead:g} ps" if lead else "zero phase error"
     return f"""* pump with the detector at {title}
-{spice.header(temp=temp)}
-{cells("pfd", "cp", "bias")}
-{references()}
-Vdd vdd 0 {{vdd}}
-Vpark vpark 0 0.3
-Vsearch search 0 0
-Vctl vctl 0 {centre:.6f}
+{pump_setup(temp, centre)}
 {detector_and_pump(lead, period, "vcp")}
 Vcp vcp 0 {{vdd}}
 Vsense pump vctl 0
@@ -121,13 +125,7 @@ def steps_deck(temp, centre, leads, period):
     measures = "".join(f"meas tran charge{cycle + 1} integ i(Vsense) from={begin:.12g} to={end:.12g}\n"
                        for cycle, (begin, end) in enumerate(windows))
     return f"""* pump with the detector, ref leading fb by {", ".join(f"{lead:g}" for lead in leads)} ps in turn
-{spice.header(temp=temp)}
-{cells("pfd", "cp", "bias")}
-{references()}
-Vdd vdd 0 {{vdd}}
-Vpark vpark 0 0.3
-Vsearch search 0 0
-Vctl vctl 0 {centre:.6f}
+{pump_setup(temp, centre)}
 {detector_and_pump(leads[0], period, "vcp", lead_steps(leads, period))}
 Vcp vcp 0 {{vdd}}
 Vsense pump vctl 0
