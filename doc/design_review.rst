@@ -414,7 +414,9 @@ chain.
      - wrong figure
      - Take vl and vh from the bias block. The comparator block bench runs the mismatch bench's
        deck with nominal devices and the whole bias block.
-     - bench/blocks/wcomp.py, in the fits of the model, start, drift and loop benches.
+     - bench/blocks/wcomp.py in the loop bench's fit. The start and drift fits run the same deck
+       from model/corner_fit.py on a quicker ramp away from the taps (trips within 0.31 mV of the
+       block bench's, doc/notes/ci-time-fits.md).
    * - W8
      - The clean-clone CI run took 98 minutes of the 120 allowed, with the noise budget, the
        phase-spacing seeds and the logic flow still to come.
@@ -441,6 +443,25 @@ chain.
        bench gives 1.8 to 2.2 ps over 30 seeds at every corner, and the nominal ring sits within
        0.02 ps of its grid.
      - Phases bench (phase_spacing, phase_seeds).
+   * - W11
+     - The clean-clone CI run of af45bcf used 6.61 CPU-hours, so on a two-core machine it needs
+       about three hours against CI's limit of 120 minutes.
+     - CI time
+     - Every bench but the loop measures only what its figures need (shorter tuning segments,
+       fewer search points, shorter ISF and seed runs, coarser steps where the figures allow), each
+       cut checked against the af45bcf figures (doc/notes/ci-time.md). The loop bench is unchanged,
+       since its step run at 2 ps missed model_agreement at ff, and it alone takes about 2.3
+       CPU-hours, so the goal is not met (pending ci_time).
+     - The clean-clone CI runs' wall and CPU time in the README, on six cores and pinned to two.
+   * - W12
+     - With ISF kicks 3 + 1/32 periods apart, the budget bench's double-kick check read 9.23 % at ff
+       in CI af45bcf and 14.19 %, a failure, with the train started one period later; the ff ISFs
+       moved by up to 5 %.
+     - wrong figure
+     - Kicks 1.5 + 1/32 periods apart, each read from one period after it, so neighbouring kicks
+       land half a cycle apart (doc/notes/ci-time-budget.md).
+     - Budget bench: the check reads 1.02 and 1.13 % at ff on the two starts, and jitter_ps stays
+       within 0.6 % of CI af45bcf.
 
 Review of the ring and bias plan
 --------------------------------

@@ -64,41 +64,41 @@ reasons.
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
 |---|---|---|---|---|---|
-| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.06 / 2.33 | 2.16 / 2.37 | 2.02 / 2.35 | osc bench, CI af45bcf |
+| slowest band at VL, -40 / 125 C (GHz) | at most 3.0 | 2.06 / 2.33 | 2.16 / 2.37 | 2.02 / 2.35 | osc bench, CI 4f60ec1 |
 | fastest band at VH, -40 / 125 C (GHz) | at least 4.5 | 8.23 / 7.30 | 7.27 / 6.35 | 9.23 / 8.29 | same |
 | least band overlap, -40 / 125 C (%) | at least 20 | 32.6 / 45.3 | 42.6 / 52.4 | 26.9 / 40.6 | same |
-| largest band step, -40 / 125 C (%) | at most 10 | 8.86 / 8.42 | 7.91 / 7.48 | 9.79 / 9.15 | same |
+| largest band step, -40 / 125 C (%) | at most 10 | 8.86 / 8.42 | 7.91 / 7.49 | 9.79 / 9.15 | same |
 | lane duty cycle at 4.5 GHz, -40 / 125 C (%) | 45 to 55 (own) | 49.9 / 49.4 | 49.7 / 49.1 | 50.1 / 49.7 | same |
 | Kvco over the window at the band nearest 4 GHz, -40 / 125 C (GHz/V) | | 4.58 / 4.29 | 4.24 / 3.89 | 4.90 / 4.65 | same |
-| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 21.75 / 19.25 | 18.00 / 15.75 | 24.75 / 22.50 | div bench, CI af45bcf |
+| divider's highest clock, -40 / 125 C (GHz) | at least 4.5 | 21.75 / 19.25 | 18.00 / 15.75 | 24.75 / 22.50 | div bench, CI 4f60ec1 |
 | divider headroom over the ring's fastest, -40 / 125 C | at least 1.1 | 2.59 / 2.60 | 2.43 / 2.44 | 2.63 / 2.67 | same |
-| band gates settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 4.0 / 5.8 | 6.5 / 9.3 | 2.4 / 3.5 | bias bench, CI af45bcf |
+| band gates settled after code 15 to 14 in search, -40 / 125 C (ns) | at most 32 (own) | 4.0 / 5.8 | 6.5 / 9.3 | 2.4 / 3.5 | bias bench, CI 4f60ec1 |
 | the same after code 15 to 0 (`search_settle_span`), -40 / 125 C (ns) | at most 32 (own) | 9.7 / 14.3 | 16.1 / 23.6 | 5.4 / 8.1 | same |
 | band slew 10-90 % outside search, -40 / 125 C (us) | at least 11 (own) | 17.5 / 17.4 | 25.1 / 25.0 | 11.2 / 11.2 | same |
 | vctl from vpark after 8 cycles of 281.25 MHz, -40 / 125 C (mV) | at most 5 (own) | 2.19 / 2.62 | 2.71 / 3.04 | 1.84 / 2.30 | same |
 | pump reference change for VDD +-5 %, -40 / 125 C (%) | within 1 (own) | 0.13 / 0.15 | 0.21 / 0.22 | 0.09 / 0.12 | same |
-| pump current at the lock point (uA) | | 14.90 | 12.68 | 18.25 | loop bench's block fit, CI af45bcf (the same in CI c03e6aa) |
+| pump current at the lock point (uA) | | 14.90 | 12.68 | 18.25 | loop bench's block fit, CI 4f60ec1 (the same in CI af45bcf) |
 | pump mismatch at VL - 0.4 W / VH + 0.2 W (%) | | +0.16 / -0.36 | +0.69 / -1.83 | +0.11 / -0.13 | pump bench with the bias block's reference, pump/ref2_{tt25,ss125,ff-40} |
 | PFD reset pulse (ps) | 30 to 50 (plan) | 37.8 | 52.2 | 28.4 | pump/final/pfd_* |
-| reference spur, worst of 187.5, 250 and 281.25 MHz (dBc) | at most -35 (stretch) | -108.82 | -109.97 | -107.94 | pfdcp bench, CI af45bcf (nominal devices) |
-| vctl ripple at the zero-charge lead, 250 MHz: peak-to-peak (mV) / at the reference (uV) | | 0.058 / 0.318 | 0.037 / 0.276 | 0.077 / 0.311 | same |
+| reference spur, worst of 187.5, 250 and 281.25 MHz (dBc) | at most -35 (stretch) | -108.92 | -110.06 | -107.94 | pfdcp bench, CI 4f60ec1 (nominal devices) |
+| vctl ripple at the zero-charge lead, 250 MHz: peak-to-peak (mV) / at the reference (uV) | | 0.058 / 0.318 | 0.037 / 0.275 | 0.077 / 0.309 | same |
 | Kvco at the 250 MHz lock point, search low (GHz/V) | | 4.626 | 3.928 | 4.926 | same |
-| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.97 / 9.21 | monitor bench, CI af45bcf |
+| monitor step, -40 / 125 C (ps) | at most 15 | 9.63 / 11.10 | 11.98 / 13.79 | 7.97 / 9.21 | monitor bench, CI 4f60ec1 |
 | monitor reading error over -40 to 40 ps skew (steps) | at most 2 | 1.18 | 1.06 | 1.32 | same, at the corner's own temperature |
-| bandwidth, least over the three references at the lock point search leaves and at VL and VH of each band in use, -40 / 125 C (MHz, model) | at least 4 | 5.96 / 6.73 | 5.27 / 6.10 | 6.71 / 7.54 | model bench, CI af45bcf |
+| bandwidth, least over the three references at the lock point search leaves and at VL and VH of each band in use, -40 / 125 C (MHz, model) | at least 4 | 5.96 / 6.73 | 5.27 / 6.10 | 6.71 / 7.54 | model bench, CI 4f60ec1 |
 | bandwidth, greatest over the same lock points, -40 / 125 C (MHz, model) | at most 12 | 9.32 / 8.07 | 8.92 / 7.54 | 9.88 / 8.88 | same |
 | phase margin, least over the same lock points, -40 / 125 C (deg, model) | at least 55 | 61.25 / 61.83 | 60.38 / 61.83 | 58.03 / 58.92 | same |
-| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.65 | 3.68 | 3.49 | start bench, CI af45bcf |
+| cold start to lock flag, worst of three references (us, model) | at most 5 | 3.65 | 3.69 | 3.49 | start bench, CI 4f60ec1 |
 | band moves in the 20 us after lock (model) | 0 | 0 | 0 | 0 | same |
-| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI af45bcf |
-| largest phase error after lock in the ramp (ps, model) | at most 100 | 48.17 | 41.08 | 50.79 | same |
+| band changes during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | drift bench, CI 4f60ec1 |
+| largest phase error after lock in the ramp (ps, model) | at most 100 | 48.19 | 41.07 | 50.82 | same |
 | lock flag drops in the ramp (model) | 0 | 0 | 0 | 0 | same |
-| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from the ISF and .noise of the schematic's devices through the model loop) | at most 4 (stretch 3) | 3.25 | 3.72 | 2.97 | budget bench, CI af45bcf; about 80 % from the ring's own devices |
-| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 1.83 | 2.05 | 2.15 | phases bench, CI af45bcf |
+| integrated random jitter, 100 kHz to 100 MHz (ps rms, estimate from the ISF and .noise of the schematic's devices through the model loop) | at most 4 (stretch 3) | 3.25 | 3.71 | 2.95 | budget bench, CI 4f60ec1; about 80 % from the ring's own devices |
+| largest lane edge distance from each seed's best-fit grid, 30 mismatch seeds at 4 GHz (ps) | at most 4 | 1.83 | 2.06 | 2.15 | phases bench, CI 4f60ec1 |
 | mismatch seeds that ran in the phases bench | 30 | 30 | 30 | 30 | same |
 | register, reset and logic cases (failures, unknown outputs) | 0, 0 | 0, 0 | | | logic bench, CI c03e6aa (no corners) |
-| band current's jump when search falls, larger of 3 sigma and the worst of 30 seeds, -40 / 125 C (band steps) | at most 0.25 (own) | 0.025 / 0.061 | 0.033 / 0.084 | 0.032 / 0.052 | handover bench, followers left on in lock, CI af45bcf |
-| comparator trip offset sigma, largest of four trips, 30 seeds (mV) | at most 4 (own) | 2.00 | 2.12 | 1.98 | wcomp_mc bench, CI af45bcf |
+| band current's jump when search falls, larger of 3 sigma and the worst of 30 seeds, -40 / 125 C (band steps) | at most 0.25 (own) | 0.025 / 0.061 | 0.033 / 0.084 | 0.032 / 0.052 | handover bench, followers left on in lock, CI 4f60ec1 |
+| comparator trip offset sigma, largest of four trips, 30 seeds (mV) | at most 4 (own) | 2.00 | 2.12 | 1.98 | wcomp_mc bench, CI 4f60ec1 |
 | least window between lo and hi asserting over the largest band step in vctl, 30 seeds | above 1 (own) | 1.77 | 2.12 | 1.43 | same |
 | most toggles of hi or lo on one crossing, 30 seeds | at most 1 (own) | 1 | 1 | 1 | same |
 
@@ -111,13 +111,13 @@ all of its rows.
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
 |---|---|---|---|---|---|
-| duty monitor reading error, -40 / 125 C (% of duty) | at most 1 (own) | 0.683 / 0.438 | 0.752 / 0.379 | 0.617 / 0.481 | duty bench, CI af45bcf (nominal devices) |
+| duty monitor reading error, -40 / 125 C (% of duty) | at most 1 (own) | 0.683 / 0.438 | 0.752 / 0.379 | 0.617 / 0.481 | duty bench, CI 4f60ec1 (nominal devices) |
 | delay the duty monitor adds to a lane edge, -40 / 125 C (ps) | at most 0.2 (own) | 0.047 / 0.061 | 0.053 / 0.070 | 0.043 / 0.054 | same |
 | duty monitor power, -40 / 125 C (uW) | at most 100 (own) | 40.5 / 47.5 | 28.8 / 34.3 | 58.2 / 66.8 | same |
-| logic setup / hold slack, worst of the slow and fast libraries with a 5 % derate (ns) | at least 0 | 0.0308 / 0.0099 | | | flow bench, CI af45bcf (routed layout) |
+| logic setup / hold slack, worst of the slow and fast libraries with a 5 % derate (ns) | at least 0 | 0.0308 / 0.0099 | | | flow bench, CI 4f60ec1 (routed layout) |
 | logic routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | | | same |
 
-Closed loop on transistors (loop bench), CI af45bcf (schematic; the settling run has the ring and
+Closed loop on transistors (loop bench), CI 4f60ec1 (schematic; the settling run has the ring and
 divider behavioural, as described below):
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C |
@@ -128,7 +128,7 @@ divider behavioural, as described below):
 | static phase error, last 16 cycles (ps) | | -4.95 | -3.77 | -5.00 |
 | monitor reading error (steps) | at most 2 | 0.49 | 0.28 | 0.64 |
 | supply power at 4 GHz, lane loads included (mW) | at most 20 (tt) | 3.26 | 2.61 | 4.33 |
-| model against transistors on the step, 40 cycles (%) | at most 20 | 7.04 | 9.04 | 18.71 |
+| model against transistors on the step, 40 cycles (%) | at most 20 | 6.98 | 9.03 | 18.84 |
 | whole deck at a 1.25 ps step against the oscillator bench at the preset vctl (MHz) | | -25.1 | -40.5 | -34.2 |
 
 At a 2.5 ps step the whole deck's band gates drifted by integration error and the ff step missed
@@ -138,7 +138,8 @@ bench at the preset vctl. In CI d4609fb, with the followers off in lock, it ran 
 tt and ss, since the oscillator bench keeps search high, where the followers' offset holds the band
 gates a few mV off their raw nodes (doc/notes/loop-follower-offset.md). The power rose from 1.59 to
 3.26 mW at tt, most of it the followers, and the model's agreement on the step moved from 5.25, 1.57
-and 13.96 % to 7.04, 9.04 and 18.71 %, which leaves 1.3 % of room at ff. We have not separated
+and 13.96 % to 7.04, 9.04 and 18.71 % in CI af45bcf (6.98, 9.03 and 18.84 % in CI 4f60ec1, whose
+block fits read the comparator at a 30 ps step), which leaves 1.2 % of room at ff. We have not separated
 what in the followers-on deck moves the step against the model.
 
 The drift bench ramps the behavioural loop from -40 to 125 C in 200 us. The reworked ring drifts by
@@ -479,105 +480,72 @@ The bench runs the settling deck for the settling run and 46 cycles of the whole
 
 Every bench ends its output with a line such as `# bench time: wall 72.0 s, cpu 123.8 s`. The CPU
 time is the bench's own and that of every child process it waited for, so its ngspice runs and the
-block fits' workers are in it (doc/notes/bench-time.md). In the clean-clone CI run of af45bcf
-(8 cores) the benches' lines give the following. Wall time of a bench at `nice -n 10` is partly
-waiting for cores, so CPU is the figure to size a machine by.
+block fits' workers are in it (doc/notes/bench-time.md). Wall time of a bench at `nice -n 10` is
+partly waiting for cores, so CPU is the figure to size a machine by.
 
-| bench | runs, wall / CPU (s) | CPU, all runs (s) |
-|---|---|---|
-| loop | ff 1588 / 2739, ss 1600 / 2750, tt 1599 / 2776 | 8264 |
-| budget | ff 964 / 718, ss 942 / 676, tt 1338 / 710 | 2104 |
-| wcomp_mc | ff 314 / 595, ss 322 / 575, tt 327 / 580 | 1750 |
-| pfdcp | ff 413 / 538, ss 385 / 466, tt 382 / 453 | 1457 |
-| osc | ff -40 247 / 233, ff 125 191 / 186, ss -40 194 / 201, ss 125 193 / 179, tt -40 406 / 216, tt 125 191 / 188 | 1202 |
-| duty | ff -40 229 / 193, ff 125 218 / 183, ss -40 219 / 188, ss 125 224 / 185, tt -40 219 / 199, tt 125 205 / 187 | 1135 |
-| model | ff -40 206 / 201, ff 125 174 / 156, ss -40 152 / 166, ss 125 182 / 173, tt -40 177 / 166, tt 125 179 / 176 | 1038 |
-| phases | ff 308 / 356, ss 286 / 309, tt 297 / 331 | 996 |
-| drift | ff 843 / 331, ss 751 / 274, tt 750 / 303 | 908 |
-| handover | ff -40 133 / 130, ff 125 99 / 97, ss -40 144 / 141, ss 125 79 / 76, tt -40 157 / 152, tt 125 113 / 109 | 704 |
-| flow | tt 1449 / 698 | 698 |
-| start | ff 204 / 213, ss 211 / 208, tt 204 / 195 | 616 |
-| monitor | ff 53 / 46, ff -40 54 / 43, ff 125 53 / 42, ss 54 / 41, ss -40 64 / 46, ss 125 57 / 44, tt 48 / 41, tt -40 59 / 44, tt 125 64 / 45 | 392 |
-| div | ff -40 77 / 54, ff 125 66 / 51, ss -40 68 / 42, ss 125 63 / 41, tt -40 86 / 49, tt 125 91 / 50 | 286 |
-| bias | ff -40 30 / 27, ff 125 28 / 25, ss -40 27 / 24, ss 125 29 / 25, tt -40 27 / 24, tt 125 27 / 24 | 150 |
-| logic | tt 74 / 65 | 65 |
-| all benches | | 21767 (6.05 h) |
+### CI time
 
-The clean-clone `.ci/run` of af45bcf took 3328 s (55.5 minutes) by its own clock and 6.61
-CPU-hours (23,588 s user and 205 s system, `/usr/bin/time -v`): 735 tests passed, signoff's
-specification check took 2825 s (45 of 45 items) and the four planted faults 389 s (4 of 4
-caught), and it ended SIGNOFF PASS. That is under the 60 minutes we keep to, but over the 3
-CPU-hours that a two-core machine can give CI in its 120 minutes, and the loop bench alone takes
-2.3 of them.
+CI is sized for a machine with two cores, where it must end within 120 minutes: the goal is at most
+3 CPU-hours and under 110 minutes on two cores. It is not met yet (`ci_time` in `signoff/pending`).
 
-The clean-clone `.ci/run` of 7c30cf9 took 2482 s (41 minutes): about 2 minutes for the set-up and
-the tests (604 passed), 2009 s for signoff's specification check (41 of 41 items) and 378 s for the
-four planted faults (4 of 4 caught). It ended SIGNOFF PASS. The project's own open items stay in
-`signoff/pending`, which CI prints. The run is over the 30 minutes that the specification aims at
-and under the 60 that we keep to. Against c03e6aa (1765 s) it adds the flow (1200 s under CI load,
-about 340 s on a quiet machine), the pfdcp and duty benches, the flow's planted fault (about 6
-minutes) and the whole deck's step runs at 1.25 ps (1179 to 1198 s against 678 to 1091 s).
+The clean-clone `.ci/run` of 4f60ec1 ran pinned to six cores (`taskset -c 2-7`) while a second clean
+clone of the same commit ran pinned to the other two (below). It took 3883 s (64.7 minutes) by its
+own clock and 6.01 CPU-hours (21,406 s user and 213 s system, `/usr/bin/time -v`). 769 tests
+passed, signoff's specification check took 3320 s (45 of 45 items) and the four planted faults
+451 s of wall time and 1716 s of CPU (4 of 4 caught), and it ended SIGNOFF PASS. Against the
+clean-clone run of af45bcf (8 cores, alone, 6.61 CPU-hours) the benches cut in doc/notes/ci-time.md
+took 2,882 s of CPU less (10,749 against 7,867 s), but the loop, duty, handover, bias, flow and logic
+benches, whose work did not change or barely changed, took 873 s more, the duty bench 37 % more. We have not separated how
+much of that comes from the second run on the same machine.
 
-The clean-clone `.ci/run` of c03e6aa took 1765 s (29 minutes) and ended SIGNOFF OPEN. The run before
-the ring and bias rework, 79272ec, took 2605 s. Every long run is shorter than in 79272ec (step runs 678 to 1091 s against
-1126 to 1647 s, settling runs about 890 s against about 1430 s), and we have not separated how much
-of that is the reworked ring and how much is less waiting for cores. The run is now within the 30
-minutes that the specification aims at.
-
-The loop's three runs start first at normal priority, while every other bench runs at `nice -n 10`
-on what is left. Wall time of each bench in CI 7c30cf9 (one ngspice thread a run; benches that start
-two ngspice processes of their own share the cores with the rest, so the times of the
-lower-priority benches are partly waiting):
-
-| bench | tt | ss | ff |
+| bench | runs in CI 4f60ec1, wall / CPU (s) | CPU, all runs (s) | CPU in CI af45bcf (s) |
 |---|---|---|---|
-| loop (fit, then the settling run beside the open and step runs) | 1252 s | 1265 s | 1289 s |
-| flow (no corners; ORFS on 2 threads, then four timing sessions) | 1200 s | | |
-| budget (fit, gains of the four shared nodes, ISF transients, .noise) | 1109 s | 850 s | 881 s |
-| drift (fit at both ends, then the 205 us ramp on the event oscillator) | 489 s | 496 s | 551 s |
-| osc, 16 bands, two jobs, -40 / 125 C | 421 / 155 s | 157 / 150 s | 195 / 157 s |
-| pfdcp (band search, gain, pump, detector, ripple at three references) | 368 s | 330 s | 371 s |
-| phases (fit, 31 transients) | 245 s | 238 s | 262 s |
-| duty, -40 / 125 C | 186 / 177 s | 180 / 175 s | 186 / 175 s |
-| start (fit, then three cold starts on the event oscillator) | 128 s | 147 s | 149 s |
-| model, -40 / 125 C | 104 / 72 s | 104 / 99 s | 101 / 82 s |
-| div, -40 / 125 C | 65 / 69 s | 66 / 68 s | 67 / 72 s |
-| monitor, own temperature and -40 / 125 C | 62 s, 57 / 58 s | 57 s, 65 / 57 s | 51 s, 58 / 63 s |
-| bias, -40 / 125 C | 25 / 27 s | 26 / 25 s | 25 / 24 s |
-| logic (no corners) | 67 s | | |
+| loop | ff 1731 / 2803, ss 1776 / 2826, tt 1779 / 2862 | 8492 | 8264 |
+| duty | ff -40 292 / 271, ff 125 265 / 245, ss -40 294 / 276, ss 125 254 / 250, tt -40 277 / 272, tt 125 244 / 243 | 1558 | 1135 |
+| wcomp_mc | ff 247 / 457, ss 245 / 445, tt 255 / 463 | 1365 | 1750 |
+| budget | ff 444 / 439, ss 432 / 428, tt 433 / 454 | 1321 | 2104 |
+| pfdcp | ff 353 / 418, ss 306 / 360, tt 289 / 318 | 1095 | 1457 |
+| handover | ff -40 169 / 168, ff 125 119 / 118, ss -40 158 / 156, ss 125 111 / 111, tt -40 186 / 184, tt 125 126 / 126 | 862 | 704 |
+| osc | ff -40 176 / 169, ff 125 142 / 139, ss -40 145 / 143, ss 125 140 / 134, tt -40 120 / 142, tt 125 119 / 124 | 851 | 1202 |
+| drift | ff 386 / 322, ss 1321 / 227, tt 1318 / 259 | 807 | 908 |
+| flow | tt 1805 / 737 | 737 | 698 |
+| phases | ff 247 / 258, ss 211 / 207, tt 222 / 232 | 697 | 996 |
+| model | ff -40 126 / 125, ff 125 105 / 105, ss -40 99 / 106, ss 125 103 / 109, tt -40 135 / 125, tt 125 117 / 114 | 684 | 1038 |
+| start | ff 174 / 164, ss 187 / 186, tt 169 / 174 | 523 | 616 |
+| monitor | ff 39 / 39, ff -40 36 / 36, ff 125 44 / 37, ss 39 / 38, ss -40 54 / 43, ss 125 70 / 37, tt 38 / 37, tt -40 60 / 46, tt 125 38 / 37 | 350 | 392 |
+| div | ff -40 41 / 31, ff 125 38 / 30, ss -40 32 / 28, ss 125 41 / 27, tt -40 50 / 29, tt 125 49 / 30 | 174 | 286 |
+| bias | ff -40 31 / 31, ff 125 33 / 33, ss -40 25 / 25, ss 125 23 / 23, tt -40 30 / 29, tt 125 25 / 24 | 166 | 150 |
+| logic | tt 78 / 74 | 74 | 65 |
+| all benches | | 19755 (5.49 h) | 21767 (6.05 h) |
 
-Parts of the loop bench in the same run:
+Parts of the loop bench in the same run (wall time of each run; the step and settling runs go side by
+side):
 
 | part | tt 25 C | ss 125 C | ff -40 C |
 |---|---|---|---|
-| block fit | 71 s | 81 s | 89 s |
-| open run of the whole deck, 1.25 ps | 104 s | 105 s | 102 s |
-| step run, 46 cycles of the whole deck at 1.25 ps (time points) | 1179 s (147793) | 1183 s (147790) | 1198 s (147787) |
-| settling deck's closed run, 2.5 ps | 895 s | 872 s | 860 s |
+| block fit | 117 s | 98 s | 117 s |
+| open run of the whole deck, 1.25 ps | 141 s | 127 s | 147 s |
+| step run, 46 cycles of the whole deck at 1.25 ps (time points) | 1659 s (147793) | 1676 s (147790) | 1611 s (147784) |
+| settling deck's closed run, 2.5 ps (time points) | 1162 s (261129) | 1172 s (261170) | 1121 s (262896) |
 
-No run stopped with "Timestep too small", so none ran again at its retry step.
+No run stopped with "Timestep too small", so none ran again at its retry step. The loop bench is
+unchanged and takes 2.4 of the 6.0 CPU-hours. Its step run at 2 ps missed the model agreement at ff
+(32.53 %), so the floor of CI stays above 3 CPU-hours as long as the whole deck needs 1.25 ps
+(doc/notes/ci-time.md, pending `loop_step`).
 
-Before the rework, four changes took the run from 98 to 43 minutes (doc/notes/ci-time.md). The locked rows now start
-the longest benches first. The oscillator's tuning decks take a 2 ps step instead of 1 ps, the
-block fits read the monitor from a short sweep and run bands 0 and 15 only up to the park voltage
-(notes "Oscillator tuning runs at 2 ps" and "Short monitor sweep for the block fits"). The settling
-deck ends itself once its figures are decided (about 145 cycles, where bb7e628 ran about 175), and
-its time points around each reference edge cured the stop at ff -40 C that used to cost a second
-run (notes "The settling deck's own end" and "Settling run stop at ff -40 C"). Every other bench runs
-below the loop's priority.
+### Two cores
 
-We measured the fits once before and once after the step and sweep changes at ss, on a machine kept
-busy by other work, so the times are upper ones and compare only with each other (schematic fits,
-runs under `build/runs/fits/`):
+A second clean clone of 4f60ec1 ran `.ci/run` pinned to cores 0 and 1 (`taskset -c 0,1`,
+`/usr/bin/time -v`), beside the six-core run for its first 65 minutes. It took 3 hours 6 minutes (11,155 s by its own clock, `/usr/bin/time` 3:05:57) and 6.14
+CPU-hours (21,907 s user and 198 s system), and ended SIGNOFF PASS: the specification check took
+9997 s (45 of 45 items) and the faults 1046 s (4 of 4 caught). By 110 minutes it had finished 16 of its 68 bench
+runs. The three loop corners took 3301, 3401 and 1746 s of wall time and 3272, 3351 and 2834 s of
+CPU, 9457 s in all, more than on six cores (8492 s), since at the start the tt and ss corners ran
+four ngspice processes on two cores. The benches took 19,957 s of CPU in this run, about the same as
+on six cores (19,755 s), and the last loop corner ended 86 minutes in.
 
-| bench at ss | before: wall, CPU | after: wall, CPU | runs before / after |
-|---|---|---|---|
-| osc, 125 C | 392 s, 365 s (one job) | 166 s, 261 s (two jobs) | osc_ab_1ps_ss125 / osc_ab_2ps_ss125 |
-| model, 125 C | 331 s, 325 s (one fit worker) | 86 s, 162 s | model_ss125_head / model_ss125_search |
-| start, 125 C | 243 s, 452 s | 134 s, 243 s | start_ss125_head / start_ss125_final |
-| drift | 352 s, 471 s | 232 s, 298 s | drift_ss_head / drift_ss_final |
+So a two-core machine needs about three hours, against the 110 minutes we aim at and the 120
+after which CI stops a run.
 
-The least and greatest bandwidth moved by under 0.005 MHz and the margin by 0.01 degree with the
-step, and the worst lock time by 6 ns. One whole loop bench at tt 25 C run by hand beside other work
-(build/runs/loopwork/tt25) took 30.4 minutes of wall time and 59 minutes of CPU. The phases bench
-took 306 to 378 s of CPU a corner and the budget bench 839 to 1020 s, both run by hand.
+The run time of earlier CI runs is in doc/notes/ci-time.md: 98 minutes for bb7e628 on 8 cores, 43
+minutes for 79272ec after the first cuts, and 55.5 minutes and 6.61 CPU-hours for af45bcf.

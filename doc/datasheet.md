@@ -97,7 +97,7 @@ read 0. `make regs RUN=ss125` prints these registers from a loop bench run as a 
 The output frequency is FREQ x 4 x f_ref / 2^n. For example, locked at 4 GHz on a 250 MHz
 reference with the reset window (n = 10), FREQ reads 0x1000. The states are reset (0), search (1),
 acquire (2), locked (3), lost (4) and park (5). The phase in ps is the code times the monitor step,
-which is 8.0 to 13.8 ps over the corners (monitor bench, CI af45bcf, schematic).
+which is 8.0 to 13.8 ps over the corners (monitor bench, CI 4f60ec1, schematic).
 
 ## Results
 
@@ -114,30 +114,30 @@ logic).
 | loop_lock_tt | the closed loop on transistors at 250 MHz and divide-by-16, started from preset codes with a phase error, settles and holds its lock flag (transistors, schematic) | at least 1 | 1 |  |  | schematic, loop bench; met |
 | loop_lock | the same at every corner (transistors, schematic) | at least 1 | 1 | 1 | 1 | schematic, loop bench; met |
 | monitor_reading | monitor's untrimmed reading of the settled loop's static phase error against the waveform's value (transistors, schematic) | at most 2 steps | 0.49 | 0.28 | 0.64 | schematic, loop bench; met |
-| model_agreement | largest difference between model and transistors in the response to a reference phase step, as a share of the step | at most 20 % | 7.04 | 9.04 | 18.71 | schematic, loop bench; met |
+| model_agreement | largest difference between model and transistors in the response to a reference phase step, as a share of the step | at most 20 % | 6.98 | 9.03 | 18.84 | schematic, loop bench; met |
 | power | supply power of the locked loop at 4 GHz, with eight buffers loaded by lane inputs (transistors, schematic) | at most 20 mW | 3.259 |  |  | schematic, loop bench; met |
 | flow_setup | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 ns | 0.0308 |  |  | layout, flow bench; met |
 | flow_hold | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | at least 0 ns | 0.0099 |  |  | layout, flow bench; met |
 | flow_violations | routing DRC, antenna, slew, capacitance and fanout violations of the routed logic | at most 0 | 0 |  |  | layout, flow bench; met |
 | drift_band_change | band steps taken during the -40 to 125 C ramp in 200 us (model) | at least 1 | 1 | 1 | 1 | model, drift bench; met |
-| drift_phase | largest phase error during the ramp (model) | at most 100 ps | 48.17 | 41.08 | 50.79 | model, drift bench; met |
+| drift_phase | largest phase error during the ramp (model) | at most 100 ps | 48.19 | 41.07 | 50.82 | model, drift bench; met |
 | drift_lock | times the lock flag fell during the ramp (model) | at most 0 | 0 | 0 | 0 | model, drift bench; met |
-| jitter | integrated random jitter, 100 kHz to 100 MHz, estimated from the impulse sensitivity function and .noise (model) | at most 4 ps | 3.247 | 3.716 | 2.969 | estimate, budget bench; met |
-| jitter_stretch | integrated random jitter, estimated as above (model) | at most 3 ps (stretch) | 3.247 | 3.716 | 2.969 | estimate, budget bench; missed on the schematic (stretch) |
+| jitter | integrated random jitter, 100 kHz to 100 MHz, estimated from the impulse sensitivity function and .noise (model) | at most 4 ps | 3.255 | 3.708 | 2.953 | estimate, budget bench; met |
+| jitter_stretch | integrated random jitter, estimated as above (model) | at most 3 ps (stretch) | 3.255 | 3.708 | 2.953 | estimate, budget bench; missed on the schematic (stretch) |
 | range_low | lowest frequency of the slowest band inside the control window (transistors, schematic) | at most 3 GHz | 2.061 / 2.327 | 2.161 / 2.369 | 2.022 / 2.355 | schematic, osc bench; met |
-| range_high | highest frequency of the fastest band inside the control window (transistors, schematic) | at least 4.5 GHz | 8.231 / 7.296 | 7.267 / 6.349 | 9.23 / 8.291 | schematic, osc bench; met |
-| band_overlap | least overlap of adjacent bands, as a share of the lower band's span over the window (transistors, schematic) | at least 20 % | 32.6 / 45.31 | 42.58 / 52.42 | 26.88 / 40.65 | schematic, osc bench; met |
-| band_step | largest step between adjacent bands at the window's centre, as a share of frequency (transistors, schematic) | at most 10 % | 8.86 / 8.42 | 7.91 / 7.48 | 9.79 / 9.15 | schematic, osc bench; met |
-| lock_time | cold start to lock flag, worst of the 187.5, 250 and 281.25 MHz references (model) | at most 5 us | 3.648 | 3.68 | 3.488 | model, start bench; met |
+| range_high | highest frequency of the fastest band inside the control window (transistors, schematic) | at least 4.5 GHz | 8.23 / 7.296 | 7.267 / 6.349 | 9.23 / 8.292 | schematic, osc bench; met |
+| band_overlap | least overlap of adjacent bands, as a share of the lower band's span over the window (transistors, schematic) | at least 20 % | 32.63 / 45.31 | 42.57 / 52.42 | 26.88 / 40.63 | schematic, osc bench; met |
+| band_step | largest step between adjacent bands at the window's centre, as a share of frequency (transistors, schematic) | at most 10 % | 8.86 / 8.42 | 7.91 / 7.49 | 9.79 / 9.15 | schematic, osc bench; met |
+| lock_time | cold start to lock flag, worst of the 187.5, 250 and 281.25 MHz references (model) | at most 5 us | 3.653 | 3.685 | 3.493 | model, start bench; met |
 | start_settled | band moves in the 20 us after a cold-start lock, over the three references (model) | at most 0 | 0 | 0 | 0 | model, start bench; met |
 | bandwidth_low | least closed-loop -3 dB bandwidth over the references and bands in use (model) | at least 4 MHz | 5.963 / 6.732 | 5.272 / 6.104 | 6.71 / 7.536 | model, model bench; met |
 | bandwidth_high | greatest closed-loop -3 dB bandwidth over the references and bands in use (model) | at most 12 MHz | 9.321 / 8.073 | 8.921 / 7.544 | 9.875 / 8.88 | model, model bench; met |
 | phase_margin | least phase margin over the references and bands in use (model) | at least 55 deg | 61.25 / 61.83 | 60.38 / 61.83 | 58.03 / 58.92 | model, model bench; met |
-| phase_spacing | largest distance of any phase from the best-fit ideal grid at 4 GHz, untrimmed, over the mismatch seeds (transistors, schematic) | at most 4 ps | 1.829 | 2.053 | 2.154 | schematic, phases bench; met |
+| phase_spacing | largest distance of any phase from the best-fit ideal grid at 4 GHz, untrimmed, over the mismatch seeds (transistors, schematic) | at most 4 ps | 1.829 | 2.055 | 2.152 | schematic, phases bench; met |
 | phase_seeds | fixed mismatch seeds in the phase_spacing run | at least 30 | 30 | 30 | 30 | schematic, phases bench; met |
-| ref_spur_stretch | reference spur from the detector and pump bench with the measured oscillator gain (transistors, schematic) | at most -35 dBc (stretch) | -108.8 | -110.0 | -107.9 | schematic, pfdcp bench; met on the schematic (stretch) |
+| ref_spur_stretch | reference spur from the detector and pump bench with the measured oscillator gain (transistors, schematic) | at most -35 dBc (stretch) | -108.9 | -110.1 | -107.9 | schematic, pfdcp bench; met on the schematic (stretch) |
 | divider_speed | highest input frequency that the divide-by-16 chain divides correctly (transistors, schematic) | at least 4.5 GHz | 21.75 / 19.25 | 18 / 15.75 | 24.75 / 22.5 | schematic, div bench; met |
-| divider_headroom | highest frequency the divider divides over the ring's fastest (band 15, vctl at the pump's upper limit), same corner (transistors, schematic) | at least 1.1 | 2.593 / 2.595 | 2.432 / 2.441 | 2.63 / 2.668 | schematic, div bench; met |
+| divider_headroom | highest frequency the divider divides over the ring's fastest (band 15, vctl at the pump's upper limit), same corner (transistors, schematic) | at least 1.1 | 2.593 / 2.595 | 2.432 / 2.441 | 2.629 / 2.667 | schematic, div bench; met |
 | monitor_step | largest step of the phase monitor's delay line (transistors, schematic) | at most 15 ps | 9.629 / 11.1 | 11.98 / 13.79 | 7.975 / 9.209 | schematic, monitor bench; met |
 | monitor_sweep | worst untrimmed reading error of the monitor over a detector skew swept from -40 to 40 ps (transistors, schematic) | at most 2 steps | 1.182 | 1.056 | 1.318 | schematic, monitor bench; met |
 | logic_tests | failed checks of the logic's self-checking testbench, run around the loop's model | at most 0 | 0 |  |  | RTL, logic bench; met |
@@ -155,16 +155,16 @@ logic).
 | duty_monitor_load | delay that the monitor's tap adds to a lane edge at 4 GHz, rising or falling, a twentieth of the phase spacing row (transistors, schematic) | at most 0.2 ps | 0.0471 / 0.0606 | 0.0534 / 0.0695 | 0.0432 / 0.0545 | schematic, duty bench; met |
 | duty_monitor_settle | time for every averager to come within 0.25 % of VDD of its lane's duty from a full step, before the read starts 60 ns after the phases (transistors, schematic) | at most 60 ns | 24.5 / 24.19 | 32.88 / 32.86 | 17.84 / 17.5 | schematic, duty bench; met |
 | duty_monitor_power | supply power of the whole monitor, eight taps and comparators and the threshold ladder, 0.5 % of the power row (transistors, schematic) | at most 100 uW | 40.49 / 47.47 | 28.77 / 34.31 | 58.19 / 66.8 | schematic, duty bench; met |
-| wcomp_window | least window between hi and lo asserting over 30 mismatch seeds, over the largest band step in vctl at the window's centre (transistors, schematic) | at least 1 | 1.766 | 2.118 | 1.427 | schematic, wcomp_mc bench; met |
+| wcomp_window | least window between hi and lo asserting over 30 mismatch seeds, over the largest band step in vctl at the window's centre (transistors, schematic) | at least 1 | 1.765 | 2.118 | 1.427 | schematic, wcomp_mc bench; met |
 | wcomp_toggles | most toggles of hi or lo as vctl crosses its trip once, over 30 mismatch seeds (transistors, schematic) | at most 1 | 1 | 1 | 1 | schematic, wcomp_mc bench; met |
 | wcomp_offset | largest sigma of the four trip points over 30 mismatch seeds (transistors, schematic) | at most 4 mV | 2.003 | 2.12 | 1.984 | schematic, wcomp_mc bench; met |
 
-Run: clean-clone CI run of af45bcf (SIGNOFF PASS, 3328 s). Two figures in a cell are -40 C / 125 C, and one is at the corner's own temperature (tt 25 C, ss 125 C, ff -40 C). The flow rows are the worse of the slow and fast library corners, and the logic rows have no corner, so both stand under tt.
+Run: clean-clone CI run of 4f60ec1. Two figures in a cell are -40 C / 125 C, and one is at the corner's own temperature (tt 25 C, ss 125 C, ff -40 C). The flow rows are the worse of the slow and fast library corners, and the logic rows have no corner, so both stand under tt.
 <!-- end of results -->
 
 ## Closed loop and other figures
 
-These figures have no row of their own. All come from the clean-clone CI run of af45bcf and are
+These figures have no row of their own. All come from the clean-clone CI run of 4f60ec1 and are
 schematic. In the loop bench the settling run has the ring and divider behavioural (fitted to the
 oscillator bench at the corner) and every other block on transistors, and the step run is the whole
 loop on transistors for 46 reference cycles.
@@ -219,18 +219,18 @@ the analog top on the eight lane phases and reads each lane's duty in 1 % steps 
 
 | plot | what it shows | made by |
 |---|---|---|
-| [tuning curves, tt -40 C](plots/tuning_tt-40.png) | frequency of every band over vctl, search high | osc bench, CI af45bcf |
+| [tuning curves, tt -40 C](plots/tuning_tt-40.png) | frequency of every band over vctl, search high | osc bench, CI 4f60ec1 |
 | [tuning curves, ss 125 C](plots/tuning_ss125.png) | the same at the slow corner | same |
 | [lock transient, tt 25 C](plots/lock_loop_tt25.png) | settling run after a 100 ps step with the lock flag, and the whole loop on transistors against the model | loop bench, build/runs/tt25_full (whole deck at 2.5 ps), bench/plot_lock.py |
 | [cold start, tt (model)](plots/lock_model_tt.png) | search, acquisition and lock of the behavioural loop | model/run.py |
-| [phase noise by source, tt 25 C](plots/budget_tt25.png) | each source's phase noise through the closed loop and the integrated jitter (estimate) | budget bench, CI af45bcf |
+| [phase noise by source, tt 25 C](plots/budget_tt25.png) | each source's phase noise through the closed loop and the integrated jitter (estimate) | budget bench, CI 4f60ec1 |
 | [phase noise by source, ss 125 C](plots/budget_ss125.png) | the same at the slow corner | same |
 | [routed logic](plots/flow_layout.png) | gurnard_ctrl after detailed routing, metals M2 to M7 | flow/plot_layout.py from make flow at fbb53e7 |
 
 ## Open items
 
-Every row of the specification is met in CI af45bcf, which ended SIGNOFF PASS. The stretch jitter
-of 3 ps is missed at tt (3.25 ps) and ss (3.72 ps) and met at ff (2.97 ps). These items of the
+Every row of the specification is met in CI 4f60ec1, which ended SIGNOFF PASS. The stretch jitter
+of 3 ps is missed at tt (3.26 ps) and ss (3.71 ps) and met at ff (2.95 ps). These items of the
 project's own are still open, and each stands in `signoff/pending` with its reason.
 
 | item | best figure or state |
@@ -240,10 +240,10 @@ project's own are still open, and each stands in `signoff/pending` with its reas
 | pump current under mismatch | about 34 % sigma (linear estimate from one-device shifts of the schematic at tt 25 C), with no mismatch run of the loop |
 | passive crossings | at ss 125 C with resistors and capacitors at 0.8, band 0 starts at 3.73 GHz, so 3.0 to 3.73 GHz is not covered (schematic, build/runs/crossings2) |
 | doubled wire loads | the monitor step reaches 18.85 ps at ss 125 C (limit 15), and the whole loop deck's operating point fails at ss 125 C and ff -40 C (make wires2x in the clean clone of c03e6aa, schematic) |
-| ring and bias plan | band 15 reaches 6.35 GHz at ss 125 C (osc bench, CI af45bcf, schematic), so 4.5 GHz holds down to an extraction factor of 0.709 |
+| ring and bias plan | band 15 reaches 6.35 GHz at ss 125 C (osc bench, CI 4f60ec1, schematic), so 4.5 GHz holds down to an extraction factor of 0.709 |
 | oscillator review | findings O2, O4, O5, O8, O9 and O11 are not built |
 | transistor cold start | `make loop COLD=1` is not built (about five hours of the whole deck) |
 | loop step | the whole deck needs 1.25 ps for the model comparison, against 5 ps planned |
-| CI time | 55.5 minutes and 6.61 CPU-hours on 8 cores (clean-clone CI run of af45bcf, `/usr/bin/time -v`), against the 30 minutes aimed at; a two-core machine would need over 3 hours against CI's 120 minutes (estimate from the CPU time) |
+| CI time | 6.01 CPU-hours and 65 minutes on six cores, and 3 hours 6 minutes (6.14 CPU-hours) pinned to two cores (clean-clone CI runs of 4f60ec1, `/usr/bin/time -v`), against at most 3 CPU-hours and 110 minutes on two cores |
 | band order | a single band slower than the one below it is printed by the oscillator bench but judged by no row |
 | comparator at the other temperature ends | the wcomp_mc rows run at each corner's own temperature; the other ends were run once by hand and held |
