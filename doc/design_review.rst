@@ -462,6 +462,12 @@ chain.
        land half a cycle apart (doc/notes/ci-time-budget.md).
      - Budget bench: the check reads 1.02 and 1.13 % at ff on the two starts, and jitter_ps stays
        within 0.6 % of CI af45bcf.
+   * - W13
+     - 1 fF on a monitor output leaves the lead sampler unset at ss 125 C, so a leading reference
+       reads negative. No device gives junction areas.
+     - doc gap
+     - The datasheet and README state both conditions.
+     - Not covered (pending junction_areas).
 
 Review of the ring and bias plan
 --------------------------------

@@ -57,10 +57,10 @@ and it lists where the build departs from it.
 
 ## Results
 
-Figures come from the schematic (transistors, ideal R and C, 0.15 fF on every local net) unless
-marked model. Each names its run: a folder under `build/runs/`, or the clean-clone CI run. Rows of the
-specification that are not met yet, or not built yet, are listed in `signoff/pending` with their
-reasons.
+Figures come from the schematic (transistors, ideal R and C, 0.15 fF on every local net, and no
+source or drain junction areas) unless marked model. Each names its run: a folder under
+`build/runs/`, or the clean-clone CI run. Rows of the specification that are not met yet, or not
+built yet, are listed in `signoff/pending` with their reasons.
 
 | figure | limit | tt 25 C | ss 125 C | ff -40 C | run |
 |---|---|---|---|---|---|

@@ -10,7 +10,8 @@ counter on the divided clock report phase and frequency through the register bus
 
 This is a pre-layout design on the ASAP7 predictive models (low-threshold FinFETs). The analog part
 is transistor-level SPICE with ideal resistors and capacitors and 0.15 fF on every local net, and
-the control logic is SystemVerilog, routed on the ASAP7 standard cells. Nothing here comes from
+no source or drain junction areas. The control logic is SystemVerilog, routed on the ASAP7 standard
+cells. Nothing here comes from
 silicon or from an extracted layout of the analog part.
 
 ## Where the figures come from
@@ -40,7 +41,10 @@ OpenSTA on the routed database of the stock OpenROAD flow.
 ## Ports
 
 The IP comes as two parts, the analog top `gurnard_analog` and the logic `gurnard_ctrl`, wired
-together as in the diagram. These are the ports a user connects.
+together as in the diagram. Each of mon_q0 to mon_q7 and mon_lead drives one flop input of
+gurnard_ctrl over a local net and nothing more, since a heavier load can leave the monitor's lead
+sampler unset at ss 125 C, and a leading reference then reads negative. These are the ports a user
+connects.
 
 | port | part | direction | description |
 |---|---|---|---|
