@@ -11,8 +11,7 @@ counter on the divided clock report phase and frequency through the register bus
 This is a pre-layout design on the ASAP7 predictive models (low-threshold FinFETs). The analog part
 is transistor-level SPICE with ideal resistors and capacitors and 0.15 fF on every local net, and
 no source or drain junction areas. The control logic is SystemVerilog, routed on the ASAP7 standard
-cells. Nothing here comes from
-silicon or from an extracted layout of the analog part.
+cells. Nothing here comes from silicon or from an extracted layout of the analog part.
 
 ## Where the figures come from
 
