@@ -468,6 +468,12 @@ chain.
      - doc gap
      - The datasheet and README state both conditions.
      - Not covered (pending junction_areas).
+   * - W14
+     - At ff -40 C with passives at 1.2 the oscillator's range was written as not measured, though
+       the bands above band 0 miss the step and overlap rows.
+     - doc gap
+     - Written as a miss.
+     - Not covered (pending crossings).
 
 Review of the ring and bias plan
 --------------------------------

@@ -163,17 +163,17 @@ benches take the corner's supply, so they were not run at the supply crossing.
 
 | block | ss -40 C | ff 125 C, 0.665 V | ss 125 C, passives 0.8 | ff -40 C, passives 1.2 |
 |---|---|---|---|---|
-| oscillator (osc rows) | pass: 2.15 to 7.24 GHz, step 7.93 %, overlap 42.8 % | pass: 2.66 to 7.95 GHz, step 8.29 %, overlap 46.9 % | miss: band 0 starts at 3.73 GHz (top 7.27 GHz, step 5.31 %) | not measured: band 0 gives fewer than three edges in the bench's first vctl segment |
+| oscillator (osc rows) | pass: 2.15 to 7.24 GHz, step 7.93 %, overlap 42.8 % | pass: 2.66 to 7.95 GHz, step 8.29 %, overlap 46.9 % | miss: band 0 starts at 3.73 GHz (top 7.27 GHz, step 5.31 %) | miss: band 0 runs too slow for the bench's first vctl segment, and the bands above it step by more than 10 % and overlap by less than 20 % |
 | divider (div rows) | pass: 18.0 GHz, headroom 2.44 | not run | pass: 15.75 GHz, 2.13 | pass: 24.75 GHz, 3.97 |
 | bias (own rows) | pass: park 2.71 mV, slew 25.5 us, settle 15.8 ns | not run | not measured: the bench's one-code step moves the band current by 1.67 %, which it takes as no step | pass: park 1.49 mV, slew 21.5 us, settle 10.7 ns |
 | monitor (monitor rows) | pass: step 11.98 ps, 1.21 steps | not run | pass: 13.79 ps, 1.06 steps | pass: 7.98 ps, 1.32 steps |
 
 At the passive crossings the band and fine currents go as 1/rfac while the ring's offset current
 does not (finding O2), so with short resistors at ss 125 C the bands crowd together above 3.7 GHz,
-and with long ones at ff -40 C band 0 runs too slow for the bench
-(doc/notes/crossings-reworked-ring.md). These misses are listed in
-`signoff/pending` under `crossings`. The detector and comparator were not run again at the
-crossings after the rework.
+and with long ones at ff -40 C band 0 runs too slow for the bench, while the steps between the
+bands above it pass 10 % and their overlaps fall below 20 % (doc/notes/crossings-reworked-ring.md).
+These misses are listed in `signoff/pending` under `crossings`. The detector and comparator were
+not run again at the crossings after the rework.
 
 The model bench (with the lock points at VL and VH) and the pump bench were run once at the
 crossings after the loop-gain work, schematic blocks, runs under `build/runs/gain/`

@@ -241,7 +241,7 @@ project's own are still open, and each stands in `signoff/pending` with its reas
 | duty monitor under mismatch | no mismatch run. The comparator pair's offset is about 1.1 % of duty sigma (estimate from sigvt), so an untrimmed reading can be off by more than one step |
 | duty monitor in the logic | the threshold select and the read-out are driven only by the duty bench |
 | pump current under mismatch | about 34 % sigma (linear estimate from one-device shifts of the schematic at tt 25 C), with no mismatch run of the loop |
-| passive crossings | at ss 125 C with resistors and capacitors at 0.8, band 0 starts at 3.73 GHz, so 3.0 to 3.73 GHz is not covered (schematic, build/runs/crossings2) |
+| passive crossings | at ss 125 C with resistors and capacitors at 0.8, band 0 starts at 3.73 GHz, so 3.0 to 3.73 GHz is not covered (schematic, build/runs/crossings2). At ff -40 C with 1.2 the bands above band 0 step by more than 10 % and overlap by less than 20 % |
 | doubled wire loads | the monitor step reaches 18.85 ps at ss 125 C (limit 15), and the whole loop deck's operating point fails at ss 125 C and ff -40 C (make wires2x in the clean clone of c03e6aa, schematic) |
 | ring and bias plan | band 15 reaches 6.35 GHz at ss 125 C (osc bench, CI 4f60ec1, schematic), so 4.5 GHz holds down to an extraction factor of 0.709 |
 | oscillator review | findings O2, O4, O5, O8, O9 and O11 are not built |
@@ -250,3 +250,4 @@ project's own are still open, and each stands in `signoff/pending` with its reas
 | CI time | 6.01 CPU-hours and 65 minutes on six cores, and 3 hours 6 minutes (6.14 CPU-hours) pinned to two cores (clean-clone CI runs of 4f60ec1, `/usr/bin/time -v`), against at most 3 CPU-hours and 110 minutes on two cores |
 | band order | a single band slower than the one below it is printed by the oscillator bench but judged by no row |
 | comparator at the other temperature ends | the wcomp_mc rows run at each corner's own temperature; the other ends were run once by hand and held |
+| junction areas | no device carries source or drain junction areas, so no figure includes their capacitance |
